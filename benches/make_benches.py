@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro testbenches from their cycle lists."""
+import sys
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD = 12.0       # ns, CLK high for the first half
+FIRST_EDGE = 5.0    # ns, first CLK rise; latches are transparent before it
+SETUP = 3.0         # ns, inputs move this long before CLK rises
+SAMPLE = 10.0       # ns after CLK rises: after CLK falls and precharge is back (review R1)
+EDGE = 0.1          # ns, source edges ahead of the kit buffers
+
+CHECKERBOARD = 0x5555
+INVERSE = 0xAAAA
+MASK = 0xFFFF
+
+
+def checkerboard(address):
+    return CHECKERBOARD if address % 2 == 0 else INVERSE
+
+
+def address_code(address):
+    """A different word at every address, so that two aliased rows show."""
+    low = address | (address ^ 0xF) << 4
+    return low | (low ^ 0x3C) << 8
+
+
+class Cycle:
+    def __init__(self, kind, address=0, data=0, test_mode=0, enable=1):
+        self.kind = kind          # "w", "r" or "idle"
+        self.address = address
+        self.data = data & MASK
+        self.test_mode = test_mode
+        self.enable = enable if kind != "idle" else 0
+
+
+def pwl(name, points, high="{vdd}"):
+    """A PWL source from (time, level) steps, level 0 or 1."""
+    text = [f"V{name} {name}_s 0 pwl(0 {high if points[0][1] else 0}"]
+    level = points[0][1]
+    for time, value in points[1:]:
+        if value == level:
+            continue
+        before = high if level else "0"
+        after = high if value else "0"
+        text.append(f"+ {time:.3f}n {before} {time + EDGE:.3f}n {after}")
+        level = value
+    text[-1] += ")"
+    return "\n".join(text)
+
+
+class Bench:
+    def __init__(self, title, cycles, start=0.0, late_inputs=False, tail=4.0):
+        self.title = title
+        self.cycles = cycles
+        self.start = start            # ns of idle before the first cycle (settling)
+        self.late_inputs = late_inputs
+        self.tail = tail
+        self.lines = []
+
+    def rise(self, index):
+        return self.start + FIRST_EDGE + index * PERIOD
+
+    def change(self, index):
+        # Late inputs move just after the previous CLK rise, while the latches
+        # still hold the previous cycle.
+        if self.late_inputs and index > 0:
+            return self.rise(index - 1) + 0.6
+        return self.rise(index) - SETUP
+
+    def stop(self):
+        return self.rise(len(self.cycles) - 1) + PERIOD + self.tail
+
+    def input_sources(self):
+        signals = {"en": lambda c: c.enable,
+                   "we": lambda c: 1 if c.kind == "w" else 0,
+                   "tm": lambda c: c.test_mode}
+        for bit in range(4):
+            signals[f"a{bit}"] = lambda c, bit=bit: c.address >> bit & 1
+        for bit in range(BITS):
+            signals[f"d{bit}"] = lambda c, bit=bit: c.data >> bit & 1
+        sources = []
+        for name, value in signals.items():
+            points = [(0.0, value(self.cycles[0]))]
+            points += [(self.change(i), value(c)) for i, c in enumerate(self.cycles)]
+            sources.append(pwl(name, points))
+            sources.append(f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        clock = [(0.0, 0)]
+        for index in range(len(self.cycles)):
+            clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
+        sources.append(pwl("clk", clock))
+        sources.append("XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2")
+        return sources
+
+    def deck(self, saves, control, tmax=0.5):
+        pins = ["clk en we tm a0 a1 a2 a3"]
+        pins.append(" ".join(f"d{b}" for b in range(BITS)))
+        pins.append(" ".join(f"q{b}" for b in range(BITS)) + " vddm 0")
+        lines = [
+            f"* {self.title}",
+            "* Typed out by benches/make_benches.py; edit that script, not this file.",
+            ".include $ROOT/cells/zm_cell.sp",
+            ".include $ROOT/cells/zm_array.sp",
+            ".include $ROOT/cells/zebmar.sp",
+            "",
+            "* SUPPLIES",
+            "Vdd vdd 0 {vdd}",
+            "Vddm vddm 0 {vdd}",
+            "",
+            "* INPUTS",
+            *self.input_sources(),
+            "",
+            "* MACRO",
+            "XM " + pins[0],
+            "+ " + pins[1],
+            "+ " + pins[2] + " zebmar",
+            "",
+            "* LOADS",
+        ]
+        for bit in range(BITS):
+            lines.append(f"XL{bit} q{bit} 0 0 vdd vdd ql{bit} sky130_fd_sc_hd__inv_1")
+        lines += [
+            "",
+            ".options klu",
+            ".save " + " ".join(saves),
+            f".tran 0.02n {self.stop():.3f}n 0 {tmax}n",
+            "",
+            ".control",
+            "run",
+            "let vh = v(vdd)[length(v(vdd)) - 1] / 2",
+            *control,
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
+    def read_check(self):
+        """Every read compared bit by bit after CLK has fallen."""
+        control = ["let bits_wrong = 0"]
+        for index, cycle in enumerate(self.cycles):
+            if cycle.kind != "r":
+                continue
+            at = self.rise(index) + SAMPLE
+            for bit in range(BITS):
+                expected = cycle.data >> bit & 1
+                control.append(f"meas tran s{index}_{bit} find v(q{bit}) at={at:.3f}n")
+                control.append(f"let bits_wrong = bits_wrong + ((s{index}_{bit} gt vh) ne {expected})")
+        control.append('echo "bits_wrong = $&bits_wrong"')
+        return control
+
+
+def sweep(word_of, test_mode=0):
+    cycles = [Cycle("w", a, word_of(a), test_mode) for a in range(WORDS)]
+    cycles += [Cycle("r", a, word_of(a), test_mode) for a in range(WORDS)]
+    cycles += [Cycle("w", a, ~word_of(a), test_mode) for a in range(WORDS)]
+    cycles += [Cycle("r", a, ~word_of(a), test_mode) for a in range(WORDS)]
+    return cycles
+
+
+def function_bench():
+    bench = Bench("Zebmar function: checkerboard and inverse over all 16 words", sweep(checkerboard))
+    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
+    return bench.deck(saves, bench.read_check())
+
+
+def address_bench():
+    bench = Bench("Zebmar function: an address-coded word and its complement at every word",
+                  sweep(address_code))
+    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
+    return bench.deck(saves, bench.read_check())
+
+
+def test_mode_bench(settle_ns):
+    """March-like elements in test mode, inputs moving just after CLK rises."""
+    rows = range(8)
+    cycles = [Cycle("w", a, 0x0000, 1) for a in rows]
+    for a in rows:
+        cycles += [Cycle("r", a, 0x0000, 1), Cycle("w", a, MASK, 1)]
+    cycles += [Cycle("r", a, MASK, 1) for a in rows]
+    cycles += [Cycle("r", 8, 0x0000, 1)]
+    cycles = [Cycle("w", 8, 0x0000, 1)] + cycles
+    bench = Bench("Zebmar test mode: {w0} {r0 w1} {r1} on eight words, inputs late",
+                  cycles, start=settle_ns, late_inputs=True)
+    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
+    return bench.deck(saves, bench.read_check())
+
+
+def access_bench():
+    pattern = CHECKERBOARD
+    cycles = [
+        Cycle("w", 15, pattern), Cycle("w", 0, ~pattern), Cycle("r", 0, ~pattern), Cycle("r", 15, pattern),
+        Cycle("w", 15, ~pattern), Cycle("w", 0, pattern), Cycle("r", 0, pattern), Cycle("r", 15, ~pattern),
+    ]
+    bench = Bench("Zebmar read access: row 15 read with a pattern and its inverse", cycles)
+    measured = [3, 7]
+    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "v(clk)", "v(xm.sae)"]
+    saves += [f"v(xm.bl{b})" for b in range(BITS)] + [f"v(xm.blb{b})" for b in range(BITS)]
+    # ngspice has no two-argument max or min, so both are spelt out
+    control = ["let t_access = 0", "let split = 10"]
+    control += [f"let split{bit} = v(xm.bl{bit}) - v(xm.blb{bit})" for bit in range(BITS)]
+    for index in measured:
+        rise = bench.rise(index)
+        control.append(f"meas tran c{index} when v(clk)=$&vh rise=1 from={rise - 1:.3f}n")
+        control.append(f"meas tran e{index} when v(xm.sae)=$&vh rise=1 from={rise:.3f}n")
+        for bit in range(BITS):
+            edge = "rise" if bench.cycles[index].data >> bit & 1 else "fall"
+            control.append(f"meas tran q{index}_{bit} when v(q{bit})=$&vh {edge}=1 from={rise:.3f}n")
+            control.append(f"let d = q{index}_{bit} - c{index}")
+            control.append("let t_access = (t_access + d + abs(t_access - d)) / 2")
+            control.append(f"meas tran b{index}_{bit} find split{bit} at=e{index}")
+            control.append(f"let d = abs(b{index}_{bit})")
+            control.append("let split = (split + d - abs(split - d)) / 2")
+    control += [
+        "let t_access_ns = t_access * 1e9",
+        'echo "t_access_ns = $&t_access_ns"',
+        'echo "split_v = $&split"',
+    ]
+    control += bench.read_check()
+    return bench.deck(saves, control, tmax=0.1)
+
+
+def energy_bench():
+    """A write that flips every bit, then a read, after two warm-up cycles."""
+    cycles = [Cycle("w", 5, INVERSE), Cycle("r", 5, INVERSE),
+              Cycle("w", 5, CHECKERBOARD), Cycle("r", 5, CHECKERBOARD)]
+    bench = Bench("Zebmar energy: one 16-bit write and one 16-bit read", cycles)
+    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vddm)"]
+    write_from, read_from = bench.change(2), bench.change(3)
+    read_to = read_from + PERIOD
+    control = [
+        "let p = -v(vdd) * i(vddm)",
+        f"meas tran e_write integ p from={write_from:.3f}n to={read_from:.3f}n",
+        f"meas tran e_read integ p from={read_from:.3f}n to={read_to:.3f}n",
+        "let e_write_pj = e_write * 1e12",
+        "let e_read_pj = e_read * 1e12",
+        "let e_avg_pj = (e_write + e_read) / 2 * 1e12",
+        'echo "e_write_pj = $&e_write_pj"',
+        'echo "e_read_pj = $&e_read_pj"',
+        'echo "e_avg_pj = $&e_avg_pj"',
+    ]
+    control += bench.read_check()
+    return bench.deck(saves, control, tmax=0.1)
+
+
+def leakage_bench():
+    """zm_array alone: every row written at once, then held in standby."""
+    lines = [
+        "* Zebmar array standby leakage, wordlines low, bitlines at VDD",
+        "* Typed out by benches/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/cells/zm_cell.sp",
+        ".include $ROOT/cells/zm_array.sp",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* WORDLINES, one pulse that writes every row",
+        "Vwl wl 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)",
+        "",
+        "* BITLINES, a column pattern during the pulse, then VDD",
+    ]
+    currents = ["-i(vdd)"]
+    for column in range(BITS):
+        low, high = ("bl", "blb") if column % 2 == 0 else ("blb", "bl")
+        lines.append(f"V{low}{column} {low}{column} 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 3.5n 0 3.6n {{vdd}})")
+        lines.append(f"V{high}{column} {high}{column} 0 {{vdd}}")
+        currents += [f"-i(vbl{column})", f"-i(vblb{column})"]
+    pins = " ".join(f"bl{c}" for c in range(BITS)) + " " + " ".join(f"blb{c}" for c in range(BITS))
+    lines += [
+        "",
+        "* ARRAY",
+        f"XA {pins}",
+        "+ " + " ".join("wl" for _ in range(WORDS)) + " vdd 0 zm_array",
+        "",
+        ".save i(vdd) " + " ".join(f"i(vbl{c}) i(vblb{c})" for c in range(BITS)),
+        ".tran 0.05n 30n 0 1n",
+        "",
+        ".control",
+        "run",
+        "let total = " + " + ".join(currents[:9]),
+    ]
+    for start in range(9, len(currents), 8):
+        lines.append("let total = total + " + " + ".join(currents[start:start + 8]))
+    lines += [
+        "meas tran i_standby avg total from=20n to=30n",
+        "let i_standby_ua = i_standby * 1e6",
+        'echo "i_standby_ua = $&i_standby_ua"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(folder):
+    decks = {
+        "function.sp": function_bench(),
+        "function_address.sp": address_bench(),
+        "access.sp": access_bench(),
+        "energy.sp": energy_bench(),
+        "tm_function.sp": test_mode_bench(settle_ns=1000.0),
+        "leakage.sp": leakage_bench(),
+    }
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent)

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Types out cells/zebmar.sp, the macro top that joins the blocks."""
+import sys
+from pathlib import Path
+
+from zm_array import CELL_WIDTH, COLUMNS, ROWS, WORDLINE_FF_PER_UM
+
+# Control lines run across the 16 columns in metal1 (PREB, WP, SAE, LE) and
+# the decoder outputs and VWL run along the 16 rows.
+CONTROL_FF = round(WORDLINE_FF_PER_UM * CELL_WIDTH * COLUMNS * 1.2, 2)
+
+
+def netlist():
+    addresses = " ".join(f"A{i}" for i in range(4))
+    data = " ".join(f"D{c}" for c in range(COLUMNS))
+    outputs = " ".join(f"Q{c}" for c in range(COLUMNS))
+    latched_data = " ".join(f"DL{c}" for c in range(COLUMNS))
+    selects = " ".join(f"SEL{r}B" for r in range(ROWS))
+    lines = [
+        "* Typed out by cells/zebmar.py; edit that script, not this file.",
+        f".subckt zebmar CLK EN WE TM {addresses}",
+        f"+ {data}",
+        f"+ {outputs} VDD VSS",
+        "",
+        "* CONTROL",
+        f"XCTRL CLK EN WE TM {addresses} {data}",
+        "+ AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3",
+        f"+ {latched_data}",
+        "+ PREB WLEN WP SAE LE TML TMW VDD VSS zm_ctrl",
+        "",
+        "* ROWS",
+        "XDEC AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 WLEN",
+        f"+ {selects} VDD VSS zm_rowdec",
+        "XVWL TML TMW VWL VDD VSS zm_vwl",
+    ]
+    for row in range(ROWS):
+        lines.append(f"XWL{row} SEL{row}B VWL WL{row} VDD VSS zm_wldrv")
+    lines += [
+        "",
+        "* ARRAY",
+        "XARRAY " + " ".join(f"BL{c}" for c in range(COLUMNS)),
+        "+ " + " ".join(f"BLB{c}" for c in range(COLUMNS)),
+        "+ " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD VSS zm_array",
+        "",
+        "* COLUMNS",
+    ]
+    for column in range(COLUMNS):
+        c = column
+        lines += [
+            f"XPRE{c} BL{c} BLB{c} PREB VDD zm_pre",
+            f"XWD{c} DL{c} WP BL{c} BLB{c} VDD VSS zm_wdrv",
+            f"XSA{c} BL{c} BLB{c} SAE SO{c} SOB{c} VDD VSS zm_sa",
+            f"XDO{c} SO{c} SOB{c} LE Q{c} VDD VSS zm_dout",
+        ]
+    lines += ["", "* CONTROL WIRES"]
+    for net in ("PREB", "WP", "SAE", "LE", "VWL", "WLEN"):
+        lines.append(f"CW{net} {net} VSS {CONTROL_FF}f")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("zebmar.sp")
+    target.write_text(netlist())

@@ -1,0 +1,150 @@
+* GATES
+* Contacted diffusion 0.29 um, uncontacted stack node 0.21 um, as in the layout plan.
+.subckt ctrl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.ends
+
+* series NMOS at twice the unit width, so the pull-down matches the unit inverter
+.subckt ctrl_nand2 A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+.ends
+
+.subckt ctrl_nand3 A B C Y VDD VSS
+XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.265 pd=3.1 ps=2.94 nrd=0.23 nrs=0.17
+XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.265 as=0.265 pd=2.94 ps=2.94 nrd=0.17 nrs=0.17
+XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.265 as=0.365 pd=2.94 ps=3.1 nrd=0.17 nrs=0.23
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+.ends
+
+* series PMOS at twice the unit width
+.subckt ctrl_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.353 as=0.487 pd=3.78 ps=3.94 nrd=0.13 nrs=0.17
+XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=3.78 nrd=0.17 nrs=0.13
+.ends
+
+* Static latch, transparent while G is high (GB low). Q and QB are buffered
+* so the storage node never sees the load.
+.subckt ctrl_latch D G GB Q QB VDD VSS
+XTN D G S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XTP D GB S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XF S SB VDD VSS ctrl_inv
+* weak clocked feedback, off while transparent, so the input never fights it
+XKN1 S GB KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5
+XKN2 KN SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=1.26 ps=1.42 nrd=0.5 nrs=0.69
+XKP1 S G KP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5
+XKP2 KP SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=1.26 ps=1.42 nrd=0.5 nrs=0.69
+XQ SB Q VDD VSS ctrl_inv
+XQB S QB VDD VSS ctrl_inv
+.ends
+
+* CONTROL
+.subckt zm_ctrl CLK EN WE TM A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ PREB WLEN WP SAE LE TML TMW VDD VSS
+
+* clock input
+XCK0 CLK CLKN VDD VSS ctrl_inv
+XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68
+
+* Non-overlap delay. WLEN must rise only after PREB has turned the precharge
+* off, and PREB takes five gates from CLKI.
+XNO1 CLKI NO1 VDD VSS ctrl_inv l=0.3
+XNO2 NO1 NO2 VDD VSS ctrl_inv l=0.3
+XNO3 NO2 NO3 VDD VSS ctrl_inv l=0.3
+XNO4 NO3 NO4 VDD VSS ctrl_inv l=0.3
+XNO5 NO4 NO5 VDD VSS ctrl_inv l=0.3
+XNO6 NO5 CLKA VDD VSS ctrl_inv l=0.3
+
+* Sense delay from CLKA to CLKB: long-channel inverters set about 0.6 ns at
+* tt and 1 ns at ss, which is the time the bitlines get to split before SAE.
+XSD1 CLKA SD1 VDD VSS ctrl_inv l=0.35
+XSD2 SD1 SD2 VDD VSS ctrl_inv l=0.35
+XSD3 SD2 SD3 VDD VSS ctrl_inv l=0.35
+XSD4 SD3 SD4 VDD VSS ctrl_inv l=0.35
+XSD5 SD4 SD5 VDD VSS ctrl_inv l=0.35
+XSD6 SD5 SD6 VDD VSS ctrl_inv l=0.35
+XSD7 SD6 SD7 VDD VSS ctrl_inv
+XSD8 SD7 CLKB VDD VSS ctrl_inv
+
+* HOLD rises with CLK and falls with CLKB, after every wordline and WP are
+* low, so the latched inputs and TMW never move under a live wordline.
+XHO1 CLKI CLKB HOLDB VDD VSS ctrl_nor2
+XHO2 HOLDB HOLD VDD VSS ctrl_inv wn=0.84 wp=1.68
+XHO3 HOLD HOLDB2 VDD VSS ctrl_inv wn=1.68 wp=3.36
+XLG1 HOLDB2 OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36
+XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36
+
+* input latches
+XLEN EN OPEN OPENB ENL ENLB VDD VSS ctrl_latch
+XLWE WE OPEN OPENB WEL WELB VDD VSS ctrl_latch
+XLTM TM OPEN OPENB TML TMLB VDD VSS ctrl_latch
+XLA0 A0 OPEN OPENB AL0 ALB0 VDD VSS ctrl_latch
+XLA1 A1 OPEN OPENB AL1 ALB1 VDD VSS ctrl_latch
+XLA2 A2 OPEN OPENB AL2 ALB2 VDD VSS ctrl_latch
+XLA3 A3 OPEN OPENB AL3 ALB3 VDD VSS ctrl_latch
+XLD0 D0 OPEN OPENB DL0 DLB0 VDD VSS ctrl_latch
+XLD1 D1 OPEN OPENB DL1 DLB1 VDD VSS ctrl_latch
+XLD2 D2 OPEN OPENB DL2 DLB2 VDD VSS ctrl_latch
+XLD3 D3 OPEN OPENB DL3 DLB3 VDD VSS ctrl_latch
+XLD4 D4 OPEN OPENB DL4 DLB4 VDD VSS ctrl_latch
+XLD5 D5 OPEN OPENB DL5 DLB5 VDD VSS ctrl_latch
+XLD6 D6 OPEN OPENB DL6 DLB6 VDD VSS ctrl_latch
+XLD7 D7 OPEN OPENB DL7 DLB7 VDD VSS ctrl_latch
+XLD8 D8 OPEN OPENB DL8 DLB8 VDD VSS ctrl_latch
+XLD9 D9 OPEN OPENB DL9 DLB9 VDD VSS ctrl_latch
+XLD10 D10 OPEN OPENB DL10 DLB10 VDD VSS ctrl_latch
+XLD11 D11 OPEN OPENB DL11 DLB11 VDD VSS ctrl_latch
+XLD12 D12 OPEN OPENB DL12 DLB12 VDD VSS ctrl_latch
+XLD13 D13 OPEN OPENB DL13 DLB13 VDD VSS ctrl_latch
+XLD14 D14 OPEN OPENB DL14 DLB14 VDD VSS ctrl_latch
+XLD15 D15 OPEN OPENB DL15 DLB15 VDD VSS ctrl_latch
+
+* precharge: off while HOLD and EN, drives 48 precharge gates
+XPR1 HOLD ENL PREN VDD VSS ctrl_nand2
+XPR2 PREN PRE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
+XPR3 PRE1 PRE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
+XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4
+
+* Wordline enable. Normal cycles end it at CLKB; test-mode writes hold it
+* until CLKA falls, so the static trip decides the write.
+XWE1 CLKB TMWB ALLOW VDD VSS ctrl_nand2
+XWE3 CLKA ENL ALLOW WLENB VDD VSS ctrl_nand3
+XWE4 WLENB WLEN VDD VSS ctrl_inv wn=1.68 wp=3.36
+
+* write pulse, 16 write drivers
+XWP1 WLEN WEL WPB VDD VSS ctrl_nand2
+XWP2 WPB WP1 VDD VSS ctrl_inv wn=0.84 wp=1.68
+XWP3 WP1 WP2 VDD VSS ctrl_inv wn=1.68 wp=3.36
+XWP4 WP2 WP VDD VSS ctrl_inv wn=4.2 wp=8.4
+
+* sense enable on reads, held until CLKB falls
+XSA1 CLKB ENL WELB SAEB VDD VSS ctrl_nand3
+XSA2 SAEB SA1 VDD VSS ctrl_inv wn=0.84 wp=1.68
+XSA3 SA1 SA2 VDD VSS ctrl_inv wn=1.68 wp=3.36
+XSA4 SA2 SAE VDD VSS ctrl_inv wn=4.2 wp=8.4
+
+* Output latch enable. It opens once the sense amplifier has resolved and
+* closes on CLK falling, about 1 ns before SAE and precharge are released.
+XLE1 SAE SD1E VDD VSS ctrl_inv
+XLE2 SD1E SD2E VDD VSS ctrl_inv
+XLE3 SD2E SD3E VDD VSS ctrl_inv
+XLE4 SD3E SAED VDD VSS ctrl_inv
+XLE5 SAED CLKI LEB VDD VSS ctrl_nand2
+XLE6 LEB LE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
+XLE7 LE1 LE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
+XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4
+
+* test-mode write select
+XTW1 TML WEL ENL TMWB VDD VSS ctrl_nand3
+XTW2 TMWB TMW VDD VSS ctrl_inv wn=0.84 wp=1.68
+.ends

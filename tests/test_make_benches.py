@@ -1,0 +1,74 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import make_benches as mb  # noqa: E402
+
+
+def expected_bits(deck):
+    """(sample time in ns, bit, expected level) from every read check of a deck."""
+    times = dict(re.findall(r"meas tran (s\d+_\d+) find v\(q\d+\) at=([\d.]+)n", deck))
+    found = []
+    for name, level in re.findall(r"\(\((s\d+_\d+) gt vh\) ne (\d)\)", deck):
+        bit = int(name.split("_")[1])
+        found.append((float(times[name]), bit, int(level)))
+    return found
+
+
+def test_checkerboard_words():
+    assert [mb.checkerboard(a) for a in range(4)] == [0x5555, 0xAAAA, 0x5555, 0xAAAA]
+
+
+def test_function_reads_expect_the_written_words():
+    reads = sorted(expected_bits(mb.function_bench()))
+    assert len(reads) == 2 * mb.WORDS * mb.BITS
+    # first read: address 0 holds the checkerboard 0x5555
+    first = {bit: level for _, bit, level in reads[:16]}
+    assert (first[0], first[1], first[15]) == (1, 0, 0)
+    # second pass: address 0 holds the inverse 0xAAAA
+    second = {bit: level for _, bit, level in reads[256:272]}
+    assert (second[0], second[1], second[15]) == (0, 1, 1)
+
+
+def test_samples_fall_after_clock_falls_and_before_next_rise():
+    bench = mb.Bench("t", mb.sweep(mb.checkerboard))
+    for index, cycle in enumerate(bench.cycles):
+        if cycle.kind == "r":
+            sample = bench.rise(index) + mb.SAMPLE
+            assert bench.rise(index) + mb.PERIOD / 2 < sample < bench.rise(index) + mb.PERIOD
+
+
+def test_address_code_is_unique_and_tells_every_address_bit():
+    words = [mb.address_code(a) for a in range(mb.WORDS)]
+    assert len(set(words)) == mb.WORDS
+    # two addresses that differ only in A1, A2 or A3 still get different words
+    for bit in (1, 2, 3):
+        for a in range(mb.WORDS):
+            assert mb.address_code(a) != mb.address_code(a ^ (1 << bit))
+
+
+def test_pwl_moves_only_on_changes_and_in_order():
+    text = mb.pwl("x", [(0.0, 0), (5.0, 0), (9.0, 1), (20.0, 1), (30.0, 0)])
+    assert text.startswith("Vx x_s 0 pwl(0 0")
+    times = [float(t) for t in re.findall(r"([\d.]+)n", text)]
+    assert times == sorted(times)
+    assert "9.000n 0 9.100n {vdd}" in text
+    assert "30.000n {vdd} 30.100n 0" in text
+    assert "5.000n" not in text
+
+
+def test_late_inputs_change_after_the_previous_rise():
+    cycles = [mb.Cycle("w", a, 0) for a in range(3)]
+    bench = mb.Bench("t", cycles, late_inputs=True)
+    assert bench.change(0) == pytest.approx(bench.rise(0) - mb.SETUP)
+    assert bench.rise(0) < bench.change(1) < bench.rise(0) + 1.0
+
+
+def test_access_measures_both_edges_of_every_bit():
+    deck = mb.access_bench()
+    for bit in range(mb.BITS):
+        edges = re.findall(rf"meas tran q\d+_{bit} when v\(q{bit}\)=\$&vh (rise|fall)=1", deck)
+        assert sorted(edges) == ["fall", "rise"]
