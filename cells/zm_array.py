@@ -7,8 +7,8 @@ ROWS = 16
 COLUMNS = 16
 
 # Cell pitch from the layout plan in "Cell sizing" (um)
-CELL_WIDTH = 2.6    # along the wordline
-CELL_HEIGHT = 3.4   # along the bitline
+CELL_WIDTH = 4.5    # along the wordline
+CELL_HEIGHT = 1.6   # along the bitline
 
 # Wire capacitance to ground, area plus fringe plus neighbours (fF per um)
 BITLINE_FF_PER_UM = 0.12    # metal2, both neighbours switching

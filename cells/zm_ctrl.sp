@@ -80,8 +80,7 @@ XSD8 SD7 CLKB VDD VSS ctrl_inv
 * low, so the latched inputs and TMW never move under a live wordline.
 XHO1 CLKI CLKB HOLDB VDD VSS ctrl_nor2
 XHO2 HOLDB HOLD VDD VSS ctrl_inv wn=0.84 wp=1.68
-XHO3 HOLD HOLDB2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XLG1 HOLDB2 OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36
+XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36
 XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36
 
 * input latches

@@ -1,6 +1,10 @@
-* provisional sizes, to be replaced by the sensitivity sizing
 .subckt zm_half BL WL IN OUT VDD VSS
-XPG BL WL OUT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-XPD OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XPU OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* Sizes: Cell sizing, Chosen sizes. Junction areas: Cell sizing, Layout plan (BL, VSS and VDD
+* contacts shared with the mirrored neighbour, the OUT contact shared by XPG and XPD).
+* pass gate: w l = 0.25 um2 bounds the test-mode trip spread
+XPG BL WL OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 nrd=0.3452 nrs=0.3452
+* pull-down: twice the pass gate's W/L for read SNM
+XPD OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 nrd=0.3452 nrs=0.3452
+* pull-up: minimum size, the weakest load keeps the write trip high
+XPU OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nrd=0.6905 nrs=0.6905
 .ends

@@ -1,0 +1,188 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import sensitivity  # noqa: E402
+import zebmar_model  # noqa: E402
+
+
+# MISMATCH SIGMA
+def test_nfet_sigma_matches_the_kit_figures():
+    # 55 mV at minimum size and 12 mV at 0.84 x 0.30 um, geometry factor included
+    assert zebmar_model.threshold_sigma("sky130_fd_pr__nfet_01v8", 0.42, 0.15) == pytest.approx(
+        0.0554, abs=0.001)
+    assert zebmar_model.threshold_sigma("sky130_fd_pr__nfet_01v8", 0.84, 0.30) == pytest.approx(
+        0.0124, abs=0.0003)
+
+
+def test_pfet_sigma_has_no_geometry_factor():
+    assert zebmar_model.threshold_sigma("sky130_fd_pr__pfet_01v8", 0.42, 0.15) == pytest.approx(
+        5.856e-3 / math.sqrt(0.063), rel=1e-9)
+
+
+def test_unknown_device_or_size_is_refused():
+    with pytest.raises(ValueError):
+        zebmar_model.threshold_sigma("sky130_fd_pr__nfet_05v0_nvt", 1.0, 1.0)
+    with pytest.raises(ValueError):
+        zebmar_model.threshold_sigma("sky130_fd_pr__nfet_01v8", 0.0, 0.15)
+
+
+# EQUATIONS
+def test_derivatives_of_a_known_polynomial():
+    def metric(x):
+        return 1.0 + 3.0 * x + 2.0 * x ** 2
+    first, second = zebmar_model.derivatives(metric(0.0), metric(0.01), metric(-0.01), 0.01)
+    assert first == pytest.approx(3.0)
+    assert second == pytest.approx(4.0)
+
+
+def test_linear_metric_gives_the_root_sum_square_sigma():
+    slopes, sigmas = [2.0, -3.0], [0.01, 0.02]
+    plus = [0.5 + a * s for a, s in zip(slopes, sigmas)]
+    minus = [0.5 - a * s for a, s in zip(slopes, sigmas)]
+    mean, sigma = zebmar_model.predict_from_runs(0.5, plus, minus, sigmas)
+    assert mean == pytest.approx(0.5)
+    assert sigma == pytest.approx(math.hypot(0.02, 0.06))
+
+
+def test_curvature_moves_the_mean_only():
+    # y = x^2 with x of sigma 0.1 has mean 0.01 and, to first order, no spread
+    mean, sigma = zebmar_model.predict_from_runs(0.0, [0.01], [0.01], [0.1])
+    assert mean == pytest.approx(0.01)
+    assert sigma == pytest.approx(0.0)
+
+
+def test_model_agrees_with_sampling_a_linear_metric():
+    rng = np.random.default_rng(7)
+    slopes, sigmas = np.array([0.4, -0.5, 0.1]), np.array([0.012, 0.024, 0.023])
+    samples = 0.3 + rng.normal(0.0, sigmas, (200000, 3)) @ slopes
+    mean, sigma = zebmar_model.predict(0.3, slopes, [0, 0, 0], sigmas)
+    assert mean == pytest.approx(samples.mean(), abs=1e-4)
+    assert sigma == pytest.approx(samples.std(), rel=0.01)
+
+
+def test_margin_and_sum_of_cells():
+    assert zebmar_model.margin(0.3, 0.02) == pytest.approx(0.22)
+    assert zebmar_model.sum_of_cells(2e-9, 0.5e-9, 16) == pytest.approx((32e-9, 2e-9))
+
+
+def test_lengths_must_agree():
+    with pytest.raises(ValueError):
+        zebmar_model.predict(0.0, [1.0, 2.0], [0.0], [0.01, 0.01])
+
+
+# SENSITIVITY SCRIPT
+def test_parse_half_reads_the_project_cell():
+    devices = sensitivity.parse_half((ROOT / "cells" / "zm_half.sp").read_text())
+    assert set(devices) == {"XPG", "XPD", "XPU"}
+    assert devices["XPU"][0] == "sky130_fd_pr__pfet_01v8"
+    assert devices["XPG"][1] * devices["XPG"][2] >= 0.25
+
+
+def test_parse_half_refuses_a_missing_device():
+    text = (".subckt zm_half BL WL IN OUT VDD VSS\n"
+            "XPG BL WL OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3\n.ends\n")
+    with pytest.raises(ValueError):
+        sensitivity.parse_half(text)
+    with pytest.raises(ValueError):
+        sensitivity.parse_half("* nothing here\n")
+
+
+def test_pfet_shift_lowers_delvto():
+    thresholds = [("XL", "XPU", "sky130_fd_pr__pfet_01v8", 0.02)]
+    points = sensitivity.shift_points(thresholds)
+    assert len(points) == 3
+    assert all(step == pytest.approx(-0.02) for step in points[1].values())
+    assert all(step == pytest.approx(0.02) for step in points[2].values())
+
+
+BITLINE = np.linspace(1.6, -0.4, 201)
+
+
+def test_write_trip_interpolates_the_flip():
+    low_node = np.where(BITLINE > 0.5, 0.2, 1.6)
+    assert 0.5 <= sensitivity.write_trip(BITLINE, low_node, 1.6, 0) <= 0.51
+
+
+def test_write_trip_ignores_a_slow_finish_of_the_flip():
+    # the node leaves its state at 0.6 V and then creeps near VDD/2 until 0.45 V
+    low_node = np.select([BITLINE > 0.6, BITLINE > 0.45], [0.3, 0.75], 1.6)
+    assert 0.59 <= sensitivity.write_trip(BITLINE, low_node, 1.6, 0) <= 0.61
+
+
+def test_write_trip_refuses_a_wrong_start_and_reports_no_flip():
+    with pytest.raises(ValueError):
+        sensitivity.write_trip(BITLINE, np.full(201, 1.6), 1.6, 0)
+    assert sensitivity.write_trip(BITLINE, np.full(201, 0.2), 1.6, 0) is None
+
+
+def test_write_trip_looks_only_after_the_start():
+    low_node = np.where(BITLINE > 0.5, 0.2, 1.6)
+    low_node[:5] = 1.6
+    assert 0.5 <= sensitivity.write_trip(BITLINE, low_node, 1.6, 10) <= 0.51
+
+
+def synthetic_results(slopes, thresholds, nominal=0.3):
+    """Results of the shifted points for a metric linear in each threshold."""
+    results = [{metric: nominal for metric in sensitivity.METRICS}]
+    for slope, (_, _, _, sigma) in zip(slopes, thresholds):
+        for sign in (1.0, -1.0):
+            results.append({metric: nominal + sign * slope * sigma
+                            for metric in sensitivity.METRICS})
+    return results
+
+
+def test_analyse_gives_the_known_table_and_sigma():
+    thresholds = [("XL", "XPG", "n", 0.01), ("XL", "XPD", "n", 0.02), ("XL", "XPU", "p", 0.03),
+                  ("XR", "XPG", "n", 0.01), ("XR", "XPD", "n", 0.02), ("XR", "XPU", "p", 0.03)]
+    slopes = [1.0, -0.5, 0.0, 0.0, 0.25, 2.0]
+    table, summary = sensitivity.analyse(synthetic_results(slopes, thresholds), thresholds)
+    assert table["snm_q0"] == pytest.approx([0.01, -0.01, 0.0, 0.0, 0.005, 0.06])
+    nominal, mean, sigma = summary["snm_q0"]
+    assert mean == pytest.approx(0.3)
+    assert sigma == pytest.approx(math.sqrt(0.01 ** 2 + 0.01 ** 2 + 0.005 ** 2 + 0.06 ** 2))
+
+
+def test_analyse_refuses_a_write_that_never_flipped():
+    thresholds = [("XL", "XPG", "n", 0.01)]
+    results = synthetic_results([1.0], thresholds)
+    results[1]["wtrip_w0"] = None
+    with pytest.raises(ValueError):
+        sensitivity.analyse(results, thresholds)
+
+
+def test_weak_cell_interpolates_the_50_mv_point():
+    count = len(sensitivity.WEAK_SHIFTS)
+    results = [{"wtrip_w0": 0.6 - 1.0 * shift, "tm_wtrip_w0": 0.3 - 1.0 * shift}
+               for shift in sensitivity.WEAK_SHIFTS]
+    shift, test_trip = sensitivity.weak_cell(results[:count])
+    assert shift == pytest.approx(0.55)
+    assert test_trip == pytest.approx(-0.25)
+
+
+def test_weak_cell_refuses_a_grid_that_misses_50_mv():
+    results = [{"wtrip_w0": 0.9, "tm_wtrip_w0": 0.5} for _ in sensitivity.WEAK_SHIFTS]
+    with pytest.raises(ValueError):
+        sensitivity.weak_cell(results)
+
+
+def test_command_without_inputs_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        sensitivity.main(["--folder", str(tmp_path)])
+    assert stop.value.code != 0
+
+
+def test_command_with_a_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    code = sensitivity.main(["--header", str(header), "--netlist", str(tmp_path / "none.sp"),
+                             "--folder", str(tmp_path)])
+    assert code != 0

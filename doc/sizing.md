@@ -1,0 +1,304 @@
+# Cell sizing
+
+The Zebmar bitcell is a 6T cell built from two mirror-image half cells (`zm_half`), each an access
+NMOS from the bitline to its storage node and an inverter driving that node. `zm_cell` joins them
+as XL (bitline BL, node Q) and XR (bitline BLB, node QB). We sized it by the variability-aware
+method of "Variability-Aware Design of Static Random Access Memory Bit-Cell" (V. Gupta, MASc
+thesis, University of Waterloo, 2008, §3.4.1). Each metric is simulated with each of the six
+thresholds moved by plus and minus one mismatch sigma, and a first-order Taylor model gives its
+mean and sigma. The model picks the sizes and a Monte Carlo run then checks them.
+
+## Chosen sizes
+
+| device | W (um) | L (um) | w l (um2) | threshold sigma (mV) | reason |
+|---|---|---|---|---|---|
+| XPG pass gate | 0.84 | 0.30 | 0.252 | 12.4 | w l of at least 0.25 um2 keeps the test-mode trip spread small, and W/L 2.8 gives the write its strength |
+| XPD pull-down | 0.84 | 0.15 | 0.126 | 24.3 | twice the pass gate's W/L (cell ratio 2) for read SNM, same width as the pass gate, so one straight N strip |
+| XPU pull-up | 0.42 | 0.15 | 0.063 | 23.3 | minimum device, the weakest load that the pass gate must overcome on a write |
+
+All three are `nfet_01v8` or `pfet_01v8`. With these sizes the model puts every row of the
+specification on the cell far inside its limit at every corner, and the Monte Carlo runs agree
+(tables below). No row binds the size, so the choice among passing candidates is explained under
+Candidates.
+
+## Metrics
+
+The definitions follow §2.2 of the thesis.
+
+- Read SNM: both halves with the wordline and their bitline at VDD and the loop open. A DC sweep
+  of the input gives the two transfer curves. `snm_q0` is the side of the largest square in the
+  eye of the state Q = 0 (QB = 1) and `snm_q1` that of Q = 1. Along each 45 degree line the
+  square's diagonal spans the two curves, so the side is their distance along x on that line
+  (`benches/butterfly.py`). A closed eye gives a negative value.
+- Write trip: the wordline is high and the cell holds the opposite value. The bitline on the side
+  holding 1 falls from VDD while the other stays at VDD, and the trip is the bitline voltage at
+  which the cell flips (higher is an easier write). `wtrip_w0` writes 0 into Q (BL falls),
+  `wtrip_w1` writes 1 into Q (BLB falls). The flip is taken where the node that held 0 passes
+  0.35 VDD.
+- Test-mode write trip (`tm_wtrip_*`): the same with the wordline at VDD - VDD/5, the test-mode tap
+  level, from an ideal source.
+- Read current: current out of the precharged bitline on the side holding 0, wordline and both
+  bitlines at VDD.
+- Leakage: current into the cell's VSS with the wordline low and both bitlines at VDD.
+
+The writes are slow transient ramps (20 us from VDD to -0.4 V in the model, 10 us in the Monte
+Carlo bench) from a start set by `.ic`. A DC sweep of the closed cell is not used, because in the
+simulator's HSPICE-compatible mode it repeatedly loses convergence and restarts from a fresh
+operating point, which can put a cell in the wrong state before its trip. At tt, 1.62 V, 27 C a DC
+sweep with a defined start and 0.2 mV steps puts the nominal trip at 612.12 mV, and the ramp
+gives 612.17 mV.
+
+The node that held 0 stays below 0.25 VDD up to the trip at every corner and at both supplies
+(0.27 to 0.48 V in nominal DC sweeps), so 0.35 VDD is passed only after the flip has started.
+A mid-rail level is not used, because some cells linger near VDD/2 for 100 ns or more after the
+trip. At sf, 0 C one sample of the first 20 did so, and a mid-rail crossing put its trip 35 mV
+low.
+
+## Threshold shifts and mismatch sigma
+
+A threshold is shifted with `alter` of the BSIM4 instance parameter `delvto` on the device
+inside the kit subcircuit (for example `@m.xw0.xl.xpg.msky130_fd_pr__nfet_01v8[delvto]`). The
+nominal value, which carries the corner's shift, is read first and the step is added to it. We
+checked that this moves the current as a threshold does. On a 0.5/0.5 nfet at fs with the gate at
+0.8 V, +50 mV of `delvto` took the drain current from 2.31 to 1.155 uA, and a 50 mV lower gate
+voltage gave 1.151 uA. On a 0.42/0.3 pfet in the same run, -50 mV of `delvto` and a 50 mV
+smaller gate drive took 0.813 uA to 0.455 and 0.439 uA.
+
+A positive shift always raises the threshold magnitude (weaker device), so `delvto` rises for an
+NMOS and falls for a PMOS. The mismatch in this kit moves only `delvto`, with
+sigma = A / sqrt(W L). A is 3.356 mV um for `nfet_01v8` and 5.856 mV um for `pfet_01v8`, and the
+`nfet_01v8` sigma is further multiplied by the kit's geometry factor
+(0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999). `model/zebmar_model.py` holds these
+and the equations of §3.4.1 of the thesis:
+
+- mean = y0 + 1/2 sum(y_ii sigma_i^2)
+- sigma^2 = sum((y_i sigma_i)^2)
+
+The derivatives come from central differences at plus and minus sigma_i, so the table below is
+(y(+sigma) - y(-sigma)) / 2 for each threshold.
+
+## Sensitivities
+
+Change of each metric for a one-sigma rise of each threshold. XL holds Q and XR holds QB.
+Made by `signoff sim signoff/zebmar.toml model --corner tt` (the table is `sensitivity.csv` in
+the run folder for 27 C).
+
+tt, 1.62 V, 27 C (the test-mode sizing condition):
+
+| metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
+|---|---|---|---|---|---|---|
+| sigma (mV) | 12.37 | 24.33 | 23.33 | 12.37 | 24.33 | 23.33 |
+| snm_q0 (mV) | +4.96 | -10.23 | +0.01 | 0.00 | +12.29 | -2.16 |
+| snm_q1 (mV) | 0.00 | +12.29 | -2.16 | +4.96 | -10.23 | +0.01 |
+| wtrip_w0 (mV) | -10.66 | -0.11 | +5.11 | -2.02 | +4.23 | +0.01 |
+| wtrip_w1 (mV) | -2.09 | +4.37 | -0.06 | -10.39 | +0.03 | +5.06 |
+| tm_wtrip_w0 (mV) | -10.24 | +0.08 | +5.36 | -1.50 | +3.38 | -0.13 |
+| tm_wtrip_w1 (mV) | -1.92 | +3.42 | +0.01 | -10.52 | -0.01 | +5.37 |
+| iread_q0 (uA) | -2.31 | -1.32 | 0.00 | 0.00 | 0.00 | 0.00 |
+| iread_q1 (uA) | 0.00 | 0.00 | 0.00 | -2.31 | -1.32 | 0.00 |
+| ileak_q0 (nA) | 0.000 | 0.000 | -0.006 | 0.000 | 0.000 | 0.000 |
+| ileak_q1 (nA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.006 |
+
+sf, 1.62 V, 70 C (the weakest read SNM), made by `signoff sim signoff/zebmar.toml model --corner sf`:
+
+| metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
+|---|---|---|---|---|---|---|
+| snm_q0 (mV) | +4.61 | -7.97 | 0.00 | 0.00 | +13.76 | -3.15 |
+| snm_q1 (mV) | 0.00 | +13.76 | -3.15 | +4.61 | -7.97 | 0.00 |
+| wtrip_w0 (mV) | -10.68 | -0.07 | +6.30 | -2.17 | +3.61 | +0.08 |
+| wtrip_w1 (mV) | -2.00 | +3.80 | +0.08 | -10.48 | +0.16 | +6.30 |
+
+fs, 1.62 V, 0 C (the weakest write), made by `python3 model/sensitivity.py --header H --netlist
+cells/zm_half.sp --vdd 1.62 --temp 0 --table`, where H is the `header.spice` of a
+`signoff sim signoff/zebmar.toml model --corner fs` run:
+
+| metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
+|---|---|---|---|---|---|---|
+| snm_q0 (mV) | +5.10 | -11.81 | +0.02 | 0.00 | +11.25 | -1.48 |
+| wtrip_w0 (mV) | -10.59 | +0.08 | +3.83 | -2.08 | +4.77 | -0.04 |
+| wtrip_w1 (mV) | -2.12 | +4.91 | -0.05 | -10.72 | 0.00 | +4.01 |
+| tm_wtrip_w0 (mV) | -10.45 | +0.09 | +4.12 | -1.72 | +4.17 | -0.24 |
+
+What the tables say:
+
+- Read SNM depends on the pull-down holding the 0 node (a weaker one lowers it) and on the
+  opposite inverter's switching point (a weaker pull-down there raises it). The pass gate adds
+  about 5 mV per sigma and the pull-ups almost nothing. The two pull-downs give about 90% of the
+  SNM variance.
+- The write trip depends mostly on the pass gate on the side being pulled low (about -10.6 mV per
+  sigma), then on the pull-up holding the 1 and the opposite pull-down.
+- The two stored values are mirror images, so sigma is the same for both, as §3.4.1 of the thesis
+  argues.
+- Leakage at these conditions is set by the off pull-up, and read current by the pass gate and
+  the pull-down on the 0 side.
+
+## Model at every corner
+
+Model figures at 1.62 V from `signoff sim signoff/zebmar.toml model --corner C` (each run covers
+27 C and 70 C). Each metric is given for the worse stored value or direction, the one with the
+lower mean - 4 sigma (m4s). The read and leakage currents are for one cell.
+
+| corner | T (C) | snm mean (mV) | snm sigma (mV) | snm m4s (mV) | wtrip mean (mV) | wtrip sigma (mV) | wtrip m4s (mV) | tm_wtrip mean (mV) | tm_wtrip sigma (mV) | tm_wtrip m4s (mV) | iread (uA) | ileak (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 346.1 | 16.9 | 278.5 | 611.5 | 12.7 | 560.6 | 292.8 | 12.4 | 243.0 | 127.8 | 0.02 |
+| tt | 70 | 340.1 | 17.1 | 271.7 | 605.7 | 13.1 | 553.4 | 287.3 | 12.4 | 237.6 | 118.2 | 0.22 |
+| ss | 27 | 346.9 | 16.7 | 280.3 | 616.6 | 12.7 | 565.8 | 298.9 | 12.6 | 248.6 | 111.9 | 0.01 |
+| ss | 70 | 342.2 | 17.0 | 274.3 | 610.8 | 13.2 | 558.1 | 293.8 | 12.8 | 242.8 | 103.2 | 0.03 |
+| ff | 27 | 342.9 | 17.1 | 274.6 | 605.6 | 12.8 | 554.5 | 288.9 | 12.2 | 240.1 | 145.2 | 0.16 |
+| ff | 70 | 336.4 | 17.2 | 267.7 | 600.4 | 12.6 | 549.9 | 280.8 | 12.3 | 231.6 | 134.7 | 1.48 |
+| fs | 27 | 380.9 | 17.3 | 311.9 | 541.3 | 12.6 | 490.8 | 222.1 | 12.3 | 173.1 | 114.9 | 0.36 |
+| fs | 70 | 374.4 | 17.3 | 305.3 | 537.7 | 12.9 | 486.0 | 218.1 | 12.3 | 169.0 | 106.3 | 2.69 |
+| sf | 27 | 295.3 | 16.5 | 229.4 | 694.4 | 13.1 | 641.9 | 378.3 | 12.7 | 327.6 | 141.1 | 0.01 |
+| sf | 70 | 290.7 | 16.9 | 223.3 | 687.2 | 13.1 | 634.8 | 369.6 | 12.9 | 318.1 | 130.4 | 0.03 |
+
+At fs, 1.62 V, 0 C (command under Sensitivities) the model gives a write trip of 543.3 mV mean
+and 12.6 mV sigma, so m4s is 492.8 mV, and a test-mode m4s of 177.0 mV. This is the lowest write
+margin of any corner, against the specification's 150 mV and our 190 mV target. The lowest read
+SNM margin is 223.3 mV at sf, 70 C, against 50 mV and our 70 mV target. The test-mode row at tt,
+1.62 V, 27 C has 243.0 mV against 0 mV and our 20 mV target.
+
+The curvature term of the write-trip means is within the scatter of the ramp measurement (about
+1 mV a point), so those means differ from the nominal by up to 2 mV in either direction.
+
+## Weak cell and test mode
+
+The model also raises both pass gates together on a 40 mV grid up to 0.8 V and interpolates the
+shift that brings the normal write trip to 50 mV. At tt, 1.62 V, 27 C that shift is 545 mV, and
+the same cell's test-mode trip is -239 mV, so it cannot be written with the bitline at ground
+(target -20 mV or lower). At the other corners and temperatures the test-mode trip of this weak
+cell lies between -235 and -243 mV.
+
+Lowering the wordline by 324 mV lowers the nominal trip by 318 mV at tt, 27 C (612 to 294 mV),
+so the trip follows the wordline almost one for one. At the trip the pass gate carries the write
+current in saturation with the bitline as its source, so the bitline must fall by nearly the
+whole drop to restore that current. The plan assumed 0.4 to 0.75 times the drop. This is why the
+test-mode row does not bind with a 0.25 um2 pass gate. The weak cell is caught with 219 mV to
+spare, and good cells keep 243 mV above 0 mV at mean - 4 sigma.
+
+## Candidates
+
+Each candidate was a `zm_half` netlist with the sizes below, run through
+`python3 model/sensitivity.py --header H --netlist NETLIST --vdd 1.62 --temp T`, with H the
+header of a `signoff sim signoff/zebmar.toml model` run at that corner. These runs took the trip
+where the flipping node crossed VDD/2, before the change described under Metrics. For the chosen
+cell the two criteria agree within 0.3 mV on every m4s below. All lengths and widths are in um.
+The area is the layout-plan estimate of the next section.
+
+| name | XPG W/L | XPD W/L | XPU W/L | tm m4s, tt 27 C (mV) | tm m4s, fs 0 C (mV) | wtrip m4s, fs 0 C (mV) | snm m4s, sf 70 C (mV) | iread, tt 27 C (uA) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 0.5/0.5 | 1.0/0.15 | 0.42/0.3 | 171.4 | 106.4 | 412.5 | 349.7 | 68.9 | 9.35 |
+| B | 0.42/0.6 | 0.42/0.15 | 0.42/0.15 | -64.7 | -136.7 | 203.4 | 226.3 | 44.0 | 6.90 |
+| C | 0.5/0.5 | 0.64/0.15 | 0.42/0.15 | 34.9 | -39.0 | 294.0 | 292.3 | 61.7 | 7.33 |
+| D (chosen) | 0.84/0.3 | 0.84/0.15 | 0.42/0.15 | 243.0 | 177.0 | 492.6 | 223.4 | 127.9 | 7.16 |
+| E | 0.5/0.5 | 0.42/0.15 | 0.42/0.3 | 204.0 | 138.4 | 463.9 | 155.1 | 53.6 | 7.39 |
+| H | 0.6/0.42 | 0.6/0.15 | 0.42/0.15 | 142.1 | 73.5 | 406.6 | 228.6 | 76.6 | 6.87 |
+| I | 0.5/0.5 | 0.5/0.15 | 0.42/0.15 | 43.0 | -28.9 | 312.6 | 232.3 | 56.8 | 6.82 |
+| K | 1.0/0.25 | 1.0/0.15 | 0.42/0.15 | 257.1 | 189.1 | 499.8 | 222.7 | 160.1 | 7.43 |
+| N | 0.72/0.35 | 0.72/0.15 | 0.42/0.15 | 210.9 | 143.0 | 466.2 | 225.2 | 102.6 | 6.98 |
+
+A was the first-cut cell. We chose as follows:
+
+- B misses the test-mode row, because its 0.42/0.6 pass gate is too weak against a minimum
+  pull-up.
+- C and I meet every row, but their test-mode margin is negative at fs, 0 C. Dies come from every
+  process corner, so a screen that rejects good cells from a slow-NMOS die loses yield. We require
+  a test-mode m4s of at least 20 mV at fs, 0 C too.
+- Of the rest, H is the smallest, with D 4% larger, which is well inside the accuracy of the area
+  estimate. D has 1.7 times H's read current, more than twice its test-mode margin at fs, 0 C and
+  a smaller SNM sigma (16.9 against 23.9 mV at tt, 27 C), so we took D. Its cell ratio is 2 and
+  its pull-up has the pass gate's W/L.
+- Leakage barely depends on the choice. At ff, 1.98 V, 70 C, D, H, K and N all gave 1.98 nA a
+  cell nominal (2.07 nA mean, 0.64 nA sigma), which is 0.53 uA for the 256 cells.
+
+At 1.98 V the model gives snm m4s of 225.3 mV (sf, 70 C) and 324.4 mV (fs, 70 C) and wtrip m4s
+of 697.5 mV (fs, 70 C), so the high supply is no worse than the rows' 1.62 V.
+
+## Monte Carlo against the model
+
+`benches/cell_mc.sp` runs one mismatch sample a run: the butterfly of two `zm_half` instances and
+both write ramps on one `zm_cell`. The 200-sample run was
+`taskset -c 0,1 signoff sim signoff/zebmar.toml cell_mc --corner tt --samples 200`, and the
+20-sample runs used `--corner fs --samples 20` and `--corner sf --samples 20`. All values are in mV.
+
+| corner, condition | samples | MC mean, q0 / q1 | MC sigma, q0 / q1 | model mean | model sigma | sigma error |
+|---|---|---|---|---|---|---|
+| tt, 70 C, read SNM | 200 | 340.8 / 339.9 | 17.52 / 17.20 | 340.1 | 17.11 | -2.3% / -0.5% |
+| tt, 0 C, write | 200 | 614.5 / 614.6 | 12.48 / 12.79 | 615.3 / 613.1 | 12.58 / 12.66 | +0.8% / -1.0% |
+| tt, 70 C, write | 200 | 606.9 / 607.0 | 12.72 / 13.12 | 605.7 / 606.3 | 13.08 / 13.12 | +2.8% / 0.0% |
+| fs, 70 C, read SNM | 20 | 377.0 / 368.8 | 24.32 / 24.61 | 374.4 | 17.28 | -29% / -30% |
+| fs, 0 C, write | 20 | 545.4 / 546.2 | 12.67 / 16.89 | 544.8 / 543.3 | 12.40 / 12.64 | |
+| sf, 70 C, read SNM | 20 | 293.9 / 286.1 | 23.02 / 24.48 | 290.7 | 16.86 | -27% / -31% |
+| sf, 70 C, write | 20 | 689.0 / 689.8 | 12.76 / 16.69 | 687.2 / 687.2 | 13.10 / 12.97 | |
+
+For writes, q0 / q1 stands for w0 / w1. The model's tt, 0 C write figures come from
+`python3 model/sensitivity.py --header H --netlist cells/zm_half.sp --vdd 1.62 --temp 0` with the
+tt header. Mean - 4 sigma of the 200-sample run is 270.7 mV for read SNM and 554.5 mV for the
+write trip (tt, 70 C, writing 1).
+
+The 20-sample runs use seeds 1 to 20. These same seeds give 23.7 and 24.7 mV of SNM sigma at tt,
+against 17.5 and 17.2 mV over 200 seeds, so their sigma carries that sampling error and does not
+measure the model. To check the model sample by sample we read each device's `delvto` from the
+run for these seeds and applied the model's slopes to it:
+
+- SNM at tt, 70 C: the prediction matched each of the first 20 samples within 3 mV, most within
+  0.5 mV. Over the draws of seeds 1 to 200 the predicted sigma is 17.6 and 17.2 mV.
+- Write trip at sf, 0 C: every sample within 1.8 mV, with the sf, 70 C slopes. The draws of these
+  20 seeds alone predict 12.9 and 16.7 mV of sigma, against 12.5 and 16.2 mV measured.
+
+The specification's agreement row compares the 200-sample runs at every corner, which CI makes.
+
+## Layout plan
+
+The cell is planned under ordinary logic rules with the two halves mirror images and every gate
+horizontal. Each half has a vertical N strip (pass gate over pull-down, 0.84 um wide) and a
+vertical P strip (pull-up, 0.42 um wide), with the P strips of both halves in one n-well at the
+cell's center. The bitline contact, the VSS contact and the VDD contact sit at the cell's top and
+bottom edges and are shared with the mirrored neighbour. The Q contact between the pass gate and
+the pull-down is shared by those two devices.
+
+Width along the wordline, one half (the other is its mirror image):
+
+| item | um |
+|---|---|
+| half of the N diffusion spacing to the next column | 0.135 |
+| N strip | 0.84 |
+| N diffusion to n-well, n-well over P diffusion, gate contact | 0.70 |
+| P strip | 0.42 |
+| half of the P diffusion spacing at the center | 0.135 |
+| half cell | 2.23 |
+
+Height along the bitline:
+
+| item | um |
+|---|---|
+| half of the shared bitline contact | 0.145 |
+| pass-gate length | 0.30 |
+| Q contact, and the P strip's end spaced from the wordline poly | 0.365 |
+| pull-down length | 0.15 |
+| half of the shared VSS contact | 0.145 |
+| rails and cross-coupling contacts | 0.50 |
+| cell | 1.6 |
+
+The estimate is 4.5 um along the wordline by 1.6 um along the bitline (7.2 um2). Junction areas
+follow the same plan, with a contacted diffusion 0.29 um long beside the gate:
+
+| device | drain | source |
+|---|---|---|
+| XPG | bitline contact shared with the neighbour: ad = 0.29 W / 2 = 0.1218 um2, pd = W + 0.29 = 1.13 um | Q contact shared with XPD: as = 0.1218 um2, ps = 1.13 um |
+| XPD | Q contact shared with XPG: ad = 0.1218 um2, pd = 1.13 um | VSS contact shared with the neighbour: as = 0.1218 um2, ps = 1.13 um |
+| XPU | Q contact: ad = 0.29 W = 0.1218 um2, pd = 2 W + 0.58 = 1.42 um | VDD contact shared with the neighbour: as = 0.0609 um2, ps = 0.71 um |
+
+nrd and nrs are 0.29 / W in every case. For the array's wire loads this gives 4.5 um of wordline
+and 1.6 um of bitline a cell.
+
+## Benches
+
+| bench | circuit | prints |
+|---|---|---|
+| cell_mc | two `zm_half` (butterfly) and one `zm_cell` (write ramps), one mismatch sample a run | `snm_q0`, `snm_q1` (from `benches/butterfly.py`), `wtrip_w0`, `wtrip_w1`, all in V |
+| model | command `python3 model/sensitivity.py`, 13 shifted points and a 21-point weak-cell grid at the corner | nominal, mean and sigma of every metric (`snm_q0_sigma`, `wtrip_w0_mean`, `iread_q0_mean_ua`, `ileak_q0_sigma_na` and so on), m4s of each and of the worse of each pair (`snm_m4s`, `wtrip_m4s`, `tm_wtrip_m4s`), `weak_pg_shift`, `weak_tm_wtrip` and `weak_tm_margin` |
+
+Besides the specification's rows, two of our own hold the model to the test-mode row at tt,
+1.62 V, 27 C: `tm_wtrip_m4s` must stay above 0 V, and `weak_tm_margin` (the negated test-mode
+trip of the weak cell) must stay above 0 V. A model run takes about 30 s of CPU at each corner
+and temperature. A `cell_mc` run takes about 0.8 s.

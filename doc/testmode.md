@@ -1,0 +1,180 @@
+# Test-mode wordline supply
+
+Every wordline driver (`zm_wldrv`) sources its wordline from the VWL rail, and `zm_vwl` sets that
+rail. In normal operation VWL is VDD through a PMOS header. With TM high a stack of five
+diode-connected PMOS makes a tap VDD/5 below VDD, and on test-mode write cycles (TMW high) the
+rail is switched from the header to that tap. The wordline then rises only to the tap, so the
+pass gates are weaker by about 0.3 V and cells with a weak write fail to flip.
+
+| block | port | function |
+|---|---|---|
+| zm_vwl | TM | latched test-mode pin (TML), turns the stack on |
+| | TMW | test-mode write (TML, latched WE and latched EN), puts the tap on VWL |
+| | VWL | wordline supply rail to the 16 drivers |
+| | VDD, VSS | supplies |
+| zm_wldrv | SELB | row select from the decoder, active low |
+| | VWL | pull-up source |
+| | WL | wordline, 16 cells (32 pass gates) and wire |
+| | VDD, VSS | n-well and p-substrate, pull-down source |
+
+## Normal operation
+
+While TMW is low the header (16 um) holds VWL at VDD. The tap switch and the header are driven
+by two cross-coupled NAND gates, so the switch closes only after the header gate is high and the
+header opens only after the switch gate is high. An overlap would dump VDD charge onto the tap.
+
+The driver is a 4 um / 2 um inverter whose PMOS source is VWL and whose n-well is VDD. A full
+row edge draws 76 to 126 fC from the rail, which dips by 94 to 145 mV during the edge, and the
+wordline still ends at VDD. The figures below come from
+`signoff sim signoff/zebmar.toml tm_supply` at each corner's own supply and temperature.
+
+| corner | SELB to WL, 50% (ns) | rail dip on a read edge (mV) | row charge (fC) | VDD - VWL after a test-mode write (mV) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.093 | 122 | 83 | 0.05 |
+| ss, 1.62 V, 0 C | 0.139 | 94 | 79 | 0.03 |
+| ff, 1.98 V, 70 C | 0.072 | 143 | 126 | 0.27 |
+| fs, 1.62 V, 0 C | 0.100 | 100 | 76 | 0.34 |
+| sf, 1.98 V, 70 C | 0.091 | 145 | 96 | 0.003 |
+
+The last column is read 0.19 us after TMW falls. Reads and normal writes therefore see the full
+wordline (rows `wordline_delay` and `vwl_normal_level`).
+
+## Test mode
+
+### Stack
+
+The stack is five `pfet_01v8_lvt` diodes (W 162 um in 54 fingers of 3 um, L 0.35 um) from VDD to
+an NMOS foot switch (W 20 um) gated by TM. Each PMOS sits in its own n-well tied to its source,
+so all five carry the same current at the same gate voltage, and the tap under the top device is
+(VDD - V(FOOT))/5 below VDD at every corner. Each diode has only 0.32 to 0.40 V across it, so it
+runs in weak inversion and the current varies over two decades with process and temperature.
+
+- We use lvt devices, because a standard-threshold PMOS carries orders of magnitude less
+  current at 0.32 V.
+- Fingers are 3 um wide. A one-device check at ss showed that the kit's bins for W of 5 um and
+  above give about half the current per um.
+- w l is 57 um2 per device. The tap's mismatch sigma is 1.1 mV (`wl_drop` of tm_mc below).
+
+The current is lowest cold at 1.62 V. There the kit's sf section (slow PMOS) gives less than its
+ss section, so sf at 1.62 V, 0 C is the sizing case, although the plan names ss. The first stack
+(W 66 um) gave 2.2 uA at ss but 0.82 uA at sf, with a settling time of 1.8 us and a recovery of
+0.41 us, which broke the datasheet times below. The stack was widened to 162 um. The figures come
+from `signoff sim signoff/zebmar.toml tm_supply` (rows at 1.62 V, 0 C).
+
+| process at 1.62 V, 0 C | stack current (uA) | tap drop (V) | settling (us) | recovery (us) |
+|---|---|---|---|---|
+| tt | 33.1 | 0.3237 | 0.059 | 0.014 |
+| ss | 5.28 | 0.3240 | 0.307 | 0.068 |
+| ff | 135 | 0.3231 | 0.018 | 0.005 |
+| fs | 217 | 0.3220 | 0.014 | 0.004 |
+| sf | 2.01 | 0.3240 | 0.740 | 0.164 |
+
+The largest current is 0.78 mA at fs, 1.98 V, 70 C
+(`signoff sim signoff/zebmar.toml tm_supply --corner fs --at vdd=1.98 --at temp=70`), where the
+foot's own drop lowers the tap drop to 0.388 V.
+
+### Reservoir and droop
+
+The tap carries ten NMOS gate capacitors (W 20 um, L 4 um), 800 um2 of thin oxide or about 6 pF.
+The 4 um channels keep their own RC near an estimated 50 ps, so the charge is available within
+a wordline edge. Each test-mode write takes charge from the tap twice.
+
+- When TMW rises, the VWL rail (16 driver sources, header, switch and wire) is switched from VDD
+  onto the tap and lifts it by 2.2 to 3.1 mV.
+- When the wordline rises, the row (32 pass gates and wire) is charged from the tap, which droops
+  by 7.5 to 10.4 mV at the five corners (row `tm_tap_droop`, at most 20 mV).
+
+### Settling time and write rate
+
+Settling is the time from TM rising until the tap is within 2 mV of its final level. Recovery is
+the time from a test-mode wordline rising until the tap is back within 2 mV of its level before
+the write. The worst case of both is sf at 1.62 V, 0 C (table above). With a factor of 3 the
+datasheet gives:
+
+| datasheet figure | value | worst simulated | factor |
+|---|---|---|---|
+| wait after TM rises before the first test-mode write | 3 us | 0.74 us | 4.1 |
+| test-mode write period | at least 0.6 us (1.67 MHz) | 0.164 us | 3.7 |
+
+The rows `tm_settle` (at most 1 us) and `tm_recover` (at most 0.2 us) hold these factors at
+1.62 V, 0 C for every process.
+
+### Standby
+
+The stack draws current whenever TM is high (2 uA to 0.8 mA), whatever EN and CLK do, because the
+foot switch follows the latched TM alone. All standby figures of the macro assume TM low. With TM low the foot
+is off and the stack leaks only through it. After TM rises the tester must wait the settling time
+above before the first test-mode write. Reads in test mode keep the full wordline, because TMW
+includes the latched WE.
+
+### Wordline level
+
+`tm_level` is a row slice: `zm_ctrl`, `zm_rowdec`, `zm_vwl`, 16 drivers, one row of 16 cells with
+their precharge and write drivers, and a 32-pass-gate load on each other wordline. TM rises from
+0, the bench waits 3 us, then makes 15 writes at 0.6 us with the data inverted each time, holds EN
+low for two cycles (1.2 us) with TM still high, and measures the 16th write. `wl_drop` is VDD
+minus the wordline when CLK falls at the end of that write. The figures come from
+`signoff sim signoff/zebmar.toml tm_level`, and the last two from
+`--corner sf --at vdd=1.62 --at temp=0` and `--corner ss --at vdd=1.98 --at temp=70`.
+
+| corner | wl_drop (V) |
+|---|---|
+| tt, 1.8 V, 27 C | 0.3590 |
+| ss, 1.62 V, 0 C | 0.3240 |
+| ff, 1.98 V, 70 C | 0.3899 |
+| fs, 1.62 V, 0 C | 0.3221 |
+| sf, 1.98 V, 70 C | 0.3953 |
+| sf, 1.62 V, 0 C | 0.3245 |
+| ss, 1.98 V, 70 C | 0.3947 |
+
+Every value lies inside the 0.30 to 0.40 V target and the specification's 0.25 to 0.45 V.
+
+## Test-mode write trip
+
+`tm_mc` holds `zm_cell` on a `zm_wldrv` whose VWL comes from `zm_vwl` with TM and TMW tied high,
+so the operating point is the settled tap with the stack's own mismatch. The trip follows the
+normal definition: with the cell holding the opposite value, the bitline on the side holding 1
+falls from VDD and the trip is that bitline's voltage when Q crosses QB. The bitlines ramp in a
+transient (4 us over 2 V), because a DC sweep here restarts every point from the nodeset and loses
+the cell's state. On the first cell sizes, ramps of 2, 4 and 8 us agreed within 2.5 mV. The ramp
+runs on to -0.4 V, so a cell that will not write at 0 V still gives a figure.
+
+`signoff sim signoff/zebmar.toml tm_mc --corner tt --at vdd=1.62` (200 samples):
+
+| figure | mean (V) | sigma (mV) | mean - 4 sigma (V) |
+|---|---|---|---|
+| wtrip_w0 | 0.2944 | 13.3 | 0.241 |
+| wtrip_w1 | 0.2937 | 12.0 | 0.245 |
+
+The specification needs more than 0 and the plan's target is 20 mV.
+
+## Screen
+
+`tm_screen` is a column slice at tt, 1.62 V: `zm_ctrl`, `zm_rowdec`, `zm_vwl` and 16 drivers,
+one column of `zm_pre`, `zm_wdrv` and `zm_sa` on a bitline pair with 16 rows, and precharge and
+write drivers on the other 15 columns so that PREB and WP see their full load. Rows 1 and 2 carry
+15 more cells each for their full wordline load.
+
+- The weak cell (row 1) is two `zm_half` with a DC source in series with each pass gate's gate,
+  which raises both thresholds by `dv_weak`.
+- The good cell (row 2) is built the same way with `dv_good`.
+- A bisection in the deck (11 steps over 0 to 1 V) sets `dv_weak` so that a copy of the weak cell
+  has a normal write trip of 50 mV, and `dv_good` so that a copy of the good cell has a test-mode
+  trip equal to the lower mean - 4 sigma above (0.2411 V). A defect at either end of the range
+  stops the run.
+
+The sequence runs twice, once for each direction: a normal write of the weak cell, TM up, a 3 us
+wait, then test-mode writes at 0.6 us of the weak cell to the opposite value, of the good cell to
+both values, and of the weak cell again. `signoff sim signoff/zebmar.toml tm_screen --corner tt
+--at vdd=1.62` gives:
+
+| figure | value | limit |
+|---|---|---|
+| dv_weak | 0.581 V | |
+| dv_good | 0.056 V | |
+| weak_flips (test-mode writes that took in the weak cell, of 4) | 0 | 0 |
+| good_fails (test-mode writes that did not take in the good cell, of 4) | 0 | 0 |
+| weak_normal_fails (normal writes that did not take in the weak cell, of 2) | 0 | 0 |
+
+The value of 0.2411 V is typed into the deck and must follow the tm_mc run whenever `zm_half`
+changes.
