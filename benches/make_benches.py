@@ -27,12 +27,13 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, enable=1):
+    def __init__(self, kind, address=0, data=0, test_mode=0, enable=1, gap=0.0):
         self.kind = kind          # "w", "r" or "idle"
         self.address = address
         self.data = data & MASK
         self.test_mode = test_mode
         self.enable = enable if kind != "idle" else 0
+        self.gap = gap            # ns of extra CLK-low time before this cycle
 
 
 def pwl(name, points, high="{vdd}"):
@@ -60,7 +61,8 @@ class Bench:
         self.lines = []
 
     def rise(self, index):
-        return self.start + FIRST_EDGE + index * PERIOD
+        gaps = sum(cycle.gap for cycle in self.cycles[:index + 1])
+        return self.start + FIRST_EDGE + index * PERIOD + gaps
 
     def change(self, index):
         # Late inputs move just after the previous CLK rise, while the latches
@@ -172,19 +174,24 @@ def address_bench():
     return bench.deck(saves, bench.read_check())
 
 
-def test_mode_bench(settle_ns):
-    """March-like elements in test mode, inputs moving just after CLK rises."""
-    rows = range(8)
-    cycles = [Cycle("w", a, 0x0000, 1) for a in rows]
+def test_mode_bench(write_period_ns):
+    """{w0} {r0 w1} {r1} in test mode, inputs moving just after CLK rises.
+
+    TM is high from the operating point, so the tap starts settled. Test-mode
+    writes keep the datasheet's write period, and reads run at the full rate.
+    """
+    rows = range(4)
+    spare = 4
+    gap = write_period_ns - PERIOD
+    cycles = [Cycle("w", a, 0x0000, 1, gap=gap) for a in (*rows, spare)]
     for a in rows:
-        cycles += [Cycle("r", a, 0x0000, 1), Cycle("w", a, MASK, 1)]
+        cycles += [Cycle("r", a, 0x0000, 1), Cycle("w", a, MASK, 1, gap=gap)]
     cycles += [Cycle("r", a, MASK, 1) for a in rows]
-    cycles += [Cycle("r", 8, 0x0000, 1)]
-    cycles = [Cycle("w", 8, 0x0000, 1)] + cycles
-    bench = Bench("Zebmar test mode: {w0} {r0 w1} {r1} on eight words, inputs late",
-                  cycles, start=settle_ns, late_inputs=True)
+    cycles += [Cycle("r", spare, 0x0000, 1)]
+    cycles[0].gap = 0.0
+    bench = Bench("Zebmar test mode: {w0} {r0 w1} {r1} on four words, inputs late", cycles, late_inputs=True)
     saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
-    return bench.deck(saves, bench.read_check())
+    return bench.deck(saves, bench.read_check(), tmax=1.0)
 
 
 def access_bench():
@@ -299,7 +306,7 @@ def main(folder):
         "function_address.sp": address_bench(),
         "access.sp": access_bench(),
         "energy.sp": energy_bench(),
-        "tm_function.sp": test_mode_bench(settle_ns=1000.0),
+        "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "leakage.sp": leakage_bench(),
     }
     for name, text in decks.items():

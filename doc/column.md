@@ -1,0 +1,164 @@
+# Column periphery and row decoder
+
+Every column of the macro has its own precharge (`zm_pre`), write driver (`zm_wdrv`), sense amplifier
+(`zm_sa`) and output latch (`zm_dout`) on its bitline pair. One static NAND decoder (`zm_rowdec`)
+selects the row. All devices are `nfet_01v8` and `pfet_01v8` with junction areas from the layout plan,
+and every gate is built from our own transistors.
+
+## Blocks
+
+| block | ports | function |
+|---|---|---|
+| zm_pre | BL BLB PREB VDD | two precharge PMOS and an equaliser, on while PREB is low |
+| zm_wdrv | D WP BL BLB VDD VSS | two tristate inverters, BL driven to D and BLB to not D while WP is high, high impedance otherwise |
+| zm_sa | BL BLB SAE SO SOB VDD VSS | PMOS isolation, cross-coupled latch with an NMOS foot, NAND output gates |
+| zm_dout | SO SOB LE Q VDD VSS | differential latch, transparent while LE is high, and the Q driver |
+| zm_rowdec | A0..A3 A0B..A3B WLEN SEL0B..SEL15B VDD VSS | two 2-to-4 predecoders (A1 A0 and A3 A2) and a NAND3 per row with WLEN |
+
+SELnB is low only for row n = 8 A3 + 4 A2 + 2 A1 + A0 while WLEN is high. SO is high when BL was
+higher than BLB at SAE, which is a read of Q = 1, and Q follows SO.
+
+## Sizes
+
+All lengths are 0.15 um unless given.
+
+| block | devices | W (um) | reason |
+|---|---|---|---|
+| zm_pre | precharge PMOS, two | 0.8 | a fully discharged pair is back within 50 mV of VDD in 0.47 ns at ss (2 ns allowed) |
+| zm_pre | equaliser PMOS | 0.42 | only trims the last few mV between the lines |
+| zm_wdrv | pull-down stacks, two NMOS each | 3 | low bitline at 10% of VDD 0.18 ns after WP at ss (0.3 ns allowed) |
+| zm_wdrv | pull-up stacks, two PMOS each | 1 | only hold the far line, which starts precharged |
+| zm_wdrv | D and WP inverters | 0.5 / 1 | each loads two stack gates |
+| zm_sa | isolation PMOS | 1 | latch nodes follow the bitlines within tens of ps |
+| zm_sa | latch NMOS pair, l 0.3 | 2 | sets the offset, sigma 10.7 mV at tt |
+| zm_sa | latch PMOS pair, l 0.3 | 1 | starts off and only restores the winning node |
+| zm_sa | foot NMOS | 2 | twice the W/L of a pair device |
+| zm_sa | output NAND gates | 0.5 N / 0.42 P | small, because their mismatch and kick reach the latch nodes |
+| zm_dout | input tristate inverters | 0.5 N / 1 P | both sense outputs see the same load |
+| zm_dout | keepers | 0.42 | off while the inputs write the pair |
+| zm_dout | Q driver | 1 N / 2 P | kit inv_1 and 10 fF of wire, LE to Q within 0.36 ns at ss |
+| zm_rowdec | predecode NAND2 | 1 | drives one inverter |
+| zm_rowdec | predecode inverter | 1 N / 2 P | drives four row NANDs |
+| zm_rowdec | row NAND3, NMOS stack | 1.5 | SELnB falls 64 ps after WLEN at ss |
+| zm_rowdec | row NAND3, PMOS | 1 | only ends the wordline pulse |
+
+## Operation
+
+A read starts with PREB rising. The selected wordline pulls one bitline down, and the isolation PMOS
+pass both lines to the latch nodes S and SB. With the cell sizes of the cell sizing note the lines are
+at full swing well before SAE. SAE rising turns the isolation off and the foot on, and the latch
+resolves. The output gates are NAND(SB, SAE) and NAND(S, SAE), so SO and SOB are both high while SAE
+is low, both can dip as SAE rises, and the losing side stays low once the latch has decided.
+
+LE should rise only after the latch has decided, at least the sense delay below after SAE, or Q
+glitches before it settles. LE falls first at the end of the cycle. When SAE falls later, SO and SOB
+both return high, so the output latch must be closed by then, and the control block orders the edges
+that way. Q then holds until the next read, through write cycles as well.
+
+A write drives BL to D and BLB to not D while WP is high. The WP device of each stack sits next to the
+bitline, so the stack's inner node is already at the rail when WP rises. The wordline and WP rise
+together, so the cell reads onto the far line before it flips. The far line dips to 0.98 V at ss
+before the pull-up and the flip restore it, and the cell still flips within 0.25 ns of WP.
+
+The decoder takes true and complement addresses. WLEN arrives last and drives the NMOS next to the
+output of each row NAND. If the address moves while WLEN is high, the new row selects 0.22 ns and the
+old row deselects 0.28 ns after the address at ss, so two wordlines overlap for about 60 ps. The
+control block latches the address for the whole CLK-high phase to avoid this.
+
+## Loads on the control signals
+
+Gate width that each control signal sees, in um of channel width at l 0.15.
+
+| signal | per column | whole macro |
+|---|---|---|
+| PREB | 2.0 (PMOS) | 32 |
+| WP | 7.5 | 120 |
+| SAE | 5.8 | 93 |
+| LE | 3.3 | 53 |
+| D (each bit) | 5.5 | |
+| WLEN | | 40 |
+| A0..A3 and A0B..A3B, each | | 4 |
+
+## Measured delays
+
+The column figures come from a transient of one column: `zm_pre`, 16 `zm_cell` with 0.35 fF of wire
+a cell on each bitline, `zm_wdrv`, `zm_sa` and `zm_dout`, with Q loaded by a kit inv_1 and 10 fF. The
+control inputs come through kit buffers (buf_8), each loaded with an estimate of the other 15
+columns. The wordline comes from an inverter of the wordline driver's size loaded with 30 fF. The deck
+writes 1, reads it, writes 0 and reads it, and it was run with `ngspice -b` at each corner. That
+deck is a scratch deck and is not kept in the repository. Times are from the 50% point of the control
+edge.
+
+| figure | tt | ss | fs | ff | sf |
+|---|---|---|---|---|---|
+| precharge, both lines from 0 V to VDD - 50 mV (ns) | 0.26 | 0.47 | 0.29 | 0.14 | 0.24 |
+| precharge after a write, to VDD - 50 mV (ns) | 0.51 | 0.69 | 0.53 | 0.43 | 0.51 |
+| WP to the low bitline at 10% of VDD (ns) | 0.12 | 0.18 | 0.15 | 0.09 | 0.09 |
+| WP to cell flip, write 1 / write 0 (ns) | 0.17 / 0.13 | 0.25 / 0.19 | 0.21 / 0.17 | 0.13 / 0.10 | 0.14 / 0.10 |
+| far bitline minimum during a write (V) | 1.25 | 0.98 | 1.16 | 1.35 | 1.36 |
+| wordline to a 100 mV split (ns) | 0.05 | 0.09 | 0.08 | 0.03 | 0.03 |
+| split at SAE, 1 ns after the wordline (V) | 1.84 | 1.69 | 1.67 | 2.03 | 2.02 |
+| LE to Q, rising / falling (ns) | 0.16 / 0.22 | 0.24 / 0.35 | 0.20 / 0.28 | 0.12 / 0.17 | 0.14 / 0.19 |
+
+The split exceeds VDD because the wordline and PREB edges couple both lines a few tens of mV beyond
+the rails. Q held its value through the following write at every corner.
+
+The decoder figures come from a scratch deck of `zm_rowdec` driven through kit buffers, with each SELnB
+loading an inverter of 2 um PMOS and 1 um NMOS and 30 fF, run with `ngspice -b`. It steps through all
+16 addresses with a WLEN pulse each, and every SELnB was checked at each pulse. No row was wrong at
+any corner.
+
+| figure (ns) | tt | ss | fs | ff | sf |
+|---|---|---|---|---|---|
+| WLEN rising to SELnB falling, worst row | 0.043 | 0.064 | 0.056 | 0.033 | 0.035 |
+| WLEN falling to SELnB rising, worst row | 0.063 | 0.094 | 0.071 | 0.050 | 0.060 |
+| address to new row selected, WLEN high | 0.16 | 0.22 | 0.19 | 0.13 | 0.14 |
+
+At the slow corner with 1.5 V the same decks gave 0.23 ns from WP to the low bitline, 0.49 ns from LE
+to Q and 0.083 ns from WLEN to SELnB, with every row decoded and both writes and reads correct.
+
+Against the read access budget at ss (decode 1.5 ns, SAE 1.0, sense amplifier 0.5, Q 1.0) these blocks
+take 0.06 ns in the decoder, 0.19 ns in the sense amplifier at a 100 mV split and 0.35 ns from LE to Q.
+
+## Sense amplifier offset
+
+`benches/sa_mc.sp` holds one `zm_sa` on a real idle column (`zm_pre` off, `zm_wdrv` off, 16 cells
+with their wordlines low, the wire estimate) with `zm_dout` on its outputs. SAE comes from a kit buf_8
+loaded with 75 fF for the other 15 sense amplifiers. The bitlines float, and `.ic` sets them for each
+run. The lower line sits |vin| below VDD and the other stays at VDD, as in a read. The deck checks
+that vin = +0.25 V reads 1 and -0.25 V reads 0, and then bisects 12 times on the sign of SO - SOB at
+the end of the run. Mismatch is kept across the `alterparam` and `reset` of each step.
+
+It prints:
+- `offset_v`, the input v(BL) - v(BLB) at which the decision changes (V, signed, 0.12 mV resolution).
+  It is not printed when either end of the bracket reads wrong, so the row fails.
+- `t_sense_ns`, SAE at 50% to SO and SOB split by VDD/2, with 100 mV of input, the slower polarity.
+
+| figure | result | command |
+|---|---|---|
+| offset mean, 200 samples, tt | 1.2 mV | `signoff sim signoff/zebmar.toml sa_mc --corner tt --samples 200` |
+| offset sigma, 200 samples, tt | 10.7 mV | same run |
+| offset range, 200 samples, tt | -24.8 to 31.8 mV | same run |
+| sense delay, tt / ss / fs / ff / sf, no mismatch | 0.116 / 0.189 / 0.183 / 0.082 / 0.086 ns | `signoff sim signoff/zebmar.toml sa_mc --corner CORNER --samples 0` |
+
+The rows on this bench are `sa_offset_mean` (within 50 mV), `sa_offset_sigma` (recorded) and
+`sa_sense_delay` (at most 0.5 ns, the sense amplifier's share of the access budget, at every corner).
+Five sigma plus the mean is 55 mV, against a split at SAE of more than 1.6 V at every corner in the
+column deck.
+
+`tests/test_sa_mc.py` runs variants of the bench through `signoff sim`. A 30 mV source in series with
+the BL input must give an offset of -30 mV (and -45 mV gives +45 mV). An extra 10 fF on SO and then on
+SOB must give the same, slower sense delay. An input shifted beyond the bracket, or a missing sense
+amplifier, must print no offset.
+
+## Design notes
+
+- In the first version SO and SOB were the latch nodes themselves. The nodes start at VDD and share
+  their discharge with whatever hangs on them, so an extra 1 fF on SO moved the offset by -57 mV and
+  10 fF made the bench's ±0.25 V bracket fail. The NAND output gates keep the outside load off the
+  latch. With them, 1 fF moves the offset by 1.8 mV and 10 fF by 5.2 mV.
+- The gates' own mismatch raised the offset sigma from 15.3 to 18.2 mV with 1 um NMOS and 0.84 um
+  PMOS. We shrank them to 0.5 and 0.42 um and widened the latch NMOS pair from 1 to 2 um, which gave
+  10.7 mV.
+- With SAE low, the NMOS pair charges the latch tail to about VDD minus a threshold (0.97 V at ss).
+  `sa_mc` starts from the same state through its operating point.

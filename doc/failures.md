@@ -1,0 +1,47 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Figures name the run that showed them.
+
+## Wordline enabled before the precharge was off
+- Seen: a scratch transient of zm_ctrl at tt with 100 fF on PREB put WLEN's rise 70 ps ahead of PREB's.
+- Cause: the four-stage non-overlap delay was shorter than the PREB path with its buffer and load.
+- Fix: six stages of l = 0.3 um inverters, which leave 0.3 ns between PREB and WLEN at tt.
+
+## Sense delay three times too long
+- Seen: the same run gave 2.06 ns from WLEN to SAE at tt against a plan of about 0.6 ns.
+- Cause: the delay chain used l = 0.8 um inverters.
+- Fix: l = 0.35 um, which gives 0.72 ns at tt.
+
+## Input latches open in the wrong phase
+- Seen: in tm_level at ss, TML stayed low after TM rose while CLK was idle low, so the test-mode stack
+  started only at the first clock. The function bench passed, because its inputs hold through the
+  CLK-high phase.
+- Cause: the OPEN buffer in zm_ctrl had one inverter too many, so the latches were transparent while
+  HOLD was high.
+- Fix: OPEN is now the inverse of HOLD. tm_function_tt, with inputs that move just after CLK rises,
+  guards this.
+
+## Test-mode stack sized at the wrong corner
+- Seen: a 66 um stack gave 2.2 uA at ss, 1.62 V, 0 C but 0.82 uA at sf, 1.62 V, 0 C (tm_supply), where
+  it took 1.8 us to settle and 0.41 us to recover after a write.
+- Cause: this kit's sf section gives the lvt PMOS less current than ss does, so ss is not the
+  binding corner for the stack.
+- Fix: 162 um per diode and a 20 um foot. The current, settling and recovery rows now run at 1.62 V,
+  0 C at every process corner.
+
+## DC sweeps lost the cell state
+- Seen: in a deck with several cells, the test-mode trip read 0.53 V instead of 0.23 V, with
+  sensitivities up to 155 mV per sigma, and a written cell flipped back in tm_mc.
+- Cause: the DC sweep of a bistable cell under the simulator's HSPICE compatibility mode fails to
+  converge from the previous point and restarts from a fresh operating point, which can put a cell
+  in the other state before its trip.
+- Fix: the write trips are taken on slow transient ramps from an .ic start, in the model, cell_mc
+  and tm_mc. A ramp agrees with a DC fold within 0.05 mV at tt.
+
+## Write trip read 35 mV low on one sample
+- Seen: cell_mc at sf, 0 C, seed 8 gave wtrip_w1 35 mV below the model's prediction for that
+  sample's own thresholds.
+- Cause: the trip was taken where the flipping node crossed VDD/2, and this cell lingered near VDD/2
+  for about 150 ns after the flip began.
+- Fix: the trip is taken where the node that held 0 passes 0.35 VDD. All 20 samples at sf, 0 C then
+  matched their predictions within 1.8 mV.
