@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from zm_array import CELL_WIDTH, COLUMNS, ROWS, WORDLINE_FF_PER_UM
+from zm_array import CELL_WIDTH, COLUMNS, ROWS, WORDLINE_FF_PER_UM, names
 
 # Control lines run across the 16 columns in metal1 (PREB, WP, SAE, LE) and
 # the decoder outputs and VWL run along the 16 rows.
@@ -11,11 +11,11 @@ CONTROL_FF = round(WORDLINE_FF_PER_UM * CELL_WIDTH * COLUMNS * 1.2, 2)
 
 
 def netlist():
-    addresses = " ".join(f"A{i}" for i in range(4))
-    data = " ".join(f"D{c}" for c in range(COLUMNS))
-    outputs = " ".join(f"Q{c}" for c in range(COLUMNS))
-    latched_data = " ".join(f"DL{c}" for c in range(COLUMNS))
-    selects = " ".join(f"SEL{r}B" for r in range(ROWS))
+    addresses = names("A", 4)
+    data = names("D", COLUMNS)
+    outputs = names("Q", COLUMNS)
+    latched_data = names("DL", COLUMNS)
+    selects = names("SEL", ROWS, "B")
     lines = [
         "* Typed out by cells/zebmar.py; edit that script, not this file.",
         f".subckt zebmar CLK EN WE TM {addresses}",
@@ -38,9 +38,9 @@ def netlist():
     lines += [
         "",
         "* ARRAY",
-        "XARRAY " + " ".join(f"BL{c}" for c in range(COLUMNS)),
-        "+ " + " ".join(f"BLB{c}" for c in range(COLUMNS)),
-        "+ " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD VSS zm_array",
+        "XARRAY " + names("BL", COLUMNS),
+        "+ " + names("BLB", COLUMNS),
+        "+ " + names("WL", ROWS) + " VDD VSS zm_array",
         "",
         "* COLUMNS",
     ]

@@ -15,12 +15,17 @@ BITLINE_FF_PER_UM = 0.12    # metal2, both neighbours switching
 WORDLINE_FF_PER_UM = 0.10   # metal1 strap over the poly gate line
 
 
+def names(prefix, count, suffix=""):
+    """A bus as a list of pins, for example BL0 BL1 ... BL15."""
+    return " ".join(f"{prefix}{i}{suffix}" for i in range(count))
+
+
 def netlist():
     bitline_ff = BITLINE_FF_PER_UM * CELL_HEIGHT * ROWS
     wordline_ff = WORDLINE_FF_PER_UM * CELL_WIDTH * COLUMNS
-    bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
-    complements = " ".join(f"BLB{c}" for c in range(COLUMNS))
-    wordlines = " ".join(f"WL{r}" for r in range(ROWS))
+    bitlines = names("BL", COLUMNS)
+    complements = names("BLB", COLUMNS)
+    wordlines = names("WL", ROWS)
     lines = [
         "* Typed out by cells/zm_array.py; edit that script, not this file.",
         f".subckt zm_array {bitlines}",
