@@ -89,18 +89,23 @@ and the specification, and each was checked here by the shortest simulation name
      - The input latches are clocked by HOLD, which rises with CLK and falls with CLKB, after
        every wordline and WP are low. Precharge turns on at the same edge.
      - tm_function_tt (whole macro in test mode, reads and writes alternating, inputs moving just
-       after CLK rises)
+       after CLK rises) and the planted fault latch_open_phase. With the latches clocked from CLK
+       as in the first plan, tm_function read 32 bits wrong at tt, so the case held.
    * - R12
      - The checkerboard depends on A0 alone. A decoder with A2 wired in place of A3 aliases rows in
        pairs that hold the same word, and the function bench still reads 0 bits wrong.
      - major
      - A whole-macro row at tt writes a different, address-coded word to every address and reads
        them all back, then repeats with the complements.
-     - function_address_tt, and the planted fault rowdec_a2_for_a3
+     - function_address_tt, and the planted fault rowdec_a2_for_a3. With that slip planted, the
+       function bench read 0 bits wrong at tt and function_address 64, so the case held.
    * - R13
      - With TM high, the plan's standby rule turned the stack off when EN dropped. The reservoir
        then drifts towards VDD and the first write after a pause uses too high a wordline.
      - major
      - The stack stays on whenever TM is high, whatever EN and CLK do. Standby figures assume TM
        low.
-     - tm_level, which holds EN low for a pause before the measured write
+     - tm_level, which holds EN low for 1.2 us before the measured write. In a study copy of
+       tm_level at sf with the stack foot turned off for the pause, the tap rose from 1.584 to
+       1.833 V (a drop of 0.15 V, outside the window) by the end of the pause, so the case held.
+       That copy still passed, because the stack recovered in the 0.15 us before the next write.
