@@ -30,8 +30,9 @@ the kit's devices, and every block is transistors in every bench.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
-The last column gives the status against the specification. The run "CI" is `signoff run
-signoff/zebmar.toml` on a clean clone, whose table is build/signoff/zebmar/spec/table.md.
+The last column gives the status against the specification. The run "CI" is `.ci/run` on a clean clone
+of commit 8b6d7b4 (the circuits and benches as they stand here), whose `signoff run signoff/zebmar.toml` writes
+build/signoff/zebmar/spec/table.md.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
@@ -124,7 +125,17 @@ cells/zebmar.sp (cells/zebmar.py), and the whole-macro and leakage decks in benc
 
 ## Run time
 
-RUN_TIME
+The first whole-macro function run at tt (the commit that added the control block and the macro
+netlist, before the cell was sized) took 829 CPU-seconds under `/usr/bin/time` for `signoff sim
+signoff/zebmar.toml function --corner tt`, which makes two runs (1.8 V and the stretch row's 1.5 V).
+That is about 415 CPU-seconds, or 7 CPU-minutes, a run for about 2,400 devices, against the 20 to 60
+CPU-minutes estimated in the plan.
+
+`.ci/run` on a clean clone with 8 cores and an empty HOME took 2,081 s of wall time (35 minutes):
+54 s of tests, 1,520 s for the specification's rows and 501 s for the two planted faults. That is
+over the 30 minutes aimed at and within the 90 minutes allowed. The largest shares are the 2,000
+cell_mc samples (about 0.8 CPU-seconds each), the 200 sa_mc samples (about 7 CPU-seconds each) and
+the seven whole-macro function runs.
 
 ## Documents
 
