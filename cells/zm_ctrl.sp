@@ -54,7 +54,7 @@ XQB S QB VDD VSS ctrl_inv
 
 * clock input
 XCK0 CLK CLKN VDD VSS ctrl_inv
-XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68
+XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68 $ fans out to the two delay chains, HOLD and LE
 
 * Non-overlap delay. WLEN must rise only after PREB has turned the precharge
 * off, and PREB takes five gates from CLKI.
@@ -65,8 +65,8 @@ XNO4 NO3 NO4 VDD VSS ctrl_inv l=0.3
 XNO5 NO4 NO5 VDD VSS ctrl_inv l=0.3
 XNO6 NO5 CLKA VDD VSS ctrl_inv l=0.3
 
-* Sense delay from CLKA to CLKB: long-channel inverters set about 0.6 ns at
-* tt and 1 ns at ss, which is the time the bitlines get to split before SAE.
+* Sense delay from CLKA to CLKB. Long-channel inverters set about 0.7 ns at
+* tt, the time the bitlines get to split before SAE.
 XSD1 CLKA SD1 VDD VSS ctrl_inv l=0.35
 XSD2 SD1 SD2 VDD VSS ctrl_inv l=0.35
 XSD3 SD2 SD3 VDD VSS ctrl_inv l=0.35
@@ -80,8 +80,8 @@ XSD8 SD7 CLKB VDD VSS ctrl_inv
 * low, so the latched inputs and TMW never move under a live wordline.
 XHO1 CLKI CLKB HOLDB VDD VSS ctrl_nor2
 XHO2 HOLDB HOLD VDD VSS ctrl_inv wn=0.84 wp=1.68
-XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36
-XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36
+XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 23 latches, two clock gates each per phase
+XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36 $ same load as OPEN
 
 * input latches
 XLEN EN OPEN OPENB ENL ENLB VDD VSS ctrl_latch
@@ -112,25 +112,25 @@ XLD15 D15 OPEN OPENB DL15 DLB15 VDD VSS ctrl_latch
 XPR1 HOLD ENL PREN VDD VSS ctrl_nand2
 XPR2 PREN PRE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XPR3 PRE1 PRE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4
+XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 32 um of precharge PMOS gate across 16 columns
 
 * Wordline enable. Normal cycles end it at CLKB; test-mode writes hold it
 * until CLKA falls, so the static trip decides the write.
 XWE1 CLKB TMWB ALLOW VDD VSS ctrl_nand2
 XWE3 CLKA ENL ALLOW WLENB VDD VSS ctrl_nand3
-XWE4 WLENB WLEN VDD VSS ctrl_inv wn=1.68 wp=3.36
+XWE4 WLENB WLEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 16 row NANDs, 40 um of gate
 
 * write pulse, 16 write drivers
 XWP1 WLEN WEL WPB VDD VSS ctrl_nand2
 XWP2 WPB WP1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XWP3 WP1 WP2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XWP4 WP2 WP VDD VSS ctrl_inv wn=4.2 wp=8.4
+XWP4 WP2 WP VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 120 um of write-driver gate, the heaviest control load
 
 * sense enable on reads, held until CLKB falls
 XSA1 CLKB ENL WELB SAEB VDD VSS ctrl_nand3
 XSA2 SAEB SA1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XSA3 SA1 SA2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XSA4 SA2 SAE VDD VSS ctrl_inv wn=4.2 wp=8.4
+XSA4 SA2 SAE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 93 um of foot, isolation and output gates
 
 * Output latch enable. It opens once the sense amplifier has resolved and
 * closes on CLK falling, about 1 ns before SAE and precharge are released.
@@ -141,7 +141,7 @@ XLE4 SD3E SAED VDD VSS ctrl_inv
 XLE5 SAED CLKI LEB VDD VSS ctrl_nand2
 XLE6 LEB LE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XLE7 LE1 LE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4
+XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 53 um of output-latch gate
 
 * test-mode write select
 XTW1 TML WEL ENL TMWB VDD VSS ctrl_nand3
