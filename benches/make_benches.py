@@ -52,17 +52,15 @@ def pwl(name, points, high="{vdd}"):
 
 
 class Bench:
-    def __init__(self, title, cycles, start=0.0, late_inputs=False, tail=4.0):
+    def __init__(self, title, cycles, late_inputs=False, tail=4.0):
         self.title = title
         self.cycles = cycles
-        self.start = start            # ns of idle before the first cycle (settling)
         self.late_inputs = late_inputs
         self.tail = tail
-        self.lines = []
 
     def rise(self, index):
         gaps = sum(cycle.gap for cycle in self.cycles[:index + 1])
-        return self.start + FIRST_EDGE + index * PERIOD + gaps
+        return FIRST_EDGE + index * PERIOD + gaps
 
     def change(self, index):
         # Late inputs move just after the previous CLK rise, while the latches
