@@ -31,7 +31,7 @@ the kit's devices, and every block is transistors in every bench.
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
 The last column gives the status against the specification. The run "CI" is `.ci/run` on a clean clone
-of commit 63f1d23 (the circuits and benches as they stand here), whose `signoff run signoff/zebmar.toml` writes
+of commit 2bcbb41 (the circuits and benches as they stand here), whose `signoff run signoff/zebmar.toml` writes
 build/signoff/zebmar/spec/table.md.
 
 | figure | specification | value | source | run | status |
@@ -131,9 +131,9 @@ signoff/zebmar.toml function --corner tt`, which makes two runs (1.8 V and the s
 That is about 415 CPU-seconds, or 7 CPU-minutes, a run for about 2,400 devices, against the 20 to 60
 CPU-minutes estimated in the plan.
 
-`.ci/run` on a clean clone with 8 cores and an empty HOME took 1,822 s of wall time (30 minutes):
-53 s of tests, 1,337 s for the specification's rows and 427 s for the two planted faults. That is
-at the 30 minutes aimed at and within the 90 minutes allowed. The largest shares are the 2,000
+`.ci/run` on a clean clone with 8 cores and an empty HOME took 1,685 s of wall time (28 minutes):
+46 s of tests, 1,232 s for the specification's rows and 402 s for the two planted faults. That is
+within the 30 minutes aimed at and the 90 minutes allowed. The largest shares are the 2,000
 cell_mc samples (about 0.8 CPU-seconds each), the 200 sa_mc samples (about 7 CPU-seconds each) and
 the seven whole-macro function runs.
 
