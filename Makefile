@@ -2,9 +2,6 @@ CONFIG := signoff/zebmar.toml
 SIM := signoff sim $(CONFIG)
 PYTHON := python3
 
-GENERATED := cells/zm_array.sp cells/zebmar.sp benches/function.sp benches/function_address.sp \
-	benches/access.sp benches/energy.sp benches/tm_function.sp benches/leakage.sp
-
 .PHONY: setup netlists function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model
 

@@ -15,6 +15,9 @@ CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
 MASK = 0xFFFF
 
+# every whole-macro deck saves the outputs and the supply that sets the logic threshold
+OUTPUT_SAVES = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
+
 
 def checkerboard(address):
     return CHECKERBOARD if address % 2 == 0 else INVERSE
@@ -27,12 +30,11 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, enable=1, gap=0.0):
-        self.kind = kind          # "w", "r" or "idle"
+    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0):
+        self.kind = kind          # "w" or "r"
         self.address = address
         self.data = data & MASK
         self.test_mode = test_mode
-        self.enable = enable if kind != "idle" else 0
         self.gap = gap            # ns of extra CLK-low time before this cycle
 
 
@@ -73,7 +75,7 @@ class Bench:
         return self.rise(len(self.cycles) - 1) + PERIOD + self.tail
 
     def input_sources(self):
-        signals = {"en": lambda c: c.enable,
+        signals = {"en": lambda c: 1,
                    "we": lambda c: 1 if c.kind == "w" else 0,
                    "tm": lambda c: c.test_mode}
         for bit in range(4):
@@ -151,25 +153,23 @@ class Bench:
         return control
 
 
-def sweep(word_of, test_mode=0):
-    cycles = [Cycle("w", a, word_of(a), test_mode) for a in range(WORDS)]
-    cycles += [Cycle("r", a, word_of(a), test_mode) for a in range(WORDS)]
-    cycles += [Cycle("w", a, ~word_of(a), test_mode) for a in range(WORDS)]
-    cycles += [Cycle("r", a, ~word_of(a), test_mode) for a in range(WORDS)]
+def sweep(word_of):
+    cycles = [Cycle("w", a, word_of(a)) for a in range(WORDS)]
+    cycles += [Cycle("r", a, word_of(a)) for a in range(WORDS)]
+    cycles += [Cycle("w", a, ~word_of(a)) for a in range(WORDS)]
+    cycles += [Cycle("r", a, ~word_of(a)) for a in range(WORDS)]
     return cycles
 
 
 def function_bench():
     bench = Bench("Zebmar function: checkerboard and inverse over all 16 words", sweep(checkerboard))
-    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
-    return bench.deck(saves, bench.read_check())
+    return bench.deck(OUTPUT_SAVES, bench.read_check())
 
 
 def address_bench():
     bench = Bench("Zebmar function: an address-coded word and its complement at every word",
                   sweep(address_code))
-    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
-    return bench.deck(saves, bench.read_check())
+    return bench.deck(OUTPUT_SAVES, bench.read_check())
 
 
 def test_mode_bench(write_period_ns):
@@ -188,8 +188,7 @@ def test_mode_bench(write_period_ns):
     cycles += [Cycle("r", spare, 0x0000, 1)]
     cycles[0].gap = 0.0
     bench = Bench("Zebmar test mode: {w0} {r0 w1} {r1} on four words, inputs late", cycles, late_inputs=True)
-    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)"]
-    return bench.deck(saves, bench.read_check(), tmax=1.0)
+    return bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=1.0)
 
 
 def access_bench():
@@ -200,7 +199,7 @@ def access_bench():
     ]
     bench = Bench("Zebmar read access: row 15 read with a pattern and its inverse", cycles)
     measured = [3, 7]
-    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "v(clk)", "v(xm.sae)"]
+    saves = OUTPUT_SAVES + ["v(clk)", "v(xm.sae)"]
     saves += [f"v(xm.bl{b})" for b in range(BITS)] + [f"v(xm.blb{b})" for b in range(BITS)]
     # ngspice has no two-argument max or min, so both are spelt out
     control = ["let t_access = 0", "let split = 10"]
@@ -231,7 +230,7 @@ def energy_bench():
     cycles = [Cycle("w", 5, INVERSE), Cycle("r", 5, INVERSE),
               Cycle("w", 5, CHECKERBOARD), Cycle("r", 5, CHECKERBOARD)]
     bench = Bench("Zebmar energy: one 16-bit write and one 16-bit read", cycles)
-    saves = [f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vddm)"]
+    saves = OUTPUT_SAVES + ["i(vddm)"]
     write_from, read_from = bench.change(2), bench.change(3)
     read_to = read_from + PERIOD
     control = [
