@@ -45,3 +45,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   for about 150 ns after the flip began.
 - Fix: the trip is taken where the node that held 0 passes 0.35 VDD. All 20 samples at sf, 0 C then
   matched their predictions within 1.8 mV.
+
+## Sense-amplifier offset moved by its output load
+- Seen: in sa_mc at tt, with SO and SOB taken straight from the latch nodes, 1 fF more on SO moved
+  the offset by -57 mV, and 10 fF made the plus and minus 0.25 V inputs read wrong.
+- Cause: both latch nodes start at VDD and share their discharge with whatever hangs on them, so an
+  unequal load decides the latch.
+- Fix: NAND(SB, SAE) and NAND(S, SAE) output gates keep the load off the latch (1 fF now moves the
+  offset by 1.8 mV). Their own mismatch raised the offset sigma from 15.3 to 18.2 mV, so the gates were
+  made small and the NMOS latch pair widened from 1 to 2 um, which gives 10.7 mV over 200 samples.
