@@ -12,6 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 netlists:
+	$(PYTHON) cells/loads.py
 	$(PYTHON) cells/zm_array.py
 	$(PYTHON) cells/zebmar.py
 	$(PYTHON) benches/make_benches.py

@@ -3,11 +3,8 @@
 import sys
 from pathlib import Path
 
-from zm_array import CELL_WIDTH, COLUMNS, ROWS, WORDLINE_FF_PER_UM, names
-
-# Control lines run across the 16 columns in metal1 (PREB, WP, SAE, LE) and
-# the decoder outputs and VWL run along the 16 rows.
-CONTROL_FF = round(WORDLINE_FF_PER_UM * CELL_WIDTH * COLUMNS * 1.2, 2)
+from loads import COLUMNS, CONTROL_FF, ROWS
+from zm_array import names
 
 
 def netlist():
@@ -54,7 +51,7 @@ def netlist():
         ]
     lines += ["", "* CONTROL WIRES"]
     for net in ("PREB", "WP", "SAE", "LE", "VWL", "WLEN"):
-        lines.append(f"CW{net} {net} VSS {CONTROL_FF}f")
+        lines.append(f"CW{net} {net} VSS {CONTROL_FF:.4g}f")
     lines += [".ends", ""]
     return "\n".join(lines)
 
