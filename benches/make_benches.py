@@ -297,6 +297,141 @@ def leakage_bench():
     return "\n".join(lines)
 
 
+def row_loads(lines):
+    """Each wordline driver sees its wire and the gates of 32 pass gates, as one device."""
+    for row in range(WORDS):
+        lines.append(f"XG{row} 0 wl{row} 0 0 sky130_fd_pr__nfet_01v8 w={0.84 * 2 * BITS:.2f} l=0.3")
+        lines.append(f"CW{row} wl{row} 0 {{c_wl_wire}}")
+
+
+def decoder_bench():
+    """zm_rowdec and the wordline drivers: every address must select its own row alone."""
+    period, enable, sample_high, disable = 4.0, 1.0, 2.2, 2.8
+    lines = [
+        "* Zebmar row decoder: one-hot select over all 16 addresses",
+        "* Typed out by benches/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/cells/zm_loads.sp",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* ADDRESSES AND ENABLE, ideal, true and complement",
+    ]
+    for bit in range(4):
+        points = [(0.0, 0)] + [(a * period, a >> bit & 1) for a in range(WORDS)]
+        lines.append(pwl(f"a{bit}", points).replace(f"a{bit}_s 0", f"a{bit} 0", 1))
+        inverse = [(t, 1 - v) for t, v in points]
+        lines.append(pwl(f"ab{bit}", inverse).replace(f"ab{bit}_s 0", f"ab{bit} 0", 1))
+    enable_points = [(0.0, 0)]
+    for a in range(WORDS):
+        enable_points += [(a * period + enable, 1), (a * period + disable, 0)]
+    lines.append(pwl("wlen", enable_points).replace("wlen_s 0", "wlen 0", 1))
+    selects = " ".join(f"selb{r}" for r in range(WORDS))
+    lines += [
+        "",
+        "* DECODER AND WORDLINE DRIVERS",
+        "XDEC a0 a1 a2 a3 ab0 ab1 ab2 ab3 wlen " + selects + " vdd 0 zm_rowdec",
+    ]
+    lines += [f"XWL{r} selb{r} vdd wl{r} vdd 0 zm_wldrv" for r in range(WORDS)]
+    lines += ["", "* ROW LOADS"]
+    row_loads(lines)
+    lines += [
+        "",
+        ".save " + " ".join(f"v(wl{r})" for r in range(WORDS)) + " v(vdd)",
+        f".tran 0.01n {WORDS * period:.1f}n 0 0.05n",
+        "",
+        ".control",
+        "run",
+        "let vh = v(vdd)[0] / 2",
+        "let decode_errors = 0",
+    ]
+    # each row is checked high or low with WLEN high, and low before WLEN rises
+    for a in range(WORDS):
+        for row in range(WORDS):
+            for label, at, expected in (("h", sample_high, int(row == a)), ("l", enable - 0.2, 0)):
+                name = f"w{label}{a}_{row}"
+                lines.append(f"meas tran {name} find v(wl{row}) at={a * period + at:.2f}n")
+                lines.append(f"let decode_errors = decode_errors + (({name} gt vh) ne {expected})")
+    lines += ['echo "decode_errors = $&decode_errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def control_bench():
+    """zm_ctrl with the decoder and the columns' control loads, inputs moving just after CLK rises.
+
+    The latched address, data and TM must hold what was there at CLK rising for the whole
+    CLK-high phase, and follow the inputs again once HOLD has fallen.
+    """
+    words = [0x0, 0xF, 0x5, 0xA, 0x3, 0xC, 0x9, 0x6]
+    cycles = [Cycle("w" if i % 2 else "r", a, address_code(a), test_mode=i % 2) for i, a in enumerate(words)]
+    bench = Bench("Zebmar control: input latches against inputs that move just after CLK rises", cycles,
+                  late_inputs=True)
+    columns = range(BITS)
+    data = " ".join(f"d{b}" for b in columns)
+    latched = " ".join(f"dl{b}" for b in columns)
+    selects = " ".join(f"selb{r}" for r in range(WORDS))
+    lines = [
+        f"* {bench.title}",
+        "* Typed out by benches/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/cells/zm_loads.sp",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* INPUTS",
+        *bench.input_sources(),
+        "",
+        "* CONTROL, DECODER AND ROWS",
+        "XCTRL clk en we tm a0 a1 a2 a3",
+        f"+ {data}",
+        "+ al0 al1 al2 al3 alb0 alb1 alb2 alb3",
+        f"+ {latched}",
+        "+ preb wlen wp sae le tml tmw vdd 0 zm_ctrl",
+        "XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen " + selects + " vdd 0 zm_rowdec",
+        "XVWL tml tmw vwl vdd 0 zm_vwl",
+    ]
+    lines += [f"XWL{r} selb{r} vwl wl{r} vdd 0 zm_wldrv" for r in range(WORDS)]
+    row_loads(lines)
+    lines += ["", "* COLUMNS, without cells"]
+    for c in columns:
+        lines += [
+            f"XPRE{c} bl{c} blb{c} preb vdd zm_pre",
+            f"XWD{c} dl{c} wp bl{c} blb{c} vdd 0 zm_wdrv",
+            f"XSA{c} bl{c} blb{c} sae so{c} sob{c} vdd 0 zm_sa",
+            f"XDO{c} so{c} sob{c} le q{c} vdd 0 zm_dout",
+            f"CBL{c} bl{c} 0 {{c_bl_wire}}",
+            f"CBLB{c} blb{c} 0 {{c_bl_wire}}",
+        ]
+    lines += ["", "* CONTROL WIRES"]
+    lines += [f"CW{net} {net} 0 {{c_control_wire}}" for net in ("preb", "wp", "sae", "le", "vwl", "wlen")]
+    outputs = [(f"al{b}", lambda c, b=b: c.address >> b & 1) for b in range(4)]
+    outputs += [(f"alb{b}", lambda c, b=b: 1 - (c.address >> b & 1)) for b in range(4)]
+    outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in columns]
+    outputs += [("tml", lambda c: c.test_mode)]
+    lines += [
+        "",
+        ".options klu",
+        ".save v(vdd) " + " ".join(f"v({name})" for name, _ in outputs),
+        f".tran 0.02n {bench.stop():.3f}n 0 0.2n",
+        "",
+        ".control",
+        "run",
+        "let vh = v(vdd)[0] / 2",
+        "let latch_errors = 0",
+    ]
+    # held: late in the CLK-high phase; open: late in the CLK-low phase, after HOLD has fallen
+    for index, cycle in enumerate(cycles[:-1]):
+        following = cycles[index + 1]
+        rise = bench.rise(index)
+        for label, at, source in (("h", rise + PERIOD / 2 - 0.3, cycle), ("o", rise + PERIOD - 0.5, following)):
+            for name, value in outputs:
+                probe = f"{label}{index}_{name}"
+                lines.append(f"meas tran {probe} find v({name}) at={at:.3f}n")
+                lines.append(f"let latch_errors = latch_errors + (({probe} gt vh) ne {value(source)})")
+    lines += ['echo "latch_errors = $&latch_errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def main(folder):
     decks = {
         "function.sp": function_bench(),
@@ -305,6 +440,8 @@ def main(folder):
         "energy.sp": energy_bench(),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "leakage.sp": leakage_bench(),
+        "decoder.sp": decoder_bench(),
+        "control.sp": control_bench(),
     }
     for name, text in decks.items():
         (folder / name).write_text(text)

@@ -1,5 +1,6 @@
 Sense amplifier offset under mismatch
 .include $ROOT/cells/zm_cell.sp
+.include $ROOT/cells/zm_loads.sp
 
 * Input differential v(BL) - v(BLB) at SAE. The lower line sits below VDD by |vin| and the other stays
 * at VDD, as in a read, so the common mode near the decision point is that of a real column.
@@ -13,8 +14,35 @@ VSS VSS 0 0
 * SAE FROM A KIT BUFFER
 VSAE SAEI 0 PWL(0 0 0.3n 0 0.35n {vdd})
 XBS SAEI 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_8
-* estimated gate and wire load of the other 15 sense amplifiers on SAE
-CSAE SAE 0 75f
+* the other 15 sense amplifiers and the wire across the columns
+* Each neighbour is its devices gated by SAE, sized and wired as in zm_sa with the latch
+* nodes at their precharged level, so the bisection does not resolve 15 more latches.
+.subckt sae_load BL SAE VDD VSS
+XISL BL SAE BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XISR BL SAE BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XFOOT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XOP2 SO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XON1 NO SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.105 as=0.145 pd=1.42 ps=1.58 nrd=0.42 nrs=0.58
+XOBP2 SO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XOBN1 NO SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.105 as=0.145 pd=1.42 ps=1.58 nrd=0.42 nrs=0.58
+.ends
+VBLN BLN 0 {vdd}
+XSAN1 BLN SAE VDD VSS sae_load
+XSAN2 BLN SAE VDD VSS sae_load
+XSAN3 BLN SAE VDD VSS sae_load
+XSAN4 BLN SAE VDD VSS sae_load
+XSAN5 BLN SAE VDD VSS sae_load
+XSAN6 BLN SAE VDD VSS sae_load
+XSAN7 BLN SAE VDD VSS sae_load
+XSAN8 BLN SAE VDD VSS sae_load
+XSAN9 BLN SAE VDD VSS sae_load
+XSAN10 BLN SAE VDD VSS sae_load
+XSAN11 BLN SAE VDD VSS sae_load
+XSAN12 BLN SAE VDD VSS sae_load
+XSAN13 BLN SAE VDD VSS sae_load
+XSAN14 BLN SAE VDD VSS sae_load
+XSAN15 BLN SAE VDD VSS sae_load
+CSAE SAE 0 {c_control_wire}
 
 * COLUMN, IDLE
 XPRE BL BLB VDD VDD zm_pre
@@ -35,9 +63,9 @@ XC12 BL BLB VSS VDD VSS zm_cell
 XC13 BL BLB VSS VDD VSS zm_cell
 XC14 BL BLB VSS VDD VSS zm_cell
 XC15 BL BLB VSS VDD VSS zm_cell
-* estimated bitline wire, 0.35 fF a cell
-CWBL BL 0 5.6f
-CWBLB BLB 0 5.6f
+* BITLINE WIRES
+CWBL BL 0 {c_bl_wire}
+CWBLB BLB 0 {c_bl_wire}
 
 * DEVICE UNDER TEST AND ITS OUTPUT LATCH
 XSA BL BLB SAE SO SOB VDD VSS zm_sa
@@ -83,7 +111,8 @@ if d_high > vh
   if d_low < -vh
 
 * BISECTION ON THE DECISION
-    while k < 12
+* ten steps resolve 0.5 mV, against an offset sigma near 10 mV
+    while k < 10
       let mid = (lo + hi)/2
       alterparam vin=$&mid
       reset
