@@ -3,7 +3,8 @@ SIM := signoff sim $(CONFIG)
 PYTHON := python3
 
 .PHONY: setup netlists function test signoff pending clean \
-	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model
+	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
+	crossings
 
 # SET-UP
 setup:
@@ -38,6 +39,42 @@ energy function_address tm_function: netlists
 	$(SIM) $@ --corner tt
 cell_mc tm_level tm_mc tm_screen sa_mc model:
 	$(SIM) $@ --corner tt
+
+# CROSSINGS OF SUPPLY AND TEMPERATURE
+# Outside CI. One run folder a bench and crossing, four runs at a time, each signoff sim on one
+# core. --samples 0 on every run, so each run is the nominal circuit at the default seed.
+CROSSINGS := ss-1.62-0 ss-1.98-0 ff-1.62-70 \
+	fs-1.62-0 fs-1.62-70 fs-1.98-0 fs-1.98-70 \
+	sf-1.62-0 sf-1.62-70 sf-1.98-0 sf-1.98-70
+CROSSING_BENCHES := access tm_level tm_supply sa_mc model cell_mc leakage
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach at,$(CROSSINGS),build/crossings/$(bench)-$(at)/status))
+
+crossings: netlists
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date +%s > build/crossings/start
+	$(MAKE) --no-print-directory -j4 $(CROSSING_RUNS)
+	@date +%s > build/crossings/end
+	@{ echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	  echo "wall $$(( $$(cat build/crossings/end) - $$(cat build/crossings/start) )) s"; \
+	  tail -qn 1 build/crossings/*/time.txt | awk '{cpu += $$2 + $$3} END {printf "cpu %.0f s\n", cpu}'; \
+	  for run in $(CROSSING_RUNS); do \
+	    folder=$$(dirname $$run); \
+	    echo; echo "== $$(basename $$folder): exit $$(cat $$run), $$(tail -n 1 $$folder/time.txt | awk '{printf "%.0f s wall, %.0f s cpu", $$1, $$2 + $$3}')"; \
+	    cat $$folder/printed.txt; \
+	  done; } > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+	@failed=0; for run in $(CROSSING_RUNS); do [ "$$(cat $$run 2>/dev/null)" = 0 ] || failed=$$((failed + 1)); done; \
+	  [ $$failed = 0 ] || { echo "crossings: $$failed runs exited non-zero or left no status, see build/crossings/summary.txt"; exit 1; }
+
+# The run folder's name gives the bench, process, supply and temperature.
+build/crossings/%/status:
+	@mkdir -p $(@D)
+	@set -- $(subst -, ,$*); \
+	  /usr/bin/time -f "%e %U %S" -o $(@D)/time.txt \
+	  $(SIM) $$1 --corner $$2 --at vdd=$$3 --at temp=$$4 --samples 0 -j 1 --out $(@D)/sim \
+	  > $(@D)/printed.txt 2>&1; echo $$? > $@
+	@echo "$*: exit $$(cat $@)"
 
 clean:
 	rm -rf build spec
