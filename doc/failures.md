@@ -54,3 +54,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: NAND(SB, SAE) and NAND(S, SAE) output gates keep the load off the latch (1 fF now moves the
   offset by 1.8 mV). Their own mismatch raised the offset sigma from 15.3 to 18.2 mV, so the gates were
   made small and the NMOS latch pair widened from 1 to 2 um, which gives 10.7 mV over 200 samples.
+
+## Weak-cell search of the model out of range at 1.98 V
+- Seen: `make crossings` on commit a4679f2 stopped the model bench at ss, 1.98 V, 0 C and at sf,
+  1.98 V, 0 and 70 C with "the pass-gate grid does not bracket a 50 mV normal write trip", so none of
+  its rows was measured there. At ss, 1.98 V, 0 C the normal trip was still 51.3 mV at the last step.
+- Cause: the pass-gate shift grid ends at 0.80 V. With the slow PMOS sections at 1.98 V the nominal
+  trip is 0.88 to 0.96 V, and the weak cell needs a shift of 0.80 to 0.89 V.
+- Fix, not yet made: extend the grid to 1.20 V and add a model row at sf, 1.98 V, 0 C. A scratch copy
+  with that grid met every model row at the three crossings.
