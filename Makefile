@@ -47,7 +47,7 @@ cell_mc tm_level tm_mc tm_screen sa_mc model:
 CROSSINGS := ss-1.62-0 ss-1.98-0 ff-1.62-70 \
 	fs-1.62-0 fs-1.62-70 fs-1.98-0 fs-1.98-70 \
 	sf-1.62-0 sf-1.62-70 sf-1.98-0 sf-1.98-70
-CROSSING_BENCHES := access tm_level tm_supply sa_mc model cell_mc leakage
+CROSSING_BENCHES := access tm_level tm_supply sa_mc model cell_mc leakage decoder control
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach at,$(CROSSINGS),build/crossings/$(bench)-$(at)/status))
 
 crossings: netlists

@@ -220,13 +220,35 @@ crossings with every row met:
 | sf 1.98 V 0 C | 0.891 | 0.285 | 0.528 | 0.231 | 0.908 |
 | sf 1.98 V 70 C | 0.863 | 0.286 | 0.518 | 0.210 | 0.901 |
 
-We propose two changes on the main line:
+Both changes were then made on the main line. The grid now runs to 1.20 V, and
+`model_weak_cell_tm_margin_sf_high` holds the weak cell at sf, 1.98 V, 0 C. The three crossings were
+run again on the merged tree (commit c10568a with the grid change, per-run targets of `make
+crossings`), and every model row was met there, with the figures of the table above (weak-cell
+margin 0.291, 0.285 and 0.286 V, test-mode trip mean - 4 sigma 0.447, 0.528 and 0.518 V). The
+model's failure is entered in the design failures note.
 
-- Extend `WEAK_SHIFTS` in model/sensitivity.py to 1.20 V (31 steps). This adds ten write ramps to
-  each model run, about a third more time.
-- Add a model row at sf, 1.98 V, 0 C, which needs the largest shift (0.89 V), so that the grid is
-  held to the case. `model_weak_cell_tm_margin` with `corners = ["sf"]` and
-  `at = {vdd = 1.98, temp = 0}` and its own name would do.
+## Decoder and control
+
+The decoder bench (zm_rowdec with the 16 wordline drivers and their row loads) and the control
+bench (zm_ctrl with the decoder and the columns' control loads, inputs moving 0.6 ns after CLK
+rises) were added after the run above. Their crossings were run with the per-run targets of `make
+crossings` on the same merged tree.
+
+| condition | decoder_one_hot (wrong of 512) | latch_hold (wrong of 336) | control CPU-s |
+|---|---|---|---|
+| ss 1.62 V 0 C | 0 | 0 | 40.7 |
+| ss 1.98 V 0 C | 0 | 0 | 49.4 |
+| ff 1.62 V 70 C | 0 | 0 | 40.2 |
+| fs 1.62 V 0 C | 0 | 0 | 45.3 |
+| fs 1.62 V 70 C | 0 | 0 | 39.9 |
+| fs 1.98 V 0 C | 0 | 0 | 42.7 |
+| fs 1.98 V 70 C | 0 | 0 | 42.4 |
+| sf 1.62 V 0 C | 0 | 0 | 38.6 |
+| sf 1.62 V 70 C | 0 | 0 | 37.4 |
+| sf 1.98 V 0 C | 0 | 0 | 33.4 |
+| sf 1.98 V 70 C | 0 | 0 | 46.9 |
+
+Each decoder run took about 5 CPU-seconds.
 
 ## Not run
 

@@ -61,5 +61,5 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   its rows was measured there. At ss, 1.98 V, 0 C the normal trip was still 51.3 mV at the last step.
 - Cause: the pass-gate shift grid ends at 0.80 V. With the slow PMOS sections at 1.98 V the nominal
   trip is 0.88 to 0.96 V, and the weak cell needs a shift of 0.80 to 0.89 V.
-- Fix, not yet made: extend the grid to 1.20 V and add a model row at sf, 1.98 V, 0 C. A scratch copy
-  with that grid met every model row at the three crossings.
+- Fix: the grid runs to 1.20 V, and the row model_weak_cell_tm_margin_sf_high holds the case at sf,
+  1.98 V, 0 C. Every model row was then met at the three crossings.
