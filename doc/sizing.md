@@ -14,9 +14,19 @@ mean and sigma. The model picks the sizes and a Monte Carlo run then checks them
 |---|---|---|---|---|---|
 | XPG pass gate | 0.84 | 0.30 | 0.252 | 12.4 | w l of at least 0.25 um2 keeps the test-mode trip spread small, and W/L 2.8 gives the write its strength |
 | XPD pull-down | 0.84 | 0.15 | 0.126 | 24.3 | twice the pass gate's W/L (cell ratio 2) for read SNM, same width as the pass gate, so one straight N strip |
-| XPU pull-up | 0.42 | 0.15 | 0.063 | 23.3 | minimum device, the weakest load that the pass gate must overcome on a write |
+| XPU pull-up | 0.42 | 0.15 | 0.063 | 21.9 | minimum high-threshold device, the weakest load that the pass gate must overcome on a write, and the smallest standby current |
 
-All three are `nfet_01v8` or `pfet_01v8`. With these sizes the model puts every row of the
+The pass gate and pull-down are `nfet_01v8` and the pull-up is `pfet_01v8_hvt`. The first cut used
+`pfet_01v8` for the pull-up, whose off current sets the array's standby current. This kit's fs
+section gives that device its lowest threshold, and 256 such cells drew 0.835 uA at fs, 1.98 V,
+70 C, close to the 1 uA limit before mismatch raises the mean of a subthreshold current. The
+high-threshold pull-up of the same size brought the array to 0.0082 uA at fs and 0.0104 uA at ff
+(`signoff sim signoff/zebmar.toml leakage --corner fs --at vdd=1.98 --at temp=70`, and the same
+at ff). It also weakens the load that a write must overcome, so the write trips rose by about
+40 mV and the test-mode trip m4s at tt, 1.62 V, 27 C from 243 to 286 mV, while the read SNM m4s
+fell by about 15 mV. The tables below are for the high-threshold pull-up.
+
+With these sizes the model puts every row of the
 specification on the cell far inside its limit at every corner, and the Monte Carlo runs agree
 (tables below). No row binds the size, so the choice among passing candidates is explained under
 Candidates.
@@ -66,7 +76,8 @@ smaller gate drive took 0.813 uA to 0.455 and 0.439 uA.
 
 A positive shift always raises the threshold magnitude (weaker device), so `delvto` rises for an
 NMOS and falls for a PMOS. The mismatch in this kit moves only `delvto`, with
-sigma = A / sqrt(W L). A is 3.356 mV um for `nfet_01v8` and 5.856 mV um for `pfet_01v8`, and the
+sigma = A / sqrt(W L). A is 3.356 mV um for `nfet_01v8`, 5.856 mV um for `pfet_01v8` and 5.50 mV um for
+`pfet_01v8_hvt`, and the
 `nfet_01v8` sigma is further multiplied by the kit's geometry factor
 (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999). `model/zebmar_model.py` holds these
 and the equations of §3.4.1 of the thesis:
@@ -87,26 +98,26 @@ tt, 1.62 V, 27 C (the test-mode sizing condition):
 
 | metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
 |---|---|---|---|---|---|---|
-| sigma (mV) | 12.37 | 24.33 | 23.33 | 12.37 | 24.33 | 23.33 |
-| snm_q0 (mV) | +4.96 | -10.23 | +0.01 | 0.00 | +12.29 | -2.16 |
-| snm_q1 (mV) | 0.00 | +12.29 | -2.16 | +4.96 | -10.23 | +0.01 |
-| wtrip_w0 (mV) | -10.66 | -0.11 | +5.11 | -2.02 | +4.23 | +0.01 |
-| wtrip_w1 (mV) | -2.09 | +4.37 | -0.06 | -10.39 | +0.03 | +5.06 |
-| tm_wtrip_w0 (mV) | -10.24 | +0.08 | +5.36 | -1.50 | +3.38 | -0.13 |
-| tm_wtrip_w1 (mV) | -1.92 | +3.42 | +0.01 | -10.52 | -0.01 | +5.37 |
+| sigma (mV) | 12.37 | 24.33 | 21.91 | 12.37 | 24.33 | 21.91 |
+| snm_q0 (mV) | +4.88 | -9.61 | 0.00 | 0.00 | +12.04 | -2.69 |
+| snm_q1 (mV) | 0.00 | +12.04 | -2.69 | +4.88 | -9.61 | 0.00 |
+| wtrip_w0 (mV) | -10.63 | +0.23 | +4.82 | -2.01 | +3.70 | -0.18 |
+| wtrip_w1 (mV) | -1.88 | +3.52 | +0.03 | -10.61 | +0.08 | +4.83 |
+| tm_wtrip_w0 (mV) | -10.50 | +0.12 | +4.88 | -1.56 | +2.67 | -0.04 |
+| tm_wtrip_w1 (mV) | -1.45 | +2.65 | +0.14 | -10.31 | 0.00 | +5.07 |
 | iread_q0 (uA) | -2.31 | -1.32 | 0.00 | 0.00 | 0.00 | 0.00 |
 | iread_q1 (uA) | 0.00 | 0.00 | 0.00 | -2.31 | -1.32 | 0.00 |
-| ileak_q0 (nA) | 0.000 | 0.000 | -0.006 | 0.000 | 0.000 | 0.000 |
-| ileak_q1 (nA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.006 |
+| ileak_q0 (nA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| ileak_q1 (nA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 
 sf, 1.62 V, 70 C (the weakest read SNM), made by `signoff sim signoff/zebmar.toml model --corner sf`:
 
 | metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
 |---|---|---|---|---|---|---|
-| snm_q0 (mV) | +4.61 | -7.97 | 0.00 | 0.00 | +13.76 | -3.15 |
-| snm_q1 (mV) | 0.00 | +13.76 | -3.15 | +4.61 | -7.97 | 0.00 |
-| wtrip_w0 (mV) | -10.68 | -0.07 | +6.30 | -2.17 | +3.61 | +0.08 |
-| wtrip_w1 (mV) | -2.00 | +3.80 | +0.08 | -10.48 | +0.16 | +6.30 |
+| snm_q0 (mV) | +4.51 | -7.33 | 0.00 | 0.00 | +13.43 | -3.76 |
+| snm_q1 (mV) | 0.00 | +13.43 | -3.76 | +4.51 | -7.33 | 0.00 |
+| wtrip_w0 (mV) | -10.62 | -0.18 | +5.99 | -1.74 | +3.20 | -0.13 |
+| wtrip_w1 (mV) | -1.78 | +3.04 | -0.21 | -10.37 | +0.18 | +6.07 |
 
 fs, 1.62 V, 0 C (the weakest write), made by `python3 model/sensitivity.py --header H --netlist
 cells/zm_half.sp --vdd 1.62 --temp 0 --table`, where H is the `header.spice` of a
@@ -114,10 +125,10 @@ cells/zm_half.sp --vdd 1.62 --temp 0 --table`, where H is the `header.spice` of 
 
 | metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
 |---|---|---|---|---|---|---|
-| snm_q0 (mV) | +5.10 | -11.81 | +0.02 | 0.00 | +11.25 | -1.48 |
-| wtrip_w0 (mV) | -10.59 | +0.08 | +3.83 | -2.08 | +4.77 | -0.04 |
-| wtrip_w1 (mV) | -2.12 | +4.91 | -0.05 | -10.72 | 0.00 | +4.01 |
-| tm_wtrip_w0 (mV) | -10.45 | +0.09 | +4.12 | -1.72 | +4.17 | -0.24 |
+| snm_q0 (mV) | +5.11 | -11.62 | 0.00 | 0.00 | +11.00 | -1.69 |
+| wtrip_w0 (mV) | -10.82 | +0.07 | +3.53 | -2.01 | +4.26 | -0.04 |
+| wtrip_w1 (mV) | -2.02 | +4.28 | 0.00 | -10.71 | +0.20 | +3.61 |
+| tm_wtrip_w0 (mV) | -10.44 | -0.10 | +3.66 | -1.75 | +3.50 | -0.03 |
 
 What the tables say:
 
@@ -140,22 +151,21 @@ lower mean - 4 sigma (m4s). The read and leakage currents are for one cell.
 
 | corner | T (C) | snm mean (mV) | snm sigma (mV) | snm m4s (mV) | wtrip mean (mV) | wtrip sigma (mV) | wtrip m4s (mV) | tm_wtrip mean (mV) | tm_wtrip sigma (mV) | tm_wtrip m4s (mV) | iread (uA) | ileak (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 346.1 | 16.9 | 278.5 | 611.5 | 12.7 | 560.6 | 292.8 | 12.4 | 243.0 | 127.8 | 0.02 |
-| tt | 70 | 340.1 | 17.1 | 271.7 | 605.7 | 13.1 | 553.4 | 287.3 | 12.4 | 237.6 | 118.2 | 0.22 |
-| ss | 27 | 346.9 | 16.7 | 280.3 | 616.6 | 12.7 | 565.8 | 298.9 | 12.6 | 248.6 | 111.9 | 0.01 |
-| ss | 70 | 342.2 | 17.0 | 274.3 | 610.8 | 13.2 | 558.1 | 293.8 | 12.8 | 242.8 | 103.2 | 0.03 |
-| ff | 27 | 342.9 | 17.1 | 274.6 | 605.6 | 12.8 | 554.5 | 288.9 | 12.2 | 240.1 | 145.2 | 0.16 |
-| ff | 70 | 336.4 | 17.2 | 267.7 | 600.4 | 12.6 | 549.9 | 280.8 | 12.3 | 231.6 | 134.7 | 1.48 |
-| fs | 27 | 380.9 | 17.3 | 311.9 | 541.3 | 12.6 | 490.8 | 222.1 | 12.3 | 173.1 | 114.9 | 0.36 |
-| fs | 70 | 374.4 | 17.3 | 305.3 | 537.7 | 12.9 | 486.0 | 218.1 | 12.3 | 169.0 | 106.3 | 2.69 |
-| sf | 27 | 295.3 | 16.5 | 229.4 | 694.4 | 13.1 | 641.9 | 378.3 | 12.7 | 327.6 | 141.1 | 0.01 |
-| sf | 70 | 290.7 | 16.9 | 223.3 | 687.2 | 13.1 | 634.8 | 369.6 | 12.9 | 318.1 | 130.4 | 0.03 |
-
-At fs, 1.62 V, 0 C (command under Sensitivities) the model gives a write trip of 543.3 mV mean
-and 12.6 mV sigma, so m4s is 492.8 mV, and a test-mode m4s of 177.0 mV. This is the lowest write
+| tt | 27 | 330.0 | 16.4 | 264.5 | 648.8 | 12.4 | 599.1 | 334.1 | 12.0 | 286.1 | 127.8 | 0.009 |
+| tt | 70 | 323.6 | 16.7 | 256.7 | 648.9 | 12.5 | 599.1 | 332.2 | 12.2 | 283.3 | 118.2 | 0.013 |
+| ss | 27 | 322.8 | 16.0 | 259.0 | 657.7 | 12.7 | 606.7 | 344.1 | 12.2 | 295.2 | 111.9 | 0.009 |
+| ss | 70 | 318.3 | 16.3 | 253.0 | 662.7 | 12.8 | 611.6 | 344.9 | 12.4 | 295.2 | 103.2 | 0.010 |
+| ff | 27 | 331.2 | 16.8 | 263.8 | 643.3 | 12.0 | 595.1 | 328.0 | 11.8 | 280.8 | 145.2 | 0.010 |
+| ff | 70 | 323.8 | 17.0 | 255.7 | 641.2 | 12.3 | 591.9 | 326.1 | 11.8 | 278.9 | 134.7 | 0.030 |
+| fs | 27 | 369.9 | 17.0 | 301.8 | 577.3 | 12.4 | 527.9 | 258.8 | 11.8 | 211.4 | 114.9 | 0.009 |
+| fs | 70 | 363.4 | 17.2 | 294.7 | 576.5 | 12.5 | 526.5 | 258.7 | 12.1 | 210.4 | 106.3 | 0.023 |
+| sf | 27 | 274.8 | 15.9 | 211.1 | 728.6 | 12.6 | 678.2 | 416.3 | 12.4 | 366.8 | 141.1 | 0.010 |
+| sf | 70 | 270.0 | 16.4 | 204.5 | 727.2 | 12.5 | 677.1 | 415.1 | 12.5 | 365.2 | 130.4 |At fs, 1.62 V, 0 C (command under Sensitivities) the model gives a write trip of 574.6 mV mean
+and 12.3 mV sigma, so m4s is 525.3 mV, and a test-mode m4s of 209.0 mV. This is the lowest write
 margin of any corner, against the specification's 150 mV and our 190 mV target. The lowest read
-SNM margin is 223.3 mV at sf, 70 C, against 50 mV and our 70 mV target. The test-mode row at tt,
-1.62 V, 27 C has 243.0 mV against 0 mV and our 20 mV target.
+SNM margin is 204.5 mV at sf, 70 C, against 50 mV and our 70 mV target. The test-mode row at tt,
+1.62 V, 27 C has 286.1 mV against 0 mV and our 20 mV target. These figures come from the model
+runs of commit c10568a.
 
 The curvature term of the write-trip means is within the scatter of the ramp measurement (about
 1 mV a point), so those means differ from the nominal by up to 2 mV in either direction.
@@ -163,19 +173,22 @@ The curvature term of the write-trip means is within the scatter of the ramp mea
 ## Weak cell and test mode
 
 The model also raises both pass gates together on a 40 mV grid up to 0.8 V and interpolates the
-shift that brings the normal write trip to 50 mV. At tt, 1.62 V, 27 C that shift is 545 mV, and
-the same cell's test-mode trip is -239 mV, so it cannot be written with the bitline at ground
+shift that brings the normal write trip to 50 mV. At tt, 1.62 V, 27 C that shift is 593 mV, and
+the same cell's test-mode trip is -236 mV, so it cannot be written with the bitline at ground
 (target -20 mV or lower). At the other corners and temperatures the test-mode trip of this weak
-cell lies between -235 and -243 mV.
+cell lies between -231 and -242 mV.
 
-Lowering the wordline by 324 mV lowers the nominal trip by 318 mV at tt, 27 C (612 to 294 mV),
+Lowering the wordline by 324 mV lowers the nominal trip by 314 mV at tt, 27 C (649 to 335 mV),
 so the trip follows the wordline almost one for one. At the trip the pass gate carries the write
 current in saturation with the bitline as its source, so the bitline must fall by nearly the
 whole drop to restore that current. The plan assumed 0.4 to 0.75 times the drop. This is why the
-test-mode row does not bind with a 0.25 um2 pass gate. The weak cell is caught with 219 mV to
-spare, and good cells keep 243 mV above 0 mV at mean - 4 sigma.
+test-mode row does not bind with a 0.25 um2 pass gate. The weak cell is caught with 216 mV to
+spare, and good cells keep 286 mV above 0 mV at mean - 4 sigma.
 
 ## Candidates
+
+The candidates were compared with the standard-threshold pull-up, before the change described
+under Chosen sizes, and were not run again after it.
 
 Each candidate was a `zm_half` netlist with the sizes below, run through
 `python3 model/sensitivity.py --header H --netlist NETLIST --vdd 1.62 --temp T`, with H the
@@ -210,10 +223,13 @@ A was the first-cut cell. We chose as follows:
 - Leakage barely depends on the choice. At ff, 1.98 V, 70 C, D, H, K and N all gave 1.98 nA a
   cell nominal (2.07 nA mean, 0.64 nA sigma), which is 0.53 uA for the 256 cells.
 
-At 1.98 V the model gives snm m4s of 225.3 mV (sf, 70 C) and 324.4 mV (fs, 70 C) and wtrip m4s
-of 697.5 mV (fs, 70 C), so the high supply is no worse than the rows' 1.62 V.
+At 1.98 V, 0 C the model gives snm m4s of 231.5 mV at sf and 333.2 mV at fs, and wtrip m4s of
+751.6 mV at fs, so the high supply is no worse than the rows' 1.62 V (model runs of commit c10568a).
 
 ## Monte Carlo against the model
+
+The runs of this section were made with the standard-threshold pull-up. CI reruns the 200-sample
+comparison at every corner with the current cell (the model's SNM sigma agreement goal).
 
 `benches/cell_mc.sp` runs one mismatch sample a run: the butterfly of two `zm_half` instances and
 both write ramps on one `zm_cell`. The 200-sample run was
@@ -296,7 +312,7 @@ and 1.6 um of bitline a cell.
 | bench | circuit | prints |
 |---|---|---|
 | cell_mc | two `zm_half` (butterfly) and one `zm_cell` (write ramps), one mismatch sample a run | `snm_q0`, `snm_q1` (from `benches/butterfly.py`), `wtrip_w0`, `wtrip_w1`, all in V |
-| model | command `python3 model/sensitivity.py`, 13 shifted points and a 21-point weak-cell grid at the corner | nominal, mean and sigma of every metric (`snm_q0_sigma`, `wtrip_w0_mean`, `iread_q0_mean_ua`, `ileak_q0_sigma_na` and so on), m4s of each and of the worse of each pair (`snm_m4s`, `wtrip_m4s`, `tm_wtrip_m4s`), `weak_pg_shift`, `weak_tm_wtrip` and `weak_tm_margin` |
+| model | command `python3 model/sensitivity.py`, 13 shifted points and a 31-point weak-cell grid at the corner | nominal, mean and sigma of every metric (`snm_q0_sigma`, `wtrip_w0_mean`, `iread_q0_mean_ua`, `ileak_q0_sigma_na` and so on), m4s of each and of the worse of each pair (`snm_m4s`, `wtrip_m4s`, `tm_wtrip_m4s`), `weak_pg_shift`, `weak_tm_wtrip` and `weak_tm_margin` |
 
 Besides the specification's rows, two of our own hold the model to the test-mode row at tt,
 1.62 V, 27 C: `tm_wtrip_m4s` must stay above 0 V, and `weak_tm_margin` (the negated test-mode
