@@ -160,7 +160,9 @@ lower mean - 4 sigma (m4s). The read and leakage currents are for one cell.
 | fs | 27 | 369.9 | 17.0 | 301.8 | 577.3 | 12.4 | 527.9 | 258.8 | 11.8 | 211.4 | 114.9 | 0.009 |
 | fs | 70 | 363.4 | 17.2 | 294.7 | 576.5 | 12.5 | 526.5 | 258.7 | 12.1 | 210.4 | 106.3 | 0.023 |
 | sf | 27 | 274.8 | 15.9 | 211.1 | 728.6 | 12.6 | 678.2 | 416.3 | 12.4 | 366.8 | 141.1 | 0.010 |
-| sf | 70 | 270.0 | 16.4 | 204.5 | 727.2 | 12.5 | 677.1 | 415.1 | 12.5 | 365.2 | 130.4 |At fs, 1.62 V, 0 C (command under Sensitivities) the model gives a write trip of 574.6 mV mean
+| sf | 70 | 270.0 | 16.4 | 204.5 | 727.2 | 12.5 | 677.1 | 415.1 | 12.5 | 365.2 | 130.4 | 0.025 |
+
+At fs, 1.62 V, 0 C (command under Sensitivities) the model gives a write trip of 574.6 mV mean
 and 12.3 mV sigma, so m4s is 525.3 mV, and a test-mode m4s of 209.0 mV. This is the lowest write
 margin of any corner, against the specification's 150 mV and our 190 mV target. The lowest read
 SNM margin is 204.5 mV at sf, 70 C, against 50 mV and our 70 mV target. The test-mode row at tt,
@@ -172,7 +174,7 @@ The curvature term of the write-trip means is within the scatter of the ramp mea
 
 ## Weak cell and test mode
 
-The model also raises both pass gates together on a 40 mV grid up to 0.8 V and interpolates the
+The model also raises both pass gates together on a 40 mV grid up to 1.2 V and interpolates the
 shift that brings the normal write trip to 50 mV. At tt, 1.62 V, 27 C that shift is 593 mV, and
 the same cell's test-mode trip is -236 mV, so it cannot be written with the bitline at ground
 (target -20 mV or lower). At the other corners and temperatures the test-mode trip of this weak
