@@ -3,16 +3,7 @@
 import sys
 from pathlib import Path
 
-ROWS = 16
-COLUMNS = 16
-
-# Cell pitch from the layout plan in "Cell sizing" (um)
-CELL_WIDTH = 4.5    # along the wordline
-CELL_HEIGHT = 1.6   # along the bitline
-
-# Wire capacitance to ground, area plus fringe plus neighbours (fF per um)
-BITLINE_FF_PER_UM = 0.12    # metal2, both neighbours switching
-WORDLINE_FF_PER_UM = 0.10   # metal1 strap over the poly gate line
+from loads import BITLINE_CELL_FF, CELL_HEIGHT, CELL_WIDTH, COLUMNS, ROWS, WORDLINE_CELL_FF
 
 
 def names(prefix, count, suffix=""):
@@ -21,8 +12,8 @@ def names(prefix, count, suffix=""):
 
 
 def netlist():
-    bitline_ff = BITLINE_FF_PER_UM * CELL_HEIGHT * ROWS
-    wordline_ff = WORDLINE_FF_PER_UM * CELL_WIDTH * COLUMNS
+    bitline_ff = BITLINE_CELL_FF * ROWS
+    wordline_ff = WORDLINE_CELL_FF * COLUMNS
     bitlines = names("BL", COLUMNS)
     complements = names("BLB", COLUMNS)
     wordlines = names("WL", ROWS)
