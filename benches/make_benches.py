@@ -248,16 +248,22 @@ def energy_bench():
     return bench.deck(saves, control, tmax=0.1)
 
 
-def leakage_bench():
-    """zm_array alone: every row written at once, then held in standby."""
-    lines = [
-        "* Zebmar array standby leakage, wordlines low, bitlines at VDD",
+def preamble(title, includes):
+    """Title, generator line, includes and the supply of a deck typed out here."""
+    return [
+        f"* {title}",
         "* Typed out by benches/make_benches.py; edit that script, not this file.",
-        ".include $ROOT/cells/zm_cell.sp",
-        ".include $ROOT/cells/zm_array.sp",
+        *(f".include $ROOT/cells/{name}" for name in includes),
         "",
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
+    ]
+
+
+def leakage_bench():
+    """zm_array alone: every row written at once, then held in standby."""
+    lines = preamble("Zebmar array standby leakage, wordlines low, bitlines at VDD", ["zm_cell.sp", "zm_array.sp"])
+    lines += [
         "",
         "* WORDLINES, one pulse that writes every row",
         "Vwl wl 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)",
@@ -307,13 +313,8 @@ def row_loads(lines):
 def decoder_bench():
     """zm_rowdec and the wordline drivers: every address must select its own row alone."""
     period, enable, sample_high, disable = 4.0, 1.0, 2.2, 2.8
-    lines = [
-        "* Zebmar row decoder: one-hot select over all 16 addresses",
-        "* Typed out by benches/make_benches.py; edit that script, not this file.",
-        ".include $ROOT/cells/zm_loads.sp",
-        "",
-        "* SUPPLIES",
-        "Vdd vdd 0 {vdd}",
+    lines = preamble("Zebmar row decoder: one-hot select over all 16 addresses", ["zm_loads.sp"])
+    lines += [
         "",
         "* ADDRESSES AND ENABLE, ideal, true and complement",
     ]
@@ -370,13 +371,8 @@ def control_bench():
     data = " ".join(f"d{b}" for b in columns)
     latched = " ".join(f"dl{b}" for b in columns)
     selects = " ".join(f"selb{r}" for r in range(WORDS))
-    lines = [
-        f"* {bench.title}",
-        "* Typed out by benches/make_benches.py; edit that script, not this file.",
-        ".include $ROOT/cells/zm_loads.sp",
-        "",
-        "* SUPPLIES",
-        "Vdd vdd 0 {vdd}",
+    lines = preamble(bench.title, ["zm_loads.sp"])
+    lines += [
         "",
         "* INPUTS",
         *bench.input_sources(),
