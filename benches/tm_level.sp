@@ -1,5 +1,6 @@
 * Zebmar test-mode wordline level, row slice, last of 16 writes
 .include $ROOT/cells/zm_cell.sp
+.include $ROOT/cells/zm_loads.sp
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -142,69 +143,79 @@ XPRE15 bl15 blb15 preb vdd zm_pre
 XWD15 dl15 wp bl15 blb15 vdd 0 zm_wdrv
 
 * WIRES
-* wordlines 16 cells of 2.6 um, bitlines 16 cells of 3.4 um, control lines across 16 columns
-CWL0 wl0 0 4.16f
-CWL1 wl1 0 4.16f
-CWL2 wl2 0 4.16f
-CWL3 wl3 0 4.16f
-CWL4 wl4 0 4.16f
-CWL5 wl5 0 4.16f
-CWL6 wl6 0 4.16f
-CWL7 wl7 0 4.16f
-CWL8 wl8 0 4.16f
-CWL9 wl9 0 4.16f
-CWL10 wl10 0 4.16f
-CWL11 wl11 0 4.16f
-CWL12 wl12 0 4.16f
-CWL13 wl13 0 4.16f
-CWL14 wl14 0 4.16f
-CWL15 wl15 0 4.16f
-CBL0 bl0 0 6.53f
-CBLB0 blb0 0 6.53f
-CBL1 bl1 0 6.53f
-CBLB1 blb1 0 6.53f
-CBL2 bl2 0 6.53f
-CBLB2 blb2 0 6.53f
-CBL3 bl3 0 6.53f
-CBLB3 blb3 0 6.53f
-CBL4 bl4 0 6.53f
-CBLB4 blb4 0 6.53f
-CBL5 bl5 0 6.53f
-CBLB5 blb5 0 6.53f
-CBL6 bl6 0 6.53f
-CBLB6 blb6 0 6.53f
-CBL7 bl7 0 6.53f
-CBLB7 blb7 0 6.53f
-CBL8 bl8 0 6.53f
-CBLB8 blb8 0 6.53f
-CBL9 bl9 0 6.53f
-CBLB9 blb9 0 6.53f
-CBL10 bl10 0 6.53f
-CBLB10 blb10 0 6.53f
-CBL11 bl11 0 6.53f
-CBLB11 blb11 0 6.53f
-CBL12 bl12 0 6.53f
-CBLB12 blb12 0 6.53f
-CBL13 bl13 0 6.53f
-CBLB13 blb13 0 6.53f
-CBL14 bl14 0 6.53f
-CBLB14 blb14 0 6.53f
-CBL15 bl15 0 6.53f
-CBLB15 blb15 0 6.53f
-CWpreb preb 0 4.99f
-CWwp wp 0 4.99f
-CWwlen wlen 0 4.99f
-CWvwl vwl 0 4.99f
+* estimated wire loads of the array, the same as in the macro netlist
+CWL0 wl0 0 {c_wl_wire}
+CWL1 wl1 0 {c_wl_wire}
+CWL2 wl2 0 {c_wl_wire}
+CWL3 wl3 0 {c_wl_wire}
+CWL4 wl4 0 {c_wl_wire}
+CWL5 wl5 0 {c_wl_wire}
+CWL6 wl6 0 {c_wl_wire}
+CWL7 wl7 0 {c_wl_wire}
+CWL8 wl8 0 {c_wl_wire}
+CWL9 wl9 0 {c_wl_wire}
+CWL10 wl10 0 {c_wl_wire}
+CWL11 wl11 0 {c_wl_wire}
+CWL12 wl12 0 {c_wl_wire}
+CWL13 wl13 0 {c_wl_wire}
+CWL14 wl14 0 {c_wl_wire}
+CWL15 wl15 0 {c_wl_wire}
+CBL0 bl0 0 {c_bl_wire}
+CBLB0 blb0 0 {c_bl_wire}
+CBL1 bl1 0 {c_bl_wire}
+CBLB1 blb1 0 {c_bl_wire}
+CBL2 bl2 0 {c_bl_wire}
+CBLB2 blb2 0 {c_bl_wire}
+CBL3 bl3 0 {c_bl_wire}
+CBLB3 blb3 0 {c_bl_wire}
+CBL4 bl4 0 {c_bl_wire}
+CBLB4 blb4 0 {c_bl_wire}
+CBL5 bl5 0 {c_bl_wire}
+CBLB5 blb5 0 {c_bl_wire}
+CBL6 bl6 0 {c_bl_wire}
+CBLB6 blb6 0 {c_bl_wire}
+CBL7 bl7 0 {c_bl_wire}
+CBLB7 blb7 0 {c_bl_wire}
+CBL8 bl8 0 {c_bl_wire}
+CBLB8 blb8 0 {c_bl_wire}
+CBL9 bl9 0 {c_bl_wire}
+CBLB9 blb9 0 {c_bl_wire}
+CBL10 bl10 0 {c_bl_wire}
+CBLB10 blb10 0 {c_bl_wire}
+CBL11 bl11 0 {c_bl_wire}
+CBLB11 blb11 0 {c_bl_wire}
+CBL12 bl12 0 {c_bl_wire}
+CBLB12 blb12 0 {c_bl_wire}
+CBL13 bl13 0 {c_bl_wire}
+CBLB13 blb13 0 {c_bl_wire}
+CBL14 bl14 0 {c_bl_wire}
+CBLB14 blb14 0 {c_bl_wire}
+CBL15 bl15 0 {c_bl_wire}
+CBLB15 blb15 0 {c_bl_wire}
+CWpreb preb 0 {c_control_wire}
+CWwp wp 0 {c_control_wire}
+CWsae sae 0 {c_control_wire}
+CWle le 0 {c_control_wire}
+CWvwl vwl 0 {c_control_wire}
+CWwlen wlen 0 {c_control_wire}
 
-.options klu
-.save v(vdd) v(clk) v(wl0)
+* Gear integration, because the trapezoidal rule rings by about 6 mV on the wordline
+* plateau and the minimum below would take a trough of that ringing.
+.options klu method=gear
+.save v(vdd) v(clk) v(wl0) v(vwl)
 
 .control
 tran 1n 13.57u 0 5n
 let vh = v(vdd)[0]/2
+
+* MEASURED WRITE
+* The plateau starts where the wordline first reaches VWL, at the end of its edge. The cell
+* has flipped by then and the tap is near the bottom of its droop.
+meas tran tstart when v(clk)=$&vh rise=18
 meas tran tend when v(clk)=$&vh fall=18
-meas tran wl_high find v(wl0) at=tend
-let wl_drop = v(vdd)[0] - wl_high
+meas tran ttop when v(wl0)=v(vwl) rise=1 td=$&tstart
+meas tran wl_low min v(wl0) from=$&ttop to=$&tend
+let wl_drop = v(vdd)[0] - wl_low
 echo "wl_drop = $&wl_drop"
 .endc
 .end

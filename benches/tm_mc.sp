@@ -5,30 +5,36 @@
 Vdd vdd 0 {vdd}
 
 * TEST-MODE WORDLINE
-* TM and TMW are held high, so the operating point is the settled tap.
+* TM and TMW are held high, so the operating point is the settled tap. The wordline is
+* static through the ramps, so it carries no wire load.
 XVWL vdd vdd vwl vdd 0 zm_vwl
 XWL 0 vwl wl vdd 0 zm_wldrv
 
 * CELL
 XCELL bl blb wl vdd 0 zm_cell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
+.nodeset v(xcell.q)={vdd} v(xcell.qb)=0
 
 * BITLINES
-* Slow ramps, because a DC sweep here restarts each point from scratch and
-* loses the state of the cell. BL falls (write 0, Q held 1), returns, then
-* BLB falls (write 1). Going on to -0.4 V gives a figure for a cell that will
-* not write at 0 V.
-.param vlow=-0.4 ramp=4u
-Vbl bl 0 pwl(0 {vdd} 10n {vdd} {10n+ramp} {vlow} {20n+ramp} {vdd})
-Vblb blb 0 pwl(0 {vdd} {30n+ramp} {vdd} {30n+2*ramp} {vlow})
+* The ramps of cell_mc: BL falls to -0.4 V in 10 us (write 0, Q held 1), returns, then BLB
+* falls the same way (write 1). Going below ground gives a figure for a cell that will not
+* write at 0 V.
+Vbl bl 0 pwl(0 {vdd} 0.1u {vdd} 10.1u -0.4 10.2u {vdd})
+Vblb blb 0 pwl(0 {vdd} 10.3u {vdd} 20.3u -0.4 20.4u {vdd})
 
 .save v(vdd) v(bl) v(blb) v(wl) v(xcell.q) v(xcell.qb)
 
 .control
-tran 1n 8.04u 0 1n
-meas tran wtrip_w0 find v(bl) when v(xcell.q)=v(xcell.qb) cross=1
-meas tran wtrip_w1 find v(blb) when v(xcell.q)=v(xcell.qb) cross=2
-meas tran wl_level find v(wl) at=5n
+tran 5n 20.4u 0 5n
+
+* TRIPS
+* The trip is where the node that held 0 passes 0.35 VDD, as in cell_mc and the model.
+let vlow = v(vdd)[0] * 0.35
+meas tran wtrip_w0 find v(bl) when v(xcell.qb)=vlow rise=1
+meas tran wtrip_w1 find v(blb) when v(xcell.q)=vlow rise=1 td=10.2u
+
+* TAP
+meas tran wl_level find v(wl) at=50n
 let wl_drop = v(vdd)[0] - wl_level
 echo "wl_drop = $&wl_drop"
 .endc

@@ -1,15 +1,15 @@
 * Zebmar test-mode screen: a weak cell and a good cell in one column
 .include $ROOT/cells/zm_cell.sp
+.include $ROOT/cells/zm_loads.sp
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
 * DEFECTS
-* dv_weak and dv_good are set by the bisections in the control block. t_good is
-* the test-mode trip mean - 4 sigma from signoff sim signoff/zebmar.toml tm_mc
-* --corner tt --at vdd=1.62 (200 samples): w0 0.2944 - 4 x 0.01332, w1 0.2937 -
-* 4 x 0.01205, the lower taken. It must be run again whenever zm_half changes.
-.param dv_weak=0.3 dv_good=0.1 t_weak=0.05 t_good=0.2411
+* dv_weak and dv_good are set by the bisections in the control block. t_good, the
+* test-mode trip at mean - 4 sigma, is derived in the same run by benches/tm_screen.py,
+* which puts its .param ahead of this deck.
+.param dv_weak=0.3 dv_good=0.1 t_weak=0.05
 
 * CALIBRATION CELLS
 * Normal trip: wordline at VDD, BL ramps to t_weak. The cell flips only if its
@@ -178,89 +178,91 @@ XL2_15 vdd vdd wl2 vdd 0 zm_cell
 * precharge and write drivers on bitline wires, so PREB and WP see all 16 loads
 XPRE1 bl1 blb1 preb vdd zm_pre
 XWD1 dl1 wp bl1 blb1 vdd 0 zm_wdrv
-CBL1 bl1 0 6.53f
-CBLB1 blb1 0 6.53f
+CBL1 bl1 0 {c_bl_wire}
+CBLB1 blb1 0 {c_bl_wire}
 XPRE2 bl2 blb2 preb vdd zm_pre
 XWD2 dl2 wp bl2 blb2 vdd 0 zm_wdrv
-CBL2 bl2 0 6.53f
-CBLB2 blb2 0 6.53f
+CBL2 bl2 0 {c_bl_wire}
+CBLB2 blb2 0 {c_bl_wire}
 XPRE3 bl3 blb3 preb vdd zm_pre
 XWD3 dl3 wp bl3 blb3 vdd 0 zm_wdrv
-CBL3 bl3 0 6.53f
-CBLB3 blb3 0 6.53f
+CBL3 bl3 0 {c_bl_wire}
+CBLB3 blb3 0 {c_bl_wire}
 XPRE4 bl4 blb4 preb vdd zm_pre
 XWD4 dl4 wp bl4 blb4 vdd 0 zm_wdrv
-CBL4 bl4 0 6.53f
-CBLB4 blb4 0 6.53f
+CBL4 bl4 0 {c_bl_wire}
+CBLB4 blb4 0 {c_bl_wire}
 XPRE5 bl5 blb5 preb vdd zm_pre
 XWD5 dl5 wp bl5 blb5 vdd 0 zm_wdrv
-CBL5 bl5 0 6.53f
-CBLB5 blb5 0 6.53f
+CBL5 bl5 0 {c_bl_wire}
+CBLB5 blb5 0 {c_bl_wire}
 XPRE6 bl6 blb6 preb vdd zm_pre
 XWD6 dl6 wp bl6 blb6 vdd 0 zm_wdrv
-CBL6 bl6 0 6.53f
-CBLB6 blb6 0 6.53f
+CBL6 bl6 0 {c_bl_wire}
+CBLB6 blb6 0 {c_bl_wire}
 XPRE7 bl7 blb7 preb vdd zm_pre
 XWD7 dl7 wp bl7 blb7 vdd 0 zm_wdrv
-CBL7 bl7 0 6.53f
-CBLB7 blb7 0 6.53f
+CBL7 bl7 0 {c_bl_wire}
+CBLB7 blb7 0 {c_bl_wire}
 XPRE8 bl8 blb8 preb vdd zm_pre
 XWD8 dl8 wp bl8 blb8 vdd 0 zm_wdrv
-CBL8 bl8 0 6.53f
-CBLB8 blb8 0 6.53f
+CBL8 bl8 0 {c_bl_wire}
+CBLB8 blb8 0 {c_bl_wire}
 XPRE9 bl9 blb9 preb vdd zm_pre
 XWD9 dl9 wp bl9 blb9 vdd 0 zm_wdrv
-CBL9 bl9 0 6.53f
-CBLB9 blb9 0 6.53f
+CBL9 bl9 0 {c_bl_wire}
+CBLB9 blb9 0 {c_bl_wire}
 XPRE10 bl10 blb10 preb vdd zm_pre
 XWD10 dl10 wp bl10 blb10 vdd 0 zm_wdrv
-CBL10 bl10 0 6.53f
-CBLB10 blb10 0 6.53f
+CBL10 bl10 0 {c_bl_wire}
+CBLB10 blb10 0 {c_bl_wire}
 XPRE11 bl11 blb11 preb vdd zm_pre
 XWD11 dl11 wp bl11 blb11 vdd 0 zm_wdrv
-CBL11 bl11 0 6.53f
-CBLB11 blb11 0 6.53f
+CBL11 bl11 0 {c_bl_wire}
+CBLB11 blb11 0 {c_bl_wire}
 XPRE12 bl12 blb12 preb vdd zm_pre
 XWD12 dl12 wp bl12 blb12 vdd 0 zm_wdrv
-CBL12 bl12 0 6.53f
-CBLB12 blb12 0 6.53f
+CBL12 bl12 0 {c_bl_wire}
+CBLB12 blb12 0 {c_bl_wire}
 XPRE13 bl13 blb13 preb vdd zm_pre
 XWD13 dl13 wp bl13 blb13 vdd 0 zm_wdrv
-CBL13 bl13 0 6.53f
-CBLB13 blb13 0 6.53f
+CBL13 bl13 0 {c_bl_wire}
+CBLB13 blb13 0 {c_bl_wire}
 XPRE14 bl14 blb14 preb vdd zm_pre
 XWD14 dl14 wp bl14 blb14 vdd 0 zm_wdrv
-CBL14 bl14 0 6.53f
-CBLB14 blb14 0 6.53f
+CBL14 bl14 0 {c_bl_wire}
+CBLB14 blb14 0 {c_bl_wire}
 XPRE15 bl15 blb15 preb vdd zm_pre
 XWD15 dl15 wp bl15 blb15 vdd 0 zm_wdrv
-CBL15 bl15 0 6.53f
-CBLB15 blb15 0 6.53f
+CBL15 bl15 0 {c_bl_wire}
+CBLB15 blb15 0 {c_bl_wire}
 
 * WIRES
-* wordlines 16 cells of 2.6 um, bitlines 16 cells of 3.4 um, control lines across 16 columns
-CWL0 wl0 0 4.16f
-CWL1 wl1 0 4.16f
-CWL2 wl2 0 4.16f
-CWL3 wl3 0 4.16f
-CWL4 wl4 0 4.16f
-CWL5 wl5 0 4.16f
-CWL6 wl6 0 4.16f
-CWL7 wl7 0 4.16f
-CWL8 wl8 0 4.16f
-CWL9 wl9 0 4.16f
-CWL10 wl10 0 4.16f
-CWL11 wl11 0 4.16f
-CWL12 wl12 0 4.16f
-CWL13 wl13 0 4.16f
-CWL14 wl14 0 4.16f
-CWL15 wl15 0 4.16f
-CBL bl 0 6.53f
-CBLB blb 0 6.53f
-CWpreb preb 0 4.99f
-CWwp wp 0 4.99f
-CWwlen wlen 0 4.99f
-CWvwl vwl 0 4.99f
+* estimated wire loads of the array, the same as in the macro netlist
+CWL0 wl0 0 {c_wl_wire}
+CWL1 wl1 0 {c_wl_wire}
+CWL2 wl2 0 {c_wl_wire}
+CWL3 wl3 0 {c_wl_wire}
+CWL4 wl4 0 {c_wl_wire}
+CWL5 wl5 0 {c_wl_wire}
+CWL6 wl6 0 {c_wl_wire}
+CWL7 wl7 0 {c_wl_wire}
+CWL8 wl8 0 {c_wl_wire}
+CWL9 wl9 0 {c_wl_wire}
+CWL10 wl10 0 {c_wl_wire}
+CWL11 wl11 0 {c_wl_wire}
+CWL12 wl12 0 {c_wl_wire}
+CWL13 wl13 0 {c_wl_wire}
+CWL14 wl14 0 {c_wl_wire}
+CWL15 wl15 0 {c_wl_wire}
+CBL bl 0 {c_bl_wire}
+CBLB blb 0 {c_bl_wire}
+CWpreb preb 0 {c_control_wire}
+CWwp wp 0 {c_control_wire}
+CWsae sae 0 {c_control_wire}
+CWle le 0 {c_control_wire}
+CWvwl vwl 0 {c_control_wire}
+CWwlen wlen 0 {c_control_wire}
 
 .options klu
 .save v(vdd) v(cnq) v(ctq) v(wq) v(gq)

@@ -1,5 +1,6 @@
 * Zebmar test-mode supply: stack current, settling, droop and recovery
 .include $ROOT/cells/zm_cell.sp
+.include $ROOT/cells/zm_loads.sp
 
 * SUPPLIES
 * zm_vwl has its own VDD source, so its current can be read.
@@ -34,7 +35,7 @@ XWL12 vdd vwl wl12 vdd 0 zm_wldrv
 XWL13 vdd vwl wl13 vdd 0 zm_wldrv
 XWL14 vdd vwl wl14 vdd 0 zm_wldrv
 XWL15 vdd vwl wl15 vdd 0 zm_wldrv
-CVWL vwl 0 4.99f $ rail wire along 16 rows
+CVWL vwl 0 {c_control_wire} $ rail wire along 16 rows
 
 * ROW 0
 * Bitlines stay precharged. Alternate stored values turn on half the pass gates.
@@ -70,7 +71,7 @@ XC15 vdd vdd wl0 vdd 0 zm_cell
 .ic v(xc13.q)={vdd} v(xc13.qb)=0
 .ic v(xc14.q)=0 v(xc14.qb)={vdd}
 .ic v(xc15.q)={vdd} v(xc15.qb)=0
-CWL0 wl0 0 4.16f $ wordline wire, 16 cells of 2.6 um
+CWL0 wl0 0 {c_wl_wire} $ wordline wire across 16 cells
 
 .save v(vdd) v(sel0b) v(wl0) v(vwl) v(xvwl.tap) i(vdds)
 
