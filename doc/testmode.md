@@ -24,17 +24,18 @@ by two cross-coupled NAND gates, so the switch closes only after the header gate
 header opens only after the switch gate is high. An overlap would dump VDD charge onto the tap.
 
 The driver is a 4 um / 2 um inverter whose PMOS source is VWL and whose n-well is VDD. A full
-row edge draws 76 to 126 fC from the rail, which dips by 94 to 145 mV during the edge, and the
+row edge draws 80 to 129 fC from the rail, which dips by 94 to 145 mV during the edge, and the
 wordline still ends at VDD. The figures below come from
-`signoff sim signoff/zebmar.toml tm_supply` at each corner's own supply and temperature.
+`signoff sim signoff/zebmar.toml tm_supply` at each corner's own supply and temperature, with the
+wire loads of the macro netlist (`zm_loads`).
 
 | corner | SELB to WL, 50% (ns) | rail dip on a read edge (mV) | row charge (fC) | VDD - VWL after a test-mode write (mV) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.093 | 122 | 83 | 0.05 |
-| ss, 1.62 V, 0 C | 0.139 | 94 | 79 | 0.03 |
-| ff, 1.98 V, 70 C | 0.072 | 143 | 126 | 0.27 |
-| fs, 1.62 V, 0 C | 0.100 | 100 | 76 | 0.34 |
-| sf, 1.98 V, 70 C | 0.091 | 145 | 96 | 0.003 |
+| tt, 1.8 V, 27 C | 0.098 | 122 | 89 | 0.03 |
+| ss, 1.62 V, 0 C | 0.147 | 95 | 85 | 0.003 |
+| ff, 1.98 V, 70 C | 0.076 | 145 | 129 | 0.25 |
+| fs, 1.62 V, 0 C | 0.107 | 102 | 81 | 0.18 |
+| sf, 1.98 V, 70 C | 0.096 | 145 | 102 | 0.014 |
 
 The last column is read 0.19 us after TMW falls. Reads and normal writes therefore see the full
 wordline (rows `wordline_delay` and `vwl_normal_level`).
@@ -63,11 +64,11 @@ from `signoff sim signoff/zebmar.toml tm_supply` (rows at 1.62 V, 0 C).
 
 | process at 1.62 V, 0 C | stack current (uA) | tap drop (V) | settling (us) | recovery (us) |
 |---|---|---|---|---|
-| tt | 33.1 | 0.3237 | 0.059 | 0.014 |
-| ss | 5.28 | 0.3240 | 0.307 | 0.068 |
+| tt | 33.1 | 0.3237 | 0.059 | 0.016 |
+| ss | 5.28 | 0.3240 | 0.307 | 0.070 |
 | ff | 135 | 0.3231 | 0.018 | 0.005 |
 | fs | 217 | 0.3220 | 0.014 | 0.004 |
-| sf | 2.01 | 0.3240 | 0.740 | 0.164 |
+| sf | 2.01 | 0.3240 | 0.740 | 0.170 |
 
 The largest current is 0.78 mA at fs, 1.98 V, 70 C
 (`signoff sim signoff/zebmar.toml tm_supply --corner fs --at vdd=1.98 --at temp=70`), where the
@@ -80,9 +81,9 @@ The 4 um channels keep their own RC near an estimated 50 ps, so the charge is av
 a wordline edge. Each test-mode write takes charge from the tap twice.
 
 - When TMW rises, the VWL rail (16 driver sources, header, switch and wire) is switched from VDD
-  onto the tap and lifts it by 2.2 to 3.1 mV.
+  onto the tap and lifts it by 2.3 to 3.3 mV.
 - When the wordline rises, the row (32 pass gates and wire) is charged from the tap, which droops
-  by 7.5 to 10.4 mV at the five corners (row `tm_tap_droop`, at most 20 mV).
+  by 7.9 to 11.0 mV at the five corners (row `tm_tap_droop`, at most 20 mV).
 
 ### Settling time and write rate
 
@@ -94,7 +95,7 @@ datasheet gives:
 | datasheet figure | value | worst simulated | factor |
 |---|---|---|---|
 | wait after TM rises before the first test-mode write | 3 us | 0.74 us | 4.1 |
-| test-mode write period | at least 0.6 us (1.67 MHz) | 0.164 us | 3.7 |
+| test-mode write period | at least 0.6 us (1.67 MHz) | 0.170 us | 3.5 |
 
 The rows `tm_settle` (at most 1 us) and `tm_recover` (at most 0.2 us) hold these factors at
 1.62 V, 0 C for every process.
