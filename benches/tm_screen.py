@@ -19,15 +19,18 @@ GOOD_SIGMAS = 4
 FIGURES = ["dv_weak", "dv_good", "weak_flips", "good_fails", "weak_normal_fails"]
 
 # TEST-MODE TRIP CIRCUIT
-# The wordline comes from a driver on the settled tap, as in the screen. XT0 writes 0 into Q
-# and XT1 writes 1, both from the one falling bitline s.
+# Each wordline comes from a driver on a settled tap, as in the screen. XT0 writes 0 into Q
+# and XT1 writes 1, both from the one falling bitline s. Each cell has its own tap and driver,
+# because a flip kicks a shared wordline and can flip the other cell before its own trip.
 TRIP = """
 Vdd vdd 0 {{vdd}}
-XVWL vdd vdd vwl vdd 0 zm_vwl
-XWL 0 vwl wl vdd 0 zm_wldrv
+XVWL0 vdd vdd vwl0 vdd 0 zm_vwl
+XWL0 0 vwl0 wl0 vdd 0 zm_wldrv
+XVWL1 vdd vdd vwl1 vdd 0 zm_vwl
+XWL1 0 vwl1 wl1 vdd 0 zm_wldrv
 Vs s 0 pwl(0 {{vdd}} {settle} {{vdd}} {end} {low})
-XT0 s vdd wl vdd 0 zm_cell
-XT1 vdd s wl vdd 0 zm_cell
+XT0 s vdd wl0 vdd 0 zm_cell
+XT1 vdd s wl1 vdd 0 zm_cell
 .ic v(xt0.q)={{vdd}} v(xt0.qb)=0 v(xt1.q)=0 v(xt1.qb)={{vdd}}
 .nodeset v(xt0.q)={{vdd}} v(xt0.qb)=0 v(xt1.q)=0 v(xt1.qb)={{vdd}}
 .save v(s) v(xt0.qb) v(xt1.q)

@@ -41,8 +41,9 @@ The definitions follow §2.2 of the thesis.
   bitlines at VDD.
 - Leakage: current into the cell's VSS with the wordline low and both bitlines at VDD.
 
-The writes are slow transient ramps (20 us from VDD to -0.4 V in the model, 10 us in the Monte
-Carlo bench) from a start set by `.ic`. A DC sweep of the closed cell is not used, because in the
+The writes are slow transient ramps (20 us from VDD to -0.4 V in the model and in the good-cell
+target of `tm_screen`, 10 us in the Monte Carlo benches `cell_mc` and `tm_mc`) from a start set
+by `.ic`. A DC sweep of the closed cell is not used, because in the
 simulator's HSPICE-compatible mode it repeatedly loses convergence and restarts from a fresh
 operating point, which can put a cell in the wrong state before its trip. At tt, 1.62 V, 27 C a DC
 sweep with a defined start and 0.2 mV steps puts the nominal trip at 612.12 mV, and the ramp

@@ -111,41 +111,57 @@ includes the latched WE.
 ### Wordline level
 
 `tm_level` is a row slice: `zm_ctrl`, `zm_rowdec`, `zm_vwl`, 16 drivers, one row of 16 cells with
-their precharge and write drivers, and a 32-pass-gate load on each other wordline. TM rises from
-0, the bench waits 3 us, then makes 15 writes at 0.6 us with the data inverted each time, holds EN
-low for two cycles (1.2 us) with TM still high, and measures the 16th write. `wl_drop` is VDD
-minus the wordline when CLK falls at the end of that write. The figures come from
-`signoff sim signoff/zebmar.toml tm_level`, and the last two from
+their precharge and write drivers, a 32-pass-gate load on each other wordline, and the wire loads
+of the macro netlist. TM rises from 0, the bench waits 3 us, then makes 15 writes at 0.6 us with
+the data inverted each time, holds EN low for two cycles (1.2 us) with TM still high, and measures
+the 16th write.
+
+`wl_drop` is VDD minus the lowest wordline level during that write, from the time the wordline
+first reaches VWL (the end of its edge) until CLK falls. The cells flip during the edge, while
+the row's charge pulls the tap down, and the wordline then sits at the drooped tap and recovers
+with it over about 10 ns. Read at the CLK fall, after the recovery, the wordline was 6 to 11 mV
+higher (0.3590 V at tt and 0.3953 V at sf, 1.98 V, 70 C, with the earlier wire loads). The bench
+uses Gear integration, because the trapezoidal rule rang by about 6 mV on the wordline plateau
+and the minimum would take the trough of that ringing.
+
+The figures come from `signoff sim signoff/zebmar.toml tm_level --corner C`, and the last two from
 `--corner sf --at vdd=1.62 --at temp=0` and `--corner ss --at vdd=1.98 --at temp=70`.
 
 | corner | wl_drop (V) |
 |---|---|
-| tt, 1.8 V, 27 C | 0.3590 |
-| ss, 1.62 V, 0 C | 0.3240 |
-| ff, 1.98 V, 70 C | 0.3899 |
-| fs, 1.62 V, 0 C | 0.3221 |
-| sf, 1.98 V, 70 C | 0.3953 |
-| sf, 1.62 V, 0 C | 0.3245 |
-| ss, 1.98 V, 70 C | 0.3947 |
+| tt, 1.8 V, 27 C | 0.3676 |
+| ss, 1.62 V, 0 C | 0.3345 |
+| ff, 1.98 V, 70 C | 0.3973 |
+| fs, 1.62 V, 0 C | 0.3280 |
+| sf, 1.98 V, 70 C | 0.4061 |
+| sf, 1.62 V, 0 C | 0.3344 |
+| ss, 1.98 V, 70 C | 0.4043 |
 
-Every value lies inside the 0.30 to 0.40 V target and the specification's 0.25 to 0.45 V.
+Every value lies inside the specification's 0.25 to 0.45 V. The two cases at 1.98 V, 70 C with a
+slow PMOS exceed our 0.30 to 0.40 V target by 4 to 6 mV.
 
 ## Test-mode write trip
 
 `tm_mc` holds `zm_cell` on a `zm_wldrv` whose VWL comes from `zm_vwl` with TM and TMW tied high,
-so the operating point is the settled tap with the stack's own mismatch. The trip follows the
-normal definition: with the cell holding the opposite value, the bitline on the side holding 1
-falls from VDD and the trip is that bitline's voltage when Q crosses QB. The bitlines ramp in a
-transient (4 us over 2 V), because a DC sweep here restarts every point from the nodeset and loses
-the cell's state. On the first cell sizes, ramps of 2, 4 and 8 us agreed within 2.5 mV. The ramp
-runs on to -0.4 V, so a cell that will not write at 0 V still gives a figure.
+so the operating point is the settled tap with the stack's own mismatch. The trip is defined as
+in "Cell sizing" (section Metrics). The bitline on the side holding 1 falls from VDD while the
+other stays at VDD, and the trip is that bitline's voltage where the node that held 0 passes
+0.35 VDD. The bitlines ramp as in `cell_mc`, from VDD to -0.4 V in 10 us, so a cell that will not
+write at 0 V still gives a figure.
 
-`signoff sim signoff/zebmar.toml tm_mc --corner tt --at vdd=1.62` (200 samples):
+The table compares `signoff sim signoff/zebmar.toml tm_mc --corner tt` (200 samples at 1.62 V,
+27 C) with the model's test-mode trip from `signoff sim signoff/zebmar.toml model --corner tt` at
+the same supply and temperature.
 
-| figure | mean (V) | sigma (mV) | mean - 4 sigma (V) |
-|---|---|---|---|
-| wtrip_w0 | 0.2944 | 13.3 | 0.241 |
-| wtrip_w1 | 0.2937 | 12.0 | 0.245 |
+| figure | mean (V) | sigma (mV) | mean - 4 sigma (V) | model mean (V) | model sigma (mV) | sigma error |
+|---|---|---|---|---|---|---|
+| wtrip_w0 | 0.3358 | 12.18 | 0.2871 | 0.3341 | 11.99 | +1.6% |
+| wtrip_w1 | 0.3361 | 12.04 | 0.2879 | 0.3343 | 11.88 | +1.3% |
+
+The model has an ideal wordline at 0.8 VDD, while here the tap's own mismatch (1.1 mV) adds to
+the spread. The means agree within 2 mV, about two standard errors of a 200-sample mean. The
+earlier bench took the trip where Q crossed QB on a ramp of 4 us over 2 V, and on the same cell
+gave 0.3351 V and 12.20 mV (w0) and 0.3355 V and 11.99 mV (w1).
 
 The specification needs more than 0 and the plan's target is 20 mV.
 
@@ -154,15 +170,31 @@ The specification needs more than 0 and the plan's target is 20 mV.
 `tm_screen` is a column slice at tt, 1.62 V: `zm_ctrl`, `zm_rowdec`, `zm_vwl` and 16 drivers,
 one column of `zm_pre`, `zm_wdrv` and `zm_sa` on a bitline pair with 16 rows, and precharge and
 write drivers on the other 15 columns so that PREB and WP see their full load. Rows 1 and 2 carry
-15 more cells each for their full wordline load.
+15 more cells each for their full wordline load, and the wires carry the loads of the macro
+netlist.
 
 - The weak cell (row 1) is two `zm_half` with a DC source in series with each pass gate's gate,
   which raises both thresholds by `dv_weak`.
 - The good cell (row 2) is built the same way with `dv_good`.
 - A bisection in the deck (11 steps over 0 to 1 V) sets `dv_weak` so that a copy of the weak cell
   has a normal write trip of 50 mV, and `dv_good` so that a copy of the good cell has a test-mode
-  trip equal to the lower mean - 4 sigma above (0.2411 V). A defect at either end of the range
-  stops the run.
+  trip of `t_good`. A defect at either end of the range stops the run.
+
+`t_good` is the test-mode trip at mean - 4 sigma, derived in the same run from the cells being
+simulated, so it follows any change of `zm_half`, `zm_wldrv` or `zm_vwl`. The bench is the command
+`python3 benches/tm_screen.py`, which runs two decks on the corner's header and the run's cells.
+
+1. Two cells, each on its own `zm_vwl` and `zm_wldrv` with TM and TMW high, are written on the
+   model's ramp (20 us from VDD to -0.4 V, trip where the node that held 0 passes 0.35 VDD), one
+   with 0 and one with 1. This runs at the nominal point and with each of the six thresholds moved
+   by plus and minus its mismatch sigma. The model's equations (see "Cell sizing", section
+   Threshold shifts and mismatch sigma) give the mean and sigma of each direction, and `t_good`
+   is the lower mean - 4 sigma.
+2. The screen deck, `benches/tm_screen.sp`, runs with `t_good` set ahead of it.
+
+Each trip cell has its own tap and driver, because a flip kicks a shared wordline. In a scratch
+run with a 0.84 um pull-up, one cell's flip wrote the other cell early and cut the sigma of one
+direction from 12.4 to 8.4 mV.
 
 The sequence runs twice, once for each direction: a normal write of the weak cell, TM up, a 3 us
 wait, then test-mode writes at 0.6 us of the weak cell to the opposite value, of the good cell to
@@ -171,11 +203,20 @@ both values, and of the weak cell again. `signoff sim signoff/zebmar.toml tm_scr
 
 | figure | value | limit |
 |---|---|---|
-| dv_weak | 0.581 V | |
-| dv_good | 0.056 V | |
+| tm_wtrip_w0_mean, tm_wtrip_w0_sigma | 0.3365 V, 12.0 mV | |
+| tm_wtrip_w1_mean, tm_wtrip_w1_sigma | 0.3352 V, 12.1 mV | |
+| t_good | 0.2870 V | |
+| dv_weak | 0.628 V | |
+| dv_good | 0.051 V | |
 | weak_flips (test-mode writes that took in the weak cell, of 4) | 0 | 0 |
 | good_fails (test-mode writes that did not take in the good cell, of 4) | 0 | 0 |
 | weak_normal_fails (normal writes that did not take in the weak cell, of 2) | 0 | 0 |
 
-The value of 0.2411 V is typed into the deck and must follow the tm_mc run whenever `zm_half`
-changes.
+The 200 samples of `tm_mc` give 0.2871 V for the same target. The value typed in before,
+0.2411 V, dated from the cell before its high-threshold pull-up, and put the good cell about 46 mV
+below the current mean - 4 sigma (`dv_good` 0.099 V).
+
+A changed cell moves the target. We ran `python3 benches/tm_screen.py --header H --netlist N`,
+with H the header.spice of the run above and N its cells.spice with one device of `zm_half`
+changed. A pass gate of 0.72/0.35 um gives `t_good` of 0.2571 V, and a pull-up of 0.84/0.15 um
+gives 0.2049 V. The screen passed in both.
