@@ -297,6 +297,101 @@ def leakage_bench():
     return "\n".join(lines)
 
 
+def array_bench():
+    """zm_array alone: a checkerboard and its inverse written and read one row at a time."""
+    step = 0.8          # ns a row operation
+    pulse = (0.1, 0.5)  # ns, wordline rise and fall within an operation
+    sample = 0.45       # ns, split judged while the wordline is still high
+    float_at = 0.05     # ns, read: drivers released before the wordline rises
+    edge = 0.03         # ns
+    split_min = 0.1     # V, the least split that counts as a read
+
+    def stored(row, column, inverse):
+        return (row + column + inverse) % 2
+
+    operations = [(kind, row, inverse) for inverse in (0, 1) for kind in ("w", "r") for row in range(WORDS)]
+    stop = len(operations) * step
+
+    # wordline, bitline drive and release times
+    wordline_points = {row: [] for row in range(WORDS)}
+    bitline_points = {f"bl{c}": [] for c in range(BITS)} | {f"blb{c}": [] for c in range(BITS)}
+    release = []
+    for index, (kind, row, inverse) in enumerate(operations):
+        start = index * step
+        wordline_points[row].append((start + pulse[0], start + pulse[1]))
+        if kind == "w":
+            for column in range(BITS):
+                value = stored(row, column, inverse)
+                low = f"blb{column}" if value else f"bl{column}"
+                bitline_points[low].append((start + edge, start + pulse[1] + 0.05))
+        else:
+            release.append((start + float_at, start + pulse[1] + 0.05))
+
+    def pulses_source(name, pulses, rest, active):
+        text = [f"V{name} {name} 0 pwl(0 {rest}"]
+        for begin, end in pulses:
+            text.append(f"+ {begin:.3f}n {rest} {begin + edge:.3f}n {active} {end:.3f}n {active} {end + edge:.3f}n {rest}")
+        text[-1] += ")"
+        return "\n".join(text)
+
+    lines = [
+        "* Zebmar array read and write: checkerboard and inverse, one row at a time, ideal drivers",
+        "* Typed out by benches/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/cells/zm_cell.sp",
+        ".include $ROOT/cells/zm_array.sp",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* WORDLINES",
+    ]
+    for row in range(WORDS):
+        lines.append(pulses_source(f"wl{row}", wordline_points[row], "0", "{vdd}"))
+    lines += [
+        "",
+        "* BITLINE DRIVERS, precharge level or write data, released to float on reads",
+        ".model release_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12",
+        pulses_source("drive", release, "1", "0"),
+    ]
+    for name, pulses in bitline_points.items():
+        lines.append(pulses_source(f"{name}_s", pulses, "{vdd}", "0"))
+        lines.append(f"S{name} {name}_s {name} drive 0 release_switch")
+    pins = " ".join(f"bl{c}" for c in range(BITS)) + " " + " ".join(f"blb{c}" for c in range(BITS))
+    lines += [
+        "",
+        "* ARRAY",
+        f"XA {pins}",
+        "+ " + " ".join(f"wl{r}" for r in range(WORDS)) + " vdd 0 zm_array",
+        "",
+        ".options klu",
+        ".save " + " ".join(f"v(bl{c}) v(blb{c})" for c in range(BITS)),
+        f".tran 0.01n {stop:.3f}n 0 0.1n",
+        "",
+        ".control",
+        "run",
+        "let bits_wrong = 0",
+    ]
+    lines += [f"let split{c} = v(bl{c}) - v(blb{c})" for c in range(BITS)]
+    for index, (kind, row, inverse) in enumerate(operations):
+        if kind != "r":
+            continue
+        at = index * step + sample
+        for column in range(BITS):
+            name = f"s{index}_{column}"
+            lines.append(f"meas tran {name} find split{column} at={at:.3f}n")
+            if stored(row, column, inverse):
+                lines.append(f"let bits_wrong = bits_wrong + ({name} lt {split_min})")
+            else:
+                lines.append(f"let bits_wrong = bits_wrong + ({name} gt {-split_min})")
+    lines += [
+        'echo "bits_wrong = $&bits_wrong"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def main(folder):
     decks = {
         "function.sp": function_bench(),
@@ -305,6 +400,7 @@ def main(folder):
         "energy.sp": energy_bench(),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "leakage.sp": leakage_bench(),
+        "array_rw.sp": array_bench(),
     }
     for name, text in decks.items():
         (folder / name).write_text(text)

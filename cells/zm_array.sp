@@ -260,56 +260,4 @@ X15_12 BL12 BLB12 WL15 VDD VSS zm_cell
 X15_13 BL13 BLB13 WL15 VDD VSS zm_cell
 X15_14 BL14 BLB14 WL15 VDD VSS zm_cell
 X15_15 BL15 BLB15 WL15 VDD VSS zm_cell
-
-* BITLINE WIRES, 16 cells of 1.6 um each
-CBL0 BL0 VSS 3.07f
-CBLB0 BLB0 VSS 3.07f
-CBL1 BL1 VSS 3.07f
-CBLB1 BLB1 VSS 3.07f
-CBL2 BL2 VSS 3.07f
-CBLB2 BLB2 VSS 3.07f
-CBL3 BL3 VSS 3.07f
-CBLB3 BLB3 VSS 3.07f
-CBL4 BL4 VSS 3.07f
-CBLB4 BLB4 VSS 3.07f
-CBL5 BL5 VSS 3.07f
-CBLB5 BLB5 VSS 3.07f
-CBL6 BL6 VSS 3.07f
-CBLB6 BLB6 VSS 3.07f
-CBL7 BL7 VSS 3.07f
-CBLB7 BLB7 VSS 3.07f
-CBL8 BL8 VSS 3.07f
-CBLB8 BLB8 VSS 3.07f
-CBL9 BL9 VSS 3.07f
-CBLB9 BLB9 VSS 3.07f
-CBL10 BL10 VSS 3.07f
-CBLB10 BLB10 VSS 3.07f
-CBL11 BL11 VSS 3.07f
-CBLB11 BLB11 VSS 3.07f
-CBL12 BL12 VSS 3.07f
-CBLB12 BLB12 VSS 3.07f
-CBL13 BL13 VSS 3.07f
-CBLB13 BLB13 VSS 3.07f
-CBL14 BL14 VSS 3.07f
-CBLB14 BLB14 VSS 3.07f
-CBL15 BL15 VSS 3.07f
-CBLB15 BLB15 VSS 3.07f
-
-* WORDLINE WIRES, 16 cells of 4.5 um each
-CWL0 WL0 VSS 7.20f
-CWL1 WL1 VSS 7.20f
-CWL2 WL2 VSS 7.20f
-CWL3 WL3 VSS 7.20f
-CWL4 WL4 VSS 7.20f
-CWL5 WL5 VSS 7.20f
-CWL6 WL6 VSS 7.20f
-CWL7 WL7 VSS 7.20f
-CWL8 WL8 VSS 7.20f
-CWL9 WL9 VSS 7.20f
-CWL10 WL10 VSS 7.20f
-CWL11 WL11 VSS 7.20f
-CWL12 WL12 VSS 7.20f
-CWL13 WL13 VSS 7.20f
-CWL14 WL14 VSS 7.20f
-CWL15 WL15 VSS 7.20f
 .ends
