@@ -81,7 +81,7 @@ def test_lengths_must_agree():
 def test_parse_half_reads_the_project_cell():
     devices = sensitivity.parse_half((ROOT / "cells" / "zm_half.sp").read_text())
     assert set(devices) == {"XPG", "XPD", "XPU"}
-    assert devices["XPU"][0] == "sky130_fd_pr__pfet_01v8"
+    assert devices["XPU"][0] == "sky130_fd_pr__pfet_01v8_hvt"
     assert devices["XPG"][1] * devices["XPG"][2] >= 0.25
 
 
