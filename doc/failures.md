@@ -54,3 +54,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: NAND(SB, SAE) and NAND(S, SAE) output gates keep the load off the latch (1 fF now moves the
   offset by 1.8 mV). Their own mismatch raised the offset sigma from 15.3 to 18.2 mV, so the gates were
   made small and the NMOS latch pair widened from 1 to 2 um, which gives 10.7 mV over 200 samples.
+
+## Gate contact too close to the pull-up diffusion
+- Seen: the first GDS of the array passed the kit's KLayout deck but Magic's full rules gave 1,792 errors
+  of "poly contact spacing to P-diffusion < 0.235um (licon.9 + psdm.5a)" (`signoff run
+  signoff/zm_array.toml --only drc,lvs`).
+- Cause: the inverter-input contact between the N and P strips was placed 0.19 um from both
+  diffusions, which is the rule to N diffusion only.
+- Fix: the P strips moved 0.045 um away from the contact and the cell grew from 4.56 to 4.65 um
+  along the wordline, so the pull-up gates still keep their poly spacing at the centre.

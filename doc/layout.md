@@ -1,0 +1,101 @@
+# Array layout
+
+The array is drawn by `layout/zm_array.py`, a klayout.db script that writes build/gds/zm_array.gds
+(`make layout`). It draws zm_cell under the kit's ordinary logic rules, steps it 16 by 16 with
+mirrored rows and columns, and adds three tap rows. Extracted with capacitance only, it replaces the
+schematic of zm_array in every bench of the macro, while the periphery stays schematic.
+
+![zm_cell above, the lower left corner of zm_array below](layout.png)
+
+The picture was made by `$PYTHON_EXE layout/plot.py build/gds/zm_array.gds doc/layout.png`.
+
+## Cell
+
+Each half cell (`zm_half` in the GDS) has a vertical N strip, with the pass gate above the
+pull-down, and a vertical P strip for the pull-up. Every gate is horizontal. The right half is the
+left one mirrored about the cell's centre line, so both halves have the same devices, contacts and
+diffusion shapes, and both P strips share one n-well and one hvtp area at the centre.
+
+- The bitline contact sits on the top edge and is shared with the row above.
+- The VSS and VDD contacts sit on the bottom edge and are shared with the row below. VSS is shared
+  with the next column as well.
+- The storage node contact on the N strip is shared by the pass gate and the pull-down, and a li1
+  bar joins it to the pull-up drain.
+- Each inverter input has its poly contact between its N and P strips.
+
+The two cross-coupling links of a mirror-image pair must cross. Q reaches the right inverter input
+on metal1, and QB reaches the left one on li1, so this is the one part of the cell that is not
+symmetric. Its cost is in the node capacitance (table below). The devices themselves are
+matched.
+
+| item | layer | direction |
+|---|---|---|
+| BL, BLB | metal2 over the N strips | along the column |
+| VDD | metal2 on the centre line | along the column |
+| VSS | metal2 on the column edge, shared by two columns | along the column |
+| WL | poly through both pass gates, strapped on metal1 with a contact at the centre | along the row |
+| VSS and VDD rails | metal1 in each tap row, joining every metal2 supply line | along the row |
+
+The cell is 4.65 um along the wordline by 1.32 um along the bitline (6.14 um2), against the plan's
+4.5 by 1.6 um (7.2 um2). The width is set by the rules around the inverter-input contact. Magic needs
+0.235 um from a poly contact to P diffusion, and the pull-up gates of the two halves need their
+poly endcaps and spacing at the centre. The height is less than planned, because the rails are
+vertical metal2 lines and not horizontal rails inside the cell.
+
+## Taps and array
+
+A tap row (`zm_tap`, 1.3 um high) is placed below row 0, between rows 7 and 8, and above row 15,
+which puts every diffusion within about 6 um of a tap. It holds a substrate tap on each column
+edge, a well tap in the n-well and the metal1 VSS and VDD rails. Rows are mirrored about their
+shared contacts and columns about their shared VSS line. In odd columns BL therefore lies on the
+right-hand line.
+
+The array is 74.4 um by 25.0 um. Signoff gives an area (zm_array.area_um2) of 1,871.5 um2, which
+includes the outer supply lines and rails. Sixteen by sixteen cells at the plan's pitch would be
+1,843 um2.
+
+## Extraction
+
+`signoff run signoff/zm_array.toml` gives zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match and 885 fF of wiring capacitance (zm_array.wiring_fF), summed over
+the extracted netlist's capacitors:
+
+| net | extracted wiring (fF) | schematic estimate before the layout (fF) |
+|---|---|---|
+| each BL or BLB | 5.64 to 5.89 | 3.07 |
+| each WL | 27.4 | 7.20 |
+| Q of one cell | 1.27 | none |
+| QB of one cell | 0.80 | none |
+
+The wordline carries most of the difference, because its metal1 strap runs over the cross-coupling
+jumper and beside the supply pads. The Q node is 0.47 fF heavier than QB because of the metal1
+jumper.
+
+Magic's junction areas differ from the layout plan's, which cells/zm_half.sp still carries. The
+extracted values (areas in um2, perimeters in um) are:
+
+| device | drain | source |
+|---|---|---|
+| XPG | Q: ad 0.1953, pd 1.305 | bitline: as 0.1176, ps 1.12 |
+| XPD | Q: ad 0.1953, pd 1.305 | VSS: as 0.2226, ps 1.37 |
+| XPU | Q: as 0.1638, ps 1.62 | VDD: ad 0.1113, pd 0.95 |
+
+## Results on the extracted array
+
+| figure | limit | value | command |
+|---|---|---|---|
+| standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA (schematic 0.0104 uA) | `signoff sim signoff/zebmar.toml leakage --corner ff` |
+| standby current, fs, 1.98 V, 70 C | at most 1 uA | 0.0083 uA | `signoff run signoff/zm_array.toml` |
+| bits read wrong, array alone, tt | 0 | 0 | `signoff run signoff/zm_array.toml` |
+| bits read wrong, function_address, whole macro, tt | 0 | 0 | `signoff sim signoff/zebmar.toml function_address --corner tt` |
+
+The array bench (`benches/array_rw.sp`, typed out by benches/make_benches.py) drives the
+bitlines from ideal sources through switches. It writes a checkerboard one row at a time, reads
+each row with the bitlines precharged and floating, then does the same with the inverse. A bit is
+read right only if the split 0.35 ns after the wordline rises has the right sign and is at least
+0.1 V. At tt the splits are close to 1.8 V. The run takes about 87 CPU-seconds, which is more than
+we aimed for. Shorter steps of 0.6 ns did not make it faster, because the run time is set by the
+edges and not by the length of the run.
+
+The planted fault `bitline_pins_unmirrored` places the bitline pins as if no column were mirrored.
+The array bench must then read every odd column inverted.
