@@ -3,7 +3,10 @@
 import sys
 from pathlib import Path
 
-from zm_array import CELL_WIDTH, COLUMNS, ROWS, WORDLINE_FF_PER_UM, names
+from zm_array import COLUMNS, ROWS, names
+
+CELL_WIDTH = 4.5            # um along the wordline, the cell pitch of the layout plan in "Cell sizing"
+WORDLINE_FF_PER_UM = 0.10   # metal1 over the array
 
 # Control lines run across the 16 columns in metal1 (PREB, WP, SAE, LE) and
 # the decoder outputs and VWL run along the 16 rows.

@@ -89,6 +89,10 @@ extracted values (areas in um2, perimeters in um) are:
 | bits read wrong, array alone, tt | 0 | 0 | `signoff run signoff/zm_array.toml` |
 | bits read wrong, function_address, whole macro, tt | 0 | 0 | `signoff sim signoff/zebmar.toml function_address --corner tt` |
 
+The function_address run on the extracted array took 485 CPU-seconds (6,366 timepoints). The same
+run on the schematic with estimated wire loads, at the commit before the layout, took 559
+CPU-seconds (6,390 timepoints), so the extracted capacitors do not slow the macro benches.
+
 The array bench (`benches/array_rw.sp`, typed out by benches/make_benches.py) drives the
 bitlines from ideal sources through switches. It writes a checkerboard one row at a time, reads
 each row with the bitlines precharged and floating, then does the same with the inverse. A bit is
@@ -97,5 +101,8 @@ read right only if the split 0.35 ns after the wordline rises has the right sign
 we aimed for. Shorter steps of 0.6 ns did not make it faster, because the run time is set by the
 edges and not by the length of the run.
 
-The planted fault `bitline_pins_unmirrored` places the bitline pins as if no column were mirrored.
-The array bench must then read every odd column inverted.
+The planted fault `bitline_via_missing` leaves the via1 out of the bitline contact, so no pass
+gate reaches its metal2 bitline, and the array bench must then read every bit wrong. A first fault
+that labelled the bitline pins as if no column were mirrored was not caught. Swapping BL and BLB in
+a column is a symmetry of the schematic, so the extraction took the same names and the array bench
+passed. It is also harmless on silicon, because writes and reads then both use the swapped lines.
