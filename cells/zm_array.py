@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Types out cells/zm_array.sp, the 16 x 16 array of zm_cell with estimated wire loads."""
+"""Types out cells/zm_array.sp, the 16 x 16 array of zm_cell."""
 import sys
 from pathlib import Path
 
-from loads import BITLINE_CELL_FF, CELL_HEIGHT, CELL_WIDTH, COLUMNS, ROWS, WORDLINE_CELL_FF
+from loads import COLUMNS, ROWS
 
 
 def names(prefix, count, suffix=""):
@@ -12,8 +12,6 @@ def names(prefix, count, suffix=""):
 
 
 def netlist():
-    bitline_ff = BITLINE_CELL_FF * ROWS
-    wordline_ff = WORDLINE_CELL_FF * COLUMNS
     bitlines = names("BL", COLUMNS)
     complements = names("BLB", COLUMNS)
     wordlines = names("WL", ROWS)
@@ -28,13 +26,6 @@ def netlist():
     for row in range(ROWS):
         for column in range(COLUMNS):
             lines.append(f"X{row}_{column} BL{column} BLB{column} WL{row} VDD VSS zm_cell")
-    lines += ["", f"* BITLINE WIRES, {ROWS} cells of {CELL_HEIGHT} um each"]
-    for column in range(COLUMNS):
-        lines.append(f"CBL{column} BL{column} VSS {bitline_ff:.2f}f")
-        lines.append(f"CBLB{column} BLB{column} VSS {bitline_ff:.2f}f")
-    lines += ["", f"* WORDLINE WIRES, {COLUMNS} cells of {CELL_WIDTH} um each"]
-    for row in range(ROWS):
-        lines.append(f"CWL{row} WL{row} VSS {wordline_ff:.2f}f")
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -63,3 +63,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   trip is 0.88 to 0.96 V, and the weak cell needs a shift of 0.80 to 0.89 V.
 - Fix: the grid runs to 1.20 V, and the row model_weak_cell_tm_margin_sf_high holds the case at sf,
   1.98 V, 0 C. Every model row was then met at the three crossings.
+
+## Gate contact too close to the pull-up diffusion
+- Seen: the first GDS of the array passed the kit's KLayout deck but Magic's full rules gave 1,792 errors
+  of "poly contact spacing to P-diffusion < 0.235um (licon.9 + psdm.5a)" (`signoff run
+  signoff/zm_array.toml --only drc,lvs`).
+- Cause: the inverter-input contact between the N and P strips was placed 0.19 um from both
+  diffusions, which is the rule to N diffusion only.
+- Fix: the P strips moved 0.045 um away from the contact and the cell grew from 4.56 to 4.65 um
+  along the wordline, so the pull-up gates still keep their poly spacing at the centre.
