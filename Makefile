@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON := python3
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup netlists layout function test signoff pending clean \
+.PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
 	crossings
 
@@ -22,6 +22,13 @@ netlists:
 # the GDS needs the klayout module, which $(PYTHON_EXE) has
 layout:
 	$(LAYOUT_PYTHON) layout/zm_array.py build/gds/zm_array.gds
+
+# the bitline and wordline loads of every bench, from Magic's extraction of the drawn array
+wire_loads: layout
+	signoff extract signoff/zm_array.toml zm_array
+	$(LAYOUT_PYTHON) layout/wire_loads.py build/extracted/zm_array.spice cells/wire_loads.py
+	$(PYTHON) cells/loads.py
+	$(PYTHON) cells/zebmar.py
 
 # MAIN JOB AND TESTS
 function: setup netlists layout

@@ -102,10 +102,10 @@ XSA15 BL15 BLB15 SAE SO15 SOB15 VDD VSS zm_sa
 XDO15 SO15 SOB15 LE Q15 VDD VSS zm_dout
 
 * CONTROL WIRES
-CWPREB PREB VSS 8.64f
-CWWP WP VSS 8.64f
-CWSAE SAE VSS 8.64f
-CWLE LE VSS 8.64f
-CWVWL VWL VSS 8.64f
-CWWLEN WLEN VSS 8.64f
+CWPREB PREB VSS 8.928f
+CWWP WP VSS 8.928f
+CWSAE SAE VSS 8.928f
+CWLE LE VSS 8.928f
+CWVWL VWL VSS 8.928f
+CWWLEN WLEN VSS 8.928f
 .ends
