@@ -4,14 +4,15 @@
 * Five equal diodes share VDD - V(FOOT), so TAP sits VDD/5 below VDD at every corner.
 * Each PMOS has its own n-well tied to its source to avoid body effect.
 * Fingers of 3 um, because wider fingers fall in a bin with half the current.
-* 2.0 uA at sf, 1.62 V, 0 C, the slowest PMOS case (1.5 uA needed). w l = 57 um2
-* puts the tap's mismatch near 1 mV.
-XS1 VDD TAP TAP VDD sky130_fd_pr__pfet_01v8_lvt w=162 l=0.35 nf=54 ad=23.49 as=24.36 pd=177.66 ps=184.24 nrd=0.0018 nrs=0.0018
-XS2 TAP N2 N2 TAP sky130_fd_pr__pfet_01v8_lvt w=162 l=0.35 nf=54 ad=23.49 as=24.36 pd=177.66 ps=184.24 nrd=0.0018 nrs=0.0018
-XS3 N2 N3 N3 N2 sky130_fd_pr__pfet_01v8_lvt w=162 l=0.35 nf=54 ad=23.49 as=24.36 pd=177.66 ps=184.24 nrd=0.0018 nrs=0.0018
-XS4 N3 N4 N4 N3 sky130_fd_pr__pfet_01v8_lvt w=162 l=0.35 nf=54 ad=23.49 as=24.36 pd=177.66 ps=184.24 nrd=0.0018 nrs=0.0018
-XS5 N4 FOOT FOOT N4 sky130_fd_pr__pfet_01v8_lvt w=162 l=0.35 nf=54 ad=23.49 as=24.36 pd=177.66 ps=184.24 nrd=0.0018 nrs=0.0018
-XF FOOT TM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 $ FOOT stays near VSS at the 0.8 mA of fs, 1.98 V, 70 C
+* 2.7 uA at sf, 1.62 V, 0 C, the slowest PMOS case: the tap's small-signal conductance must
+* bring it back within 0.2 us after a wordline takes its 140 fC (drawn wordline, extracted);
+* 54 fingers gave 2.0 uA and 0.204 us. w l = 76 um2 puts the tap's mismatch under 1 mV.
+XS1 VDD TAP TAP VDD sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=72 ad=31.32 as=32.19 pd=236.88 ps=243.46 nrd=0.0018 nrs=0.0018
+XS2 TAP N2 N2 TAP sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=72 ad=31.32 as=32.19 pd=236.88 ps=243.46 nrd=0.0018 nrs=0.0018
+XS3 N2 N3 N3 N2 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=72 ad=31.32 as=32.19 pd=236.88 ps=243.46 nrd=0.0018 nrs=0.0018
+XS4 N3 N4 N4 N3 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=72 ad=31.32 as=32.19 pd=236.88 ps=243.46 nrd=0.0018 nrs=0.0018
+XS5 N4 FOOT FOOT N4 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=72 ad=31.32 as=32.19 pd=236.88 ps=243.46 nrd=0.0018 nrs=0.0018
+XF FOOT TM VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58 nrd=0.0107 nrs=0.0107 $ FOOT stays near VSS at the 1.04 mA of fs, 1.98 V, 70 C
 
 * RESERVOIR
 * NMOS gate capacitors, 0.62 pF each and 6.2 pF in all, for a droop near 10 mV a

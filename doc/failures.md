@@ -72,3 +72,15 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   diffusions, which is the rule to N diffusion only.
 - Fix: the P strips moved 0.045 um away from the contact and the cell grew from 4.56 to 4.65 um
   along the wordline, so the pull-up gates still keep their poly spacing at the centre.
+
+## Test-mode tap recovery too slow on the drawn wordline
+- Seen: with the bitline and wordline loads taken from the extraction of the drawn array (wordline
+  27.4 fF against the 7.2 fF estimate), `signoff sim signoff/zebmar.toml tm_supply --corner sf`
+  missed `tm_recover` at 1.62 V, 0 C: 0.204 us against at most 0.2 us. The row's charge had grown
+  to 117 fC at that point and 142 fC at sf's own 1.98 V.
+- Cause: the tap recovers through the small-signal conductance of the stack's top diode, which in
+  weak inversion is its current over n kT/q, and 54 fingers gave only 2.0 uA at sf, 1.62 V, 0 C.
+  A larger reservoir would not help: the droop falls, but the time constant grows with it.
+- Fix: 72 fingers in each stack device (W 216 um) and the foot switch widened from 20 to 27 um.
+  The same run gives 2.68 uA, recovery 0.154 us and settling 0.560 us; the largest stack current
+  is 1.04 mA at fs, 1.98 V, 70 C.
