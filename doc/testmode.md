@@ -24,18 +24,18 @@ by two cross-coupled NAND gates, so the switch closes only after the header gate
 header opens only after the switch gate is high. An overlap would dump VDD charge onto the tap.
 
 The driver is a 4 um / 2 um inverter whose PMOS source is VWL and whose n-well is VDD. A full
-row edge draws 80 to 129 fC from the rail, which dips by 94 to 145 mV during the edge, and the
+row edge draws 116 to 170 fC from the rail, which dips by 99 to 156 mV during the edge, and the
 wordline still ends at VDD. The figures below come from
 `signoff sim signoff/zebmar.toml tm_supply` at each corner's own supply and temperature, with the
-wire loads of the macro netlist (`zm_loads`).
+bitline and wordline loads of the extracted array (`zm_loads`, typed out from the extraction).
 
 | corner | SELB to WL, 50% (ns) | rail dip on a read edge (mV) | row charge (fC) | VDD - VWL after a test-mode write (mV) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.098 | 122 | 89 | 0.03 |
-| ss, 1.62 V, 0 C | 0.147 | 95 | 85 | 0.003 |
-| ff, 1.98 V, 70 C | 0.076 | 145 | 129 | 0.25 |
-| fs, 1.62 V, 0 C | 0.107 | 102 | 81 | 0.18 |
-| sf, 1.98 V, 70 C | 0.096 | 145 | 102 | 0.014 |
+| tt, 1.8 V, 27 C | 0.135 | 123 | 130 | 0.03 |
+| ss, 1.62 V, 0 C | 0.202 | 99 | 117 | 0.004 |
+| ff, 1.98 V, 70 C | 0.106 | 156 | 170 | 0.25 |
+| fs, 1.62 V, 0 C | 0.148 | 107 | 116 | 0.17 |
+| sf, 1.98 V, 70 C | 0.130 | 145 | 142 | 0.016 |
 
 The last column is read 0.19 us after TMW falls. Reads and normal writes therefore see the full
 wordline (rows `wordline_delay` and `vwl_normal_level`).
@@ -44,8 +44,8 @@ wordline (rows `wordline_delay` and `vwl_normal_level`).
 
 ### Stack
 
-The stack is five `pfet_01v8_lvt` diodes (W 162 um in 54 fingers of 3 um, L 0.35 um) from VDD to
-an NMOS foot switch (W 20 um) gated by TM. Each PMOS sits in its own n-well tied to its source,
+The stack is five `pfet_01v8_lvt` diodes (W 216 um in 72 fingers of 3 um, L 0.35 um) from VDD to
+an NMOS foot switch (W 27 um) gated by TM. Each PMOS sits in its own n-well tied to its source,
 so all five carry the same current at the same gate voltage, and the tap under the top device is
 (VDD - V(FOOT))/5 below VDD at every corner. Each diode has only 0.32 to 0.40 V across it, so it
 runs in weak inversion and the current varies over two decades with process and temperature.
@@ -54,23 +54,27 @@ runs in weak inversion and the current varies over two decades with process and 
   current at 0.32 V.
 - Fingers are 3 um wide. A one-device check at ss showed that the kit's bins for W of 5 um and
   above give about half the current per um.
-- w l is 57 um2 per device. The tap's mismatch sigma is 1.1 mV (`wl_drop` of tm_mc below).
+- w l is 76 um2 per device, which keeps the tap's mismatch near 1 mV (`wl_drop` of tm_mc gave
+  1.1 mV with the earlier 57 um2).
 
 The current is lowest cold at 1.62 V. There the kit's sf section (slow PMOS) gives less than its
 ss section, so sf at 1.62 V, 0 C is the sizing case, although the plan names ss. The first stack
 (W 66 um) gave 2.2 uA at ss but 0.82 uA at sf, with a settling time of 1.8 us and a recovery of
-0.41 us, which broke the datasheet times below. The stack was widened to 162 um. The figures come
-from `signoff sim signoff/zebmar.toml tm_supply` (rows at 1.62 V, 0 C).
+0.41 us, which broke the datasheet times below. The stack was widened to 162 um. With the drawn
+wordline (27.4 fF extracted against 7.2 fF estimated) that stack recovered in 0.204 us at sf, over
+the 0.2 us row, and it was widened again to 216 um. The figures come from
+`signoff sim signoff/zebmar.toml tm_supply --corner P --at vdd=1.62 --at temp=0` (sf's from the row
+at 1.62 V, 0 C of `--corner sf`).
 
 | process at 1.62 V, 0 C | stack current (uA) | tap drop (V) | settling (us) | recovery (us) |
 |---|---|---|---|---|
-| tt | 33.1 | 0.3237 | 0.059 | 0.016 |
-| ss | 5.28 | 0.3240 | 0.307 | 0.070 |
-| ff | 135 | 0.3231 | 0.018 | 0.005 |
-| fs | 217 | 0.3220 | 0.014 | 0.004 |
-| sf | 2.01 | 0.3240 | 0.740 | 0.170 |
+| tt | 44.2 | 0.3237 | 0.043 | 0.015 |
+| ss | 7.19 | 0.3240 | 0.228 | 0.064 |
+| ff | 178 | 0.3231 | 0.014 | 0.005 |
+| fs | 289 | 0.3220 | 0.010 | 0.004 |
+| sf | 2.68 | 0.3240 | 0.560 | 0.154 |
 
-The largest current is 0.78 mA at fs, 1.98 V, 70 C
+The largest current is 1.04 mA at fs, 1.98 V, 70 C
 (`signoff sim signoff/zebmar.toml tm_supply --corner fs --at vdd=1.98 --at temp=70`), where the
 foot's own drop lowers the tap drop to 0.388 V.
 
@@ -83,7 +87,7 @@ a wordline edge. Each test-mode write takes charge from the tap twice.
 - When TMW rises, the VWL rail (16 driver sources, header, switch and wire) is switched from VDD
   onto the tap and lifts it by 2.3 to 3.3 mV.
 - When the wordline rises, the row (32 pass gates and wire) is charged from the tap, which droops
-  by 7.9 to 11.0 mV at the five corners (row `tm_tap_droop`, at most 20 mV).
+  by 9.1 to 14.2 mV at the five corners (row `tm_tap_droop`, at most 20 mV).
 
 ### Settling time and write rate
 
@@ -94,15 +98,15 @@ datasheet gives:
 
 | datasheet figure | value | worst simulated | factor |
 |---|---|---|---|
-| wait after TM rises before the first test-mode write | 3 us | 0.74 us | 4.1 |
-| test-mode write period | at least 0.6 us (1.67 MHz) | 0.170 us | 3.5 |
+| wait after TM rises before the first test-mode write | 3 us | 0.56 us | 5.4 |
+| test-mode write period | at least 0.6 us (1.67 MHz) | 0.154 us | 3.9 |
 
 The rows `tm_settle` (at most 1 us) and `tm_recover` (at most 0.2 us) hold these factors at
 1.62 V, 0 C for every process.
 
 ### Standby
 
-The stack draws current whenever TM is high (2 uA to 0.8 mA), whatever EN and CLK do, because the
+The stack draws current whenever TM is high (2.7 uA to 1.04 mA), whatever EN and CLK do, because the
 foot switch follows the latched TM alone. All standby figures of the macro assume TM low. With TM low the foot
 is off and the stack leaks only through it. After TM rises the tester must wait the settling time
 above before the first test-mode write. Reads in test mode keep the full wordline, because TMW
@@ -129,16 +133,16 @@ The figures come from `signoff sim signoff/zebmar.toml tm_level --corner C`, and
 
 | corner | wl_drop (V) |
 |---|---|
-| tt, 1.8 V, 27 C | 0.3676 |
-| ss, 1.62 V, 0 C | 0.3345 |
-| ff, 1.98 V, 70 C | 0.3973 |
-| fs, 1.62 V, 0 C | 0.3280 |
-| sf, 1.98 V, 70 C | 0.4061 |
-| sf, 1.62 V, 0 C | 0.3344 |
-| ss, 1.98 V, 70 C | 0.4043 |
+| tt, 1.8 V, 27 C | 0.3688 |
+| ss, 1.62 V, 0 C | 0.3370 |
+| ff, 1.98 V, 70 C | 0.3972 |
+| fs, 1.62 V, 0 C | 0.3268 |
+| sf, 1.98 V, 70 C | 0.4107 |
+| sf, 1.62 V, 0 C | 0.3378 |
+| ss, 1.98 V, 70 C | 0.4078 |
 
 Every value lies inside the specification's 0.25 to 0.45 V. The two cases at 1.98 V, 70 C with a
-slow PMOS exceed our 0.30 to 0.40 V target by 4 to 6 mV.
+slow PMOS exceed our 0.30 to 0.40 V target by 8 to 11 mV.
 
 ## Test-mode write trip
 
@@ -203,16 +207,17 @@ both values, and of the weak cell again. `signoff sim signoff/zebmar.toml tm_scr
 
 | figure | value | limit |
 |---|---|---|
-| tm_wtrip_w0_mean, tm_wtrip_w0_sigma | 0.3365 V, 12.0 mV | |
-| tm_wtrip_w1_mean, tm_wtrip_w1_sigma | 0.3352 V, 12.1 mV | |
-| t_good | 0.2870 V | |
+| tm_wtrip_w0_mean, tm_wtrip_w0_sigma | 0.3357 V, 12.1 mV | |
+| tm_wtrip_w1_mean, tm_wtrip_w1_sigma | 0.3367 V, 12.1 mV | |
+| t_good | 0.2874 V | |
 | dv_weak | 0.628 V | |
 | dv_good | 0.051 V | |
 | weak_flips (test-mode writes that took in the weak cell, of 4) | 0 | 0 |
 | good_fails (test-mode writes that did not take in the good cell, of 4) | 0 | 0 |
 | weak_normal_fails (normal writes that did not take in the weak cell, of 2) | 0 | 0 |
 
-The 200 samples of `tm_mc` give 0.2871 V for the same target. The value typed in before,
+The 200 samples of `tm_mc` gave 0.2871 V for the same target, before the drawn junction areas
+and the wider stack. The value typed in before,
 0.2411 V, dated from the cell before its high-threshold pull-up, and put the good cell about 46 mV
 below the current mean - 4 sigma (`dv_good` 0.099 V).
 
