@@ -68,11 +68,20 @@ the extracted netlist's capacitors:
 | QB of one cell | 0.80 | none |
 
 The wordline carries most of the difference, because its metal1 strap runs over the cross-coupling
-jumper and beside the supply pads. The Q node is 0.47 fF heavier than QB because of the metal1
+jumper and beside the supply pads.
+
+Every bench that does not hold the array takes its bitline and wordline loads from this
+extraction. `make wire_loads` runs `signoff extract signoff/zm_array.toml zm_array` and
+`layout/wire_loads.py`, which sums every capacitor on each BL, BLB and WL net (coupling ones counted
+to ground) and types the heaviest of each into cells/wire_loads.py: 5.888 fF a bitline (BL1) and
+27.449 fF a wordline (WL8). cells/loads.py puts them into cells/zm_loads.sp. `.ci/run` repeats the
+extraction and fails if the committed values differ from it. The heavier wordline made the
+test-mode tap recover too slowly, and the stack was widened (doc/failures.md). The Q node is 0.47 fF heavier than QB because of the metal1
 jumper.
 
-Magic's junction areas differ from the layout plan's, which cells/zm_half.sp still carries. The
-extracted values (areas in um2, perimeters in um) are:
+The extracted junction areas differed from the layout plan's, and cells/zm_half.sp now carries
+the extracted ones, so the schematic cell of the Monte Carlo benches and the model has the drawn
+cell's junctions. The values (areas in um2, perimeters in um) are:
 
 | device | drain | source |
 |---|---|---|
