@@ -6,7 +6,10 @@ was fixed in the plan or the circuit, and the last column names the bench or row
 A finding whose test is not built yet says so.
 
 R1 to R10 come from the review of the first plan. R11 to R13 come from a second reading of the plan
-and the specification, and each was checked here by the shortest simulation named in its row.
+and the specification, and each was checked here by the shortest simulation named in its row. R14 to R20
+come from the review of the first cut, built on the schematic at every corner. Each was shown by
+the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/run` on a clean
+clone of commit ae150bd, with the drawn and extracted array in every macro bench.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +112,77 @@ and the specification, and each was checked here by the shortest simulation name
        tm_level at sf with the stack foot turned off for the pause, the tap rose from 1.584 to
        1.833 V (a drop of 0.15 V, outside the window) by the end of the pause, so the case held.
        That copy still passed, because the stack recovered in the 0.15 us before the next write.
+   * - R14
+     - Standby current is set by the pull-up, and this kit's fs section has the fastest PMOS. With a
+       pfet_01v8 pull-up, `signoff sim signoff/zebmar.toml leakage --corner fs --at vdd=1.98 --at
+       temp=70` gave 0.835 uA for the array against 0.508 uA at ff, near the 1 uA limit once
+       mismatch raises the mean.
+     - major
+     - The pull-up is a pfet_01v8_hvt of the same 0.42/0.15 um, and the sizing tables were rerun
+       with the model at every corner (doc/sizing.md). The same run then gave 0.0082 uA at fs and
+       0.0104 uA at ff on the schematic.
+     - standby_leakage (ff, 0.0106 uA on the extracted array in CI), the project's row
+       standby_leakage_corners (every process, 1.98 V, 70 C, 10 mismatch samples each, at most
+       0.0117 uA at ff in CI, a factor of 85 below the limit) and the row standby_leakage of
+       signoff/zm_array.toml (0.0106 uA at ff, 0.0083 uA at fs, extracted). Every cell row was
+       rerun by CI (read SNM mean - 4 sigma 203 mV, write trip mean - 4 sigma 523 mV).
+   * - R15
+     - tm_mc took the test-mode trip where Q crossed QB on a faster ramp than cell_mc and the model,
+       and its w0 sigma (13.3 mV) stood above the model's 12.1 mV.
+     - minor
+     - tm_mc takes the trip where the node that held 0 passes 0.35 VDD, on cell_mc's ramp (10 us
+       from VDD to -0.4 V).
+     - tm_mc against the model at tt, 1.62 V. CI gave 0.3357 V and 12.15 mV (w0) and 0.3361 V and
+       11.99 mV (w1) over 200 samples; the model bench in the same CI run gave a mean - 4 sigma of
+       0.2875 V against tm_mc's 0.2871 V (doc/testmode.md, Test-mode write trip).
+   * - R16
+     - tm_screen's good cell used t_good = 0.2411 V typed in from an earlier tm_mc run, so a change
+       of zm_half or zm_vwl left it stale while the row still passed.
+     - minor
+     - tm_screen is the command `python3 benches/tm_screen.py`, which derives t_good in its own run
+       from the cells being simulated (the model's equations on a nominal run and one run for each
+       threshold moved by its sigma), then runs the screen deck with it.
+     - tm_screen (t_good 0.2874 V at tt, 1.62 V in CI) and tests/test_tm_screen.py. In a scratch
+       copy with a pass gate of 0.72/0.35 um, t_good moved to 0.2571 V, and with a pull-up of
+       0.84/0.15 um to 0.2049 V; the screen passed in both.
+   * - R17
+     - tm_level, tm_screen and tm_supply carried loads of an older cell pitch, tm_supply's VWL load
+       differed from zebmar.sp's, and sa_mc loaded SAE with 75 fF where its neighbours and wire give
+       about 160 fF.
+     - minor
+     - One source: cells/loads.py types cells/zm_loads.sp, which every bench and netlist script
+       reads. Since the array is drawn, its bitline (5.888 fF) and wordline (27.449 fF) come from
+       Magic's extraction through layout/wire_loads.py, and `.ci/run` fails if the committed values
+       differ from a fresh extraction. The control lines (8.93 fF) are still an estimate from the
+       drawn pitch. sa_mc loads SAE with the SAE-gated devices of 15 neighbours and the wire.
+     - `make wire_loads` and its check in `.ci/run`; every macro bench simulates the extracted
+       array. With the extracted wordline, tm_recover failed (0.204 us against 0.2 us at sf, 1.62
+       V, 0 C) and the stack was widened, which gives 0.154 us in CI (doc/failures.md).
+   * - R18
+     - tm_level read the wordline at the CLK fall that ends the write, after the tap had recovered,
+       while the cell flips in the first ns, when the tap has drooped most.
+     - minor
+     - wl_drop is VDD minus the lowest wordline level from the end of the wordline's edge to CLK
+       falling, with Gear integration, because the trapezoidal rule rang by about 6 mV on the
+       plateau.
+     - tm_level (tm_wl_drop): 0.3268 V at fs to 0.4107 V at sf in CI, inside 0.25 to 0.45 V. The
+       locked row's text still says "at the end of a write pulse"; changing it is for the owner of
+       the specification's limits.
+   * - R19
+     - The sense-amplifier offset sigma came from tt only, while the goal holds it against the
+       smallest split, which is at fs.
+     - minor
+     - sa_offset_sigma and sa_offset_mean run at fs, 200 samples.
+     - sa_mc at fs in CI: sigma 12.0 mV, mean 0.41 mV. The goal bitline_split_margin (smallest split
+       less 5 sigma) is 1.57 V, from the fs split of 1.630 V.
+   * - R20
+     - The two planted faults reran whole-macro transients (422 s of a 1,674 s CI), and the
+       extracted array slows those decks further.
+     - minor
+     - Each fault fails a short bench: rowdec_a2_for_a3 the decoder bench (zm_rowdec and 16
+       wordline drivers, one-hot select over 16 addresses, about 5 CPU-seconds a run),
+       latch_open_phase the control bench (zm_ctrl with the decoder and VWL, late inputs, about 40
+       CPU-seconds), and the layout fault bitline_via_missing the array bench on zm_array alone.
+     - In CI the faults gave decoder_one_hot 16 wrong, latch_hold 139 wrong and array_rw_tt 512
+       wrong, and the three rows were met (0) without them. The two faults of signoff/zebmar.toml
+       took 60 s and the one of signoff/zm_array.toml 89 s.

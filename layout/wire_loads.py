@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Types out cells/wire_loads.py, the array's wire loads taken from Magic's extraction of the drawn array.
-
-Run after `make layout` and `signoff extract signoff/zm_array.toml zm_array` (both in `make wire_loads`).
-Every capacitor on a net is counted to ground, coupling ones too, because a neighbour may switch the
-other way. The heaviest bitline and wordline are kept, so every bench sees the worst line.
-"""
+"""Types out cells/wire_loads.py from Magic's extraction of the drawn array (`make wire_loads`)."""
 import re
 import sys
 from collections import defaultdict
@@ -25,6 +20,7 @@ def farads(text):
     return float(match.group(1)) * UNITS[match.group(2).lower()]
 
 
+# Coupling capacitors count to ground on both nets, because a neighbour may switch the other way.
 def net_loads(extracted):
     """Sum of every capacitor's value on each net, in fF."""
     loads = defaultdict(float)
@@ -37,8 +33,9 @@ def net_loads(extracted):
     return loads
 
 
+# The heaviest line is kept, so every bench sees the worst one.
 def heaviest(loads, pattern, count):
-    """The heaviest of the nets that match, its load and the lightest load; all count must be there."""
+    """The heaviest of the matching nets, its load and the lightest load."""
     nets = {net: value for net, value in loads.items() if re.fullmatch(pattern, net)}
     if len(nets) != count:
         raise SystemExit(f"expected {count} nets {pattern} in the extraction, found {sorted(nets)}")

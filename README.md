@@ -5,7 +5,8 @@ of a wearable sensor hub. It works from 1.62 to 1.98 V and 0 to 70 C with one re
 clock. Its bitcell is sized by threshold sensitivities for read stability under mismatch, and a
 write-margin test mode lowers the wordline on write cycles, so that cells with a weak write fail a
 March test while good cells pass. Every margin is untrimmed. The circuits are hand-written SPICE on
-the kit's devices, and every block is transistors in every bench.
+the kit's devices, every block is transistors in every bench, and the bitcell array is drawn and
+extracted.
 
 ```
  CLK EN WE TM A[3:0]            D[15:0]                                Q[15:0]
@@ -29,44 +30,71 @@ the kit's devices, and every block is transistors in every bench.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
-The last column gives the status against the specification. The run "CI" is `.ci/run` on a clean clone
-of commit 2bcbb41 (the circuits and benches as they stand here), whose `signoff run signoff/zebmar.toml` writes
-build/signoff/zebmar/spec/table.md.
+Every figure below names the run that made it and what was simulated. "CI" is `.ci/run` on a clean
+clone of commit ae150bd, whose `signoff run signoff/zebmar.toml` writes
+build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
+build/signoff/zm_array/spec/table.md. In that commit the 16 x 16 array is drawn, and every bench
+that holds the array simulates Magic's capacitance extraction of it with the schematic periphery
+("extracted array" below). The cell benches run the schematic cell, which carries the drawn
+cell's junction areas. The last column gives the status against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
-| bits read wrong, checkerboard and inverse, tt | 0 | 0 | schematic | CI, function | met |
-| bits read wrong, checkerboard and inverse, every corner | 0 | 0 | schematic | CI, function | met |
-| bits read wrong at 1.5 V, ss, 0 C (stretch) | 0 | 0 | schematic | CI, function | met |
-| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.11 ns | schematic (array not drawn yet) | CI, access | met on the schematic; extracted pending |
-| read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 222 mV (sf) | schematic, 200 samples a corner | CI, cell_mc | met |
-| write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 485 mV (fs, 70 C) | schematic, 200 samples a corner | CI, cell_mc | met |
-| test-mode wordline drop VDD - WL, every corner | 0.25 to 0.45 V | 0.322 (fs) to 0.395 (sf) V | schematic | CI, tm_level | met |
-| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 241 mV | schematic, 200 samples | CI, tm_mc | met |
-| weak cell (50 mV normal trip) written in test mode, tt, 1.62 V | never | 0 writes took | schematic | CI, tm_screen | met |
-| array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.508 uA | schematic with estimated wire loads (array not drawn yet) | CI, leakage | met on the schematic; extracted pending |
-| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.54 pJ | schematic (array not drawn yet) | CI, energy | met on the schematic; extracted pending |
-| model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.9% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
+| bits read wrong, checkerboard and inverse, tt | 0 | 0 | extracted array | CI, function | met |
+| bits read wrong, checkerboard and inverse, every corner | 0 | 0 | extracted array | CI, function | met |
+| bits read wrong at 1.5 V, ss, 0 C (stretch) | 0 | 0 | extracted array | CI, function | met |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.12 ns | extracted array | CI, access | met |
+| read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf, Q holding 1) | schematic cell, 200 samples a corner | CI, cell_mc | met |
+| write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc | met |
+| test-mode wordline drop VDD - WL while the cell is written, every corner | 0.25 to 0.45 V | 0.327 (fs) to 0.411 (sf) V | schematic row slice, extracted wire loads | CI, tm_level | met |
+| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 287 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
+| weak cell (50 mV normal trip) written in test mode, tt, 1.62 V | never | 0 writes took | schematic column slice, extracted wire loads | CI, tm_screen | met |
+| array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA | extracted array | CI, leakage | met |
+| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.70 pJ | extracted array | CI, energy | met |
+| model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
+
+Energy rose from 4.54 pJ with estimated wire loads (CI on commit 2bcbb41) to 4.70 pJ on the
+extracted array, so 6% of margin is left.
 
 The project's own rows, from the same run:
 
-| figure | bound | value | run |
-|---|---|---|---|
-| bits read wrong, a different word at every address and its complement, tt | 0 | 0 | function_address |
-| bits read wrong in test mode, reads and writes alternating, inputs moving 0.6 ns after CLK rises, tt | 0 | 0 | tm_function |
-| good cell at the test-mode -4 sigma trip not written in test mode, tt, 1.62 V | 0 | 0 | tm_screen |
-| weak cell not written in normal mode, tt, 1.62 V | 0 | 0 | tm_screen |
-| smallest bitline split at SAE less 5 sigma of sense-amplifier offset | at least 0 | 1.59 V (fs split 1.645 V, offset sigma 10.7 mV) | access, sa_mc |
-| test-mode stack current, 1.62 V, 0 C, every process | at least 1.5 uA | 2.01 uA (sf) | tm_supply |
-| test-mode tap droop for one write | at most 20 mV | 10.4 mV (sf) | tm_supply |
-| settling after TM rises, 1.62 V, 0 C | at most 1 us | 0.74 us (sf) | tm_supply |
-| model test-mode write trip, mean - 4 sigma, tt, 1.62 V | at least 0 | 243 mV | model |
+| figure | bound | value | source | run |
+|---|---|---|---|---|
+| bits read wrong, a different word at every address and its complement, tt | 0 | 0 | extracted array | function_address |
+| bits read wrong in test mode, reads and writes alternating, inputs moving 0.6 ns after CLK rises, tt | 0 | 0 | extracted array | tm_function |
+| array standby current, 1.98 V, 70 C, every process, 10 mismatch samples each | at most 1 uA | 0.0117 uA (ff) | extracted array | leakage |
+| wordlines wrong over 16 addresses with WLEN high and low, every corner | 0 | 0 | schematic decoder and drivers | decoder |
+| latched bits wrong with inputs moving 0.6 ns after CLK rises, every corner | 0 | 0 | schematic control block | control |
+| good cell at the test-mode -4 sigma trip not written in test mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
+| weak cell not written in normal mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
+| smallest bitline split at SAE less 5 sigma of sense-amplifier offset | at least 0 | 1.57 V (fs split 1.630 V, offset sigma 12.0 mV at fs) | extracted array; schematic sense amplifier, 200 samples | access, sa_mc |
+| sense-amplifier offset mean, fs | within 50 mV | 0.41 mV | schematic, 200 samples | sa_mc |
+| sense delay, SAE to outputs split, 100 mV input | at most 0.5 ns | 0.205 ns (ss) | schematic | sa_mc |
+| test-mode stack current, 1.62 V, 0 C, every process | at least 1.5 uA | 2.68 uA (sf) | schematic | tm_supply |
+| test-mode tap droop for one write | at most 20 mV | 14.2 mV (sf) | schematic, extracted wordline load | tm_supply |
+| settling after TM rises, 1.62 V, 0 C | at most 1 us | 0.560 us (sf) | schematic | tm_supply |
+| tap recovery after a test-mode write, 1.62 V, 0 C | at most 0.2 us | 0.154 us (sf) | schematic, extracted wordline load | tm_supply |
+| SELB to WL, full row, normal mode | at most 0.3 ns | 0.202 ns (ss) | schematic, extracted wordline load | tm_supply |
+| model test-mode write trip, mean - 4 sigma, tt, 1.62 V | at least 0 | 287 mV | model | model |
+| model: depth below ground to write the weak cell in test mode, tt and sf at 1.98 V, 0 C | at least 0 | 236 and 285 mV | model | model |
+
+The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, ended SIGNOFF PASS:
+
+| figure | bound | value |
+|---|---|---|
+| DRC errors, the kit's KLayout deck and Magic's full rules | 0 | 0 |
+| LVS | match | 1,536 devices and 50 ports match |
+| wiring capacitance, capacitance-only extraction | | 885 fF |
+| area (zm_array.area_um2) | | 1,871.5 um2 (74.4 x 25.0 um) |
+| array standby current, ff and fs, 1.98 V, 70 C | at most 1 uA | 0.0106 uA (ff), 0.0083 uA (fs) |
+| bits read wrong, array alone, ideal drivers, tt | 0 | 0 |
+| planted fault bitline_via_missing | caught | array_rw_tt read 512 bits wrong |
 
 The rows of the March C- controller and its flow are not built yet and stand in signoff/pending,
-with every other part of the specification not built yet (the array layout and its extraction,
-the macro error model, the controller and its flow, the planted faults that need them, the
-datasheet). The verdict of that run is SIGNOFF OPEN.
+with every other part of the specification not built yet (the macro error model, the controller
+and its flow, the planted model-figure and logic faults, the datasheet). The verdict of
+`signoff run signoff/zebmar.toml` in that run is SIGNOFF OPEN, with only those six rows open.
+The runs at the crossings of supply and temperature are in doc/crossings.md.
 
 ## Blocks
 
@@ -74,7 +102,7 @@ datasheet). The verdict of that run is SIGNOFF OPEN.
 |---|---|---|
 | zm_half | cells/zm_half.sp | half cell: access NMOS and the inverter that drives its node |
 | zm_cell | cells/zm_cell.sp | 6T cell, two zm_half cross-coupled |
-| zm_array | cells/zm_array.sp | 16 x 16 zm_cell with estimated bitline and wordline wire loads, typed out by cells/zm_array.py |
+| zm_array | cells/zm_array.sp, layout/zm_array.py | 16 x 16 zm_cell, typed out by cells/zm_array.py; drawn by layout/zm_array.py with three tap rows, and simulated from its extraction in every macro bench |
 | zm_pre | cells/zm_pre.sp | bitline precharge and equalise |
 | zm_wdrv | cells/zm_wdrv.sp | tristate write driver, enabled by WP |
 | zm_sa | cells/zm_sa.sp | latch-type sense amplifier with PMOS isolation |
@@ -115,13 +143,19 @@ make test       # the project's own tests (pytest), which .ci/run calls
 ```
 
 `make BENCH` runs one bench at one corner (access at ss, leakage at ff, the rest at tt), and
-`make signoff` runs the whole sign-off. `.ci/run` installs what it uses, checks that the generated
-netlists equal the committed ones, runs the tests and then `signoff run` on every configuration in
-signoff/.
+`make signoff` runs the whole sign-off. `make layout` writes build/gds/zm_array.gds with
+`$PYTHON_EXE`, which has the klayout module, and `make wire_loads` extracts it and types the
+array's bitline and wordline loads for the benches that do not hold the array. `make crossings`
+runs each block's shortest bench at the crossings of supply and temperature (doc/crossings.md),
+outside CI. `.ci/run` installs what it uses, checks that the generated netlists equal the
+committed ones, runs the tests, draws and extracts the array and checks the committed wire loads
+against that extraction, and then runs `signoff run` on every configuration in signoff/.
 
 Generated files, each committed beside its generator: cells/zm_array.sp (cells/zm_array.py),
-cells/zebmar.sp (cells/zebmar.py), and the whole-macro and leakage decks in benches/
-(benches/make_benches.py). Every other netlist and bench is hand-written.
+cells/zebmar.sp (cells/zebmar.py), cells/zm_loads.sp (cells/loads.py), cells/wire_loads.py
+(layout/wire_loads.py, from the extraction of the drawn array), and the whole-macro, leakage,
+decoder, control and array decks in benches/ (benches/make_benches.py). Every other netlist and
+bench is hand-written.
 
 ## Run time
 
@@ -131,16 +165,16 @@ signoff/zebmar.toml function --corner tt`, which makes two runs (1.8 V and the s
 That is about 415 CPU-seconds, or 7 CPU-minutes, a run for about 2,400 devices, against the 20 to 60
 CPU-minutes estimated in the plan.
 
-`.ci/run` on a clean clone with 8 cores and an empty HOME took 1,685 s of wall time (28 minutes):
-46 s of tests, 1,232 s for the specification's rows and 402 s for the two planted faults. That is
-within the 30 minutes aimed at and the 90 minutes allowed. The largest shares are the 2,000
-cell_mc samples (about 0.8 CPU-seconds each), the 200 sa_mc samples (about 7 CPU-seconds each) and
-the seven whole-macro function runs.
+`signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
+
+CI_WALL_TIME
 
 ## Documents
 
 - doc/sizing.md: the cell's sensitivities, linear model, sizes and Monte Carlo check.
 - doc/testmode.md: the test-mode stack, reservoir, settling time and write period.
 - doc/column.md: the column periphery and decoder, with their delays.
+- doc/layout.md: the drawn cell and array, its extraction and the results on it.
+- doc/crossings.md: each block's shortest bench at the crossings of supply and temperature.
 - doc/design_review.rst: the findings of the design review and what covers each.
 - doc/failures.md: each design failure met, with its cause and fix.

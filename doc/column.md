@@ -123,28 +123,36 @@ take 0.06 ns in the decoder, 0.19 ns in the sense amplifier at a 100 mV split an
 ## Sense amplifier offset
 
 `benches/sa_mc.sp` holds one `zm_sa` on a real idle column (`zm_pre` off, `zm_wdrv` off, 16 cells
-with their wordlines low, the wire estimate) with `zm_dout` on its outputs. SAE comes from a kit buf_8
-loaded with 75 fF for the other 15 sense amplifiers. The bitlines float, and `.ic` sets them for each
+with their wordlines low, the bitline wire of the extracted array from `zm_loads`) with `zm_dout` on
+its outputs. SAE comes from a kit buf_8 loaded with the SAE-gated devices of the other 15 sense
+amplifiers (`sae_load`, sized and wired as in `zm_sa`) and the control wire. The bitlines float, and `.ic` sets them for each
 run. The lower line sits |vin| below VDD and the other stays at VDD, as in a read. The deck checks
-that vin = +0.25 V reads 1 and -0.25 V reads 0, and then bisects 12 times on the sign of SO - SOB at
+that vin = +0.25 V reads 1 and -0.25 V reads 0, and then bisects 10 times on the sign of SO - SOB at
 the end of the run. Mismatch is kept across the `alterparam` and `reset` of each step.
 
 It prints:
-- `offset_v`, the input v(BL) - v(BLB) at which the decision changes (V, signed, 0.12 mV resolution).
+- `offset_v`, the input v(BL) - v(BLB) at which the decision changes (V, signed, 0.5 mV resolution).
   It is not printed when either end of the bracket reads wrong, so the row fails.
 - `t_sense_ns`, SAE at 50% to SO and SOB split by VDD/2, with 100 mV of input, the slower polarity.
 
-| figure | result | command |
-|---|---|---|
-| offset mean, 200 samples, tt | 1.2 mV | `signoff sim signoff/zebmar.toml sa_mc --corner tt --samples 200` |
-| offset sigma, 200 samples, tt | 10.7 mV | same run |
-| offset range, 200 samples, tt | -24.8 to 31.8 mV | same run |
-| sense delay, tt / ss / fs / ff / sf, no mismatch | 0.116 / 0.189 / 0.183 / 0.082 / 0.086 ns | `signoff sim signoff/zebmar.toml sa_mc --corner CORNER --samples 0` |
+The offset rows run at fs, where the bitline split at SAE is smallest (row `bitline_split`), so the
+goal that holds the split to 5 sigma of offset compares like with like. The figures come from
+`.ci/run` on a clean clone of commit ae150bd (build/signoff/zebmar/spec/sa_mc/).
+
+| figure | result |
+|---|---|
+| offset mean, 200 samples, fs | 0.41 mV |
+| offset sigma, 200 samples, fs | 12.0 mV |
+| offset range, 200 samples, fs | -28.6 to 39.3 mV |
+| sense delay, tt / ss / fs / ff / sf, no mismatch | 0.117 / 0.205 / 0.197 / 0.077 / 0.079 ns |
+
+Before SAE carried its neighbours' devices (75 fF of fixed load) the offset at tt was 1.2 mV mean
+and 10.7 mV sigma over 200 samples.
 
 The rows on this bench are `sa_offset_mean` (within 50 mV), `sa_offset_sigma` (recorded) and
 `sa_sense_delay` (at most 0.5 ns, the sense amplifier's share of the access budget, at every corner).
-Five sigma plus the mean is 55 mV, against a split at SAE of more than 1.6 V at every corner in the
-column deck.
+Five sigma plus the mean is 61 mV, against a smallest split at SAE of 1.630 V (fs, row
+`bitline_split` on the extracted array).
 
 `tests/test_sa_mc.py` runs variants of the bench through `signoff sim`. A 30 mV source in series with
 the BL input must give an offset of -30 mV (and -45 mV gives +45 mV). An extra 10 fF on SO and then on

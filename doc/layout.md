@@ -91,14 +91,22 @@ cell's junctions. The values (areas in um2, perimeters in um) are:
 
 ## Results on the extracted array
 
-| figure | limit | value | command |
-|---|---|---|---|
-| standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA (schematic 0.0104 uA) | `signoff sim signoff/zebmar.toml leakage --corner ff` |
-| standby current, fs, 1.98 V, 70 C | at most 1 uA | 0.0083 uA | `signoff run signoff/zm_array.toml` |
-| bits read wrong, array alone, tt | 0 | 0 | `signoff run signoff/zm_array.toml` |
-| bits read wrong, function_address, whole macro, tt | 0 | 0 | `signoff sim signoff/zebmar.toml function_address --corner tt` |
+From `.ci/run` on a clean clone of commit ae150bd, whose `signoff run` of signoff/zebmar.toml and
+signoff/zm_array.toml simulate the extracted array (with the schematic periphery in the first):
 
-The function_address run on the extracted array took 485 CPU-seconds (6,366 timepoints). The same
+| figure | limit | value | row |
+|---|---|---|---|
+| standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA | standby_leakage, both configurations |
+| standby current, fs, 1.98 V, 70 C | at most 1 uA | 0.0083 uA | standby_leakage of zm_array |
+| standby current, every process, 1.98 V, 70 C, 10 mismatch samples | at most 1 uA | 0.0117 uA (ff) | standby_leakage_corners |
+| bits read wrong, array alone, tt | 0 | 0 | array_rw_tt |
+| bits read wrong, whole macro, every corner and at 1.5 V | 0 | 0 | function, function_tt, function_1v5 |
+| bits read wrong, function_address, whole macro, tt | 0 | 0 | function_address_tt |
+| read access, ss, 1.62 V, 0 C | at most 6 ns | 3.12 ns | read_access |
+| energy, tt | at most 5 pJ | 4.70 pJ | energy |
+
+A function_address run at tt on the extracted array, made while the array was being drawn and
+before the benches took the extracted wire loads, took 485 CPU-seconds (6,366 timepoints). The same
 run on the schematic with estimated wire loads, at the commit before the layout, took 559
 CPU-seconds (6,390 timepoints), so the extracted capacitors do not slow the macro benches.
 

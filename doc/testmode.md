@@ -155,15 +155,15 @@ write at 0 V still gives a figure.
 
 The table compares `signoff sim signoff/zebmar.toml tm_mc --corner tt` (200 samples at 1.62 V,
 27 C) with the model's test-mode trip from `signoff sim signoff/zebmar.toml model --corner tt` at
-the same supply and temperature.
+the same supply and temperature. Both come from the `.ci/run` on a clean clone of commit ae150bd.
 
 | figure | mean (V) | sigma (mV) | mean - 4 sigma (V) | model mean (V) | model sigma (mV) | sigma error |
 |---|---|---|---|---|---|---|
-| wtrip_w0 | 0.3358 | 12.18 | 0.2871 | 0.3341 | 11.99 | +1.6% |
-| wtrip_w1 | 0.3361 | 12.04 | 0.2879 | 0.3343 | 11.88 | +1.3% |
+| wtrip_w0 | 0.3357 | 12.15 | 0.2871 | 0.3359 | 12.10 | +0.4% |
+| wtrip_w1 | 0.3361 | 11.99 | 0.2881 | 0.3358 | 12.05 | -0.5% |
 
 The model has an ideal wordline at 0.8 VDD, while here the tap's own mismatch (1.1 mV) adds to
-the spread. The means agree within 2 mV, about two standard errors of a 200-sample mean. The
+the spread. The means agree within 0.3 mV, well inside one standard error of a 200-sample mean (0.9 mV). The
 earlier bench took the trip where Q crossed QB on a ramp of 4 us over 2 V, and on the same cell
 gave 0.3351 V and 12.20 mV (w0) and 0.3355 V and 11.99 mV (w1).
 
@@ -216,8 +216,7 @@ both values, and of the weak cell again. `signoff sim signoff/zebmar.toml tm_scr
 | good_fails (test-mode writes that did not take in the good cell, of 4) | 0 | 0 |
 | weak_normal_fails (normal writes that did not take in the weak cell, of 2) | 0 | 0 |
 
-The 200 samples of `tm_mc` gave 0.2871 V for the same target, before the drawn junction areas
-and the wider stack. The value typed in before,
+The 200 samples of `tm_mc` give 0.2871 V for the same target (the CI run above). The value typed in before,
 0.2411 V, dated from the cell before its high-threshold pull-up, and put the good cell about 46 mV
 below the current mean - 4 sigma (`dv_good` 0.099 V).
 
