@@ -167,7 +167,16 @@ CPU-minutes estimated in the plan.
 
 `signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
 
-CI_WALL_TIME
+`.ci/run` on a clean clone of commit 11439d0 with 8 cores and an empty HOME took 1,734 s of wall
+time (29 minutes): 71 s of tests, 1,403 s for the specification's rows and 62 s for the two
+planted faults of signoff/zebmar.toml, and about 200 s for signoff/zm_array.toml (DRC, LVS,
+extraction, its two rows and its planted fault). That is within the 30 minutes aimed at and the
+120 minutes allowed, with little to spare. In the CI run on commit ae150bd the row runs took about
+10,700 s added up (each run's own wall time, eight at a time), of which the six whole-macro
+function runs took 3,600 s (about 600 s each), the 200 sa_mc samples at fs 2,100 s and the 2,000
+cell_mc samples 1,800 s. signoff starts the runs in the order of the rows, so signoff/zebmar.toml includes
+the part with the long single runs (function_address, tm_function) ahead of the other parts, which
+took the rows from 1,659 s to 1,403 s.
 
 ## Documents
 

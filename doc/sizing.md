@@ -310,6 +310,21 @@ follow the same plan, with a contacted diffusion 0.29 um long beside the gate:
 nrd and nrs are 0.29 / W in every case. For the array's wire loads this gives 4.5 um of wordline
 and 1.6 um of bitline a cell.
 
+The drawn cell is 4.65 by 1.32 um, and `zm_half` now carries the junction areas that Magic
+extracts from it (Array layout, Extraction). The tables above were made with the planned areas.
+`signoff sim signoff/zebmar.toml model --corner tt --at temp=27 --at vdd=1.62`, run on commit
+55d0b3a (planned areas) and on commit bbd2056 (drawn areas), gives:
+
+| figure at tt, 1.62 V, 27 C | planned areas (mV) | drawn areas (mV) |
+|---|---|---|
+| read SNM mean, Q holding 0 | 330.0 | 330.0 |
+| write trip mean, writing 0 | 648.8 | 648.4 |
+| test-mode write trip mean, writing 0 | 334.1 | 335.9 |
+| test-mode write trip sigma, writing 0 | 12.0 | 12.1 |
+| test-mode write trip mean - 4 sigma, writing 0 | 286.1 | 287.5 |
+
+The changes are a few tenths of a percent of each margin, so the sizes stand.
+
 ## Benches
 
 | bench | circuit | prints |
