@@ -36,7 +36,9 @@ build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml`
 build/signoff/zm_array/spec/table.md. In that commit the 16 x 16 array is drawn, and every bench
 that holds the array simulates Magic's capacitance extraction of it with the schematic periphery
 ("extracted array" below). The cell benches run the schematic cell, which carries the drawn
-cell's junction areas. The last column gives the status against the specification.
+cell's junction areas. The CI run on commit 11439d0 (Run time, below), which changed only the
+order in which the rows start, printed the same figures. The last column gives the status
+against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
@@ -53,8 +55,8 @@ cell's junction areas. The last column gives the status against the specificatio
 | energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.70 pJ | extracted array | CI, energy | met |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
 
-Energy rose from 4.54 pJ with estimated wire loads (CI on commit 2bcbb41) to 4.70 pJ on the
-extracted array, so 6% of margin is left.
+Energy rose from 4.54 pJ with estimated wire loads and the standard-threshold pull-up (CI on
+commit 2bcbb41) to 4.70 pJ on the extracted array, so 6% of margin is left.
 
 The project's own rows, from the same run:
 
