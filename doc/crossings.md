@@ -114,8 +114,10 @@ fs, 1.62 V, 0 C). Less 5 sigma of sense-amplifier offset (12.0 mV at fs) it stil
   corners (sf, 1.98 V, 70 C). At 1.98 V the row takes more charge from the tap (141 to 152 fC
   against 115 to 128 fC at 1.62 V), and cold with a slow PMOS section the stack refills the
   reservoir slowest during the edge, so ss, 1.98 V, 0 C comes next (15.24 mV). The worst case is
-  4.1 mV inside the limit. The locked row judges the droop only at each corner's own supply and
-  temperature, so CI does not see this crossing.
+  4.1 mV inside the limit. The row `tm_tap_droop` judges the droop only at each corner's own supply
+  and temperature, so this crossing is now kept as the project's row `tm_tap_droop_sf_cold` (sf,
+  1.98 V, 0 C, at most 20 mV), which `signoff sim signoff/zebmar.toml tm_supply --corner sf` met
+  at 15.918 mV on the commit after bbd2056.
 - The largest stack current is 1.04 mA at fs, 1.98 V, 70 C, as in the test-mode note (Test-mode
   wordline supply, Stack).
 - The wordline delay is set by the driver's PMOS, so sf at 1.62 V, 0 C is slowest (0.205 ns), 3 ps
