@@ -36,8 +36,8 @@ build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml`
 build/signoff/zm_array/spec/table.md. In that commit the 16 x 16 array is drawn, and every bench
 that holds the array simulates Magic's capacitance extraction of it with the schematic periphery
 ("extracted array" below). The cell benches run the schematic cell, which carries the drawn
-cell's junction areas. The CI run on commit 11439d0 (Run time, below), which changed only the
-order in which the rows start, printed the same figures. The last column gives the status
+cell's junction areas. The CI runs on commits 11439d0 and e27fb52 (Run time, below), which
+changed the order in which the rows start and added one row, printed the same figures. The last column gives the status
 against the specification.
 
 | figure | specification | value | source | run | status |
@@ -82,7 +82,8 @@ The project's own rows, from the same run:
 
 The row `tm_tap_droop_sf_cold` (the tap droop at sf, 1.98 V, 0 C, at most 20 mV) was added after
 that run, because `make crossings` found the largest droop there (doc/crossings.md).
-`signoff sim signoff/zebmar.toml tm_supply --corner sf` gave 15.9 mV for it.
+`signoff sim signoff/zebmar.toml tm_supply --corner sf` and the CI run on commit e27fb52 gave
+15.9 mV for it.
 
 The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, ended SIGNOFF PASS:
 
@@ -173,10 +174,10 @@ CPU-minutes estimated in the plan.
 
 `signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
 
-`.ci/run` on a clean clone of commit 11439d0 with 8 cores and an empty HOME took 1,734 s of wall
-time (29 minutes): 71 s of tests, 1,403 s for the specification's rows and 62 s for the two
-planted faults of signoff/zebmar.toml, and about 200 s for signoff/zm_array.toml (DRC, LVS,
-extraction, its two rows and its planted fault). That is within the 30 minutes aimed at and the
+`.ci/run` on a clean clone of commit e27fb52 with 8 cores and an empty HOME took 1,768 s of wall
+time (29 minutes): 70 s of tests, 1,399 s for the specification's and the project's rows and 77 s
+for the two planted faults of signoff/zebmar.toml, and about 220 s for signoff/zm_array.toml (DRC,
+LVS, extraction, its two rows and its planted fault). The run on commit 11439d0 took 1,734 s. That is within the 30 minutes aimed at and the
 120 minutes allowed, with little to spare. In the CI run on commit ae150bd the row runs took about
 10,700 s added up (each run's own wall time, eight at a time), of which the six whole-macro
 function runs took 3,600 s (about 600 s each), the 200 sa_mc samples at fs 2,100 s and the 2,000
