@@ -38,9 +38,9 @@ class Cycle:
         self.gap = gap            # ns of extra CLK-low time before this cycle
 
 
-def pwl(name, points, high="{vdd}"):
-    """A PWL source from (time, level) steps, level 0 or 1."""
-    text = [f"V{name} {name}_s 0 pwl(0 {high if points[0][1] else 0}"]
+def pwl(name, points, high="{vdd}", node=None):
+    """A PWL source from (time, level) steps, level 0 or 1, on node (default NAME_s)."""
+    text = [f"V{name} {node or name + '_s'} 0 pwl(0 {high if points[0][1] else 0}"]
     level = points[0][1]
     for time, value in points[1:]:
         if value == level:
@@ -303,6 +303,14 @@ def leakage_bench():
     return "\n".join(lines)
 
 
+def logic_check(counter, probe, node, at, expected):
+    """Measure a node at a time (ns, already formatted) and count it when its logic level is wrong."""
+    return [
+        f"meas tran {probe} find v({node}) at={at}n",
+        f"let {counter} = {counter} + (({probe} gt vh) ne {expected})",
+    ]
+
+
 def row_loads(lines):
     """Each wordline driver sees its wire and the gates of 32 pass gates, as one device."""
     for row in range(WORDS):
@@ -320,13 +328,13 @@ def decoder_bench():
     ]
     for bit in range(4):
         points = [(0.0, 0)] + [(a * period, a >> bit & 1) for a in range(WORDS)]
-        lines.append(pwl(f"a{bit}", points).replace(f"a{bit}_s 0", f"a{bit} 0", 1))
+        lines.append(pwl(f"a{bit}", points, node=f"a{bit}"))
         inverse = [(t, 1 - v) for t, v in points]
-        lines.append(pwl(f"ab{bit}", inverse).replace(f"ab{bit}_s 0", f"ab{bit} 0", 1))
+        lines.append(pwl(f"ab{bit}", inverse, node=f"ab{bit}"))
     enable_points = [(0.0, 0)]
     for a in range(WORDS):
         enable_points += [(a * period + enable, 1), (a * period + disable, 0)]
-    lines.append(pwl("wlen", enable_points).replace("wlen_s 0", "wlen 0", 1))
+    lines.append(pwl("wlen", enable_points, node="wlen"))
     selects = " ".join(f"selb{r}" for r in range(WORDS))
     lines += [
         "",
@@ -350,9 +358,8 @@ def decoder_bench():
     for a in range(WORDS):
         for row in range(WORDS):
             for label, at, expected in (("h", sample_high, int(row == a)), ("l", enable - 0.2, 0)):
-                name = f"w{label}{a}_{row}"
-                lines.append(f"meas tran {name} find v(wl{row}) at={a * period + at:.2f}n")
-                lines.append(f"let decode_errors = decode_errors + (({name} gt vh) ne {expected})")
+                probe = f"w{label}{a}_{row}"
+                lines += logic_check("decode_errors", probe, f"wl{row}", f"{a * period + at:.2f}", expected)
     lines += ['echo "decode_errors = $&decode_errors"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -422,8 +429,7 @@ def control_bench():
         for label, at, source in (("h", rise + PERIOD / 2 - 0.3, cycle), ("o", rise + PERIOD - 0.5, following)):
             for name, value in outputs:
                 probe = f"{label}{index}_{name}"
-                lines.append(f"meas tran {probe} find v({name}) at={at:.3f}n")
-                lines.append(f"let latch_errors = latch_errors + (({probe} gt vh) ne {value(source)})")
+                lines += logic_check("latch_errors", probe, name, f"{at:.3f}", value(source))
     lines += ['echo "latch_errors = $&latch_errors"', ".endc", ".end", ""]
     return "\n".join(lines)
 
