@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -264,20 +265,41 @@ def analyse(results, thresholds):
 
 
 def weak_cell(results):
-    """Pass-gate shift that brings the normal write trip to 50 mV, and the test-mode trip there."""
+    """Pass-gate shift that brings the normal write trip to 50 mV, and every metric there."""
     shifts = np.array(WEAK_SHIFTS[:len(results)])
     normal = np.array([r["wtrip_w0"] for r in results], dtype=float)
-    test = np.array([r["tm_wtrip_w0"] for r in results], dtype=float)
     below = np.nonzero(normal < WEAK_TRIP)[0]
     if not below.size or below[0] == 0:
         raise ValueError("the pass-gate grid does not bracket a 50 mV normal write trip")
     i = below[0]
     fraction = (normal[i - 1] - WEAK_TRIP) / (normal[i - 1] - normal[i])
     shift = shifts[i - 1] + fraction * (shifts[i] - shifts[i - 1])
-    test_trip = test[i - 1] + fraction * (test[i] - test[i - 1])
-    if not np.isfinite(test_trip):
-        raise ValueError("the weak cell's test-mode write did not flip within the ramp")
-    return float(shift), float(test_trip)
+    metrics = {}
+    for metric in results[0]:
+        before, after = results[i - 1][metric], results[i][metric]
+        if before is None or after is None or not np.isfinite(before + after):
+            raise ValueError(f"the weak cell's {metric} is missing next to the 50 mV point")
+        metrics[metric] = float(before + fraction * (after - before))
+    return float(shift), metrics
+
+
+def linear_model(results, thresholds, weak, conditions):
+    """Nominal value and first and second derivative per volt of every metric, for the macro model."""
+    model = {"conditions": conditions,
+             "thresholds": [{"side": side, "device": name, "model": model, "sigma": sigma}
+                            for side, name, model, sigma in thresholds],
+             "metrics": {}}
+    for metric in METRICS:
+        nominal = results[0][metric]
+        pairs = zip(results[1::2], results[2::2], thresholds)
+        slopes = [zebmar_model.derivatives(nominal, plus[metric], minus[metric], t[3])
+                  for plus, minus, t in pairs]
+        model["metrics"][metric] = {"nominal": nominal,
+                                    "first": [d[0] for d in slopes],
+                                    "second": [d[1] for d in slopes]}
+    if weak:
+        model["weak"] = {"pass_gate_shift": weak[0], "metrics": weak[1]}
+    return model
 
 
 def table_lines(thresholds, table):
@@ -300,6 +322,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="overrides the header's temperature")
     parser.add_argument("--no-weak", action="store_true", help="skip the weak-cell search")
     parser.add_argument("--table", action="store_true", help="also print the sensitivity table")
+    parser.add_argument("--json", help="linear model for the macro model (default: linear_model.json in the folder)")
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
         parser.error("a header and a netlist are needed (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
@@ -317,6 +340,12 @@ def main(argv=None):
         count = 1 + 2 * len(thresholds)
         table, summary = analyse(results[:count], thresholds)
         weak = None if args.no_weak else weak_cell(results[count:])
+        conditions = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+                      "vdd": args.vdd or float(os.environ.get("SIGNOFF_VDD", "nan")),
+                      "temp": args.temp if args.temp is not None
+                      else float(os.environ.get("SIGNOFF_TEMP", "nan"))}
+        model = linear_model(results[:count], thresholds, weak, conditions)
+        Path(args.json or folder / "linear_model.json").write_text(json.dumps(model, indent=1) + "\n")
     except (OSError, ValueError, RuntimeError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1
@@ -338,8 +367,8 @@ def main(argv=None):
         print(f"{pair[0][:-3]}_m4s = {min(margins):.6g}")
     if weak:
         print(f"weak_pg_shift = {weak[0]:.6g}")
-        print(f"weak_tm_wtrip = {weak[1]:.6g}")
-        print(f"weak_tm_margin = {-weak[1]:.6g}")
+        print(f"weak_tm_wtrip = {weak[1]['tm_wtrip_w0']:.6g}")
+        print(f"weak_tm_margin = {-weak[1]['tm_wtrip_w0']:.6g}")
     return 0
 
 

@@ -159,11 +159,29 @@ def test_analyse_refuses_a_write_that_never_flipped():
 
 def test_weak_cell_interpolates_the_50_mv_point():
     count = len(sensitivity.WEAK_SHIFTS)
-    results = [{"wtrip_w0": 0.6 - 1.0 * shift, "tm_wtrip_w0": 0.3 - 1.0 * shift}
-               for shift in sensitivity.WEAK_SHIFTS]
-    shift, test_trip = sensitivity.weak_cell(results[:count])
+    results = [{"wtrip_w0": 0.6 - 1.0 * shift, "tm_wtrip_w0": 0.3 - 1.0 * shift,
+                "snm_q0": 0.2 + 0.1 * shift} for shift in sensitivity.WEAK_SHIFTS]
+    shift, metrics = sensitivity.weak_cell(results[:count])
     assert shift == pytest.approx(0.55)
-    assert test_trip == pytest.approx(-0.25)
+    assert metrics["wtrip_w0"] == pytest.approx(0.05)
+    assert metrics["tm_wtrip_w0"] == pytest.approx(-0.25)
+    assert metrics["snm_q0"] == pytest.approx(0.255)
+
+
+def test_linear_model_gives_slopes_per_volt_and_curvature():
+    thresholds = [("XL", "XPG", "n", 0.01), ("XR", "XPU", "p", 0.02)]
+    results = [{metric: 0.3 for metric in sensitivity.METRICS}]
+    for slope, curve, (_, _, _, sigma) in zip((2.0, -1.0), (0.0, 50.0), thresholds):
+        for sign in (1.0, -1.0):
+            results.append({metric: 0.3 + slope * sign * sigma + 0.5 * curve * sigma ** 2
+                            for metric in sensitivity.METRICS})
+    model = sensitivity.linear_model(results, thresholds, None, {"corner": "tt"})
+    snm = model["metrics"]["snm_q0"]
+    assert snm["nominal"] == pytest.approx(0.3)
+    assert snm["first"] == pytest.approx([2.0, -1.0])
+    assert snm["second"] == pytest.approx([0.0, 50.0], abs=1e-6)
+    assert [t["sigma"] for t in model["thresholds"]] == [0.01, 0.02]
+    assert "weak" not in model
 
 
 def test_weak_cell_refuses_a_grid_that_misses_50_mv():
