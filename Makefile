@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	crossings
+	march_sim march_reset crossings
 
 # SET-UP
 setup:
@@ -50,7 +50,7 @@ leakage: netlists layout
 	$(SIM) leakage --corner ff
 energy function_address tm_function: netlists layout
 	$(SIM) $@ --corner tt
-cell_mc tm_level tm_mc tm_screen sa_mc model:
+cell_mc tm_level tm_mc tm_screen sa_mc model march_sim march_reset:
 	$(SIM) $@ --corner tt
 
 # CROSSINGS OF SUPPLY AND TEMPERATURE
