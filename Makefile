@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	crossings
+	crossings timing
 
 # SET-UP
 setup:
@@ -31,8 +31,14 @@ wire_loads: layout
 	$(PYTHON) cells/zebmar.py
 
 # MAIN JOB AND TESTS
+# signoff sim's own output goes to build/function.log, and only its verdict line is shown
 function: setup netlists layout
-	$(SIM) function --corner tt
+	@rm -rf build/function build/function.log
+	@echo "simulating the whole macro at tt (about 10 minutes on one core)"
+	@$(SIM) function --corner tt --out build/function > build/function.log 2>&1; status=$$?; \
+	  $(PYTHON) benches/function_report.py build/function || status=1; \
+	  grep "^row function" build/function.log || { echo "no verdict, see build/function.log"; status=1; }; \
+	  exit $$status
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
@@ -52,6 +58,21 @@ energy function_address tm_function: netlists layout
 	$(SIM) $@ --corner tt
 cell_mc tm_level tm_mc tm_screen sa_mc model:
 	$(SIM) $@ --corner tt
+
+# DATASHEET TIMING
+# Outside CI: least input setup and hold at ss and ff, one core each.
+timing: netlists layout
+	rm -rf build/timing
+	mkdir -p build/timing
+	status=0; \
+	$(SIM) timing --corner ss -j 1 --out build/timing/ss > build/timing/ss.log 2>&1 & slow=$$!; \
+	$(SIM) timing --corner ff -j 1 --out build/timing/ff > build/timing/ff.log 2>&1 & fast=$$!; \
+	wait $$slow || status=1; wait $$fast || status=1; \
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	for corner in ss ff; do \
+	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$corner.log | tr '\n' ' '); \
+	  [ -n "$$figures" ] || status=1; echo "$$corner: $$figures"; \
+	done; exit $$status
 
 # CROSSINGS OF SUPPLY AND TEMPERATURE
 # Outside CI. One run folder a bench and crossing, four runs at a time, each signoff sim on one

@@ -423,132 +423,324 @@ echo "split_v = $&split"
 let bits_wrong = 0
 meas tran s2_0 find v(q0) at=39.000n
 let bits_wrong = bits_wrong + ((s2_0 gt vh) ne 0)
+if ((s2_0 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 0, expected 0, Q at $&s2_0 V"
+end
 meas tran s2_1 find v(q1) at=39.000n
 let bits_wrong = bits_wrong + ((s2_1 gt vh) ne 1)
+if ((s2_1 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 1, expected 1, Q at $&s2_1 V"
+end
 meas tran s2_2 find v(q2) at=39.000n
 let bits_wrong = bits_wrong + ((s2_2 gt vh) ne 0)
+if ((s2_2 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 2, expected 0, Q at $&s2_2 V"
+end
 meas tran s2_3 find v(q3) at=39.000n
 let bits_wrong = bits_wrong + ((s2_3 gt vh) ne 1)
+if ((s2_3 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 3, expected 1, Q at $&s2_3 V"
+end
 meas tran s2_4 find v(q4) at=39.000n
 let bits_wrong = bits_wrong + ((s2_4 gt vh) ne 0)
+if ((s2_4 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 4, expected 0, Q at $&s2_4 V"
+end
 meas tran s2_5 find v(q5) at=39.000n
 let bits_wrong = bits_wrong + ((s2_5 gt vh) ne 1)
+if ((s2_5 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 5, expected 1, Q at $&s2_5 V"
+end
 meas tran s2_6 find v(q6) at=39.000n
 let bits_wrong = bits_wrong + ((s2_6 gt vh) ne 0)
+if ((s2_6 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 6, expected 0, Q at $&s2_6 V"
+end
 meas tran s2_7 find v(q7) at=39.000n
 let bits_wrong = bits_wrong + ((s2_7 gt vh) ne 1)
+if ((s2_7 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 7, expected 1, Q at $&s2_7 V"
+end
 meas tran s2_8 find v(q8) at=39.000n
 let bits_wrong = bits_wrong + ((s2_8 gt vh) ne 0)
+if ((s2_8 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 8, expected 0, Q at $&s2_8 V"
+end
 meas tran s2_9 find v(q9) at=39.000n
 let bits_wrong = bits_wrong + ((s2_9 gt vh) ne 1)
+if ((s2_9 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 9, expected 1, Q at $&s2_9 V"
+end
 meas tran s2_10 find v(q10) at=39.000n
 let bits_wrong = bits_wrong + ((s2_10 gt vh) ne 0)
+if ((s2_10 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 10, expected 0, Q at $&s2_10 V"
+end
 meas tran s2_11 find v(q11) at=39.000n
 let bits_wrong = bits_wrong + ((s2_11 gt vh) ne 1)
+if ((s2_11 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 11, expected 1, Q at $&s2_11 V"
+end
 meas tran s2_12 find v(q12) at=39.000n
 let bits_wrong = bits_wrong + ((s2_12 gt vh) ne 0)
+if ((s2_12 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 12, expected 0, Q at $&s2_12 V"
+end
 meas tran s2_13 find v(q13) at=39.000n
 let bits_wrong = bits_wrong + ((s2_13 gt vh) ne 1)
+if ((s2_13 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 13, expected 1, Q at $&s2_13 V"
+end
 meas tran s2_14 find v(q14) at=39.000n
 let bits_wrong = bits_wrong + ((s2_14 gt vh) ne 0)
+if ((s2_14 gt vh) ne 0)
+echo "wrong bit: cycle 2, address 0, bit 14, expected 0, Q at $&s2_14 V"
+end
 meas tran s2_15 find v(q15) at=39.000n
 let bits_wrong = bits_wrong + ((s2_15 gt vh) ne 1)
+if ((s2_15 gt vh) ne 1)
+echo "wrong bit: cycle 2, address 0, bit 15, expected 1, Q at $&s2_15 V"
+end
 meas tran s3_0 find v(q0) at=51.000n
 let bits_wrong = bits_wrong + ((s3_0 gt vh) ne 1)
+if ((s3_0 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 0, expected 1, Q at $&s3_0 V"
+end
 meas tran s3_1 find v(q1) at=51.000n
 let bits_wrong = bits_wrong + ((s3_1 gt vh) ne 0)
+if ((s3_1 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 1, expected 0, Q at $&s3_1 V"
+end
 meas tran s3_2 find v(q2) at=51.000n
 let bits_wrong = bits_wrong + ((s3_2 gt vh) ne 1)
+if ((s3_2 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 2, expected 1, Q at $&s3_2 V"
+end
 meas tran s3_3 find v(q3) at=51.000n
 let bits_wrong = bits_wrong + ((s3_3 gt vh) ne 0)
+if ((s3_3 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 3, expected 0, Q at $&s3_3 V"
+end
 meas tran s3_4 find v(q4) at=51.000n
 let bits_wrong = bits_wrong + ((s3_4 gt vh) ne 1)
+if ((s3_4 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 4, expected 1, Q at $&s3_4 V"
+end
 meas tran s3_5 find v(q5) at=51.000n
 let bits_wrong = bits_wrong + ((s3_5 gt vh) ne 0)
+if ((s3_5 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 5, expected 0, Q at $&s3_5 V"
+end
 meas tran s3_6 find v(q6) at=51.000n
 let bits_wrong = bits_wrong + ((s3_6 gt vh) ne 1)
+if ((s3_6 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 6, expected 1, Q at $&s3_6 V"
+end
 meas tran s3_7 find v(q7) at=51.000n
 let bits_wrong = bits_wrong + ((s3_7 gt vh) ne 0)
+if ((s3_7 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 7, expected 0, Q at $&s3_7 V"
+end
 meas tran s3_8 find v(q8) at=51.000n
 let bits_wrong = bits_wrong + ((s3_8 gt vh) ne 1)
+if ((s3_8 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 8, expected 1, Q at $&s3_8 V"
+end
 meas tran s3_9 find v(q9) at=51.000n
 let bits_wrong = bits_wrong + ((s3_9 gt vh) ne 0)
+if ((s3_9 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 9, expected 0, Q at $&s3_9 V"
+end
 meas tran s3_10 find v(q10) at=51.000n
 let bits_wrong = bits_wrong + ((s3_10 gt vh) ne 1)
+if ((s3_10 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 10, expected 1, Q at $&s3_10 V"
+end
 meas tran s3_11 find v(q11) at=51.000n
 let bits_wrong = bits_wrong + ((s3_11 gt vh) ne 0)
+if ((s3_11 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 11, expected 0, Q at $&s3_11 V"
+end
 meas tran s3_12 find v(q12) at=51.000n
 let bits_wrong = bits_wrong + ((s3_12 gt vh) ne 1)
+if ((s3_12 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 12, expected 1, Q at $&s3_12 V"
+end
 meas tran s3_13 find v(q13) at=51.000n
 let bits_wrong = bits_wrong + ((s3_13 gt vh) ne 0)
+if ((s3_13 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 13, expected 0, Q at $&s3_13 V"
+end
 meas tran s3_14 find v(q14) at=51.000n
 let bits_wrong = bits_wrong + ((s3_14 gt vh) ne 1)
+if ((s3_14 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 15, bit 14, expected 1, Q at $&s3_14 V"
+end
 meas tran s3_15 find v(q15) at=51.000n
 let bits_wrong = bits_wrong + ((s3_15 gt vh) ne 0)
+if ((s3_15 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 15, bit 15, expected 0, Q at $&s3_15 V"
+end
 meas tran s6_0 find v(q0) at=87.000n
 let bits_wrong = bits_wrong + ((s6_0 gt vh) ne 1)
+if ((s6_0 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 0, expected 1, Q at $&s6_0 V"
+end
 meas tran s6_1 find v(q1) at=87.000n
 let bits_wrong = bits_wrong + ((s6_1 gt vh) ne 0)
+if ((s6_1 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 1, expected 0, Q at $&s6_1 V"
+end
 meas tran s6_2 find v(q2) at=87.000n
 let bits_wrong = bits_wrong + ((s6_2 gt vh) ne 1)
+if ((s6_2 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 2, expected 1, Q at $&s6_2 V"
+end
 meas tran s6_3 find v(q3) at=87.000n
 let bits_wrong = bits_wrong + ((s6_3 gt vh) ne 0)
+if ((s6_3 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 3, expected 0, Q at $&s6_3 V"
+end
 meas tran s6_4 find v(q4) at=87.000n
 let bits_wrong = bits_wrong + ((s6_4 gt vh) ne 1)
+if ((s6_4 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 4, expected 1, Q at $&s6_4 V"
+end
 meas tran s6_5 find v(q5) at=87.000n
 let bits_wrong = bits_wrong + ((s6_5 gt vh) ne 0)
+if ((s6_5 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 5, expected 0, Q at $&s6_5 V"
+end
 meas tran s6_6 find v(q6) at=87.000n
 let bits_wrong = bits_wrong + ((s6_6 gt vh) ne 1)
+if ((s6_6 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 6, expected 1, Q at $&s6_6 V"
+end
 meas tran s6_7 find v(q7) at=87.000n
 let bits_wrong = bits_wrong + ((s6_7 gt vh) ne 0)
+if ((s6_7 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 7, expected 0, Q at $&s6_7 V"
+end
 meas tran s6_8 find v(q8) at=87.000n
 let bits_wrong = bits_wrong + ((s6_8 gt vh) ne 1)
+if ((s6_8 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 8, expected 1, Q at $&s6_8 V"
+end
 meas tran s6_9 find v(q9) at=87.000n
 let bits_wrong = bits_wrong + ((s6_9 gt vh) ne 0)
+if ((s6_9 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 9, expected 0, Q at $&s6_9 V"
+end
 meas tran s6_10 find v(q10) at=87.000n
 let bits_wrong = bits_wrong + ((s6_10 gt vh) ne 1)
+if ((s6_10 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 10, expected 1, Q at $&s6_10 V"
+end
 meas tran s6_11 find v(q11) at=87.000n
 let bits_wrong = bits_wrong + ((s6_11 gt vh) ne 0)
+if ((s6_11 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 11, expected 0, Q at $&s6_11 V"
+end
 meas tran s6_12 find v(q12) at=87.000n
 let bits_wrong = bits_wrong + ((s6_12 gt vh) ne 1)
+if ((s6_12 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 12, expected 1, Q at $&s6_12 V"
+end
 meas tran s6_13 find v(q13) at=87.000n
 let bits_wrong = bits_wrong + ((s6_13 gt vh) ne 0)
+if ((s6_13 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 13, expected 0, Q at $&s6_13 V"
+end
 meas tran s6_14 find v(q14) at=87.000n
 let bits_wrong = bits_wrong + ((s6_14 gt vh) ne 1)
+if ((s6_14 gt vh) ne 1)
+echo "wrong bit: cycle 6, address 0, bit 14, expected 1, Q at $&s6_14 V"
+end
 meas tran s6_15 find v(q15) at=87.000n
 let bits_wrong = bits_wrong + ((s6_15 gt vh) ne 0)
+if ((s6_15 gt vh) ne 0)
+echo "wrong bit: cycle 6, address 0, bit 15, expected 0, Q at $&s6_15 V"
+end
 meas tran s7_0 find v(q0) at=99.000n
 let bits_wrong = bits_wrong + ((s7_0 gt vh) ne 0)
+if ((s7_0 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 0, expected 0, Q at $&s7_0 V"
+end
 meas tran s7_1 find v(q1) at=99.000n
 let bits_wrong = bits_wrong + ((s7_1 gt vh) ne 1)
+if ((s7_1 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 1, expected 1, Q at $&s7_1 V"
+end
 meas tran s7_2 find v(q2) at=99.000n
 let bits_wrong = bits_wrong + ((s7_2 gt vh) ne 0)
+if ((s7_2 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 2, expected 0, Q at $&s7_2 V"
+end
 meas tran s7_3 find v(q3) at=99.000n
 let bits_wrong = bits_wrong + ((s7_3 gt vh) ne 1)
+if ((s7_3 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 3, expected 1, Q at $&s7_3 V"
+end
 meas tran s7_4 find v(q4) at=99.000n
 let bits_wrong = bits_wrong + ((s7_4 gt vh) ne 0)
+if ((s7_4 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 4, expected 0, Q at $&s7_4 V"
+end
 meas tran s7_5 find v(q5) at=99.000n
 let bits_wrong = bits_wrong + ((s7_5 gt vh) ne 1)
+if ((s7_5 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 5, expected 1, Q at $&s7_5 V"
+end
 meas tran s7_6 find v(q6) at=99.000n
 let bits_wrong = bits_wrong + ((s7_6 gt vh) ne 0)
+if ((s7_6 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 6, expected 0, Q at $&s7_6 V"
+end
 meas tran s7_7 find v(q7) at=99.000n
 let bits_wrong = bits_wrong + ((s7_7 gt vh) ne 1)
+if ((s7_7 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 7, expected 1, Q at $&s7_7 V"
+end
 meas tran s7_8 find v(q8) at=99.000n
 let bits_wrong = bits_wrong + ((s7_8 gt vh) ne 0)
+if ((s7_8 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 8, expected 0, Q at $&s7_8 V"
+end
 meas tran s7_9 find v(q9) at=99.000n
 let bits_wrong = bits_wrong + ((s7_9 gt vh) ne 1)
+if ((s7_9 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 9, expected 1, Q at $&s7_9 V"
+end
 meas tran s7_10 find v(q10) at=99.000n
 let bits_wrong = bits_wrong + ((s7_10 gt vh) ne 0)
+if ((s7_10 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 10, expected 0, Q at $&s7_10 V"
+end
 meas tran s7_11 find v(q11) at=99.000n
 let bits_wrong = bits_wrong + ((s7_11 gt vh) ne 1)
+if ((s7_11 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 11, expected 1, Q at $&s7_11 V"
+end
 meas tran s7_12 find v(q12) at=99.000n
 let bits_wrong = bits_wrong + ((s7_12 gt vh) ne 0)
+if ((s7_12 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 12, expected 0, Q at $&s7_12 V"
+end
 meas tran s7_13 find v(q13) at=99.000n
 let bits_wrong = bits_wrong + ((s7_13 gt vh) ne 1)
+if ((s7_13 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 13, expected 1, Q at $&s7_13 V"
+end
 meas tran s7_14 find v(q14) at=99.000n
 let bits_wrong = bits_wrong + ((s7_14 gt vh) ne 0)
+if ((s7_14 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 15, bit 14, expected 0, Q at $&s7_14 V"
+end
 meas tran s7_15 find v(q15) at=99.000n
 let bits_wrong = bits_wrong + ((s7_15 gt vh) ne 1)
+if ((s7_15 gt vh) ne 1)
+echo "wrong bit: cycle 7, address 15, bit 15, expected 1, Q at $&s7_15 V"
+end
 echo "bits_wrong = $&bits_wrong"
 .endc
 .end

@@ -127,68 +127,164 @@ echo "e_avg_pj = $&e_avg_pj"
 let bits_wrong = 0
 meas tran s1_0 find v(q0) at=27.000n
 let bits_wrong = bits_wrong + ((s1_0 gt vh) ne 0)
+if ((s1_0 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 0, expected 0, Q at $&s1_0 V"
+end
 meas tran s1_1 find v(q1) at=27.000n
 let bits_wrong = bits_wrong + ((s1_1 gt vh) ne 1)
+if ((s1_1 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 1, expected 1, Q at $&s1_1 V"
+end
 meas tran s1_2 find v(q2) at=27.000n
 let bits_wrong = bits_wrong + ((s1_2 gt vh) ne 0)
+if ((s1_2 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 2, expected 0, Q at $&s1_2 V"
+end
 meas tran s1_3 find v(q3) at=27.000n
 let bits_wrong = bits_wrong + ((s1_3 gt vh) ne 1)
+if ((s1_3 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 3, expected 1, Q at $&s1_3 V"
+end
 meas tran s1_4 find v(q4) at=27.000n
 let bits_wrong = bits_wrong + ((s1_4 gt vh) ne 0)
+if ((s1_4 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 4, expected 0, Q at $&s1_4 V"
+end
 meas tran s1_5 find v(q5) at=27.000n
 let bits_wrong = bits_wrong + ((s1_5 gt vh) ne 1)
+if ((s1_5 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 5, expected 1, Q at $&s1_5 V"
+end
 meas tran s1_6 find v(q6) at=27.000n
 let bits_wrong = bits_wrong + ((s1_6 gt vh) ne 0)
+if ((s1_6 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 6, expected 0, Q at $&s1_6 V"
+end
 meas tran s1_7 find v(q7) at=27.000n
 let bits_wrong = bits_wrong + ((s1_7 gt vh) ne 1)
+if ((s1_7 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 7, expected 1, Q at $&s1_7 V"
+end
 meas tran s1_8 find v(q8) at=27.000n
 let bits_wrong = bits_wrong + ((s1_8 gt vh) ne 0)
+if ((s1_8 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 8, expected 0, Q at $&s1_8 V"
+end
 meas tran s1_9 find v(q9) at=27.000n
 let bits_wrong = bits_wrong + ((s1_9 gt vh) ne 1)
+if ((s1_9 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 9, expected 1, Q at $&s1_9 V"
+end
 meas tran s1_10 find v(q10) at=27.000n
 let bits_wrong = bits_wrong + ((s1_10 gt vh) ne 0)
+if ((s1_10 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 10, expected 0, Q at $&s1_10 V"
+end
 meas tran s1_11 find v(q11) at=27.000n
 let bits_wrong = bits_wrong + ((s1_11 gt vh) ne 1)
+if ((s1_11 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 11, expected 1, Q at $&s1_11 V"
+end
 meas tran s1_12 find v(q12) at=27.000n
 let bits_wrong = bits_wrong + ((s1_12 gt vh) ne 0)
+if ((s1_12 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 12, expected 0, Q at $&s1_12 V"
+end
 meas tran s1_13 find v(q13) at=27.000n
 let bits_wrong = bits_wrong + ((s1_13 gt vh) ne 1)
+if ((s1_13 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 13, expected 1, Q at $&s1_13 V"
+end
 meas tran s1_14 find v(q14) at=27.000n
 let bits_wrong = bits_wrong + ((s1_14 gt vh) ne 0)
+if ((s1_14 gt vh) ne 0)
+echo "wrong bit: cycle 1, address 5, bit 14, expected 0, Q at $&s1_14 V"
+end
 meas tran s1_15 find v(q15) at=27.000n
 let bits_wrong = bits_wrong + ((s1_15 gt vh) ne 1)
+if ((s1_15 gt vh) ne 1)
+echo "wrong bit: cycle 1, address 5, bit 15, expected 1, Q at $&s1_15 V"
+end
 meas tran s3_0 find v(q0) at=51.000n
 let bits_wrong = bits_wrong + ((s3_0 gt vh) ne 1)
+if ((s3_0 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 0, expected 1, Q at $&s3_0 V"
+end
 meas tran s3_1 find v(q1) at=51.000n
 let bits_wrong = bits_wrong + ((s3_1 gt vh) ne 0)
+if ((s3_1 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 1, expected 0, Q at $&s3_1 V"
+end
 meas tran s3_2 find v(q2) at=51.000n
 let bits_wrong = bits_wrong + ((s3_2 gt vh) ne 1)
+if ((s3_2 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 2, expected 1, Q at $&s3_2 V"
+end
 meas tran s3_3 find v(q3) at=51.000n
 let bits_wrong = bits_wrong + ((s3_3 gt vh) ne 0)
+if ((s3_3 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 3, expected 0, Q at $&s3_3 V"
+end
 meas tran s3_4 find v(q4) at=51.000n
 let bits_wrong = bits_wrong + ((s3_4 gt vh) ne 1)
+if ((s3_4 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 4, expected 1, Q at $&s3_4 V"
+end
 meas tran s3_5 find v(q5) at=51.000n
 let bits_wrong = bits_wrong + ((s3_5 gt vh) ne 0)
+if ((s3_5 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 5, expected 0, Q at $&s3_5 V"
+end
 meas tran s3_6 find v(q6) at=51.000n
 let bits_wrong = bits_wrong + ((s3_6 gt vh) ne 1)
+if ((s3_6 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 6, expected 1, Q at $&s3_6 V"
+end
 meas tran s3_7 find v(q7) at=51.000n
 let bits_wrong = bits_wrong + ((s3_7 gt vh) ne 0)
+if ((s3_7 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 7, expected 0, Q at $&s3_7 V"
+end
 meas tran s3_8 find v(q8) at=51.000n
 let bits_wrong = bits_wrong + ((s3_8 gt vh) ne 1)
+if ((s3_8 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 8, expected 1, Q at $&s3_8 V"
+end
 meas tran s3_9 find v(q9) at=51.000n
 let bits_wrong = bits_wrong + ((s3_9 gt vh) ne 0)
+if ((s3_9 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 9, expected 0, Q at $&s3_9 V"
+end
 meas tran s3_10 find v(q10) at=51.000n
 let bits_wrong = bits_wrong + ((s3_10 gt vh) ne 1)
+if ((s3_10 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 10, expected 1, Q at $&s3_10 V"
+end
 meas tran s3_11 find v(q11) at=51.000n
 let bits_wrong = bits_wrong + ((s3_11 gt vh) ne 0)
+if ((s3_11 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 11, expected 0, Q at $&s3_11 V"
+end
 meas tran s3_12 find v(q12) at=51.000n
 let bits_wrong = bits_wrong + ((s3_12 gt vh) ne 1)
+if ((s3_12 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 12, expected 1, Q at $&s3_12 V"
+end
 meas tran s3_13 find v(q13) at=51.000n
 let bits_wrong = bits_wrong + ((s3_13 gt vh) ne 0)
+if ((s3_13 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 13, expected 0, Q at $&s3_13 V"
+end
 meas tran s3_14 find v(q14) at=51.000n
 let bits_wrong = bits_wrong + ((s3_14 gt vh) ne 1)
+if ((s3_14 gt vh) ne 1)
+echo "wrong bit: cycle 3, address 5, bit 14, expected 1, Q at $&s3_14 V"
+end
 meas tran s3_15 find v(q15) at=51.000n
 let bits_wrong = bits_wrong + ((s3_15 gt vh) ne 0)
+if ((s3_15 gt vh) ne 0)
+echo "wrong bit: cycle 3, address 5, bit 15, expected 0, Q at $&s3_15 V"
+end
 echo "bits_wrong = $&bits_wrong"
 .endc
 .end

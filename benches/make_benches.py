@@ -149,6 +149,10 @@ class Bench:
                 expected = cycle.data >> bit & 1
                 control.append(f"meas tran s{index}_{bit} find v(q{bit}) at={at:.3f}n")
                 control.append(f"let bits_wrong = bits_wrong + ((s{index}_{bit} gt vh) ne {expected})")
+                control += [f"if ((s{index}_{bit} gt vh) ne {expected})",
+                            f'echo "wrong bit: cycle {index}, address {cycle.address}, bit {bit},'
+                            f' expected {expected}, Q at $&s{index}_{bit} V"',
+                            "end"]
         control.append('echo "bits_wrong = $&bits_wrong"')
         return control
 
@@ -364,16 +368,8 @@ def decoder_bench():
     return "\n".join(lines)
 
 
-def control_bench():
-    """zm_ctrl with the decoder and the columns' control loads, inputs moving just after CLK rises.
-
-    The latched address, data and TM must hold what was there at CLK rising for the whole
-    CLK-high phase, and follow the inputs again once HOLD has fallen.
-    """
-    words = [0x0, 0xF, 0x5, 0xA, 0x3, 0xC, 0x9, 0x6]
-    cycles = [Cycle("w" if i % 2 else "r", a, address_code(a), test_mode=i % 2) for i, a in enumerate(words)]
-    bench = Bench("Zebmar control: input latches against inputs that move just after CLK rises", cycles,
-                  late_inputs=True)
+def control_slice(bench):
+    """zm_ctrl with the decoder, the wordline drivers and the columns without cells, and its latch outputs."""
     columns = range(BITS)
     data = " ".join(f"d{b}" for b in columns)
     latched = " ".join(f"dl{b}" for b in columns)
@@ -411,6 +407,20 @@ def control_bench():
     outputs += [(f"alb{b}", lambda c, b=b: 1 - (c.address >> b & 1)) for b in range(4)]
     outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in columns]
     outputs += [("tml", lambda c: c.test_mode)]
+    return lines, outputs
+
+
+def control_bench():
+    """zm_ctrl with the decoder and the columns' control loads, inputs moving just after CLK rises.
+
+    The latched address, data and TM must hold what was there at CLK rising for the whole
+    CLK-high phase, and follow the inputs again once HOLD has fallen.
+    """
+    words = [0x0, 0xF, 0x5, 0xA, 0x3, 0xC, 0x9, 0x6]
+    cycles = [Cycle("w" if i % 2 else "r", a, address_code(a), test_mode=i % 2) for i, a in enumerate(words)]
+    bench = Bench("Zebmar control: input latches against inputs that move just after CLK rises", cycles,
+                  late_inputs=True)
+    lines, outputs = control_slice(bench)
     lines += [
         "",
         ".options klu",
@@ -431,6 +441,118 @@ def control_bench():
                 probe = f"{label}{index}_{name}"
                 lines += logic_check("latch_errors", probe, name, f"{at:.3f}", value(source))
     lines += ['echo "latch_errors = $&latch_errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+class TimingBench(Bench):
+    """Two cycles whose inputs move at CLK rise minus tsu and back at CLK rise plus th (params, ns)."""
+
+    OLD = Cycle("w", 0x5, CHECKERBOARD, test_mode=0)
+    NEW = Cycle("w", 0xA, INVERSE, test_mode=1)
+
+    def __init__(self):
+        super().__init__("Zebmar input timing: setup and hold of the input latches, by bisection",
+                         [self.OLD, self.NEW])
+
+    def input_sources(self):
+        rise = self.rise(1)
+        signals = {"en": lambda c: 1, "we": lambda c: 1, "tm": lambda c: c.test_mode}
+        signals |= {f"a{b}": lambda c, b=b: c.address >> b & 1 for b in range(4)}
+        signals |= {f"d{b}": lambda c, b=b: c.data >> b & 1 for b in range(BITS)}
+        sources = []
+        for name, value in signals.items():
+            old, new = ("{vdd}" if value(c) else "0" for c in (self.OLD, self.NEW))
+            times = [f"{{({rise}-tsu)*1e-9}}", f"{{({rise + EDGE}-tsu)*1e-9}}",
+                     f"{{({rise}+th)*1e-9}}", f"{{({rise + EDGE}+th)*1e-9}}"]
+            sources.append(f"V{name} {name}_s 0 pwl(0 {old} {times[0]} {old} {times[1]} {new}"
+                           f" {times[2]} {new} {times[3]} {old})")
+            sources.append(f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        clock = [(0.0, 0)]
+        for index in range(len(self.cycles)):
+            clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
+        sources.append(pwl("clk", clock))
+        sources.append("XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2")
+        return sources
+
+
+def timing_bench(steps=8, low=-1.0, high=3.0):
+    """Least setup and hold (ns) of every latched input, the new value judged late in the CLK-high phase.
+
+    Half the address and data bits rise and half fall, TM rises, and EN and WE stay high.
+    """
+    bench = TimingBench()
+    lines, outputs = control_slice(bench)
+    rise = bench.rise(1)
+    at = f"{rise + PERIOD / 2 - 0.3:.3f}"
+    lines += [
+        ".param tsu=3 th=3",
+        "",
+        ".options klu",
+        ".save v(vdd) " + " ".join(f"v({name})" for name, _ in outputs),
+        "",
+        ".control",
+        "* Working vectors are made before the first run, so they live in the const plot.",
+        "let vh = 0",
+        "let errors = 0",
+        "let low_errors = 0",
+        "let high_errors = 0",
+        "let lo = 0",
+        "let hi = 0",
+        "let x = 0",
+        "let k = 0",
+    ]
+    for param, other, figure in (("tsu", "th", "setup_ns"), ("th", "tsu", "hold_ns")):
+        lines += [
+            "",
+            f"* {figure.upper()[:-3]}: both ends bracketed first, then {steps} halvings",
+            f"alterparam {other}={high}",
+            f"let lo = {low}",
+            f"let hi = {high}",
+            "let k = 0",
+            f"while k < {steps + 2}",
+            "  let x = (lo + hi)/2",
+            "  if k eq 0",
+            "    let x = lo",
+            "  end",
+            "  if k eq 1",
+            "    let x = hi",
+            "  end",
+            f"  alterparam {param}=$&x",
+            "  reset",
+            f"  tran 0.02n {rise + PERIOD / 2:.3f}n 0 0.2n",
+            "  let vh = v(vdd)[0]/2",
+            "  let errors = 0",
+        ]
+        for name, value in outputs:
+            lines += ["  " + line for line in logic_check("errors", f"p_{name}", name, at, value(bench.NEW))]
+        lines += [
+            "  if k eq 0",
+            "    let low_errors = errors",
+            "  end",
+            "  if k eq 1",
+            "    let high_errors = errors",
+            "  end",
+            "  if k gt 1",
+            "    if errors gt 0",
+            "      let lo = x",
+            "    else",
+            "      let hi = x",
+            "    end",
+            "  end",
+            "  let k = k + 1",
+            "end",
+            "if low_errors gt 0",
+            "  if high_errors eq 0",
+            f"    let {figure} = hi",
+            f'    echo "{figure} = $&{figure}"',
+            "  else",
+            f'    echo "bracket failed: {param} = {high} ns latched $&high_errors outputs wrong"',
+            "  end",
+            "else",
+            f'  echo "bracket failed: {param} = {low} ns latched every output right"',
+            "end",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -536,6 +658,7 @@ def main(folder):
         "access.sp": access_bench(),
         "energy.sp": energy_bench(),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
+        "timing.sp": timing_bench(),
         "leakage.sp": leakage_bench(),
         "decoder.sp": decoder_bench(),
         "control.sp": control_bench(),

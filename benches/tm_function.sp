@@ -285,292 +285,724 @@ let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let bits_wrong = 0
 meas tran s5_0 find v(q0) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_0 gt vh) ne 0)
+if ((s5_0 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 0, expected 0, Q at $&s5_0 V"
+end
 meas tran s5_1 find v(q1) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_1 gt vh) ne 0)
+if ((s5_1 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 1, expected 0, Q at $&s5_1 V"
+end
 meas tran s5_2 find v(q2) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_2 gt vh) ne 0)
+if ((s5_2 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 2, expected 0, Q at $&s5_2 V"
+end
 meas tran s5_3 find v(q3) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_3 gt vh) ne 0)
+if ((s5_3 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 3, expected 0, Q at $&s5_3 V"
+end
 meas tran s5_4 find v(q4) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_4 gt vh) ne 0)
+if ((s5_4 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 4, expected 0, Q at $&s5_4 V"
+end
 meas tran s5_5 find v(q5) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_5 gt vh) ne 0)
+if ((s5_5 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 5, expected 0, Q at $&s5_5 V"
+end
 meas tran s5_6 find v(q6) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_6 gt vh) ne 0)
+if ((s5_6 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 6, expected 0, Q at $&s5_6 V"
+end
 meas tran s5_7 find v(q7) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_7 gt vh) ne 0)
+if ((s5_7 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 7, expected 0, Q at $&s5_7 V"
+end
 meas tran s5_8 find v(q8) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_8 gt vh) ne 0)
+if ((s5_8 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 8, expected 0, Q at $&s5_8 V"
+end
 meas tran s5_9 find v(q9) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_9 gt vh) ne 0)
+if ((s5_9 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 9, expected 0, Q at $&s5_9 V"
+end
 meas tran s5_10 find v(q10) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_10 gt vh) ne 0)
+if ((s5_10 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 10, expected 0, Q at $&s5_10 V"
+end
 meas tran s5_11 find v(q11) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_11 gt vh) ne 0)
+if ((s5_11 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 11, expected 0, Q at $&s5_11 V"
+end
 meas tran s5_12 find v(q12) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_12 gt vh) ne 0)
+if ((s5_12 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 12, expected 0, Q at $&s5_12 V"
+end
 meas tran s5_13 find v(q13) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_13 gt vh) ne 0)
+if ((s5_13 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 13, expected 0, Q at $&s5_13 V"
+end
 meas tran s5_14 find v(q14) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_14 gt vh) ne 0)
+if ((s5_14 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 14, expected 0, Q at $&s5_14 V"
+end
 meas tran s5_15 find v(q15) at=2427.000n
 let bits_wrong = bits_wrong + ((s5_15 gt vh) ne 0)
+if ((s5_15 gt vh) ne 0)
+echo "wrong bit: cycle 5, address 0, bit 15, expected 0, Q at $&s5_15 V"
+end
 meas tran s7_0 find v(q0) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_0 gt vh) ne 0)
+if ((s7_0 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 0, expected 0, Q at $&s7_0 V"
+end
 meas tran s7_1 find v(q1) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_1 gt vh) ne 0)
+if ((s7_1 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 1, expected 0, Q at $&s7_1 V"
+end
 meas tran s7_2 find v(q2) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_2 gt vh) ne 0)
+if ((s7_2 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 2, expected 0, Q at $&s7_2 V"
+end
 meas tran s7_3 find v(q3) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_3 gt vh) ne 0)
+if ((s7_3 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 3, expected 0, Q at $&s7_3 V"
+end
 meas tran s7_4 find v(q4) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_4 gt vh) ne 0)
+if ((s7_4 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 4, expected 0, Q at $&s7_4 V"
+end
 meas tran s7_5 find v(q5) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_5 gt vh) ne 0)
+if ((s7_5 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 5, expected 0, Q at $&s7_5 V"
+end
 meas tran s7_6 find v(q6) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_6 gt vh) ne 0)
+if ((s7_6 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 6, expected 0, Q at $&s7_6 V"
+end
 meas tran s7_7 find v(q7) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_7 gt vh) ne 0)
+if ((s7_7 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 7, expected 0, Q at $&s7_7 V"
+end
 meas tran s7_8 find v(q8) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_8 gt vh) ne 0)
+if ((s7_8 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 8, expected 0, Q at $&s7_8 V"
+end
 meas tran s7_9 find v(q9) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_9 gt vh) ne 0)
+if ((s7_9 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 9, expected 0, Q at $&s7_9 V"
+end
 meas tran s7_10 find v(q10) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_10 gt vh) ne 0)
+if ((s7_10 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 10, expected 0, Q at $&s7_10 V"
+end
 meas tran s7_11 find v(q11) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_11 gt vh) ne 0)
+if ((s7_11 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 11, expected 0, Q at $&s7_11 V"
+end
 meas tran s7_12 find v(q12) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_12 gt vh) ne 0)
+if ((s7_12 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 12, expected 0, Q at $&s7_12 V"
+end
 meas tran s7_13 find v(q13) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_13 gt vh) ne 0)
+if ((s7_13 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 13, expected 0, Q at $&s7_13 V"
+end
 meas tran s7_14 find v(q14) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_14 gt vh) ne 0)
+if ((s7_14 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 14, expected 0, Q at $&s7_14 V"
+end
 meas tran s7_15 find v(q15) at=3039.000n
 let bits_wrong = bits_wrong + ((s7_15 gt vh) ne 0)
+if ((s7_15 gt vh) ne 0)
+echo "wrong bit: cycle 7, address 1, bit 15, expected 0, Q at $&s7_15 V"
+end
 meas tran s9_0 find v(q0) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_0 gt vh) ne 0)
+if ((s9_0 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 0, expected 0, Q at $&s9_0 V"
+end
 meas tran s9_1 find v(q1) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_1 gt vh) ne 0)
+if ((s9_1 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 1, expected 0, Q at $&s9_1 V"
+end
 meas tran s9_2 find v(q2) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_2 gt vh) ne 0)
+if ((s9_2 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 2, expected 0, Q at $&s9_2 V"
+end
 meas tran s9_3 find v(q3) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_3 gt vh) ne 0)
+if ((s9_3 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 3, expected 0, Q at $&s9_3 V"
+end
 meas tran s9_4 find v(q4) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_4 gt vh) ne 0)
+if ((s9_4 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 4, expected 0, Q at $&s9_4 V"
+end
 meas tran s9_5 find v(q5) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_5 gt vh) ne 0)
+if ((s9_5 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 5, expected 0, Q at $&s9_5 V"
+end
 meas tran s9_6 find v(q6) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_6 gt vh) ne 0)
+if ((s9_6 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 6, expected 0, Q at $&s9_6 V"
+end
 meas tran s9_7 find v(q7) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_7 gt vh) ne 0)
+if ((s9_7 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 7, expected 0, Q at $&s9_7 V"
+end
 meas tran s9_8 find v(q8) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_8 gt vh) ne 0)
+if ((s9_8 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 8, expected 0, Q at $&s9_8 V"
+end
 meas tran s9_9 find v(q9) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_9 gt vh) ne 0)
+if ((s9_9 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 9, expected 0, Q at $&s9_9 V"
+end
 meas tran s9_10 find v(q10) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_10 gt vh) ne 0)
+if ((s9_10 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 10, expected 0, Q at $&s9_10 V"
+end
 meas tran s9_11 find v(q11) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_11 gt vh) ne 0)
+if ((s9_11 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 11, expected 0, Q at $&s9_11 V"
+end
 meas tran s9_12 find v(q12) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_12 gt vh) ne 0)
+if ((s9_12 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 12, expected 0, Q at $&s9_12 V"
+end
 meas tran s9_13 find v(q13) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_13 gt vh) ne 0)
+if ((s9_13 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 13, expected 0, Q at $&s9_13 V"
+end
 meas tran s9_14 find v(q14) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_14 gt vh) ne 0)
+if ((s9_14 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 14, expected 0, Q at $&s9_14 V"
+end
 meas tran s9_15 find v(q15) at=3651.000n
 let bits_wrong = bits_wrong + ((s9_15 gt vh) ne 0)
+if ((s9_15 gt vh) ne 0)
+echo "wrong bit: cycle 9, address 2, bit 15, expected 0, Q at $&s9_15 V"
+end
 meas tran s11_0 find v(q0) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_0 gt vh) ne 0)
+if ((s11_0 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 0, expected 0, Q at $&s11_0 V"
+end
 meas tran s11_1 find v(q1) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_1 gt vh) ne 0)
+if ((s11_1 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 1, expected 0, Q at $&s11_1 V"
+end
 meas tran s11_2 find v(q2) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_2 gt vh) ne 0)
+if ((s11_2 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 2, expected 0, Q at $&s11_2 V"
+end
 meas tran s11_3 find v(q3) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_3 gt vh) ne 0)
+if ((s11_3 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 3, expected 0, Q at $&s11_3 V"
+end
 meas tran s11_4 find v(q4) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_4 gt vh) ne 0)
+if ((s11_4 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 4, expected 0, Q at $&s11_4 V"
+end
 meas tran s11_5 find v(q5) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_5 gt vh) ne 0)
+if ((s11_5 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 5, expected 0, Q at $&s11_5 V"
+end
 meas tran s11_6 find v(q6) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_6 gt vh) ne 0)
+if ((s11_6 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 6, expected 0, Q at $&s11_6 V"
+end
 meas tran s11_7 find v(q7) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_7 gt vh) ne 0)
+if ((s11_7 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 7, expected 0, Q at $&s11_7 V"
+end
 meas tran s11_8 find v(q8) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_8 gt vh) ne 0)
+if ((s11_8 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 8, expected 0, Q at $&s11_8 V"
+end
 meas tran s11_9 find v(q9) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_9 gt vh) ne 0)
+if ((s11_9 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 9, expected 0, Q at $&s11_9 V"
+end
 meas tran s11_10 find v(q10) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_10 gt vh) ne 0)
+if ((s11_10 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 10, expected 0, Q at $&s11_10 V"
+end
 meas tran s11_11 find v(q11) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_11 gt vh) ne 0)
+if ((s11_11 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 11, expected 0, Q at $&s11_11 V"
+end
 meas tran s11_12 find v(q12) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_12 gt vh) ne 0)
+if ((s11_12 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 12, expected 0, Q at $&s11_12 V"
+end
 meas tran s11_13 find v(q13) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_13 gt vh) ne 0)
+if ((s11_13 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 13, expected 0, Q at $&s11_13 V"
+end
 meas tran s11_14 find v(q14) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_14 gt vh) ne 0)
+if ((s11_14 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 14, expected 0, Q at $&s11_14 V"
+end
 meas tran s11_15 find v(q15) at=4263.000n
 let bits_wrong = bits_wrong + ((s11_15 gt vh) ne 0)
+if ((s11_15 gt vh) ne 0)
+echo "wrong bit: cycle 11, address 3, bit 15, expected 0, Q at $&s11_15 V"
+end
 meas tran s13_0 find v(q0) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_0 gt vh) ne 1)
+if ((s13_0 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 0, expected 1, Q at $&s13_0 V"
+end
 meas tran s13_1 find v(q1) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_1 gt vh) ne 1)
+if ((s13_1 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 1, expected 1, Q at $&s13_1 V"
+end
 meas tran s13_2 find v(q2) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_2 gt vh) ne 1)
+if ((s13_2 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 2, expected 1, Q at $&s13_2 V"
+end
 meas tran s13_3 find v(q3) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_3 gt vh) ne 1)
+if ((s13_3 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 3, expected 1, Q at $&s13_3 V"
+end
 meas tran s13_4 find v(q4) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_4 gt vh) ne 1)
+if ((s13_4 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 4, expected 1, Q at $&s13_4 V"
+end
 meas tran s13_5 find v(q5) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_5 gt vh) ne 1)
+if ((s13_5 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 5, expected 1, Q at $&s13_5 V"
+end
 meas tran s13_6 find v(q6) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_6 gt vh) ne 1)
+if ((s13_6 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 6, expected 1, Q at $&s13_6 V"
+end
 meas tran s13_7 find v(q7) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_7 gt vh) ne 1)
+if ((s13_7 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 7, expected 1, Q at $&s13_7 V"
+end
 meas tran s13_8 find v(q8) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_8 gt vh) ne 1)
+if ((s13_8 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 8, expected 1, Q at $&s13_8 V"
+end
 meas tran s13_9 find v(q9) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_9 gt vh) ne 1)
+if ((s13_9 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 9, expected 1, Q at $&s13_9 V"
+end
 meas tran s13_10 find v(q10) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_10 gt vh) ne 1)
+if ((s13_10 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 10, expected 1, Q at $&s13_10 V"
+end
 meas tran s13_11 find v(q11) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_11 gt vh) ne 1)
+if ((s13_11 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 11, expected 1, Q at $&s13_11 V"
+end
 meas tran s13_12 find v(q12) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_12 gt vh) ne 1)
+if ((s13_12 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 12, expected 1, Q at $&s13_12 V"
+end
 meas tran s13_13 find v(q13) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_13 gt vh) ne 1)
+if ((s13_13 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 13, expected 1, Q at $&s13_13 V"
+end
 meas tran s13_14 find v(q14) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_14 gt vh) ne 1)
+if ((s13_14 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 14, expected 1, Q at $&s13_14 V"
+end
 meas tran s13_15 find v(q15) at=4875.000n
 let bits_wrong = bits_wrong + ((s13_15 gt vh) ne 1)
+if ((s13_15 gt vh) ne 1)
+echo "wrong bit: cycle 13, address 0, bit 15, expected 1, Q at $&s13_15 V"
+end
 meas tran s14_0 find v(q0) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_0 gt vh) ne 1)
+if ((s14_0 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 0, expected 1, Q at $&s14_0 V"
+end
 meas tran s14_1 find v(q1) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_1 gt vh) ne 1)
+if ((s14_1 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 1, expected 1, Q at $&s14_1 V"
+end
 meas tran s14_2 find v(q2) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_2 gt vh) ne 1)
+if ((s14_2 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 2, expected 1, Q at $&s14_2 V"
+end
 meas tran s14_3 find v(q3) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_3 gt vh) ne 1)
+if ((s14_3 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 3, expected 1, Q at $&s14_3 V"
+end
 meas tran s14_4 find v(q4) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_4 gt vh) ne 1)
+if ((s14_4 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 4, expected 1, Q at $&s14_4 V"
+end
 meas tran s14_5 find v(q5) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_5 gt vh) ne 1)
+if ((s14_5 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 5, expected 1, Q at $&s14_5 V"
+end
 meas tran s14_6 find v(q6) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_6 gt vh) ne 1)
+if ((s14_6 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 6, expected 1, Q at $&s14_6 V"
+end
 meas tran s14_7 find v(q7) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_7 gt vh) ne 1)
+if ((s14_7 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 7, expected 1, Q at $&s14_7 V"
+end
 meas tran s14_8 find v(q8) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_8 gt vh) ne 1)
+if ((s14_8 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 8, expected 1, Q at $&s14_8 V"
+end
 meas tran s14_9 find v(q9) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_9 gt vh) ne 1)
+if ((s14_9 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 9, expected 1, Q at $&s14_9 V"
+end
 meas tran s14_10 find v(q10) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_10 gt vh) ne 1)
+if ((s14_10 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 10, expected 1, Q at $&s14_10 V"
+end
 meas tran s14_11 find v(q11) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_11 gt vh) ne 1)
+if ((s14_11 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 11, expected 1, Q at $&s14_11 V"
+end
 meas tran s14_12 find v(q12) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_12 gt vh) ne 1)
+if ((s14_12 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 12, expected 1, Q at $&s14_12 V"
+end
 meas tran s14_13 find v(q13) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_13 gt vh) ne 1)
+if ((s14_13 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 13, expected 1, Q at $&s14_13 V"
+end
 meas tran s14_14 find v(q14) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_14 gt vh) ne 1)
+if ((s14_14 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 14, expected 1, Q at $&s14_14 V"
+end
 meas tran s14_15 find v(q15) at=4887.000n
 let bits_wrong = bits_wrong + ((s14_15 gt vh) ne 1)
+if ((s14_15 gt vh) ne 1)
+echo "wrong bit: cycle 14, address 1, bit 15, expected 1, Q at $&s14_15 V"
+end
 meas tran s15_0 find v(q0) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_0 gt vh) ne 1)
+if ((s15_0 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 0, expected 1, Q at $&s15_0 V"
+end
 meas tran s15_1 find v(q1) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_1 gt vh) ne 1)
+if ((s15_1 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 1, expected 1, Q at $&s15_1 V"
+end
 meas tran s15_2 find v(q2) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_2 gt vh) ne 1)
+if ((s15_2 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 2, expected 1, Q at $&s15_2 V"
+end
 meas tran s15_3 find v(q3) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_3 gt vh) ne 1)
+if ((s15_3 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 3, expected 1, Q at $&s15_3 V"
+end
 meas tran s15_4 find v(q4) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_4 gt vh) ne 1)
+if ((s15_4 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 4, expected 1, Q at $&s15_4 V"
+end
 meas tran s15_5 find v(q5) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_5 gt vh) ne 1)
+if ((s15_5 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 5, expected 1, Q at $&s15_5 V"
+end
 meas tran s15_6 find v(q6) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_6 gt vh) ne 1)
+if ((s15_6 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 6, expected 1, Q at $&s15_6 V"
+end
 meas tran s15_7 find v(q7) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_7 gt vh) ne 1)
+if ((s15_7 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 7, expected 1, Q at $&s15_7 V"
+end
 meas tran s15_8 find v(q8) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_8 gt vh) ne 1)
+if ((s15_8 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 8, expected 1, Q at $&s15_8 V"
+end
 meas tran s15_9 find v(q9) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_9 gt vh) ne 1)
+if ((s15_9 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 9, expected 1, Q at $&s15_9 V"
+end
 meas tran s15_10 find v(q10) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_10 gt vh) ne 1)
+if ((s15_10 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 10, expected 1, Q at $&s15_10 V"
+end
 meas tran s15_11 find v(q11) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_11 gt vh) ne 1)
+if ((s15_11 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 11, expected 1, Q at $&s15_11 V"
+end
 meas tran s15_12 find v(q12) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_12 gt vh) ne 1)
+if ((s15_12 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 12, expected 1, Q at $&s15_12 V"
+end
 meas tran s15_13 find v(q13) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_13 gt vh) ne 1)
+if ((s15_13 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 13, expected 1, Q at $&s15_13 V"
+end
 meas tran s15_14 find v(q14) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_14 gt vh) ne 1)
+if ((s15_14 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 14, expected 1, Q at $&s15_14 V"
+end
 meas tran s15_15 find v(q15) at=4899.000n
 let bits_wrong = bits_wrong + ((s15_15 gt vh) ne 1)
+if ((s15_15 gt vh) ne 1)
+echo "wrong bit: cycle 15, address 2, bit 15, expected 1, Q at $&s15_15 V"
+end
 meas tran s16_0 find v(q0) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_0 gt vh) ne 1)
+if ((s16_0 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 0, expected 1, Q at $&s16_0 V"
+end
 meas tran s16_1 find v(q1) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_1 gt vh) ne 1)
+if ((s16_1 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 1, expected 1, Q at $&s16_1 V"
+end
 meas tran s16_2 find v(q2) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_2 gt vh) ne 1)
+if ((s16_2 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 2, expected 1, Q at $&s16_2 V"
+end
 meas tran s16_3 find v(q3) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_3 gt vh) ne 1)
+if ((s16_3 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 3, expected 1, Q at $&s16_3 V"
+end
 meas tran s16_4 find v(q4) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_4 gt vh) ne 1)
+if ((s16_4 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 4, expected 1, Q at $&s16_4 V"
+end
 meas tran s16_5 find v(q5) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_5 gt vh) ne 1)
+if ((s16_5 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 5, expected 1, Q at $&s16_5 V"
+end
 meas tran s16_6 find v(q6) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_6 gt vh) ne 1)
+if ((s16_6 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 6, expected 1, Q at $&s16_6 V"
+end
 meas tran s16_7 find v(q7) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_7 gt vh) ne 1)
+if ((s16_7 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 7, expected 1, Q at $&s16_7 V"
+end
 meas tran s16_8 find v(q8) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_8 gt vh) ne 1)
+if ((s16_8 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 8, expected 1, Q at $&s16_8 V"
+end
 meas tran s16_9 find v(q9) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_9 gt vh) ne 1)
+if ((s16_9 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 9, expected 1, Q at $&s16_9 V"
+end
 meas tran s16_10 find v(q10) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_10 gt vh) ne 1)
+if ((s16_10 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 10, expected 1, Q at $&s16_10 V"
+end
 meas tran s16_11 find v(q11) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_11 gt vh) ne 1)
+if ((s16_11 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 11, expected 1, Q at $&s16_11 V"
+end
 meas tran s16_12 find v(q12) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_12 gt vh) ne 1)
+if ((s16_12 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 12, expected 1, Q at $&s16_12 V"
+end
 meas tran s16_13 find v(q13) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_13 gt vh) ne 1)
+if ((s16_13 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 13, expected 1, Q at $&s16_13 V"
+end
 meas tran s16_14 find v(q14) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_14 gt vh) ne 1)
+if ((s16_14 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 14, expected 1, Q at $&s16_14 V"
+end
 meas tran s16_15 find v(q15) at=4911.000n
 let bits_wrong = bits_wrong + ((s16_15 gt vh) ne 1)
+if ((s16_15 gt vh) ne 1)
+echo "wrong bit: cycle 16, address 3, bit 15, expected 1, Q at $&s16_15 V"
+end
 meas tran s17_0 find v(q0) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_0 gt vh) ne 0)
+if ((s17_0 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 0, expected 0, Q at $&s17_0 V"
+end
 meas tran s17_1 find v(q1) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_1 gt vh) ne 0)
+if ((s17_1 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 1, expected 0, Q at $&s17_1 V"
+end
 meas tran s17_2 find v(q2) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_2 gt vh) ne 0)
+if ((s17_2 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 2, expected 0, Q at $&s17_2 V"
+end
 meas tran s17_3 find v(q3) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_3 gt vh) ne 0)
+if ((s17_3 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 3, expected 0, Q at $&s17_3 V"
+end
 meas tran s17_4 find v(q4) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_4 gt vh) ne 0)
+if ((s17_4 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 4, expected 0, Q at $&s17_4 V"
+end
 meas tran s17_5 find v(q5) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_5 gt vh) ne 0)
+if ((s17_5 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 5, expected 0, Q at $&s17_5 V"
+end
 meas tran s17_6 find v(q6) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_6 gt vh) ne 0)
+if ((s17_6 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 6, expected 0, Q at $&s17_6 V"
+end
 meas tran s17_7 find v(q7) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_7 gt vh) ne 0)
+if ((s17_7 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 7, expected 0, Q at $&s17_7 V"
+end
 meas tran s17_8 find v(q8) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_8 gt vh) ne 0)
+if ((s17_8 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 8, expected 0, Q at $&s17_8 V"
+end
 meas tran s17_9 find v(q9) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_9 gt vh) ne 0)
+if ((s17_9 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 9, expected 0, Q at $&s17_9 V"
+end
 meas tran s17_10 find v(q10) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_10 gt vh) ne 0)
+if ((s17_10 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 10, expected 0, Q at $&s17_10 V"
+end
 meas tran s17_11 find v(q11) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_11 gt vh) ne 0)
+if ((s17_11 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 11, expected 0, Q at $&s17_11 V"
+end
 meas tran s17_12 find v(q12) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_12 gt vh) ne 0)
+if ((s17_12 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 12, expected 0, Q at $&s17_12 V"
+end
 meas tran s17_13 find v(q13) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_13 gt vh) ne 0)
+if ((s17_13 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 13, expected 0, Q at $&s17_13 V"
+end
 meas tran s17_14 find v(q14) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_14 gt vh) ne 0)
+if ((s17_14 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 14, expected 0, Q at $&s17_14 V"
+end
 meas tran s17_15 find v(q15) at=4923.000n
 let bits_wrong = bits_wrong + ((s17_15 gt vh) ne 0)
+if ((s17_15 gt vh) ne 0)
+echo "wrong bit: cycle 17, address 4, bit 15, expected 0, Q at $&s17_15 V"
+end
 echo "bits_wrong = $&bits_wrong"
 .endc
 .end
