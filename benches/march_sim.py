@@ -201,7 +201,7 @@ def main(argv=None):
             references[case["name"]] = (march.run_march(model, case["test_mode"], case["checkerboard"],
                                                          period_of(case)), model.violations)
         results = simulate(cases, cases_path, linear_path, folder)
-    except (OSError, ValueError, RuntimeError) as error:
+    except (OSError, KeyError, TypeError, ValueError, RuntimeError) as error:
         print(f"march_sim: {error}", file=sys.stderr)
         return 1
 
