@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	march_sim march_reset crossings timing
+	march_sim march_reset crossings timing population
 
 # SET-UP
 setup:
@@ -34,7 +34,7 @@ wire_loads: layout
 # signoff sim's own output goes to build/function.log, and only its verdict line is shown
 function: setup netlists layout
 	@rm -rf build/function build/function.log
-	@echo "simulating the whole macro at tt (about 10 minutes on one core)"
+	@echo "simulating the whole macro at tt, 1.8 V and 1.5 V (about 10 minutes)"
 	@$(SIM) function --corner tt --out build/function > build/function.log 2>&1; status=$$?; \
 	  $(PYTHON) benches/function_report.py build/function || status=1; \
 	  grep "^row function" build/function.log || { echo "no verdict, see build/function.log"; status=1; }; \
@@ -73,6 +73,25 @@ timing: netlists layout
 	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$corner.log | tr '\n' ' '); \
 	  [ -n "$$figures" ] || status=1; echo "$$corner: $$figures"; \
 	done; exit $$status
+
+# MODEL POPULATION
+# Outside CI: the model bench at each corner (and tt at 1.62 V), then 1,000 model macros a corner
+# through the full March, good and with one weak cell.
+POPULATION := tt ss ff fs sf tt-1.62
+
+population: netlists
+	rm -rf build/population
+	mkdir -p build/population
+	status=0; pids=""; \
+	for run in $(POPULATION); do \
+	  set -- $$(echo $$run | tr '-' ' '); \
+	  $(SIM) model --corner $$1 $${2:+--at vdd=$$2} -j 1 --out build/population/$$run \
+	    > build/population/$$run.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status = 0 ] || { echo "a model run failed, see build/population/*.log"; exit 1; }; \
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	$(PYTHON) model/population.py $(foreach run,$(POPULATION),build/population/$(run)/spec/model/*/linear_model.json)
 
 # CROSSINGS OF SUPPLY AND TEMPERATURE
 # Outside CI. One run folder a bench and crossing, four runs at a time, each signoff sim on one
