@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	crossings
+	crossings flow
 
 # SET-UP
 setup:
@@ -52,6 +52,11 @@ energy function_address tm_function: netlists layout
 	$(SIM) $@ --corner tt
 cell_mc tm_level tm_mc tm_screen sa_mc model:
 	$(SIM) $@ --corner tt
+
+# MARCH C- CONTROLLER
+# the stock OpenROAD flow on sky130hd, synthesis to detailed route, with its own slow and fast corners
+flow:
+	flow/run.sh
 
 # CROSSINGS OF SUPPLY AND TEMPERATURE
 # Outside CI. One run folder a bench and crossing, four runs at a time, each signoff sim on one

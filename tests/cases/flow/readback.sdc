@@ -1,0 +1,5 @@
+current_design march_cm
+create_clock -name clk -period 20.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
