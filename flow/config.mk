@@ -5,6 +5,10 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/march_cm.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# Yosys's own reader stops at the controller's function return statements, so the
+# SystemVerilog goes through slang.
+export SYNTH_HDL_FRONTEND = slang
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
