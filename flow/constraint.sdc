@@ -28,6 +28,8 @@ set_input_delay -clock clk -max 4.0 $from_macro
 set_input_delay -clock clk -min 1.0 $from_macro
 
 # TESTER PORTS
+# A fifth of the period for the tester. rst_n is timed like the other inputs, which is stricter
+# than the controller's reset synchroniser needs.
 set from_tester [get_ports {rst_n start test_mode checkerboard}]
 set_input_delay -clock clk -max 4.0 $from_tester
 set_input_delay -clock clk -min 1.0 $from_tester
