@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	march_sim march_reset crossings timing population
+	march_sim march_reset crossings timing population flow
 
 # SET-UP
 setup:
@@ -92,6 +92,11 @@ population: netlists
 	[ $$status = 0 ] || { echo "a model run failed, see build/population/*.log"; exit 1; }; \
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
 	$(PYTHON) model/population.py $(foreach run,$(POPULATION),build/population/$(run)/spec/model/*/linear_model.json)
+
+# MARCH C- CONTROLLER
+# the stock OpenROAD flow on sky130hd, synthesis to detailed route, with its own slow and fast corners
+flow:
+	flow/run.sh
 
 # CROSSINGS OF SUPPLY AND TEMPERATURE
 # Outside CI. One run folder a bench and crossing, four runs at a time, each signoff sim on one
