@@ -75,9 +75,9 @@ timing: netlists layout
 	done; exit $$status
 
 # MODEL POPULATION
-# Outside CI: the model bench at each corner (and tt at 1.62 V), then 1,000 model macros a corner
-# through the full March, good and with one weak cell.
-POPULATION := tt ss ff fs sf tt-1.62
+# Outside CI: the model bench at each corner's own supply and temperature (and tt at 1.62 V), then
+# 1,000 model macros a corner through the full March, good and with one weak cell.
+POPULATION := tt-1.8-27 ss-1.62-0 ff-1.98-70 fs-1.62-0 sf-1.98-70 tt-1.62-27
 
 population: netlists
 	rm -rf build/population
@@ -85,7 +85,7 @@ population: netlists
 	status=0; pids=""; \
 	for run in $(POPULATION); do \
 	  set -- $$(echo $$run | tr '-' ' '); \
-	  $(SIM) model --corner $$1 $${2:+--at vdd=$$2} -j 1 --out build/population/$$run \
+	  $(SIM) model --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 --out build/population/$$run \
 	    > build/population/$$run.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
