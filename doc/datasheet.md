@@ -1,0 +1,213 @@
+# Zebmar 16 x 16 SRAM macro
+
+Zebmar is a 16-word by 16-bit static RAM macro for SKY130 (sky130A, 1.8 V devices). It holds the
+sample buffers of a wearable sensor hub and does one read or one write per clock. The bitcell is a
+6T cell sized by its threshold sensitivities for read stability under mismatch, and every margin is
+untrimmed. A test-mode pin lowers the wordline on write cycles so that a production tester running
+March C- fails cells with a weak write while good cells pass. A synthesisable March C- controller is
+delivered with the macro.
+
+The array is drawn and extracted. The periphery (decoder, wordline drivers, test-mode supply,
+column circuits and control) is a hand-written transistor netlist that has not been drawn yet.
+
+```
+ CLK EN WE TM A[3:0]        D[15:0]                Q[15:0]
+  |  |  |  |   |               |                      ^
+ +v--v--v--v---v--------+      |                      |
+ | input latches, phase |      |                      |
+ | logic, timed pulses  |      |                      |
+ +--+------+-------+----+      |                      |
+    |      |       |  TM       |                      |
+ +--v---+ +v------+|  +------+ |                      |
+ | row  |-> WL    |<--| VWL  | |                      |
+ | dec  | | drv   |   | rail | |                      |
+ +------+ +--+----+   +------+ |                      |
+             | WL0..15         |                      |
+   +---------v---------------+ |                      |
+   | 16 x 16 6T cell array   | |                      |
+   +---------+---------------+ |                      |
+             | BL/BLB          |                      |
+   +---------v--------------------------------------+ |
+   | precharge, write driver, sense amp, Q latch x16 |-+
+   +-------------------------------------------------+
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock; rising edge starts an access, low phase precharges |
+| EN | in | access enable; low leaves the macro in standby |
+| WE | in | write enable; high writes D, low reads |
+| TM | in | write-margin test mode; high lowers the wordline on write cycles |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data; changes only on reads and holds between them |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The inputs were driven in every bench by kit buffers (sky130_fd_sc_hd__buf_2), and each Q was loaded by a
+kit inverter (sky130_fd_sc_hd__inv_1).
+
+## Operating conditions
+
+| parameter | min | max |
+|---|---|---|
+| supply VDD | 1.62 V | 1.98 V |
+| junction temperature | 0 C | 70 C |
+
+The corners run are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), fs (1.62 V, 0 C) and sf
+(1.98 V, 70 C). Note that this kit's fs section has slow NMOS and fast PMOS, so fs at low supply and
+cold is the hardest write and sf at high supply and hot the weakest read.
+
+## Operation
+
+- A, D, EN, WE and TM pass transparent latches. The latches close when CLK rises and open again only
+  after every wordline and the write pulse have ended, about 1 ns after CLK falls at tt.
+- With EN high, CLK rising turns the precharge off and fires the addressed wordline. A read senses
+  the bitlines with a latch-type sense amplifier and drives Q. A write drives the bitlines from D
+  for the whole self-timed pulse.
+- Q is valid once CLK has fallen after a read and keeps that word until the next read. The earliest
+  time at which Q starts to change after a read's rising edge was not measured, so a receiver should
+  sample Q on the falling edge of CLK or later in the low phase.
+- With EN low, or with CLK stopped low, every wordline is low and the bitlines stay precharged. The
+  standby figures assume TM low.
+
+## Timing
+
+The benches run a 12 ns clock with CLK high for half the period, and apply every input 3 ns before
+CLK rises. The control bench and tm_function move the inputs 0.6 ns after CLK rises, and those rows
+pass at every corner. The datasheet therefore gives these values, which CI checks on every landing.
+The least setup and hold come from the timing bench, which bisects the input edge against CLK on the
+control block, decoder and column periphery (`make timing`). Read access is taken on the whole macro
+with the extracted array.
+
+| parameter | value | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | run |
+|---|---|---|---|---|
+| clock period, min | 12 ns | 0 bits wrong at 12 ns | 0 bits wrong at 12 ns | CI, function |
+| CLK high time, min | 6 ns | | | CI, function |
+| input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | timing, commit f36c70b |
+| input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | timing, commit f36c70b |
+| CLK rising to Q valid, max | 6 ns | 3.12 ns | 1.66 ns | ss: CI, access; ff: `signoff sim ... access --corner ff`, commit f36c70b |
+
+Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
+TM bits (half of them rising and half falling) and takes the least value that latches every one of
+them, to 16 ps.
+
+![Read access at ss](access.png)
+
+## Test mode
+
+TM high turns on a stack of five diode-connected PMOS that makes a tap VDD/5 below VDD. On
+test-mode write cycles the wordline rises only to that tap, so the pass gates are weaker and a cell
+whose write is weak does not flip. Reads keep the full wordline and normal timing.
+
+| parameter | value |
+|---|---|
+| wordline drop VDD - WL during a test-mode write | 0.327 V (fs) to 0.411 V (sf), against 0.25 to 0.45 V |
+| wait after TM rises before the first test-mode write | at least 3 us |
+| test-mode write period (one write to the next) | at least 0.6 us |
+| reads in test mode | every clock |
+| test-mode stack current with TM high | 2.7 uA (sf, 1.62 V, 0 C) to 1.04 mA (fs, 1.98 V, 70 C) |
+
+The wait and the write period are three times the worst settling (0.56 us) and recovery (0.154 us)
+simulated, both at sf, 1.62 V, 0 C (`signoff sim signoff/zebmar.toml tm_supply`).
+
+A tester uses it as follows:
+
+1. Raise TM with EN low and wait at least 3 us.
+2. Run March C- with TM high. Keep test-mode writes at least 0.6 us apart (EN low between them)
+   while reads run at the clock rate.
+3. Any read that returns a wrong word marks a cell that failed to write with the lowered wordline.
+4. Lower TM. The macro is then back in normal mode.
+
+What fails is a cell whose write trip with the test-mode wordline is at or below 0 V. A cell whose
+two pass gates are weakened until its normal write trip is only 50 mV has a test-mode trip of
+-0.236 V at tt, 1.62 V (model, CI) and was written 0 times in test mode on the transistors (row
+tm_weak_written). A good cell at the test-mode trip's mean - 4 sigma (287 mV at tt, 1.62 V) is
+still written.
+
+The March C- controller (rtl/march_cm.sv, described in the March C- controller note) does this
+sequence with a 20 ns tester clock by default. It waits 150 cycles after TM rises and keeps 30
+cycles between test-mode writes. A test-mode March takes 2,538 cycles (50.8 us) and a normal one
+161 cycles (3.2 us). It reports done, fail, and the address and lowest bit of the first failing read.
+
+![Test-mode wordline level](tm_wordline.png)
+
+## Results
+
+Every figure names its run and where it comes from: the model (the linear threshold-sensitivity
+model, with nominal values and slopes simulated at that corner), the schematic, or the extracted
+array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit ae150bd. The CI runs
+on 11439d0 and e27fb52 printed the same figures.
+
+| figure | specification | value | source | run |
+|---|---|---|---|---|
+| checkerboard and inverse over all words, every corner | 0 bits wrong | 0 | extracted array | CI, function |
+| the same at 1.5 V, ss, 0 C (stretch) | 0 bits wrong | 0 | extracted array | CI, function |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.12 ns | extracted array | CI, access |
+| read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf) | schematic cell, 200 samples a corner | CI, cell_mc |
+| write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc |
+| test-mode wordline drop, every corner | 0.25 to 0.45 V | 0.327 to 0.411 V | schematic row slice, extracted wire loads | CI, tm_level |
+| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 287 mV | schematic cell on the test-mode supply, 200 samples | CI, tm_mc |
+| cell weakened to a 50 mV normal trip, written in test mode, tt, 1.62 V | never | 0 writes | schematic column slice | CI, tm_screen |
+| array standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA | extracted array | CI, leakage |
+| array standby current, every process, 1.98 V, 70 C, 10 samples each | at most 1 uA | 0.0117 uA (ff) | extracted array | CI, leakage |
+| energy, mean of a 16-bit read and a write, tt | at most 5 pJ | 4.70 pJ | extracted array | CI, energy |
+| model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model and schematic | CI, model and cell_mc |
+
+The model's own figures of the cell rows are held to the same limits, so that a slip in the cell
+netlist shows in the model as well. A pull-down drawn at the pull-up's width, planted as a fault,
+takes the model's read SNM mean - 4 sigma at sf, 1.62 V, 70 C to 30 mV (`signoff sim
+signoff/zebmar.toml model --corner sf --at vdd=1.62 --at temp=70` in a copy with the patch applied).
+
+### Screening a population
+
+`make population` simulates the model bench at each corner's own supply and temperature and at tt,
+1.62 V, draws 1,000 model macros at each (every cell's six threshold shifts from a fixed seed and the
+kit's sigma per device), and runs each through the full March C- in test mode with the solid
+background. It then plants one weak cell at a seeded address and bit in the same macro and runs it
+again in test mode and in normal mode. The run on commit 6a8e944 gave:
+
+| corner | supply | temperature | macros | good macros failed | weak cells escaped | weak cells reported elsewhere | weak macros failed in normal mode |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 V | 27 C | 1,000 | 0 | 0 | 0 | 0 |
+| ss | 1.62 V | 0 C | 1,000 | 0 | 0 | 0 | 0 |
+| ff | 1.98 V | 70 C | 1,000 | 0 | 0 | 0 | 0 |
+| fs | 1.62 V | 0 C | 1,000 | 0 | 0 | 0 | 0 |
+| sf | 1.98 V | 70 C | 1,000 | 0 | 0 | 0 | 0 |
+| tt | 1.62 V | 27 C | 1,000 | 0 | 0 | 0 | 0 |
+
+No run broke a timing rule of this datasheet. These are model figures. The transistors show the
+screen on short write-read sequences (tm_screen and tm_function).
+
+### Cell margins
+
+The butterfly curves below are those of the schematic cell at sf, 1.62 V, 70 C with 30 mismatch
+samples. The histograms are 200 Monte Carlo samples against the model's normal distribution at the
+same corner.
+
+![Butterfly curves](butterfly.png)
+
+![Read SNM against the model](snm_hist.png)
+
+![Write trip against the model](wtrip_hist.png)
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| bitcell | 4.65 x 1.32 um (6.14 um2) | drawn |
+| 16 x 16 array with three tap rows | 74.4 x 25.0 um (1,871.5 um2) | drawn, CI (zm_array.area_um2) |
+| periphery | not drawn | |
+| March C- controller, sky130hd | 3,519.6 um2 of cells (353 cells), 93.9 x 93.9 um die | stock OpenROAD flow, `make flow` on commit a205738 |
+
+![Array layout](layout.png)
+
+## Limits of this datasheet
+
+- The periphery is not drawn, so its wiring and the macro's total area are not known. The bitline
+  and wordline loads in the benches come from the extracted array, and the control wires are an
+  estimate.
+- The clock period and the input setup and hold are the values that every bench applies and CI
+  checks. The least setup and hold were measured at ss and ff only.
+- Noise is not simulated, because ngspice's devices are silent in transient.
