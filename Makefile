@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	crossings
+	crossings plots
 
 # SET-UP
 setup:
@@ -88,6 +88,18 @@ build/crossings/%/status:
 	  $(SIM) $$1 --corner $$2 --at vdd=$$3 --at temp=$$4 --samples 0 -j 1 --out $(@D)/sim \
 	  > $(@D)/printed.txt 2>&1; echo $$? > $@
 	@echo "$*: exit $$(cat $@)"
+
+# DATASHEET PLOTS
+# Outside CI. Each script starts its own runs under build/plots/ on two cores and writes one PNG
+# in doc/. They run one after another, about 40 minutes in all, most of it the access run at ss
+# and its rerun.
+plots: netlists wire_loads
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots/butterfly.py
+	$(PYTHON) doc/plots/snm_hist.py
+	$(PYTHON) doc/plots/wtrip_hist.py
+	$(PYTHON) doc/plots/access.py
+	$(PYTHON) doc/plots/tm_wordline.py
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,16 @@
+#!/usr/bin/env python3
+import sys
+
+import common
+
+PANELS = [
+    ("snm_q0", "post.log", "read_snm_q0_{}_sf", "Q holding 0"),
+    ("snm_q1", "post.log", "read_snm_q1_{}_sf", "Q holding 1"),
+]
+
+if __name__ == "__main__":
+    try:
+        common.mismatch_histograms("snm_hist.png", "read SNM", "sf", {"vdd": 1.62, "temp": 70}, 200, PANELS)
+    except (common.PlotError, OSError, ValueError) as error:
+        print(f"snm_hist.py: {error}", file=sys.stderr)
+        sys.exit(1)
