@@ -91,8 +91,7 @@ build/crossings/%/status:
 
 # DATASHEET PLOTS
 # Outside CI. Each script starts its own runs under build/plots/ on two cores and writes one PNG
-# in doc/. They run one after another, about 40 minutes in all, most of it the access run at ss
-# and its rerun.
+# in doc/. They run one after another, about 17 minutes in all (doc/plots.md).
 plots: netlists wire_loads
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/butterfly.py
