@@ -12,7 +12,7 @@ def expected_bits(deck):
     """(sample time in ns, bit, expected level) from every read check of a deck."""
     times = dict(re.findall(r"meas tran (s\d+_\d+) find v\(q\d+\) at=([\d.]+)n", deck))
     found = []
-    for name, level in re.findall(r"\(\((s\d+_\d+) gt vh\) ne (\d)\)", deck):
+    for name, level in re.findall(r"let bits_wrong = bits_wrong \+ \(\((s\d+_\d+) gt vh\) ne (\d)\)", deck):
         bit = int(name.split("_")[1])
         found.append((float(times[name]), bit, int(level)))
     return found
@@ -31,6 +31,16 @@ def test_function_reads_expect_the_written_words():
     # second pass: address 0 holds the inverse 0xAAAA
     second = {bit: level for _, bit, level in reads[256:272]}
     assert (second[0], second[1], second[15]) == (0, 1, 1)
+
+
+def test_every_wrong_bit_is_echoed_with_its_expected_level():
+    deck = mb.function_bench()
+    checks = re.findall(r"^if \(\((s(\d+)_(\d+)) gt vh\) ne (\d)\)\n"
+                        r"echo \"wrong bit: cycle (\d+), address \d+, bit (\d+), expected (\d),"
+                        r" Q at \$&(s\d+_\d+) V\"\nend$", deck, re.M)
+    assert len(checks) == 2 * mb.WORDS * mb.BITS
+    for name, cycle, bit, level, echo_cycle, echo_bit, echo_level, echo_name in checks:
+        assert (cycle, bit, level, name) == (echo_cycle, echo_bit, echo_level, echo_name)
 
 
 def test_samples_fall_after_clock_falls_and_before_next_rise():
