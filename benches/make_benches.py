@@ -53,6 +53,11 @@ def pwl(name, points, high="{vdd}", node=None):
     return "\n".join(text)
 
 
+def buffer(name):
+    """The kit buffer that drives input NAME from its source NAME_s."""
+    return f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
+
+
 class Bench:
     def __init__(self, title, cycles, late_inputs=False, tail=4.0):
         self.title = title
@@ -87,13 +92,14 @@ class Bench:
             points = [(0.0, value(self.cycles[0]))]
             points += [(self.change(i), value(c)) for i, c in enumerate(self.cycles)]
             sources.append(pwl(name, points))
-            sources.append(f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+            sources.append(buffer(name))
+        return sources + self.clock_sources()
+
+    def clock_sources(self):
         clock = [(0.0, 0)]
         for index in range(len(self.cycles)):
             clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
-        sources.append(pwl("clk", clock))
-        sources.append("XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2")
-        return sources
+        return [pwl("clk", clock), buffer("clk")]
 
     def deck(self, saves, control, tmax=0.5):
         pins = ["clk en we tm a0 a1 a2 a3"]
@@ -466,13 +472,8 @@ class TimingBench(Bench):
                      f"{{({rise}+th)*1e-9}}", f"{{({rise + EDGE}+th)*1e-9}}"]
             sources.append(f"V{name} {name}_s 0 pwl(0 {old} {times[0]} {old} {times[1]} {new}"
                            f" {times[2]} {new} {times[3]} {old})")
-            sources.append(f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-        clock = [(0.0, 0)]
-        for index in range(len(self.cycles)):
-            clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
-        sources.append(pwl("clk", clock))
-        sources.append("XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2")
-        return sources
+            sources.append(buffer(name))
+        return sources + self.clock_sources()
 
 
 def timing_bench(steps=8, low=-1.0, high=3.0):
