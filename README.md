@@ -6,7 +6,10 @@ clock. Its bitcell is sized by threshold sensitivities for read stability under 
 write-margin test mode lowers the wordline on write cycles, so that cells with a weak write fail a
 March test while good cells pass. Every margin is untrimmed. The circuits are hand-written SPICE on
 the kit's devices, every block is transistors in every bench, and the bitcell array is drawn and
-extracted.
+extracted. A March C- controller in SystemVerilog runs the production test, and a Python error
+model of the whole macro, built on the same threshold sensitivities, runs the full March against
+it in co-simulation. The datasheet for an engineer who places the macro is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
  CLK EN WE TM A[3:0]            D[15:0]                                Q[15:0]
@@ -31,14 +34,15 @@ extracted.
 ## Results
 
 Every figure below names the run that made it and what was simulated. "CI" is `.ci/run` on a clean
-clone of commit ae150bd, whose `signoff run signoff/zebmar.toml` writes
-build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
-build/signoff/zm_array/spec/table.md. In that commit the 16 x 16 array is drawn, and every bench
-that holds the array simulates Magic's capacitance extraction of it with the schematic periphery
-("extracted array" below). The cell benches run the schematic cell, which carries the drawn
-cell's junction areas. The CI runs on commits 11439d0 and e27fb52 (Run time, below), which
-changed the order in which the rows start and added one row, printed the same figures. The last column gives the status
-against the specification.
+clone of commit f228b60 (8 cores, empty HOME, 1,743 s), whose `signoff run signoff/zebmar.toml`
+writes build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
+build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS, and signoff/pending is empty. The
+16 x 16 array is drawn, and every bench that holds the array simulates Magic's capacitance
+extraction of it with the schematic periphery ("extracted array" below). signoff labels those rows
+"met on the schematic", because the periphery is schematic. The cell benches run the schematic
+cell, which carries the drawn cell's junction areas. Later commits change only documents and the
+generator of the bench decks (the decks are byte for byte the same). The last column gives the
+status against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
@@ -56,7 +60,8 @@ against the specification.
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
 
 Energy rose from 4.54 pJ with estimated wire loads and the standard-threshold pull-up (CI on
-commit 2bcbb41) to 4.70 pJ on the extracted array, so 6% of margin is left.
+commit 2bcbb41) to 4.70 pJ on the extracted array, so 6% of margin is left. The datasheet
+(doc/datasheet.md) adds the timing at ss and ff and the test-mode figures a tester needs.
 
 The project's own rows, from the same run:
 
@@ -97,11 +102,37 @@ The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, en
 | bits read wrong, array alone, ideal drivers, tt | 0 | 0 |
 | planted fault bitline_via_missing | caught | array_rw_tt read 512 bits wrong |
 
-The rows of the March C- controller and its flow are not built yet and stand in signoff/pending,
-with every other part of the specification not built yet (the macro error model, the controller
-and its flow, the planted model-figure and logic faults, the datasheet). The verdict of
-`signoff run signoff/zebmar.toml` in that run is SIGNOFF OPEN, with only those six rows open.
-The runs at the crossings of supply and temperature are in doc/crossings.md.
+The March C- controller and the error model, from the same run:
+
+| figure | bound | value | source | run |
+|---|---|---|---|---|
+| March C- co-simulation cases whose outcome differs from the expected one (19 cases) | 0 | 0 | RTL in Icarus against the model | march_sim |
+| controller output bits unknown after reset | 0 | 0 | RTL in Icarus | march_reset |
+| routing violations, stock flow on sky130hd | 0 | 0 | routed controller | march_flow |
+| worst setup slack, slow and fast corners, 5% derate, 20 ns clock | at least 0 | 4.142 ns | routed controller | march_flow |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.159 ns | routed controller | march_flow |
+| on-chip derate applied | at least 5% | 5% | timing session of the routed controller | march_flow |
+| model read SNM, mean - 4 sigma, worst corner, 1.62 V, 70 C | at least 50 mV | 204.5 mV (sf), against 203.1 mV from Monte Carlo | model | model |
+| model write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 524.2 mV (fs, 0 C), against 522.9 mV from Monte Carlo | model | model |
+
+`make population` on commit 6a8e944 ran 1,000 model macros at each corner's own supply and
+temperature and at tt, 1.62 V through the full March in test mode. No good macro failed and no
+weak cell escaped (doc/datasheet.md, Screening a population).
+
+The planted faults, each a patch in tests/faults/ that signoff applies to a copy:
+
+| fault | slip | caught by | figure under the fault (CI) |
+|---|---|---|---|
+| rowdec_a2_for_a3 | the row decoder takes A2 where A3 belongs | decoder_one_hot | 16 wordlines wrong |
+| latch_open_phase | the input latches clocked from CLK in place of HOLD | latch_hold | 139 bits wrong |
+| pulldown_at_pullup_width | the cell's pull-down typed at the pull-up's width | model_read_snm_m4s | 30.2 mV at sf, 1.62 V, 70 C |
+| march_down_r0w1_ascends | the controller's {down r0 w1} run upward | march_bench | 1 case missed |
+| bitline_via_missing | the via1 of the bitline contact left out of the layout | array_rw_tt (zm_array) | 512 bits wrong |
+
+One more patch, tests/faults/pullup_too_wide.patch (the pull-up typed three times too wide), is a
+listed miss. It moves the model's test-mode write trip mean - 4 sigma from 0.287 to 0.110 V at tt,
+1.62 V, which passes every row, so it is not a [[fault]] entry. The runs at the crossings of supply
+and temperature are in doc/crossings.md.
 
 ## Blocks
 
@@ -119,6 +150,13 @@ The runs at the crossings of supply and temperature are in doc/crossings.md.
 | zm_vwl | cells/zm_vwl.sp | VWL rail: VDD header, or the tap of the test-mode PMOS stack on test-mode writes |
 | zm_ctrl | cells/zm_ctrl.sp | input latches, phase logic and delay chains, all our own gates with junction areas |
 | zebmar | cells/zebmar.sp | the macro top, typed out by cells/zebmar.py |
+| march_cm | rtl/march_cm.sv | March C- controller with solid and checkerboard backgrounds and the test-mode waits, synthesisable SystemVerilog |
+
+The error model is in model/. zebmar_model.py holds the equations of the linear threshold model,
+sensitivity.py simulates the cell's nominal values and slopes at a corner (the `model` bench) and
+writes them as linear_model.json, macro_cells.py draws the 256 cells of a macro from them,
+macro.py is the macro at its pins, cycle by cycle, with weak cells and planted test faults, and
+march.py is the reference March C-. population.py screens model macros (`make population`).
 
 No block has a feedback amplifier or a self-biased start-up state. The sense amplifier is a
 clocked regenerative latch, and the test-mode stack is a chain of diodes with one operating point,
@@ -128,19 +166,21 @@ so no stability or start-up bench applies.
 
 CLK high is the access phase and CLK low the precharge phase. The input latches close when CLK
 rises and open again only after the wordlines and WP are low, about 1 ns after CLK falls at tt
-(HOLD in zm_ctrl). The benches set the inputs up 3 ns before CLK rises, and tm_function moves them
-0.6 ns after it; setup and hold times are not characterised yet. Q changes only on reads, holds
-between them, and is valid once CLK has fallen. In standby (EN low)
-the bitlines stay precharged and every wordline is low. Test mode, its settling time and its write
-period are described in doc/testmode.md. The benches run a 12 ns clock.
+(HOLD in zm_ctrl). Q changes only on reads, holds between them, and is valid once CLK has fallen.
+In standby (EN low) the bitlines stay precharged and every wordline is low. The benches run a
+12 ns clock and apply the inputs 3 ns before CLK rises, and the control bench and tm_function move
+them 0.6 ns after it. The datasheet gives those values, with the least setup and hold from the
+timing bench (`make timing`) and CLK to Q at ss and ff. Test mode, its settling time and its write
+period are described in doc/testmode.md.
 
 ## Using the project
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs the benches at the corners of the specification and holds each figure to its limit. Only a
 last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-list of open items, `signoff/pending`, which CI prints. ngspice, the SKY130 kit under $PDK_ROOT and
-Python 3 with NumPy and pytest are needed as well.
+list of open items, `signoff/pending`, which CI prints. ngspice, the SKY130 kit under $PDK_ROOT,
+Python 3 with NumPy, pytest and cocotb 2.1.0, Icarus Verilog, Yosys and the OpenROAD flow scripts
+at $FLOW_HOME are needed as well.
 
 On a fresh machine two commands do all the set-up:
 
@@ -149,20 +189,32 @@ make function   # the main job: the function bench of the whole macro at tt
 make test       # the project's own tests (pytest), which .ci/run calls
 ```
 
-`make BENCH` runs one bench at one corner (access at ss, leakage at ff, the rest at tt), and
-`make signoff` runs the whole sign-off. `make layout` writes build/gds/zm_array.gds with
-`$PYTHON_EXE`, which has the klayout module, and `make wire_loads` extracts it and types the
-array's bitline and wordline loads for the benches that do not hold the array. `make crossings`
-runs each block's shortest bench at the crossings of supply and temperature (doc/crossings.md),
-outside CI. `.ci/run` installs what it uses, checks that the generated netlists equal the
-committed ones, runs the tests, draws and extracts the array and checks the committed wire loads
-against that extraction, and then runs `signoff run` on every configuration in signoff/.
+`make function` simulates the whole macro at tt, 1.8 V and at the stretch row's 1.5 V (about 10
+minutes). It prints, for each run, how many of the 512 bits read back were wrong, each wrong bit
+with its cycle, address, expected level and the voltage on Q, the run folder, and signoff's verdict
+on the function rows. signoff's own output goes to build/function.log.
+
+| command | what it does | in CI |
+|---|---|---|
+| `make BENCH` | one bench at one corner (access at ss, leakage at ff, the rest at tt) | |
+| `make signoff` | the whole sign-off of the macro | yes |
+| `make layout`, `make wire_loads` | draw the array (build/gds/zm_array.gds, with `$PYTHON_EXE`), extract it and type its bitline and wordline loads for the benches that do not hold the array | yes |
+| `make march_sim`, `make march_reset` | the March C- co-simulation and reset benches | yes, as rows |
+| `make flow` | the March C- controller through the stock OpenROAD flow on sky130hd (doc/flow.md) | yes, as rows |
+| `make timing` | least input setup and hold at ss and ff | no |
+| `make population` | 1,000 model macros a corner through the March screen | no |
+| `make plots` | the datasheet's plots (doc/plots.md) | no |
+| `make crossings` | each block's shortest bench at the crossings of supply and temperature (doc/crossings.md) | no |
+
+`.ci/run` installs what it uses, checks that the generated netlists equal the committed ones, runs
+the tests, draws and extracts the array and checks the committed wire loads against that
+extraction, and then runs `signoff run` on both configurations in signoff/ at once.
 
 Generated files, each committed beside its generator: cells/zm_array.sp (cells/zm_array.py),
 cells/zebmar.sp (cells/zebmar.py), cells/zm_loads.sp (cells/loads.py), cells/wire_loads.py
-(layout/wire_loads.py, from the extraction of the drawn array), and the whole-macro, leakage,
-decoder, control and array decks in benches/ (benches/make_benches.py). Every other netlist and
-bench is hand-written.
+(layout/wire_loads.py, from the extraction of the drawn array), the whole-macro, leakage,
+decoder, control, timing and array decks in benches/ (benches/make_benches.py), and the PNGs in
+doc/ (doc/plots/ and layout/plot.py). Every other netlist and bench is hand-written.
 
 ## Run time
 
@@ -174,23 +226,30 @@ CPU-minutes estimated in the plan.
 
 `signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
 
-`.ci/run` on a clean clone of commit e27fb52 with 8 cores and an empty HOME took 1,768 s of wall
-time (29 minutes): 70 s of tests, 1,399 s for the specification's and the project's rows and 77 s
-for the two planted faults of signoff/zebmar.toml, and about 220 s for signoff/zm_array.toml (DRC,
-LVS, extraction, its two rows and its planted fault). The run on commit 11439d0 took 1,734 s. That is within the 30 minutes aimed at and the
-120 minutes allowed, with little to spare. In the CI run on commit ae150bd the row runs took about
+`.ci/run` on a clean clone of commit f228b60 with 8 cores and an empty HOME took 1,743 s of wall
+time (29 minutes): 74 s of tests, then 1,552 s for the specification's and the project's rows and
+105 s for the four planted faults of signoff/zebmar.toml. signoff/zm_array.toml (DRC, LVS,
+extraction, its rows and its planted fault, about 260 s) ran beside it, and no longer adds to the
+wall time. That is within the 30 minutes aimed at and the 120 minutes allowed, with little to
+spare. This run added the March co-simulation (about 60 s), the stock flow (about 180 s on two
+cores) and five model runs at 0 C to the rows of the CI run on e27fb52 (1,768 s, with the two
+configurations one after the other). In the CI run on commit ae150bd the row runs took about
 10,700 s added up (each run's own wall time, eight at a time), of which the six whole-macro
 function runs took 3,600 s (about 600 s each), the 200 sa_mc samples at fs 2,100 s and the 2,000
-cell_mc samples 1,800 s. signoff starts the runs in the order of the rows, so signoff/zebmar.toml includes
-the part with the long single runs (function_address, tm_function) ahead of the other parts, which
-took the rows from 1,659 s to 1,403 s.
+cell_mc samples 1,800 s. signoff starts the runs in the order of the rows, so signoff/zebmar.toml
+includes the parts with the long single runs (function_address, tm_function, the flow) ahead of the
+other parts.
 
 ## Documents
 
+- doc/datasheet.md: the macro for the engineer who places it.
 - doc/sizing.md: the cell's sensitivities, linear model, sizes and Monte Carlo check.
 - doc/testmode.md: the test-mode stack, reservoir, settling time and write period.
 - doc/column.md: the column periphery and decoder, with their delays.
 - doc/layout.md: the drawn cell and array, its extraction and the results on it.
+- doc/march.md: the March C- controller, the macro's pin-level model and the co-simulation cases.
+- doc/flow.md: the controller through the stock OpenROAD flow.
+- doc/plots.md: the datasheet's plots, their scripts and runs.
 - doc/crossings.md: each block's shortest bench at the crossings of supply and temperature.
 - doc/design_review.rst: the findings of the design review and what covers each.
 - doc/failures.md: each design failure met, with its cause and fix.

@@ -137,8 +137,9 @@ cycles between test-mode writes. A test-mode March takes 2,538 cycles (50.8 us) 
 
 Every figure names its run and where it comes from: the model (the linear threshold-sensitivity
 model, with nominal values and slopes simulated at that corner), the schematic, or the extracted
-array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit ae150bd. The CI runs
-on 11439d0 and e27fb52 printed the same figures.
+array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit f228b60, in which
+both sign-off configurations ended SIGNOFF PASS. The CI runs on ae150bd, 11439d0 and e27fb52 printed
+the same figures for the rows they had.
 
 | figure | specification | value | source | run |
 |---|---|---|---|---|
@@ -156,9 +157,11 @@ on 11439d0 and e27fb52 printed the same figures.
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model and schematic | CI, model and cell_mc |
 
 The model's own figures of the cell rows are held to the same limits, so that a slip in the cell
-netlist shows in the model as well. A pull-down drawn at the pull-up's width, planted as a fault,
-takes the model's read SNM mean - 4 sigma at sf, 1.62 V, 70 C to 30 mV (`signoff sim
-signoff/zebmar.toml model --corner sf --at vdd=1.62 --at temp=70` in a copy with the patch applied).
+netlist shows in the model as well. In CI the model gave a read SNM mean - 4 sigma of 204.5 mV (sf,
+1.62 V, 70 C) against 203.1 mV from the Monte Carlo, and a write trip mean - 4 sigma of 524.2 mV
+(fs, 1.62 V, 0 C) against 522.9 mV. A pull-down drawn at the pull-up's width, planted as a fault,
+takes the model's read SNM mean - 4 sigma at sf, 1.62 V, 70 C to 30 mV (CI, the fault
+pulldown_at_pullup_width).
 
 ### Screening a population
 
