@@ -76,7 +76,8 @@ cold is the hardest write and sf at high supply and hot the weakest read.
 
 The benches run a 12 ns clock with CLK high for half the period, and apply every input 3 ns before
 CLK rises. The control bench and tm_function move the inputs 0.6 ns after CLK rises, and those rows
-pass at every corner. The datasheet therefore gives these values, which CI checks on every landing.
+pass at every corner. The datasheet therefore gives these values, which CI checks on every landing
+("CI" is the run named under Results).
 The least setup and hold come from the timing bench, which bisects the input edge against CLK on the
 control block, decoder and column periphery (`make timing`). Read access is taken on the whole macro
 with the extracted array.
@@ -85,8 +86,8 @@ with the extracted array.
 |---|---|---|---|---|
 | clock period, min | 12 ns | 0 bits wrong at 12 ns | 0 bits wrong at 12 ns | CI, function |
 | CLK high time, min | 6 ns | | | CI, function |
-| input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | timing, commit f36c70b |
-| input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | timing, commit f36c70b |
+| input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | `make timing`, commit 6d25ffb |
+| input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | `make timing`, commit 6d25ffb |
 | CLK rising to Q valid, max | 6 ns | 3.12 ns | 1.66 ns | ss: CI, access; ff: `signoff sim ... access --corner ff`, commit f36c70b |
 
 Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
