@@ -5,9 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-WORDS = 16
-BITS = 16
-CELL_METRICS = ("snm_q0", "snm_q1", "wtrip_w0", "wtrip_w1", "tm_wtrip_w0", "tm_wtrip_w1")
+from macro import BITS, CELL_METRICS, WORDS
 
 
 @dataclass(frozen=True)
