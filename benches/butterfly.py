@@ -18,12 +18,14 @@ def read_sweep(path):
     return sweep, data[:, 1], data[:, 3]
 
 
-def eye_sizes(sweep, q_of_qb, qb_of_q, grid=8001):
-    """Signed read SNM of the eye with Q low (snm_q0) and the eye with Q high (snm_q1).
+def eye_gap(sweep, q_of_qb, qb_of_q, grid=8001):
+    """The butterfly on the diagonal coordinate c = Q - QB: c, the two curves' Q there, and the split.
 
     q_of_qb is the Q-side half driven by QB = sweep, qb_of_q the QB-side half driven by Q = sweep.
     In the plane x = Q, y = QB, the largest square in an eye has opposite corners on the two
     curves along a line x - y = c, so its side is the x distance between the curves on that line.
+    The eye with Q low has x_right - x_left > 0 and lies below split, where that gap falls through
+    zero at the metastable point.
     """
     sweep = np.asarray(sweep, dtype=float)
     q_of_qb = np.asarray(q_of_qb, dtype=float)
@@ -41,14 +43,22 @@ def eye_sizes(sweep, q_of_qb, qb_of_q, grid=8001):
     c = np.linspace(low, high, grid)
     x_right = np.interp(c, c_right, sweep)
     x_left = np.interp(c, c_left[::-1], q_of_qb[::-1])
-    gap = x_right - x_left
 
-    # The Q low eye has gap > 0 and lies left of the metastable point, where gap falls through
-    # zero. A closed eye gives a negative size.
+    gap = x_right - x_left
     falling = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
     split = 0.0
     if falling.size:
         split = c[falling[np.argmin(np.abs(c[falling]))]]
+    return c, x_left, x_right, split
+
+
+def eye_sizes(sweep, q_of_qb, qb_of_q, grid=8001):
+    """Signed read SNM of the eye with Q low (snm_q0) and the eye with Q high (snm_q1).
+
+    A closed eye gives a negative size.
+    """
+    c, x_left, x_right, split = eye_gap(sweep, q_of_qb, qb_of_q, grid)
+    gap = x_right - x_left
     snm_q0 = np.max(gap[c <= split])
     snm_q1 = np.max(-gap[c >= split])
     return float(snm_q0), float(snm_q1)

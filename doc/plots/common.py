@@ -202,24 +202,13 @@ def crossing(time, signal, level, rising, start=0.0):
 def largest_square(sweep, q_of_qb, qb_of_q, eye, grid=8001):
     """Side and lower left corner (Q, QB) of the largest square in the eye with Q low (0) or high (1).
 
-    The same construction as benches/butterfly.py: along each line Q - QB = c the square's
-    diagonal spans the two curves, so its side is their Q distance on that line.
+    The construction is that of benches/butterfly.py, which also gives the bench's read SNM.
     """
-    sweep, q_of_qb, qb_of_q = (np.asarray(v, dtype=float) for v in (sweep, q_of_qb, qb_of_q))
-    c_right = sweep - qb_of_q
-    c_left = q_of_qb - sweep
-    if np.any(np.diff(c_right) <= 0) or np.any(np.diff(c_left) >= 0):
-        raise PlotError("transfer curves are not monotonic")
-    low, high = max(c_right[0], c_left[-1]), min(c_right[-1], c_left[0])
-    if high <= low:
-        raise PlotError("the two transfer curves do not overlap")
-    c = np.linspace(low, high, grid)
-    x_right = np.interp(c, c_right, sweep)
-    x_left = np.interp(c, c_left[::-1], q_of_qb[::-1])
+    try:
+        c, x_left, x_right, split = bench_module("butterfly").eye_gap(sweep, q_of_qb, qb_of_q, grid)
+    except ValueError as error:
+        raise PlotError(str(error)) from error
     gap = x_right - x_left
-
-    falling = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
-    split = c[falling[np.argmin(np.abs(c[falling]))]] if falling.size else 0.0
     if eye == 0:
         index = np.nonzero(c <= split)[0]
         i = index[np.argmax(gap[index])]
