@@ -15,16 +15,17 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_load 0.01 [all_outputs]
 
 # MACRO PORTS
-# The macro latches A, D, EN, WE and TM as CLK rises. Its benches set them up 3 ns ahead and
-# move them 0.6 ns after the edge, so those are the budgets (setup and hold are not
-# characterised). The controller launches these on the falling edge.
+# The macro latches A, D, EN, WE and TM as CLK rises. The budgets are the datasheet's 3 ns of
+# setup and 0.6 ns of hold, which every bench applies (the least measured are -0.22 and 0.34 ns
+# at ss). The controller launches these on the falling edge.
 set to_macro [get_ports {mem_en mem_we mem_tm mem_a[*] mem_d[*]}]
 set_output_delay -clock clk -max 3.0 $to_macro
 set_output_delay -clock clk -min -0.6 $to_macro
 
-# Q moves at the earliest 1 ns after CLK rises and is valid by 4 ns at ss (read access 3.12 ns).
+# Q is valid within the datasheet's 6 ns of CLK rising (3.12 ns at ss and 1.66 ns at ff for the
+# slowest bit). Its earliest move was not measured, so 1 ns is an assumed floor below the ff figure.
 set from_macro [get_ports {mem_q[*]}]
-set_input_delay -clock clk -max 4.0 $from_macro
+set_input_delay -clock clk -max 6.0 $from_macro
 set_input_delay -clock clk -min 1.0 $from_macro
 
 # TESTER PORTS

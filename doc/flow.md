@@ -65,13 +65,13 @@ carries 10 fF.
 
 | ports | direction | register edge | delay max (ns) | delay min (ns) | source |
 |---|---|---|---|---|---|
-| mem_en, mem_we, mem_tm, mem_a, mem_d | to the macro | falling | 3.0 | -0.6 | the macro benches set the inputs up 3 ns before CLK rises and move them 0.6 ns after it |
-| mem_q | from the macro | rising | 4.0 | 1.0 | Q valid by 4 ns after CLK rises at ss (read access 3.12 ns), and moving at the earliest 1 ns after it |
+| mem_en, mem_we, mem_tm, mem_a, mem_d | to the macro | falling | 3.0 | -0.6 | the datasheet's setup and hold, which every macro bench applies |
+| mem_q | from the macro | rising | 6.0 | 1.0 | the datasheet's CLK to Q (3.12 ns at ss, 1.66 ns at ff for the slowest bit); the earliest move of Q was not measured, and 1 ns is an assumed floor |
 | rst_n, start, test_mode, checkerboard | from the tester | rising | 4.0 | 1.0 | a fifth of the period |
 | busy, done, fail, fail_addr, fail_bit | to the tester | rising | 4.0 | 0.0 | a fifth of the period |
 
-The macro's setup and hold times are not characterised, so the budgets at its pins are what its
-benches drive, which the macro is known to pass. rst_n is timed like the other inputs, which is
+The budgets at the macro's pins are the datasheet's, which its benches apply and pass. The least
+setup and hold measured by the timing bench are -0.22 and 0.34 ns at ss (doc/datasheet.md). rst_n is timed like the other inputs, which is
 stricter than the controller's reset synchroniser needs. The derate is set_timing_derate -early 0.95
 and -late 1.05 with no type, so it applies to cell and net delays alike, and the SDC carries it into
 every step of the flow and both corners of the final timing.
@@ -92,7 +92,9 @@ derated counts as 0%.
 
 These figures are from `make flow` on commit a205738 with rtl/march_cm.sv of commit a6a3847 in the
 tree. `signoff sim signoff/zebmar.toml march_flow --corner tt -j 1` on the same tree printed the same
-figures and met the four rows.
+figures and met the four rows. The Q budget was then raised from 4 to the datasheet's 6 ns, and
+`make flow` with that constraint, in the commit that raised it, printed the same four figures, 353 cells and
+3,519.62 um2 (137 s).
 
 | figure | slow | fast | printed |
 |---|---|---|---|
@@ -108,9 +110,10 @@ figures and met the four rows.
   0.1 ns margin by 25 ps at the fast corner, and one after reset_sync[1] into the reset pins of a
   group of registers.
 - At the macro's pins the worst setup slack is 4.44 ns at slow (mem_d[12]) and the worst hold slack
-  9.91 ns at fast (mem_tm). From mem_q, setup slack is 12.72 ns at slow and hold slack 1.05 ns at
-  fast. These come from `report_checks -format end` to and from those ports on the same database
-  and extraction, outside run.sh.
+  9.91 ns at fast (mem_tm). From mem_q, setup slack was 12.72 ns at slow with the 4 ns budget (so about
+  10.7 ns with 6 ns, by subtraction, not rerun) and hold slack 1.05 ns at fast. These come from
+  `report_checks -format end` to and from those ports on the same database and extraction, outside
+  run.sh.
 
 The routed block has 353 cells (49 flip-flops) with 3,519.6 um2 of cell area, without 752 fill and
 105 tap cells. The die is 93.9 by 93.9 um, at 45% utilization with the tap cells. Synthesis merged
