@@ -68,7 +68,9 @@ cold is the hardest write and sf at high supply and hot the weakest read.
   for the whole self-timed pulse.
 - Q is valid once CLK has fallen after a read and keeps that word until the next read. The earliest
   time at which Q starts to change after a read's rising edge was not measured, so a receiver should
-  sample Q on the falling edge of CLK or later in the low phase.
+  sample Q on the falling edge of CLK or later in the low phase. The March C- controller captures Q
+  at the following rising edge. That relies on Q not moving within 1 ns of a read's rising edge,
+  which is assumed from the 1.66 ns CLK to Q of the slowest bit at ff and not measured.
 - With EN low, or with CLK stopped low, every wordline is low and the bitlines stay precharged. The
   standby figures assume TM low.
 
