@@ -2,6 +2,10 @@ CONFIG := signoff/zebmar.toml
 SIM := signoff sim $(CONFIG)
 PYTHON := python3
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+# the commit a run was made on, for the reports of timing, population and crossings
+COMMIT_STATE = $$(git diff --quiet HEAD -- || echo ' with local changes')
+COMMIT_SHORT = commit $$(git rev-parse --short HEAD)$(COMMIT_STATE)
+COMMIT_LONG = commit $$(git rev-parse HEAD)$(COMMIT_STATE)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
@@ -27,6 +31,7 @@ layout:
 wire_loads: layout
 	signoff extract signoff/zm_array.toml zm_array
 	$(LAYOUT_PYTHON) layout/wire_loads.py build/extracted/zm_array.spice cells/wire_loads.py
+	$(PYTHON) layout/junctions.py build/extracted/zm_array.spice
 	$(PYTHON) cells/loads.py
 	$(PYTHON) cells/zebmar.py
 
@@ -68,7 +73,7 @@ timing: netlists layout
 	$(SIM) timing --corner ss -j 1 --out build/timing/ss > build/timing/ss.log 2>&1 & slow=$$!; \
 	$(SIM) timing --corner ff -j 1 --out build/timing/ff > build/timing/ff.log 2>&1 & fast=$$!; \
 	wait $$slow || status=1; wait $$fast || status=1; \
-	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	echo "$(COMMIT_SHORT)"; \
 	for corner in ss ff; do \
 	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$corner.log | tr '\n' ' '); \
 	  [ -n "$$figures" ] || status=1; echo "$$corner: $$figures"; \
@@ -90,7 +95,7 @@ population: netlists
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	[ $$status = 0 ] || { echo "a model run failed, see build/population/*.log"; exit 1; }; \
-	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	echo "$(COMMIT_SHORT)"; \
 	$(PYTHON) model/population.py $(foreach run,$(POPULATION),build/population/$(run)/spec/model/*/linear_model.json)
 
 # MARCH C- CONTROLLER
@@ -113,7 +118,7 @@ crossings: netlists layout
 	date +%s > build/crossings/start
 	$(MAKE) --no-print-directory -j4 $(CROSSING_RUNS)
 	@date +%s > build/crossings/end
-	@{ echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	@{ echo "$(COMMIT_LONG)"; \
 	  echo "wall $$(( $$(cat build/crossings/end) - $$(cat build/crossings/start) )) s"; \
 	  tail -qn 1 build/crossings/*/time.txt | awk '{cpu += $$2 + $$3} END {printf "cpu %.0f s\n", cpu}'; \
 	  for run in $(CROSSING_RUNS); do \

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Types out cells/wire_loads.py from Magic's extraction of the drawn array (`make wire_loads`)."""
+import importlib.util
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
 
-from zm_array import HEIGHT, WIDTH  # noqa: E402  the drawn cell pitch
+# layout/zm_array.py is loaded by its path, because cells/ has a module of the same name
+_spec = importlib.util.spec_from_file_location("layout_zm_array", ROOT / "layout" / "zm_array.py")
+_layout = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_layout)
+WIDTH, HEIGHT = _layout.WIDTH, _layout.HEIGHT  # the drawn cell pitch
 
 UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6, "": 1.0}
 

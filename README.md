@@ -197,7 +197,7 @@ on the function rows. signoff's own output goes to build/function.log.
 |---|---|---|
 | `make BENCH` | one bench at one corner (access at ss, leakage at ff, the rest at tt) | |
 | `make signoff` | the whole sign-off of the macro | yes |
-| `make layout`, `make wire_loads` | draw the array (build/gds/zm_array.gds, with `$PYTHON_EXE`), extract it and type its bitline and wordline loads for the benches that do not hold the array | yes |
+| `make layout`, `make wire_loads` | draw the array (build/gds/zm_array.gds, with `$PYTHON_EXE`), extract it, type its bitline and wordline loads for the benches that do not hold the array, and check zm_half's junction areas against the drawn cells (layout/junctions.py) | yes |
 | `make march_sim`, `make march_reset` | the March C- co-simulation and reset benches | yes, as rows |
 | `make flow` | the March C- controller through the stock OpenROAD flow on sky130hd (doc/flow.md) | yes, as rows |
 | `make timing` | least input setup and hold at ss and ff | no |

@@ -89,6 +89,14 @@ cell's junctions. The values (areas in um2, perimeters in um) are:
 | XPD | Q: ad 0.1953, pd 1.305 | VSS: as 0.2226, ps 1.37 |
 | XPU | Q: as 0.1638, ps 1.62 | VDD: ad 0.1113, pd 0.95 |
 
+`make wire_loads` (and so `.ci/run`) also runs layout/junctions.py on the extraction, which fails
+if a drawn cell's junction on a bitline or a storage node differs from zm_half's, or if an extracted
+cell device has no zm_half device of its model, width and length. At VDD and VSS the drawn junction
+may be larger than zm_half's: the 64 cells beside a tap row or the array's edge do not share those
+contacts, and the extra junction sits on a supply. `make wire_loads` with this check, on the layout
+of commit 04d2680, read 0 mismatches over 1,536 devices, with 128 pull-downs and 128 pull-ups
+carrying an unshared supply contact.
+
 ## Results on the extracted array
 
 From `.ci/run` on a clean clone of commit ae150bd, whose `signoff run` of signoff/zebmar.toml and
