@@ -205,6 +205,9 @@ run
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let t_access = 0
 let split = 10
+let q_first = 1
+let vlo = 0.2 * vh
+let vhi = 1.8 * vh
 let split0 = v(xm.bl0) - v(xm.blb0)
 let split1 = v(xm.bl1) - v(xm.blb1)
 let split2 = v(xm.bl2) - v(xm.blb2)
@@ -226,96 +229,144 @@ meas tran e3 when v(xm.sae)=$&vh rise=1 from=41.000n
 meas tran q3_0 when v(q0)=$&vh rise=1 from=41.000n
 let d = q3_0 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_0 when v(q0)=$&vlo rise=1 from=40.000n
+let d = m3_0 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_0 find split0 at=e3
 let d = abs(b3_0)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_1 when v(q1)=$&vh fall=1 from=41.000n
 let d = q3_1 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_1 when v(q1)=$&vhi fall=1 from=40.000n
+let d = m3_1 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_1 find split1 at=e3
 let d = abs(b3_1)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_2 when v(q2)=$&vh rise=1 from=41.000n
 let d = q3_2 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_2 when v(q2)=$&vlo rise=1 from=40.000n
+let d = m3_2 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_2 find split2 at=e3
 let d = abs(b3_2)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_3 when v(q3)=$&vh fall=1 from=41.000n
 let d = q3_3 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_3 when v(q3)=$&vhi fall=1 from=40.000n
+let d = m3_3 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_3 find split3 at=e3
 let d = abs(b3_3)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_4 when v(q4)=$&vh rise=1 from=41.000n
 let d = q3_4 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_4 when v(q4)=$&vlo rise=1 from=40.000n
+let d = m3_4 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_4 find split4 at=e3
 let d = abs(b3_4)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_5 when v(q5)=$&vh fall=1 from=41.000n
 let d = q3_5 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_5 when v(q5)=$&vhi fall=1 from=40.000n
+let d = m3_5 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_5 find split5 at=e3
 let d = abs(b3_5)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_6 when v(q6)=$&vh rise=1 from=41.000n
 let d = q3_6 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_6 when v(q6)=$&vlo rise=1 from=40.000n
+let d = m3_6 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_6 find split6 at=e3
 let d = abs(b3_6)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_7 when v(q7)=$&vh fall=1 from=41.000n
 let d = q3_7 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_7 when v(q7)=$&vhi fall=1 from=40.000n
+let d = m3_7 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_7 find split7 at=e3
 let d = abs(b3_7)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_8 when v(q8)=$&vh rise=1 from=41.000n
 let d = q3_8 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_8 when v(q8)=$&vlo rise=1 from=40.000n
+let d = m3_8 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_8 find split8 at=e3
 let d = abs(b3_8)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_9 when v(q9)=$&vh fall=1 from=41.000n
 let d = q3_9 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_9 when v(q9)=$&vhi fall=1 from=40.000n
+let d = m3_9 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_9 find split9 at=e3
 let d = abs(b3_9)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_10 when v(q10)=$&vh rise=1 from=41.000n
 let d = q3_10 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_10 when v(q10)=$&vlo rise=1 from=40.000n
+let d = m3_10 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_10 find split10 at=e3
 let d = abs(b3_10)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_11 when v(q11)=$&vh fall=1 from=41.000n
 let d = q3_11 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_11 when v(q11)=$&vhi fall=1 from=40.000n
+let d = m3_11 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_11 find split11 at=e3
 let d = abs(b3_11)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_12 when v(q12)=$&vh rise=1 from=41.000n
 let d = q3_12 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_12 when v(q12)=$&vlo rise=1 from=40.000n
+let d = m3_12 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_12 find split12 at=e3
 let d = abs(b3_12)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_13 when v(q13)=$&vh fall=1 from=41.000n
 let d = q3_13 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_13 when v(q13)=$&vhi fall=1 from=40.000n
+let d = m3_13 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_13 find split13 at=e3
 let d = abs(b3_13)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_14 when v(q14)=$&vh rise=1 from=41.000n
 let d = q3_14 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_14 when v(q14)=$&vlo rise=1 from=40.000n
+let d = m3_14 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_14 find split14 at=e3
 let d = abs(b3_14)
 let split = (split + d - abs(split - d)) / 2
 meas tran q3_15 when v(q15)=$&vh fall=1 from=41.000n
 let d = q3_15 - c3
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m3_15 when v(q15)=$&vhi fall=1 from=40.000n
+let d = m3_15 - c3
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b3_15 find split15 at=e3
 let d = abs(b3_15)
 let split = (split + d - abs(split - d)) / 2
@@ -324,102 +375,152 @@ meas tran e7 when v(xm.sae)=$&vh rise=1 from=89.000n
 meas tran q7_0 when v(q0)=$&vh fall=1 from=89.000n
 let d = q7_0 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_0 when v(q0)=$&vhi fall=1 from=88.000n
+let d = m7_0 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_0 find split0 at=e7
 let d = abs(b7_0)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_1 when v(q1)=$&vh rise=1 from=89.000n
 let d = q7_1 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_1 when v(q1)=$&vlo rise=1 from=88.000n
+let d = m7_1 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_1 find split1 at=e7
 let d = abs(b7_1)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_2 when v(q2)=$&vh fall=1 from=89.000n
 let d = q7_2 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_2 when v(q2)=$&vhi fall=1 from=88.000n
+let d = m7_2 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_2 find split2 at=e7
 let d = abs(b7_2)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_3 when v(q3)=$&vh rise=1 from=89.000n
 let d = q7_3 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_3 when v(q3)=$&vlo rise=1 from=88.000n
+let d = m7_3 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_3 find split3 at=e7
 let d = abs(b7_3)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_4 when v(q4)=$&vh fall=1 from=89.000n
 let d = q7_4 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_4 when v(q4)=$&vhi fall=1 from=88.000n
+let d = m7_4 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_4 find split4 at=e7
 let d = abs(b7_4)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_5 when v(q5)=$&vh rise=1 from=89.000n
 let d = q7_5 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_5 when v(q5)=$&vlo rise=1 from=88.000n
+let d = m7_5 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_5 find split5 at=e7
 let d = abs(b7_5)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_6 when v(q6)=$&vh fall=1 from=89.000n
 let d = q7_6 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_6 when v(q6)=$&vhi fall=1 from=88.000n
+let d = m7_6 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_6 find split6 at=e7
 let d = abs(b7_6)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_7 when v(q7)=$&vh rise=1 from=89.000n
 let d = q7_7 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_7 when v(q7)=$&vlo rise=1 from=88.000n
+let d = m7_7 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_7 find split7 at=e7
 let d = abs(b7_7)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_8 when v(q8)=$&vh fall=1 from=89.000n
 let d = q7_8 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_8 when v(q8)=$&vhi fall=1 from=88.000n
+let d = m7_8 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_8 find split8 at=e7
 let d = abs(b7_8)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_9 when v(q9)=$&vh rise=1 from=89.000n
 let d = q7_9 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_9 when v(q9)=$&vlo rise=1 from=88.000n
+let d = m7_9 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_9 find split9 at=e7
 let d = abs(b7_9)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_10 when v(q10)=$&vh fall=1 from=89.000n
 let d = q7_10 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_10 when v(q10)=$&vhi fall=1 from=88.000n
+let d = m7_10 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_10 find split10 at=e7
 let d = abs(b7_10)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_11 when v(q11)=$&vh rise=1 from=89.000n
 let d = q7_11 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_11 when v(q11)=$&vlo rise=1 from=88.000n
+let d = m7_11 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_11 find split11 at=e7
 let d = abs(b7_11)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_12 when v(q12)=$&vh fall=1 from=89.000n
 let d = q7_12 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_12 when v(q12)=$&vhi fall=1 from=88.000n
+let d = m7_12 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_12 find split12 at=e7
 let d = abs(b7_12)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_13 when v(q13)=$&vh rise=1 from=89.000n
 let d = q7_13 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_13 when v(q13)=$&vlo rise=1 from=88.000n
+let d = m7_13 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_13 find split13 at=e7
 let d = abs(b7_13)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_14 when v(q14)=$&vh fall=1 from=89.000n
 let d = q7_14 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_14 when v(q14)=$&vhi fall=1 from=88.000n
+let d = m7_14 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_14 find split14 at=e7
 let d = abs(b7_14)
 let split = (split + d - abs(split - d)) / 2
 meas tran q7_15 when v(q15)=$&vh rise=1 from=89.000n
 let d = q7_15 - c7
 let t_access = (t_access + d + abs(t_access - d)) / 2
+meas tran m7_15 when v(q15)=$&vlo rise=1 from=88.000n
+let d = m7_15 - c7
+let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_15 find split15 at=e7
 let d = abs(b7_15)
 let split = (split + d - abs(split - d)) / 2
 let t_access_ns = t_access * 1e9
 echo "t_access_ns = $&t_access_ns"
 echo "split_v = $&split"
+let q_first_ns = q_first * 1e9
+echo "q_first_ns = $&q_first_ns"
 let bits_wrong = 0
 meas tran s2_0 find v(q0) at=39.000n
 let bits_wrong = bits_wrong + ((s2_0 gt vh) ne 0)

@@ -211,8 +211,11 @@ def access_bench():
     measured = [3, 7]
     saves = OUTPUT_SAVES + ["v(clk)", "v(xm.sae)"]
     saves += [f"v(xm.bl{b})" for b in range(BITS)] + [f"v(xm.blb{b})" for b in range(BITS)]
-    # ngspice has no two-argument max or min, so both are spelt out
-    control = ["let t_access = 0", "let split = 10"]
+    # ngspice has no two-argument max or min, so both are spelt out. q_first is the earliest move
+    # of any output, 10% of VDD away from the word of the read before, which the March C-
+    # controller's capture of Q at the next rising edge relies on; every bit flips in the measured
+    # reads, so each bit's old level is known.
+    control = ["let t_access = 0", "let split = 10", "let q_first = 1", "let vlo = 0.2 * vh", "let vhi = 1.8 * vh"]
     control += [f"let split{bit} = v(xm.bl{bit}) - v(xm.blb{bit})" for bit in range(BITS)]
     for index in measured:
         rise = bench.rise(index)
@@ -223,6 +226,10 @@ def access_bench():
             control.append(f"meas tran q{index}_{bit} when v(q{bit})=$&vh {edge}=1 from={rise:.3f}n")
             control.append(f"let d = q{index}_{bit} - c{index}")
             control.append("let t_access = (t_access + d + abs(t_access - d)) / 2")
+            level = "vlo" if edge == "rise" else "vhi"
+            control.append(f"meas tran m{index}_{bit} when v(q{bit})=$&{level} {edge}=1 from={rise - 1:.3f}n")
+            control.append(f"let d = m{index}_{bit} - c{index}")
+            control.append("let q_first = (q_first + d - abs(q_first - d)) / 2")
             control.append(f"meas tran b{index}_{bit} find split{bit} at=e{index}")
             control.append(f"let d = abs(b{index}_{bit})")
             control.append("let split = (split + d - abs(split - d)) / 2")
@@ -230,6 +237,8 @@ def access_bench():
         "let t_access_ns = t_access * 1e9",
         'echo "t_access_ns = $&t_access_ns"',
         'echo "split_v = $&split"',
+        "let q_first_ns = q_first * 1e9",
+        'echo "q_first_ns = $&q_first_ns"',
     ]
     control += bench.read_check()
     return bench.deck(saves, control, tmax=0.1)

@@ -23,7 +23,8 @@ set_output_delay -clock clk -max 3.0 $to_macro
 set_output_delay -clock clk -min -0.6 $to_macro
 
 # Q is valid within the datasheet's 6 ns of CLK rising (3.12 ns at ss and 1.66 ns at ff for the
-# slowest bit). Its earliest move was not measured, so 1 ns is an assumed floor below the ff figure.
+# slowest bit). Its earliest move is held to at least 1 ns by the row q_first_move_ff_cold of the
+# macro's sign-off (any bit 10% of VDD from its old level, ff, 1.98 V, 0 C).
 set from_macro [get_ports {mem_q[*]}]
 set_input_delay -clock clk -max 6.0 $from_macro
 set_input_delay -clock clk -min 1.0 $from_macro

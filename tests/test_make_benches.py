@@ -82,3 +82,12 @@ def test_access_measures_both_edges_of_every_bit():
     for bit in range(mb.BITS):
         edges = re.findall(rf"meas tran q\d+_{bit} when v\(q{bit}\)=\$&vh (rise|fall)=1", deck)
         assert sorted(edges) == ["fall", "rise"]
+
+
+def test_access_first_move_leaves_the_old_level_of_every_bit():
+    deck = mb.access_bench()
+    for bit in range(mb.BITS):
+        moves = re.findall(rf"meas tran m\d+_{bit} when v\(q{bit}\)=\$&(vlo|vhi) (rise|fall)=1", deck)
+        # a rising bit was low, so it is caught leaving 10% of VDD; a falling bit leaving 90%
+        assert sorted(moves) == [("vhi", "fall"), ("vlo", "rise")]
+    assert 'echo "q_first_ns = $&q_first_ns"' in deck

@@ -71,6 +71,7 @@ The project's own rows, from the same run:
 | bits read wrong, a different word at every address and its complement, tt | 0 | 0 | extracted array | function_address |
 | bits read wrong in test mode, reads and writes alternating, inputs moving 0.6 ns after CLK rises, tt | 0 | 0 | extracted array | tm_function |
 | array standby current, 1.98 V, 70 C, every process, 10 mismatch samples each | at most 1 uA | 0.0117 uA (ff) | extracted array | leakage |
+| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.48 ns | extracted array | access |
 | wordlines wrong over 16 addresses with WLEN high and low, every corner | 0 | 0 | schematic decoder and drivers | decoder |
 | latched bits wrong with inputs moving 0.6 ns after CLK rises, every corner | 0 | 0 | schematic control block | control |
 | good cell at the test-mode -4 sigma trip not written in test mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |

@@ -66,11 +66,10 @@ cold is the hardest write and sf at high supply and hot the weakest read.
 - With EN high, CLK rising turns the precharge off and fires the addressed wordline. A read senses
   the bitlines with a latch-type sense amplifier and drives Q. A write drives the bitlines from D
   for the whole self-timed pulse.
-- Q is valid once CLK has fallen after a read and keeps that word until the next read. The earliest
-  time at which Q starts to change after a read's rising edge was not measured, so a receiver should
-  sample Q on the falling edge of CLK or later in the low phase. The March C- controller captures Q
-  at the following rising edge. That relies on Q not moving within 1 ns of a read's rising edge,
-  which is assumed from the 1.66 ns CLK to Q of the slowest bit at ff and not measured.
+- Q is valid once CLK has fallen after a read and keeps that word until the next read. On a read
+  that changes it, no bit of Q moves by 10% of VDD from its old level within 1 ns of CLK rising
+  (Timing, below), so a receiver may capture Q at the next rising edge if its hold time there is
+  under 1 ns. The March C- controller captures Q that way.
 - With EN low, or with CLK stopped low, every wordline is low and the bitlines stay precharged. The
   standby figures assume TM low.
 
@@ -91,8 +90,11 @@ with the extracted array.
 | input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | `make timing`, commit 6d25ffb |
 | input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | `make timing`, commit 6d25ffb |
 | CLK rising to Q valid, max | 6 ns | 3.12 ns | 1.66 ns | ss: CI, access; ff: `signoff sim ... access --corner ff`, commit f36c70b |
+| CLK rising to the first move of Q on a read, min | 1 ns | 2.97 ns | 1.58 ns; 1.48 ns at 1.98 V, 0 C | CI, access (row q_first_move_ff_cold at 0 C) |
 
-Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
+The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
+the word of the read before, in the access bench's two reads that flip every bit. The periphery is
+fastest at ff, 1.98 V, 0 C, so that condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
 TM bits (half of them rising and half falling) and takes the least value that latches every one of
 them, to 16 ps.
 

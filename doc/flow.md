@@ -66,7 +66,7 @@ carries 10 fF.
 | ports | direction | register edge | delay max (ns) | delay min (ns) | source |
 |---|---|---|---|---|---|
 | mem_en, mem_we, mem_tm, mem_a, mem_d | to the macro | falling | 3.0 | -0.6 | the datasheet's setup and hold, which every macro bench applies |
-| mem_q | from the macro | rising | 6.0 | 1.0 | the datasheet's CLK to Q (3.12 ns at ss, 1.66 ns at ff for the slowest bit); the earliest move of Q was not measured, and 1 ns is an assumed floor |
+| mem_q | from the macro | rising | 6.0 | 1.0 | the datasheet's CLK to Q (3.12 ns at ss, 1.66 ns at ff for the slowest bit); the earliest move of Q (any bit 10% of VDD from its old level) is held to at least 1 ns by the macro's row q_first_move_ff_cold at ff, 1.98 V, 0 C |
 | rst_n, start, test_mode, checkerboard | from the tester | rising | 4.0 | 1.0 | a fifth of the period |
 | busy, done, fail, fail_addr, fail_bit | to the tester | rising | 4.0 | 0.0 | a fifth of the period |
 

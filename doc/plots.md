@@ -73,7 +73,9 @@ CI run on commit ae150bd gave for these rows.
 doc/access.png shows a read of row 15 at ss, 1.62 V, 0 C on the extracted array with the schematic
 periphery, with no mismatch. It is the read cycle (the fourth of the access bench) and output that
 give the bench's `t_access_ns`. The panels hold CLK, WL15 and SAE, the bitline pair of that
-output, and the output itself, with CLK to Q marked at half the supply.
+output, and the output itself, with CLK to Q marked at half the supply. BL1 ends the read about
+60 mV below ground, where the falling wordline leaves the floating bitline until the next precharge
+(the column periphery note, Operation).
 
 | figure | value |
 |---|---|
