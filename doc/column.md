@@ -50,6 +50,16 @@ at full swing well before SAE. SAE rising turns the isolation off and the foot o
 resolves. The output gates are NAND(SB, SAE) and NAND(S, SAE), so SO and SOB are both high while SAE
 is low, both can dip as SAE rises, and the losing side stays low once the latch has decided.
 
+The low bitline of a read ends below ground. It reaches 0 V through the cell before SAE, and then
+floats with the precharge, the isolation PMOS and the write driver all off. The falling wordline
+couples it through the pass gate's gate overlap to 60 mV below ground, and it stays there until PREB
+falls, 2.3 ns after CLK falls at ss. Its lowest point is -65.5 mV. In the same way the pair rises
+about 30 mV above VDD when PREB rises at the start of the read. At 65 mV the bitline junctions and
+the unselected pass gates conduct only leakage, and a pass gate whose cell holds 0 on that side only
+pulls the 0 node lower. These figures are from the access bench's fourth cycle at ss, 1.62 V, 0 C on
+the extracted array, run again with BL1, WL15, SAE and PREB saved, on the deck of commit 69d6e23.
+The function rows, which read 0 bits wrong at every corner, have the same excursion on every read.
+
 LE should rise only after the latch has decided, at least the sense delay below after SAE, or Q
 glitches before it settles. LE falls first at the end of the cycle. When SAE falls later, SO and SOB
 both return high, so the output latch must be closed by then, and the control block orders the edges
