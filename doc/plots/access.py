@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import sys
 
 import numpy as np
 
@@ -97,8 +96,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.PlotError, OSError, ValueError) as error:
-        print(f"access.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run_script(main, "access.py")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import sys
 
 from matplotlib.patches import Rectangle
 
@@ -84,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.PlotError, OSError, ValueError) as error:
-        print(f"butterfly.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run_script(main, "butterfly.py")

@@ -4,6 +4,7 @@ import os
 import re
 import shlex
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -348,3 +349,14 @@ def report(name, facts, figures, run):
     print(f"  run: commit {run['commit']}")
     for command in run["commands"]:
         print(f"  {command}")
+
+
+def run_script(main, script):
+    """Runs a plot script's main. A failed run, a missing file or an unread figure ends the script
+    with one line that names it, and exit status 1."""
+    try:
+        status = main()
+    except (PlotError, OSError, ValueError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import sys
 
 import common
 
@@ -8,9 +7,10 @@ PANELS = [
     ("snm_q1", "post.log", "read_snm_q1_{}_sf", "Q holding 1"),
 ]
 
+
+def main():
+    common.mismatch_histograms("snm_hist.png", "read SNM", "sf", {"vdd": 1.62, "temp": 70}, 200, PANELS)
+
+
 if __name__ == "__main__":
-    try:
-        common.mismatch_histograms("snm_hist.png", "read SNM", "sf", {"vdd": 1.62, "temp": 70}, 200, PANELS)
-    except (common.PlotError, OSError, ValueError) as error:
-        print(f"snm_hist.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run_script(main, "snm_hist.py")

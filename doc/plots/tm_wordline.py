@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import sys
 
 import numpy as np
 
@@ -95,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.PlotError, OSError, ValueError) as error:
-        print(f"tm_wordline.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run_script(main, "tm_wordline.py")

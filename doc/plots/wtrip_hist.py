@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import sys
 
 import common
 
@@ -8,9 +7,10 @@ PANELS = [
     ("wtrip_w1", "run.log", "write_trip_w1_{}_fs_0C", "writing 1 into Q"),
 ]
 
+
+def main():
+    common.mismatch_histograms("wtrip_hist.png", "write trip", "fs", {"vdd": 1.62, "temp": 0}, 200, PANELS)
+
+
 if __name__ == "__main__":
-    try:
-        common.mismatch_histograms("wtrip_hist.png", "write trip", "fs", {"vdd": 1.62, "temp": 0}, 200, PANELS)
-    except (common.PlotError, OSError, ValueError) as error:
-        print(f"wtrip_hist.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run_script(main, "wtrip_hist.py")
