@@ -34,16 +34,16 @@ it in co-simulation. The datasheet for an engineer who places the macro is
 ## Results
 
 Every figure below names the run that made it and what was simulated. "CI" is `.ci/run` on a clean
-clone of commit 9341f56 (8 cores, empty HOME, 1,578 s), whose `signoff run signoff/zebmar.toml`
+clone of commit 51527d5 (8 cores, empty HOME, 1,762 s), whose `signoff run signoff/zebmar.toml`
 writes build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
 build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS, and signoff/pending is empty. The
 16 x 16 array is drawn, and every bench that holds the array simulates Magic's capacitance
 extraction of it with the schematic periphery ("extracted array" below). signoff labels those rows
 "met on the schematic", because the periphery is schematic. The cell benches run the schematic
-cell, which carries the drawn cell's junction areas. The CI run on f228b60, before the read SNM
-measurement and the datasheet plot were given one eye construction and the controller's Q budget
-was raised to 6 ns, printed the same figures. Later commits change only documents. The last column
-gives the status against the specification.
+cell, which carries the drawn cell's junction areas, and `make wire_loads` checks those areas
+against the extraction. The CI runs on f228b60 and 9341f56 printed the same figures for the rows
+they had; 51527d5 added the row on the earliest move of Q. Later commits change only documents.
+The last column gives the status against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
@@ -226,12 +226,13 @@ CPU-minutes estimated in the plan.
 
 `signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
 
-`.ci/run` on a clean clone of commit 9341f56 with 8 cores and an empty HOME took 1,578 s of wall
-time (26 minutes): 73 s of tests, then 1,402 s for the specification's and the project's rows and
-92 s for the four planted faults of signoff/zebmar.toml. signoff/zm_array.toml (DRC, LVS,
-extraction, its rows and its planted fault, about 245 s) ran beside it, and no longer adds to the
-wall time. The run on f228b60 took 1,743 s for the same rows and faults. That is within the 30 minutes aimed at and the 120
-minutes allowed, with little to spare. This run added the March co-simulation (about 60 s), the stock flow (about 180 s on two
+`.ci/run` on a clean clone of commit 51527d5 with 8 cores and an empty HOME took 1,762 s of wall
+time (29 minutes): 71 s of tests, then 1,569 s for the specification's and the project's rows and
+110 s for the four planted faults of signoff/zebmar.toml. signoff/zm_array.toml (DRC, LVS,
+extraction, its rows and its planted fault, about 290 s) ran beside it, and does not add to the
+wall time. The run on 9341f56, without the access run at ff, 1.98 V, 0 C, took 1,578 s, and the
+run on f228b60 1,743 s for the same rows and faults, so the wall time moves by about 150 s from
+run to run. That is within the 30 minutes aimed at and the 120 minutes allowed, with little to spare. This run added the March co-simulation (about 60 s), the stock flow (about 180 s on two
 cores) and five model runs at 0 C to the rows of the CI run on e27fb52 (1,768 s, with the two
 configurations one after the other). In the CI run on commit ae150bd the row runs took about
 10,700 s added up (each run's own wall time, eight at a time), of which the six whole-macro

@@ -142,9 +142,9 @@ cycles between test-mode writes. A test-mode March takes 2,538 cycles (50.8 us) 
 
 Every figure names its run and where it comes from: the model (the linear threshold-sensitivity
 model, with nominal values and slopes simulated at that corner), the schematic, or the extracted
-array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit 9341f56, in which
-both sign-off configurations ended SIGNOFF PASS. The CI runs on ae150bd, 11439d0, e27fb52 and
-f228b60 printed the same figures for the rows they had.
+array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit 51527d5, in which
+both sign-off configurations ended SIGNOFF PASS. The CI runs on ae150bd, 11439d0, e27fb52,
+f228b60 and 9341f56 printed the same figures for the rows they had.
 
 | figure | specification | value | source | run |
 |---|---|---|---|---|
