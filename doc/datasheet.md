@@ -93,8 +93,9 @@ with the extracted array.
 | CLK rising to the first move of Q on a read, min | 1 ns | 2.97 ns | 1.58 ns; 1.48 ns at 1.98 V, 0 C | CI, access (row q_first_move_ff_cold at 0 C) |
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
-the word of the read before, in the access bench's two reads that flip every bit. The periphery is
-fastest at ff, 1.98 V, 0 C, so that condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
+the word of the read before, in the access bench's two reads that flip every bit. In CI it was
+1.98 ns at tt, 2.45 ns at fs and 1.82 ns at sf as well. It was least at ff, 1.98 V, 0 C, and that
+condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
 TM bits (half of them rising and half falling) and takes the least value that latches every one of
 them, to 16 ps.
 
