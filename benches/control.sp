@@ -200,9 +200,9 @@ XCTRL clk en we tm a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + al0 al1 al2 al3 alb0 alb1 alb2 alb3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ preb wlen wp sae le tml tmw vdd 0 zm_ctrl
++ preb wlen wp sae le tml tmw tmf vdd 0 zm_ctrl
 XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 zm_rowdec
-XVWL tml tmw vwl vdd 0 zm_vwl
+XVWL tmf tmw vwl vdd 0 zm_vwl
 XWL0 selb0 vwl wl0 vdd 0 zm_wldrv
 XWL1 selb1 vwl wl1 vdd 0 zm_wldrv
 XWL2 selb2 vwl wl2 vdd 0 zm_wldrv

@@ -400,9 +400,9 @@ def control_slice(bench):
         f"+ {data}",
         "+ al0 al1 al2 al3 alb0 alb1 alb2 alb3",
         f"+ {latched}",
-        "+ preb wlen wp sae le tml tmw vdd 0 zm_ctrl",
+        "+ preb wlen wp sae le tml tmw tmf vdd 0 zm_ctrl",
         "XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen " + selects + " vdd 0 zm_rowdec",
-        "XVWL tml tmw vwl vdd 0 zm_vwl",
+        "XVWL tmf tmw vwl vdd 0 zm_vwl",
     ]
     lines += [f"XWL{r} selb{r} vwl wl{r} vdd 0 zm_wldrv" for r in range(WORDS)]
     row_loads(lines)

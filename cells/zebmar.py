@@ -23,12 +23,12 @@ def netlist():
         f"XCTRL CLK EN WE TM {addresses} {data}",
         "+ AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3",
         f"+ {latched_data}",
-        "+ PREB WLEN WP SAE LE TML TMW VDD VSS zm_ctrl",
+        "+ PREB WLEN WP SAE LE TML TMW TMF VDD VSS zm_ctrl",
         "",
         "* ROWS",
         "XDEC AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 WLEN",
         f"+ {selects} VDD VSS zm_rowdec",
-        "XVWL TML TMW VWL VDD VSS zm_vwl",
+        "XVWL TMF TMW VWL VDD VSS zm_vwl",
     ]
     for row in range(ROWS):
         lines.append(f"XWL{row} SEL{row}B VWL WL{row} VDD VSS zm_wldrv")

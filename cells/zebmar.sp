@@ -7,12 +7,12 @@
 XCTRL CLK EN WE TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ PREB WLEN WP SAE LE TML TMW VDD VSS zm_ctrl
++ PREB WLEN WP SAE LE TML TMW TMF VDD VSS zm_ctrl
 
 * ROWS
 XDEC AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 WLEN
 + SEL0B SEL1B SEL2B SEL3B SEL4B SEL5B SEL6B SEL7B SEL8B SEL9B SEL10B SEL11B SEL12B SEL13B SEL14B SEL15B VDD VSS zm_rowdec
-XVWL TML TMW VWL VDD VSS zm_vwl
+XVWL TMF TMW VWL VDD VSS zm_vwl
 XWL0 SEL0B VWL WL0 VDD VSS zm_wldrv
 XWL1 SEL1B VWL WL1 VDD VSS zm_wldrv
 XWL2 SEL2B VWL WL2 VDD VSS zm_wldrv

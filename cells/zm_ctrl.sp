@@ -50,7 +50,7 @@ XQB S QB VDD VSS ctrl_inv
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ PREB WLEN WP SAE LE TML TMW VDD VSS
++ PREB WLEN WP SAE LE TML TMW TMF VDD VSS
 
 * clock input
 XCK0 CLK CLKN VDD VSS ctrl_inv
@@ -146,4 +146,9 @@ XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 53 um of output-latch gate
 * test-mode write select
 XTW1 TML WEL ENL TMWB VDD VSS ctrl_nand3
 XTW2 TMWB TMW VDD VSS ctrl_inv wn=0.84 wp=1.68
+
+* Test-mode stack foot. It follows the TM pin, not the latch, so the stack
+* starts settling when TM rises even with CLK parked high and the latches closed.
+XTF1 TM TMFB VDD VSS ctrl_inv
+XTF2 TMFB TMF VDD VSS ctrl_inv
 .ends
