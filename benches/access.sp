@@ -172,11 +172,13 @@ Vclk clk_s 0 pwl(0 0
 + 89.000n 0 89.100n {vdd}
 + 95.000n {vdd} 95.100n 0)
 XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+Vsleep sleep_s 0 pwl(0 0)
+XBsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
 * MACRO
 XM clk en we tm a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 zebmar
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 sleep zebmar
 
 * LOADS
 XL0 q0 0 0 vdd vdd ql0 sky130_fd_sc_hd__inv_1
@@ -197,7 +199,7 @@ XL14 q14 0 0 vdd vdd ql14 sky130_fd_sc_hd__inv_1
 XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 
 .options klu
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(clk) v(xm.sae) v(xm.bl0) v(xm.bl1) v(xm.bl2) v(xm.bl3) v(xm.bl4) v(xm.bl5) v(xm.bl6) v(xm.bl7) v(xm.bl8) v(xm.bl9) v(xm.bl10) v(xm.bl11) v(xm.bl12) v(xm.bl13) v(xm.bl14) v(xm.bl15) v(xm.blb0) v(xm.blb1) v(xm.blb2) v(xm.blb3) v(xm.blb4) v(xm.blb5) v(xm.blb6) v(xm.blb7) v(xm.blb8) v(xm.blb9) v(xm.blb10) v(xm.blb11) v(xm.blb12) v(xm.blb13) v(xm.blb14) v(xm.blb15)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(clk) v(xm.sae) v(xm.vddp) v(xm.bl0) v(xm.bl1) v(xm.bl2) v(xm.bl3) v(xm.bl4) v(xm.bl5) v(xm.bl6) v(xm.bl7) v(xm.bl8) v(xm.bl9) v(xm.bl10) v(xm.bl11) v(xm.bl12) v(xm.bl13) v(xm.bl14) v(xm.bl15) v(xm.blb0) v(xm.blb1) v(xm.blb2) v(xm.blb3) v(xm.blb4) v(xm.blb5) v(xm.blb6) v(xm.blb7) v(xm.blb8) v(xm.blb9) v(xm.blb10) v(xm.blb11) v(xm.blb12) v(xm.blb13) v(xm.blb14) v(xm.blb15)
 .tran 0.02n 105.000n 0 0.1n
 
 .control
@@ -516,6 +518,15 @@ let q_first = (q_first + d - abs(q_first - d)) / 2
 meas tran b7_15 find split15 at=e7
 let d = abs(b7_15)
 let split = (split + d - abs(split - d)) / 2
+let header_drop = 0
+meas tran p3 min v(xm.vddp) from=41.000n to=53.000n
+let d = v(vdd)[0] - p3
+let header_drop = (header_drop + d + abs(header_drop - d)) / 2
+meas tran p7 min v(xm.vddp) from=89.000n to=101.000n
+let d = v(vdd)[0] - p7
+let header_drop = (header_drop + d + abs(header_drop - d)) / 2
+let header_drop_mv = header_drop * 1e3
+echo "header_drop_mv = $&header_drop_mv"
 let t_access_ns = t_access * 1e9
 echo "t_access_ns = $&t_access_ns"
 echo "split_v = $&split"

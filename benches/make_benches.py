@@ -3,6 +3,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+import zebmar  # noqa: E402
+
 WORDS = 16
 BITS = 16
 PERIOD = 12.0       # ns, CLK high for the first half
@@ -10,6 +13,8 @@ FIRST_EDGE = 5.0    # ns, first CLK rise; latches are transparent before it
 SETUP = 3.0         # ns, inputs move this long before CLK rises
 SAMPLE = 10.0       # ns after CLK rises: after CLK falls and precharge is back (review R1)
 EDGE = 0.1          # ns, source edges ahead of the kit buffers
+SLEEP_SETUP = 2.0   # ns from EN low to SLEEP rising, after the last cycle's CLK-low phase
+T_WAKE = 150.0      # ns, the datasheet's least time from SLEEP falling to the next CLK rise
 
 CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
@@ -30,12 +35,20 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0):
+    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, sleep=0.0):
         self.kind = kind          # "w" or "r"
         self.address = address
         self.data = data & MASK
         self.test_mode = test_mode
         self.gap = gap            # ns of extra CLK-low time before this cycle
+        self.sleep = sleep        # ns of SLEEP high within that gap
+        if sleep:
+            self.gap = SLEEP_SETUP + sleep + T_WAKE
+
+
+def asleep(kind, address, data, sleep):
+    """A cycle that follows a sleep: EN low, SLEEP high for sleep ns, then T_WAKE to its CLK rise."""
+    return Cycle(kind, address, data, sleep=sleep)
 
 
 def pwl(name, points, high="{vdd}", node=None):
@@ -59,11 +72,17 @@ def buffer(name):
 
 
 class Bench:
-    def __init__(self, title, cycles, late_inputs=False, tail=4.0):
+    def __init__(self, title, cycles, late_inputs=False, tail=4.0, sleep_pins=None):
         self.title = title
         self.cycles = cycles
         self.late_inputs = late_inputs
         self.tail = tail
+        self.sleep_pins = sleep_pins   # level of WE, A and D while asleep; None holds them
+
+    def sleep_window(self, index):
+        """SLEEP rising and falling (ns) in the gap before cycle index."""
+        start = self.rise(index - 1) + PERIOD + SLEEP_SETUP
+        return start, start + self.cycles[index].sleep
 
     def rise(self, index):
         gaps = sum(cycle.gap for cycle in self.cycles[:index + 1])
@@ -87,13 +106,28 @@ class Bench:
             signals[f"a{bit}"] = lambda c, bit=bit: c.address >> bit & 1
         for bit in range(BITS):
             signals[f"d{bit}"] = lambda c, bit=bit: c.data >> bit & 1
+        sleeps = [i for i, c in enumerate(self.cycles) if c.sleep]
         sources = []
         for name, value in signals.items():
             points = [(0.0, value(self.cycles[0]))]
             points += [(self.change(i), value(c)) for i, c in enumerate(self.cycles)]
-            sources.append(pwl(name, points))
+            for index in sleeps:
+                entry = self.sleep_window(index)[0] - SLEEP_SETUP
+                if name == "en":
+                    points.append((entry, 0))
+                elif name != "tm" and self.sleep_pins is not None:
+                    points.append((entry, self.sleep_pins))
+            sources.append(pwl(name, sorted(points)))
             sources.append(buffer(name))
         return sources + self.clock_sources()
+
+    def sleep_sources(self):
+        sleep = [(0.0, 0)]
+        for index, cycle in enumerate(self.cycles):
+            if cycle.sleep:
+                rise, fall = self.sleep_window(index)
+                sleep += [(rise, 1), (fall, 0)]
+        return [pwl("sleep", sleep), buffer("sleep")]
 
     def clock_sources(self):
         clock = [(0.0, 0)]
@@ -104,7 +138,7 @@ class Bench:
     def deck(self, saves, control, tmax=0.5):
         pins = ["clk en we tm a0 a1 a2 a3"]
         pins.append(" ".join(f"d{b}" for b in range(BITS)))
-        pins.append(" ".join(f"q{b}" for b in range(BITS)) + " vddm 0")
+        pins.append(" ".join(f"q{b}" for b in range(BITS)) + " vddm 0 sleep")
         lines = [
             f"* {self.title}",
             "* Typed out by benches/make_benches.py; edit that script, not this file.",
@@ -118,6 +152,7 @@ class Bench:
             "",
             "* INPUTS",
             *self.input_sources(),
+            *self.sleep_sources(),
             "",
             "* MACRO",
             "XM " + pins[0],
@@ -209,7 +244,7 @@ def access_bench():
     ]
     bench = Bench("Zebmar read access: row 15 read with a pattern and its inverse", cycles)
     measured = [3, 7]
-    saves = OUTPUT_SAVES + ["v(clk)", "v(xm.sae)"]
+    saves = OUTPUT_SAVES + ["v(clk)", "v(xm.sae)", "v(xm.vddp)"]
     saves += [f"v(xm.bl{b})" for b in range(BITS)] + [f"v(xm.blb{b})" for b in range(BITS)]
     # ngspice has no two-argument max or min, so both are spelt out. q_first is the earliest move
     # of any output, 10% of VDD away from the word of the read before, which the March C-
@@ -233,7 +268,16 @@ def access_bench():
             control.append(f"meas tran b{index}_{bit} find split{bit} at=e{index}")
             control.append(f"let d = abs(b{index}_{bit})")
             control.append("let split = (split + d - abs(split - d)) / 2")
+    # the header's drop: VDDP at its lowest over each measured read's cycle
+    control.append("let header_drop = 0")
+    for index in measured:
+        rise = bench.rise(index)
+        control.append(f"meas tran p{index} min v(xm.vddp) from={rise:.3f}n to={rise + PERIOD:.3f}n")
+        control.append(f"let d = v(vdd)[0] - p{index}")
+        control.append("let header_drop = (header_drop + d + abs(header_drop - d)) / 2")
     control += [
+        "let header_drop_mv = header_drop * 1e3",
+        'echo "header_drop_mv = $&header_drop_mv"',
         "let t_access_ns = t_access * 1e9",
         'echo "t_access_ns = $&t_access_ns"',
         'echo "split_v = $&split"',
@@ -412,7 +456,7 @@ def control_slice(bench):
             f"XPRE{c} bl{c} blb{c} preb vdd zm_pre",
             f"XWD{c} dl{c} wp bl{c} blb{c} vdd 0 zm_wdrv",
             f"XSA{c} bl{c} blb{c} sae so{c} sob{c} vdd 0 zm_sa",
-            f"XDO{c} so{c} sob{c} le q{c} vdd 0 zm_dout",
+            f"XDO{c} so{c} sob{c} le vdd q{c} vdd 0 zm_dout",
             f"CBL{c} bl{c} 0 {{c_bl_wire}}",
             f"CBLB{c} blb{c} 0 {{c_bl_wire}}",
         ]
@@ -661,6 +705,171 @@ def array_bench():
     return "\n".join(lines)
 
 
+SLEEP_NS = 400.0      # long enough for the discharge to take VDDP below 0.2 V at every corner
+PINS = ["clk", "en", "we", "tm"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
+
+
+def stored_words(word_of):
+    """.ic lines that give every cell of the extracted array its bit of word_of(row)."""
+    lines = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            bit = word_of(row) >> column & 1
+            cell = f"xm.xarray.x{row}_{column}"
+            lines.append(f".ic v({cell}_q)={'{vdd}' if bit else 0} v({cell}_qb)={0 if bit else '{vdd}'}")
+    return lines
+
+
+def held_outputs():
+    """.ic lines that give every output latch a defined state (Q high), as a read would."""
+    return [f".ic v(xm.xdo{c}.x)=0 v(xm.xdo{c}.xb)={{vdd}}" for c in range(BITS)]
+
+
+def sleep_current_bench():
+    """The macro asleep with every input low, then every input high, on per-group supplies.
+
+    The transient starts from .ic with uic: an address-coded word in every row of the extracted
+    array and a defined output latch, every other node at 0 V as in a collapsed periphery. A
+    symmetric operating point would leave cells at VDD/2, and finding it took minutes.
+    """
+    settle, window, switch = 19000.0, 1000.0, 20000.0
+    stop = 2 * switch
+    groups = list(zebmar.PROBE.values())
+    lines = [
+        "* Zebmar sleep current: SLEEP high, every input low and then every input high",
+        "* Typed out by benches/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/cells/zm_cell.sp",
+        ".include $ROOT/cells/zm_array.sp",
+        ".include $ROOT/cells/zebmar_probe.sp",
+        "",
+        "* SUPPLIES, one for the bench and one for each always-on group",
+        "Vdd vdd 0 {vdd}",
+        *(f"V{rail.lower()} {rail.lower()} 0 {{vdd}}" for rail in groups),
+        "",
+        "* INPUTS, each buffer reaches its pin through a zero-volt source",
+    ]
+    pins = PINS + ["sleep"]
+    for name in pins:
+        level = [(0.0, 1)] if name == "sleep" else [(0.0, 0), (switch, 1)]
+        lines.append(pwl(name, level))
+        lines.append(f"XB{name} {name}_s 0 0 vdd vdd {name}_b sky130_fd_sc_hd__buf_2")
+        lines.append(f"Vp{name} {name}_b {name} 0")
+    lines += [
+        "",
+        "* MACRO",
+        "XM clk en we tm a0 a1 a2 a3",
+        "+ " + " ".join(f"d{b}" for b in range(BITS)),
+        "+ " + " ".join(f"q{b}" for b in range(BITS)) + " " + " ".join(r.lower() for r in groups) + " 0 sleep zebmar_probe",
+        "",
+        "* LOADS",
+        *(f"XL{b} q{b} 0 0 vdd vdd ql{b} sky130_fd_sc_hd__inv_1" for b in range(BITS)),
+        "",
+        "* STORED DATA AND OUTPUTS",
+        *stored_words(address_code),
+        *held_outputs(),
+        "",
+        ".options klu",
+        ".save " + " ".join(f"i(v{r.lower()})" for r in groups) + " " + " ".join(f"i(vp{n})" for n in pins),
+        f".tran 0.1n {stop:.0f}n 0 100n uic",
+        "",
+        ".control",
+        "run",
+        "let rise_pct = -100",
+    ]
+    # Currents drawn from each supply, and the pins' current whichever way it flows, over the
+    # later window. Leakage into nodes that start at 0 V dies away over microseconds, so the
+    # figure is an upper bound while the current still falls from one window to the next.
+    labels = {"VDDA": "array", "VDDO": "dout", "VDDS": "sleep_block", "VDDW": "wells"}
+    for phase, start in (("low", 0.0), ("high", switch)):
+        first = (start + settle - window, start + settle)
+        second = (first[1], first[1] + window)
+        parts = []
+        for rail in groups:
+            name = f"i_{labels[rail]}_{phase}"
+            lines.append(f"meas tran {name} avg i(v{rail.lower()}) from={second[0]:.0f}n to={second[1]:.0f}n")
+            lines.append(f"let {name}_ua = -{name} * 1e6")
+            lines.append(f'echo "{name}_ua = $&{name}_ua"')
+            parts.append(f"{name}_ua")
+        lines.append(f"let i_pins_{phase}_ua = 0")
+        for pin in pins:
+            lines.append(f"meas tran p_{pin}_{phase} avg i(vp{pin}) from={second[0]:.0f}n to={second[1]:.0f}n")
+            lines.append(f"let i_pins_{phase}_ua = i_pins_{phase}_ua + abs(p_{pin}_{phase}) * 1e6")
+        lines.append(f'echo "i_pins_{phase}_ua = $&i_pins_{phase}_ua"')
+        lines.append(f"let i_sleep_{phase}_ua = i_pins_{phase}_ua + " + " + ".join(parts))
+        lines.append(f'echo "i_sleep_{phase}_ua = $&i_sleep_{phase}_ua"')
+        # the supplies' total must not rise from the earlier window to the later
+        for label, (begin, end) in (("w1", first), ("w2", second)):
+            terms = " + ".join(f"i(v{r.lower()})" for r in groups)
+            lines.append(f"let total_{label} = -({terms})")
+            lines.append(f"meas tran {label}_{phase} avg total_{label} from={begin:.0f}n to={end:.0f}n")
+        lines.append(f"let d = (w2_{phase} - w1_{phase}) / w1_{phase} * 100")
+        lines.append("let rise_pct = (rise_pct + d + abs(rise_pct - d)) / 2")
+    lines += ['echo "sleep_rise_pct = $&rise_pct"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def wake_check(bench, index):
+    """t_wake after the sleep before cycle index: VDDP, every bitline and AWAKE back up."""
+    fall = bench.sleep_window(index)[1]
+    control = [
+        f"meas tran vddp_asleep find v(xm.vddp) at={fall - 1:.3f}n",
+        'echo "vddp_asleep_v = $&vddp_asleep"',
+        f"meas tran s_fall when v(sleep)=$&vh fall=1 from={fall - 1:.3f}n",
+        "let last = s_fall",
+        f"meas tran up_vddp when v(xm.vddp)=$&vup rise=1 from={fall:.3f}n",
+        f"meas tran up_awake when v(xm.awake)=$&vh rise=1 from={fall:.3f}n",
+        "let last = (last + up_vddp + abs(last - up_vddp)) / 2",
+        "let last = (last + up_awake + abs(last - up_awake)) / 2",
+    ]
+    for line in [f"bl{b}" for b in range(BITS)] + [f"blb{b}" for b in range(BITS)]:
+        control.append(f"meas tran up_{line} when v(xm.{line})=$&vbl rise=1 from={fall:.3f}n")
+        control.append(f"let last = (last + up_{line} + abs(last - up_{line})) / 2")
+    control += ["let t_wake_ns = (last - s_fall) * 1e9", 'echo "t_wake_ns = $&t_wake_ns"']
+    return control
+
+
+def retention_bench():
+    """Every word written, SLEEP with every input high, woken after T_WAKE and read back."""
+    cycles = [Cycle("w", a, address_code(a)) for a in range(WORDS)]
+    cycles += [asleep("r", 0, address_code(0), SLEEP_NS)]
+    cycles += [Cycle("r", a, address_code(a)) for a in range(1, WORDS)]
+    bench = Bench("Zebmar retention: every word through sleep with the inputs high, then read back",
+                  cycles, sleep_pins=1)
+    saves = OUTPUT_SAVES + ["v(sleep)", "v(xm.vddp)", "v(xm.awake)"]
+    saves += [f"v(xm.bl{b})" for b in range(BITS)] + [f"v(xm.blb{b})" for b in range(BITS)]
+    control = ["let vup = 0.98 * 2 * vh", "let vbl = 0.95 * 2 * vh"]
+    control += wake_check(bench, WORDS)
+    control += bench.read_check()
+    return bench.deck(saves, control, tmax=2.0)
+
+
+class AbortBench(Bench):
+    """SLEEP raised in the middle of the first cycle, a write with CLK high."""
+
+    def sleep_sources(self):
+        rise = self.rise(0) + 1.5
+        fall = rise + SLEEP_NS
+        return [pwl("sleep", [(0.0, 0), (rise, 1), (fall, 0)]), buffer("sleep")]
+
+
+def sleep_abort_bench():
+    """Against the datasheet's rule: the other words keep their data and the macro works after wake.
+
+    The words start from .ic, and word 5's write is cut by SLEEP. The first cycle after wake
+    comes T_WAKE after SLEEP falls; word 5 is then written and read again.
+    """
+    victim = 5
+    first_gap = 1.5 + SLEEP_NS + T_WAKE - PERIOD
+    cycles = [Cycle("w", victim, ~address_code(victim))]
+    others = [a for a in range(WORDS) if a != victim]
+    cycles += [Cycle("r", others[0], address_code(others[0]), gap=first_gap)]
+    cycles += [Cycle("r", a, address_code(a)) for a in others[1:]]
+    cycles += [Cycle("w", victim, ~address_code(victim)), Cycle("r", victim, ~address_code(victim))]
+    bench = AbortBench("Zebmar sleep against the rule: SLEEP raised during a write with CLK high", cycles)
+    text = bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=2.0)
+    return text.replace(".options klu", "\n".join(["* STORED DATA", *stored_words(address_code), "", ".options klu"]))
+
+
 def main(folder):
     decks = {
         "function.sp": function_bench(),
@@ -673,6 +882,9 @@ def main(folder):
         "decoder.sp": decoder_bench(),
         "control.sp": control_bench(),
         "array_rw.sp": array_bench(),
+        "sleep.sp": sleep_current_bench(),
+        "retention.sp": retention_bench(),
+        "sleep_abort.sp": sleep_abort_bench(),
     }
     for name, text in decks.items():
         (folder / name).write_text(text)

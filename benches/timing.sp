@@ -120,97 +120,97 @@ CW15 wl15 0 {c_wl_wire}
 XPRE0 bl0 blb0 preb vdd zm_pre
 XWD0 dl0 wp bl0 blb0 vdd 0 zm_wdrv
 XSA0 bl0 blb0 sae so0 sob0 vdd 0 zm_sa
-XDO0 so0 sob0 le q0 vdd 0 zm_dout
+XDO0 so0 sob0 le vdd q0 vdd 0 zm_dout
 CBL0 bl0 0 {c_bl_wire}
 CBLB0 blb0 0 {c_bl_wire}
 XPRE1 bl1 blb1 preb vdd zm_pre
 XWD1 dl1 wp bl1 blb1 vdd 0 zm_wdrv
 XSA1 bl1 blb1 sae so1 sob1 vdd 0 zm_sa
-XDO1 so1 sob1 le q1 vdd 0 zm_dout
+XDO1 so1 sob1 le vdd q1 vdd 0 zm_dout
 CBL1 bl1 0 {c_bl_wire}
 CBLB1 blb1 0 {c_bl_wire}
 XPRE2 bl2 blb2 preb vdd zm_pre
 XWD2 dl2 wp bl2 blb2 vdd 0 zm_wdrv
 XSA2 bl2 blb2 sae so2 sob2 vdd 0 zm_sa
-XDO2 so2 sob2 le q2 vdd 0 zm_dout
+XDO2 so2 sob2 le vdd q2 vdd 0 zm_dout
 CBL2 bl2 0 {c_bl_wire}
 CBLB2 blb2 0 {c_bl_wire}
 XPRE3 bl3 blb3 preb vdd zm_pre
 XWD3 dl3 wp bl3 blb3 vdd 0 zm_wdrv
 XSA3 bl3 blb3 sae so3 sob3 vdd 0 zm_sa
-XDO3 so3 sob3 le q3 vdd 0 zm_dout
+XDO3 so3 sob3 le vdd q3 vdd 0 zm_dout
 CBL3 bl3 0 {c_bl_wire}
 CBLB3 blb3 0 {c_bl_wire}
 XPRE4 bl4 blb4 preb vdd zm_pre
 XWD4 dl4 wp bl4 blb4 vdd 0 zm_wdrv
 XSA4 bl4 blb4 sae so4 sob4 vdd 0 zm_sa
-XDO4 so4 sob4 le q4 vdd 0 zm_dout
+XDO4 so4 sob4 le vdd q4 vdd 0 zm_dout
 CBL4 bl4 0 {c_bl_wire}
 CBLB4 blb4 0 {c_bl_wire}
 XPRE5 bl5 blb5 preb vdd zm_pre
 XWD5 dl5 wp bl5 blb5 vdd 0 zm_wdrv
 XSA5 bl5 blb5 sae so5 sob5 vdd 0 zm_sa
-XDO5 so5 sob5 le q5 vdd 0 zm_dout
+XDO5 so5 sob5 le vdd q5 vdd 0 zm_dout
 CBL5 bl5 0 {c_bl_wire}
 CBLB5 blb5 0 {c_bl_wire}
 XPRE6 bl6 blb6 preb vdd zm_pre
 XWD6 dl6 wp bl6 blb6 vdd 0 zm_wdrv
 XSA6 bl6 blb6 sae so6 sob6 vdd 0 zm_sa
-XDO6 so6 sob6 le q6 vdd 0 zm_dout
+XDO6 so6 sob6 le vdd q6 vdd 0 zm_dout
 CBL6 bl6 0 {c_bl_wire}
 CBLB6 blb6 0 {c_bl_wire}
 XPRE7 bl7 blb7 preb vdd zm_pre
 XWD7 dl7 wp bl7 blb7 vdd 0 zm_wdrv
 XSA7 bl7 blb7 sae so7 sob7 vdd 0 zm_sa
-XDO7 so7 sob7 le q7 vdd 0 zm_dout
+XDO7 so7 sob7 le vdd q7 vdd 0 zm_dout
 CBL7 bl7 0 {c_bl_wire}
 CBLB7 blb7 0 {c_bl_wire}
 XPRE8 bl8 blb8 preb vdd zm_pre
 XWD8 dl8 wp bl8 blb8 vdd 0 zm_wdrv
 XSA8 bl8 blb8 sae so8 sob8 vdd 0 zm_sa
-XDO8 so8 sob8 le q8 vdd 0 zm_dout
+XDO8 so8 sob8 le vdd q8 vdd 0 zm_dout
 CBL8 bl8 0 {c_bl_wire}
 CBLB8 blb8 0 {c_bl_wire}
 XPRE9 bl9 blb9 preb vdd zm_pre
 XWD9 dl9 wp bl9 blb9 vdd 0 zm_wdrv
 XSA9 bl9 blb9 sae so9 sob9 vdd 0 zm_sa
-XDO9 so9 sob9 le q9 vdd 0 zm_dout
+XDO9 so9 sob9 le vdd q9 vdd 0 zm_dout
 CBL9 bl9 0 {c_bl_wire}
 CBLB9 blb9 0 {c_bl_wire}
 XPRE10 bl10 blb10 preb vdd zm_pre
 XWD10 dl10 wp bl10 blb10 vdd 0 zm_wdrv
 XSA10 bl10 blb10 sae so10 sob10 vdd 0 zm_sa
-XDO10 so10 sob10 le q10 vdd 0 zm_dout
+XDO10 so10 sob10 le vdd q10 vdd 0 zm_dout
 CBL10 bl10 0 {c_bl_wire}
 CBLB10 blb10 0 {c_bl_wire}
 XPRE11 bl11 blb11 preb vdd zm_pre
 XWD11 dl11 wp bl11 blb11 vdd 0 zm_wdrv
 XSA11 bl11 blb11 sae so11 sob11 vdd 0 zm_sa
-XDO11 so11 sob11 le q11 vdd 0 zm_dout
+XDO11 so11 sob11 le vdd q11 vdd 0 zm_dout
 CBL11 bl11 0 {c_bl_wire}
 CBLB11 blb11 0 {c_bl_wire}
 XPRE12 bl12 blb12 preb vdd zm_pre
 XWD12 dl12 wp bl12 blb12 vdd 0 zm_wdrv
 XSA12 bl12 blb12 sae so12 sob12 vdd 0 zm_sa
-XDO12 so12 sob12 le q12 vdd 0 zm_dout
+XDO12 so12 sob12 le vdd q12 vdd 0 zm_dout
 CBL12 bl12 0 {c_bl_wire}
 CBLB12 blb12 0 {c_bl_wire}
 XPRE13 bl13 blb13 preb vdd zm_pre
 XWD13 dl13 wp bl13 blb13 vdd 0 zm_wdrv
 XSA13 bl13 blb13 sae so13 sob13 vdd 0 zm_sa
-XDO13 so13 sob13 le q13 vdd 0 zm_dout
+XDO13 so13 sob13 le vdd q13 vdd 0 zm_dout
 CBL13 bl13 0 {c_bl_wire}
 CBLB13 blb13 0 {c_bl_wire}
 XPRE14 bl14 blb14 preb vdd zm_pre
 XWD14 dl14 wp bl14 blb14 vdd 0 zm_wdrv
 XSA14 bl14 blb14 sae so14 sob14 vdd 0 zm_sa
-XDO14 so14 sob14 le q14 vdd 0 zm_dout
+XDO14 so14 sob14 le vdd q14 vdd 0 zm_dout
 CBL14 bl14 0 {c_bl_wire}
 CBLB14 blb14 0 {c_bl_wire}
 XPRE15 bl15 blb15 preb vdd zm_pre
 XWD15 dl15 wp bl15 blb15 vdd 0 zm_wdrv
 XSA15 bl15 blb15 sae so15 sob15 vdd 0 zm_sa
-XDO15 so15 sob15 le q15 vdd 0 zm_dout
+XDO15 so15 sob15 le vdd q15 vdd 0 zm_dout
 CBL15 bl15 0 {c_bl_wire}
 CBLB15 blb15 0 {c_bl_wire}
 

@@ -251,11 +251,13 @@ Vclk clk_s 0 pwl(0 0
 + 4913.000n 0 4913.100n {vdd}
 + 4919.000n {vdd} 4919.100n 0)
 XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+Vsleep sleep_s 0 pwl(0 0)
+XBsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
 * MACRO
 XM clk en we tm a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 zebmar
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 sleep zebmar
 
 * LOADS
 XL0 q0 0 0 vdd vdd ql0 sky130_fd_sc_hd__inv_1

@@ -1,0 +1,110 @@
+* GATES
+* Always-on logic: every PMOS is high-threshold. The kit has no high-threshold NMOS, so the
+* NMOS are nfet_01v8, each in series with another off device or idle with Vds near 0 in sleep.
+.subckt sleep_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lnmos} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.ends
+
+* B is the gating input and sits next to VSS
+.subckt sleep_nand2 A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+.ends
+
+* Input held low while AWAKE is low. The pin only ever reaches these gates, so a pin left
+* high in sleep has no path into VDDP.
+.subckt sleep_force PIN AWAKE OUT VDD VSS
+XG PIN AWAKE OUTB VDD VSS sleep_nand2
+XI OUTB OUT VDD VSS sleep_inv wp=1
+.ends
+
+* SLEEP
+.subckt zm_sleep SLEEP CLK EN WE TM A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ CLKP ENP WEP TMP AP0 AP1 AP2 AP3
++ DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ AWAKE VDDP VDD VSS
+
+* SLEEP buffer
+XSI SLEEP SLEEPB VDD VSS sleep_inv
+* Weak, long pull-down so the header gate falls over a few ns on wake and the inrush
+* into VDDP stays near the periphery's own peak current.
+XSD SLEEPB HGATE VDD VSS sleep_inv wn=0.42 wp=4 lnmos=0.5
+
+* HEADER
+* hvt for its off-current; 60 fingers of 4 um hold VDDP within 30 mV of VDD during a read at ss
+XH VDDP HGATE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15 nf=60 ad=34.8 as=36.0 pd=257.4 ps=267.0 nrd=0.0012 nrs=0.0012
+
+* VDDP DISCHARGE
+* Pulls the collapsed periphery to VSS in sleep, so every VDDP node has a defined level and
+* wake always starts from 0 V. Long channel keeps its off-current small while awake.
+XDIS VDDP HGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* DECOUPLING ON VDDP
+* NMOS gate capacitors, about 5 pF in all, for the fast edges of an access that the header
+* alone would pass as droop
+XC1 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC2 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC3 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC4 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC5 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC6 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC7 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XC8 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+
+* POWER GOOD
+* CLAMP stays high until SLEEP is low and VDDP is past about half of VDD, so the wordline
+* clamps and the isolation hold while the periphery's logic is still settling on wake.
+* Awake, the VDDP input's PMOS sees only the header drop and stays off.
+XPG VDDP SLEEPB CLAMP VDD VSS sleep_nand2
+XAW CLAMP AWAKE VDD VSS sleep_inv wn=1 wp=2 $ 24 input gates and 48 output isolation gates
+
+* WORDLINE CLAMPS
+* The drivers lose their supply in sleep. Minimum NMOS, it only holds a leaking wordline low.
+XWC0 WL0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC1 WL1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC2 WL2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC3 WL3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC4 WL4 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC5 WL5 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC6 WL6 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC7 WL7 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC8 WL8 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC9 WL9 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC10 WL10 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC11 WL11 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC12 WL12 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC13 WL13 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC14 WL14 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XWC15 WL15 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* INPUT ISOLATION
+XFCLK CLK AWAKE CLKP VDD VSS sleep_force
+XFEN EN AWAKE ENP VDD VSS sleep_force
+XFWE WE AWAKE WEP VDD VSS sleep_force
+XFTM TM AWAKE TMP VDD VSS sleep_force
+XFA0 A0 AWAKE AP0 VDD VSS sleep_force
+XFA1 A1 AWAKE AP1 VDD VSS sleep_force
+XFA2 A2 AWAKE AP2 VDD VSS sleep_force
+XFA3 A3 AWAKE AP3 VDD VSS sleep_force
+XFD0 D0 AWAKE DP0 VDD VSS sleep_force
+XFD1 D1 AWAKE DP1 VDD VSS sleep_force
+XFD2 D2 AWAKE DP2 VDD VSS sleep_force
+XFD3 D3 AWAKE DP3 VDD VSS sleep_force
+XFD4 D4 AWAKE DP4 VDD VSS sleep_force
+XFD5 D5 AWAKE DP5 VDD VSS sleep_force
+XFD6 D6 AWAKE DP6 VDD VSS sleep_force
+XFD7 D7 AWAKE DP7 VDD VSS sleep_force
+XFD8 D8 AWAKE DP8 VDD VSS sleep_force
+XFD9 D9 AWAKE DP9 VDD VSS sleep_force
+XFD10 D10 AWAKE DP10 VDD VSS sleep_force
+XFD11 D11 AWAKE DP11 VDD VSS sleep_force
+XFD12 D12 AWAKE DP12 VDD VSS sleep_force
+XFD13 D13 AWAKE DP13 VDD VSS sleep_force
+XFD14 D14 AWAKE DP14 VDD VSS sleep_force
+XFD15 D15 AWAKE DP15 VDD VSS sleep_force
+.ends
