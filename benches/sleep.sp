@@ -409,7 +409,9 @@ XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 .ic v(xm.xdo14.x)=0 v(xm.xdo14.xb)={vdd}
 .ic v(xm.xdo15.x)=0 v(xm.xdo15.xb)={vdd}
 
-.options klu
+* Gear integration: with the long steps of a static deck, the trapezoidal rule rings from
+* step to step by tens of uA on each supply, and the nA figure is the small difference.
+.options klu method=gear
 .save i(vvdda) i(vvddo) i(vvdds) i(vvddw) i(vpclk) i(vpen) i(vpwe) i(vptm) i(vpa0) i(vpa1) i(vpa2) i(vpa3) i(vpd0) i(vpd1) i(vpd2) i(vpd3) i(vpd4) i(vpd5) i(vpd6) i(vpd7) i(vpd8) i(vpd9) i(vpd10) i(vpd11) i(vpd12) i(vpd13) i(vpd14) i(vpd15) i(vpsleep)
 .tran 0.1n 40000n 0 100n uic
 

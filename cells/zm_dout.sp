@@ -1,16 +1,16 @@
 * GATES
 * Same always-on gates as zm_sleep's, kept here so the block stands alone in a column slice
-.subckt dout_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.15
+.subckt dout_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.35
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lnmos} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
 .ends
 
 * B is the gating input and sits next to VSS
 .subckt dout_nand2 A B Y VDD VSS
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 .ends
 
 .subckt zm_dout SO SOB LE AWAKE Q VDD VSS
@@ -49,7 +49,8 @@ XKBN2 XB LEB NKB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 p
 XKBN1 NKB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 nrd=0.5 nrs=0.6905
 
 * Q DRIVER
-* drives a kit inv_1 and about 10 fF of wire; the hvt pull-up is 3 um to rise as fast as the fall
+* Drives a kit inv_1 and about 10 fF of wire. The hvt pull-up is l = 0.25 um, where the binned
+* models' fs leak is the junction's, and 4 um wide to rise about as fast as the fall.
 XQN Q X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XQP Q X VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+XQP Q X VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 .ends

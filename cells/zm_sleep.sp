@@ -1,17 +1,26 @@
 * GATES
-* Always-on logic: every PMOS is high-threshold. The kit has no high-threshold NMOS, so the
-* NMOS are nfet_01v8, each in series with another off device or idle with Vds near 0 in sleep.
-.subckt sleep_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.15
+* Always-on logic: every PMOS is high-threshold. The kit has no high-threshold NMOS. Channels
+* are 0.35 um because at 0.15 um the kit's binned models leak up to 100 times more at fs and ff
+* (an inverter with its input high 0.87 nA against under 15 pA at 0.35 um, 1.98 V, 70 C).
+.subckt sleep_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.35
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lnmos} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
 .ends
 
 * B is the gating input and sits next to VSS
 .subckt sleep_nand2 A B Y VDD VSS
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+.ends
+
+* series PMOS at twice the width
+.subckt sleep_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35 ad=0.353 as=0.487 pd=3.78 ps=3.94 nrd=0.13 nrs=0.17
+XPB Y B M VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35 ad=0.487 as=0.353 pd=3.94 ps=3.78 nrd=0.17 nrs=0.13
 .ends
 
 * Input held low while AWAKE is low. The pin only ever reaches these gates, so a pin left
@@ -27,6 +36,8 @@ XI OUTB OUT VDD VSS sleep_inv wp=1
 + CLKP ENP WEP TMP AP0 AP1 AP2 AP3
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + AWAKE VDDP VDD VSS
 
 * SLEEP buffer
@@ -36,8 +47,10 @@ XSI SLEEP SLEEPB VDD VSS sleep_inv
 XSD SLEEPB HGATE VDD VSS sleep_inv wn=0.42 wp=4 lnmos=0.5
 
 * HEADER
-* hvt for its off-current; 60 fingers of 4 um hold VDDP within 30 mV of VDD during a read at ss
-XH VDDP HGATE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15 nf=60 ad=34.8 as=36.0 pd=257.4 ps=267.0 nrd=0.0012 nrs=0.0012
+* hvt at l = 0.25 um, where the off-current is the drain junction's in both of the kit's model
+* sets; at 0.15 um the binned set's fs channel leaks 50 times more. 96 fingers of 5 um hold
+* VDDP within 30 mV of VDD during a read at ss (72 fingers gave 30.7 mV).
+XH VDDP HGATE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=480 l=0.25 nf=96 ad=69.6 as=71.05 pd=507.84 ps=513.13 nrd=0.0006 nrs=0.0006
 
 * VDDP DISCHARGE
 * Pulls the collapsed periphery to VSS in sleep, so every VDDP node has a defined level and
@@ -57,30 +70,75 @@ XC7 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 XC8 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 * POWER GOOD
-* CLAMP stays high until SLEEP is low and VDDP is past about half of VDD, so the wordline
-* clamps and the isolation hold while the periphery's logic is still settling on wake.
-* Awake, the VDDP input's PMOS sees only the header drop and stays off.
-XPG VDDP SLEEPB CLAMP VDD VSS sleep_nand2
-XAW CLAMP AWAKE VDD VSS sleep_inv wn=1 wp=2 $ 24 input gates and 48 output isolation gates
+* NOTGOOD is high while SLEEP is high or VDDP is below about half of VDD; awake, the VDDP
+* input's PMOS sees only the header drop and stays off. AWAKE rises only after NOTGOOD has
+* also passed a slow chain, so the clamps and the isolation hold until the periphery's
+* logic has settled from its power-up state (a stray wordline on wake disturbed cells at ss).
+* The chain's falling stages are starved long NMOS; its rising stages are fast.
+XPG VDDP SLEEPB NOTGOOD VDD VSS sleep_nand2
+XPD1 NOTGOOD PD1 VDD VSS sleep_inv
+XPD2 PD1 PD2 VDD VSS sleep_inv lnmos=4
+XPD3 PD2 PD3 VDD VSS sleep_inv
+XPD4 PD3 PD4 VDD VSS sleep_inv lnmos=4
+XAWN NOTGOOD PD4 GOOD VDD VSS sleep_nor2
+XAWC GOOD CLAMP VDD VSS sleep_inv wn=1 wp=2 $ 48 clamp gates
+XAWA CLAMP AWAKE VDD VSS sleep_inv wn=1 wp=2 $ 24 input gates and 48 output isolation gates
 
 * WORDLINE CLAMPS
-* The drivers lose their supply in sleep. Minimum NMOS, it only holds a leaking wordline low.
-XWC0 WL0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC1 WL1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC2 WL2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC3 WL3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC4 WL4 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC5 WL5 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC6 WL6 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC7 WL7 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC8 WL8 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC9 WL9 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC10 WL10 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC11 WL11 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC12 WL12 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC13 WL13 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC14 WL14 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XWC15 WL15 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* The drivers lose their supply in sleep. 2 um holds a wordline under 0.1 V against a driver
+* that the periphery's power-up state turns on while VDDP ramps.
+XWC0 WL0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC1 WL1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC2 WL2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC3 WL3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC4 WL4 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC5 WL5 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC6 WL6 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC7 WL7 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC8 WL8 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC9 WL9 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC10 WL10 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC11 WL11 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC12 WL12 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC13 WL13 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC14 WL14 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XWC15 WL15 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* BITLINE CLAMPS
+* The precharge is off in sleep, so the bitlines would float for milliseconds while the cells'
+* pass gates leak into them. Held at VSS, every cell leaks through one pass gate, as in standby.
+XCBL0 BL0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL1 BL1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL2 BL2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL3 BL3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL4 BL4 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL5 BL5 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL6 BL6 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL7 BL7 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL8 BL8 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL9 BL9 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL10 BL10 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL11 BL11 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL12 BL12 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL13 BL13 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL14 BL14 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBL15 BL15 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB0 BLB0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB1 BLB1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB2 BLB2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB3 BLB3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB4 BLB4 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB5 BLB5 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB6 BLB6 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB7 BLB7 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB8 BLB8 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB9 BLB9 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB10 BLB10 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB11 BLB11 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB12 BLB12 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB13 BLB13 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB14 BLB14 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCBLB15 BLB15 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * INPUT ISOLATION
 XFCLK CLK AWAKE CLKP VDD VSS sleep_force
