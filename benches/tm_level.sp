@@ -143,7 +143,7 @@ XPRE15 bl15 blb15 preb vdd zm_pre
 XWD15 dl15 wp bl15 blb15 vdd 0 zm_wdrv
 
 * WIRES
-* estimated wire loads of the array, the same as in the macro netlist
+* wire loads of the extracted array, the same as in the macro netlist
 CWL0 wl0 0 {c_wl_wire}
 CWL1 wl1 0 {c_wl_wire}
 CWL2 wl2 0 {c_wl_wire}
