@@ -9,7 +9,9 @@ R1 to R10 come from the review of the first plan. R11 to R13 come from a second 
 and the specification, and each was checked here by the shortest simulation named in its row. R14 to R20
 come from the review of the first cut, built on the schematic at every corner. Each was shown by
 the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/run` on a clean
-clone of commit ae150bd, with the drawn and extracted array in every macro bench.
+clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R23 come
+from the review of the complete macro. Their rows name their own runs, all on the schematic
+periphery.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +188,39 @@ clone of commit ae150bd, with the drawn and extracted array in every macro bench
      - In CI the faults gave decoder_one_hot 16 wrong, latch_hold 139 wrong and array_rw_tt 512
        wrong, and the three rows were met (0) without them. The two faults of signoff/zebmar.toml
        took 60 s and the one of signoff/zm_array.toml 89 s.
+   * - R21
+     - The test-mode stack foot followed TML from the HOLD-clocked input latch. A tester that parks
+       CLK high with EN low and raises TM leaves that latch closed and the stack off, so the first
+       test-mode write after the clock starts sees an unsettled tap and can write a weak cell.
+     - minor
+     - The foot follows TMF, the TM pin through two inverters in zm_ctrl, in the macro netlist and
+       in every bench slice (commit a15f446).
+     - tm_entry (CLK parked high, TM up, the datasheet's 3 us, then a 12 ns clock started half a
+       cycle before the first test-mode write) and its row tm_wl_drop_entry_clk_high at sf, 1.62 V,
+       0 C: `signoff sim signoff/zebmar.toml tm_entry --corner sf --at vdd=1.62 --at temp=0` gave
+       0.3353 V on commit 06d1913. On a copy with the foot wired back to TML the same run gave
+       0.0526 V and missed the row, so the case held.
+   * - R22
+     - The datasheet called the 3 us wait and the 0.6 us write period three times the simulated
+       settling and recovery, while they are three times the limits of tm_settle (1.0 us) and
+       tm_recover (0.2 us). Its largest stack current came from a run that no row covered.
+     - minor
+     - The datasheet and the test-mode note say that the times are three times the row limits and
+       give the simulated worst case beside them. The recorded row tm_stack_current_fs_hot prints
+       the stack current at fs, 1.98 V, 70 C against 1.3 mA, which the 27 um foot switch carries
+       with 50 mV across it.
+     - tm_stack_current_fs_hot (stretch): 1,036 uA from `signoff sim signoff/zebmar.toml tm_supply
+       --corner fs` on commit 06d1913. The same runs at sf gave 0.560 us of settling and 0.164 us
+       of recovery at 1.62 V, 0 C.
+   * - R23
+     - tm_supply loaded the tap with cells whose bitlines were tied to VDD, while a test-mode write
+       drives one bitline of every column to 0, which inverts more pass-gate channel under the
+       rising wordline.
+     - minor
+     - tm_supply has zm_pre and zm_wdrv on every column with the bitline wire. The precharge is
+       released around the test-mode write, and WP rises and falls with its wordline, with data
+       that flips every cell. The droop stays inside 20 mV, so the reservoir is unchanged.
+     - tm_tap_droop_sf_cold: 18.21 mV at sf, 1.98 V, 0 C, against 15.92 mV with the bitlines at
+       VDD. tm_tap_droop: 13.52 mV at tt against 11.83 mV, and 10.5 to 16.2 mV over the five
+       corners against 9.1 to 14.2 mV. tm_recover at sf, 1.62 V, 0 C went from 0.154 to 0.164 us.
+       `signoff sim signoff/zebmar.toml tm_supply --corner C` on commits 06d1913 and a15f446.

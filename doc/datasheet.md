@@ -115,16 +115,25 @@ whose write is weak does not flip. Reads keep the full wordline and normal timin
 | reads in test mode | every clock |
 | test-mode stack current with TM high | 2.7 uA (sf, 1.62 V, 0 C) to 1.04 mA (fs, 1.98 V, 70 C) |
 
-The wait and the write period are three times the worst settling (0.56 us) and recovery (0.154 us)
-simulated, both at sf, 1.62 V, 0 C (`signoff sim signoff/zebmar.toml tm_supply`).
+The wait and the write period are three times the limits of two sign-off rows judged at 1.62 V,
+0 C for every process: settling after TM rises, at most 1.0 us, and recovery of the wordline supply
+after a test-mode write, at most 0.2 us. The slowest case, sf at 1.62 V, 0 C, settled in 0.560 us
+and recovered in 0.164 us. The stack current is least there (2.68 uA) and greatest at fs, 1.98 V,
+70 C (1,036 uA, a recorded row). These figures are schematic, from `signoff sim
+signoff/zebmar.toml tm_supply --corner sf` and `--corner fs` on commit 06d1913.
 
 A tester uses it as follows:
 
-1. Raise TM with EN low and wait at least 3 us.
+1. Raise TM with EN low and wait at least 3 us. CLK may run, stay low or stay high during the
+   wait, because the stack follows the TM pin and not the input latches.
 2. Run March C- with TM high. Keep test-mode writes at least 0.6 us apart (EN low between them)
    while reads run at the clock rate.
 3. Any read that returns a wrong word marks a cell that failed to write with the lowered wordline.
 4. Lower TM. The macro is then back in normal mode.
+
+With CLK parked high through the wait and started half a 12 ns cycle before the first test-mode
+write, that write had a wordline drop of 0.335 V at sf, 1.62 V, 0 C (schematic row slice, tm_entry
+on commit 06d1913).
 
 What fails is a cell whose write trip with the test-mode wordline is at or below 0 V. A cell whose
 two pass gates are weakened until its normal write trip is only 50 mV has a test-mode trip of

@@ -8,7 +8,7 @@ pass gates are weaker by about 0.3 V and cells with a weak write fail to flip.
 
 | block | port | function |
 |---|---|---|
-| zm_vwl | TM | latched test-mode pin (TML), turns the stack on |
+| zm_vwl | TM | test-mode pin through two inverters in zm_ctrl (TMF), turns the stack on |
 | | TMW | test-mode write (TML, latched WE and latched EN), puts the tap on VWL |
 | | VWL | wordline supply rail to the 16 drivers |
 | | VDD, VSS | supplies |
@@ -24,18 +24,20 @@ by two cross-coupled NAND gates, so the switch closes only after the header gate
 header opens only after the switch gate is high. An overlap would dump VDD charge onto the tap.
 
 The driver is a 4 um / 2 um inverter whose PMOS source is VWL and whose n-well is VDD. A full
-row edge draws 116 to 170 fC from the rail, which dips by 99 to 156 mV during the edge, and the
+row edge draws 116 to 175 fC from the rail, which dips by 99 to 156 mV during the edge, and the
 wordline still ends at VDD. The figures below come from
-`signoff sim signoff/zebmar.toml tm_supply` at each corner's own supply and temperature, with the
-bitline and wordline loads of the extracted array (`zm_loads`, typed out from the extraction).
+`signoff sim signoff/zebmar.toml tm_supply --corner C` on commit 06d1913 at each corner's own
+supply and temperature (schematic, with the bitline and wordline loads of the extracted array from
+`zm_loads`). In tm_supply the precharge holds the bitlines during the normal edge, and the write
+drivers drive them on the test-mode write.
 
 | corner | SELB to WL, 50% (ns) | rail dip on a read edge (mV) | row charge (fC) | VDD - VWL after a test-mode write (mV) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.135 | 123 | 130 | 0.03 |
-| ss, 1.62 V, 0 C | 0.202 | 99 | 117 | 0.004 |
-| ff, 1.98 V, 70 C | 0.106 | 156 | 170 | 0.25 |
-| fs, 1.62 V, 0 C | 0.148 | 107 | 116 | 0.17 |
-| sf, 1.98 V, 70 C | 0.130 | 145 | 142 | 0.016 |
+| tt, 1.8 V, 27 C | 0.136 | 123 | 133 | 0.03 |
+| ss, 1.62 V, 0 C | 0.202 | 99 | 116 | 0.004 |
+| ff, 1.98 V, 70 C | 0.106 | 156 | 175 | 0.25 |
+| fs, 1.62 V, 0 C | 0.148 | 106 | 119 | 0.17 |
+| sf, 1.98 V, 70 C | 0.130 | 145 | 150 | 0.016 |
 
 The last column is read 0.19 us after TMW falls. Reads and normal writes therefore see the full
 wordline (rows `wordline_delay` and `vwl_normal_level`).
@@ -62,21 +64,22 @@ ss section, so sf at 1.62 V, 0 C is the sizing case, although the plan names ss.
 (W 66 um) gave 2.2 uA at ss but 0.82 uA at sf, with a settling time of 1.8 us and a recovery of
 0.41 us, which broke the datasheet times below. The stack was widened to 162 um. With the drawn
 wordline (27.4 fF extracted against 7.2 fF estimated) that stack recovered in 0.204 us at sf, over
-the 0.2 us row, and it was widened again to 216 um. The figures come from
-`signoff sim signoff/zebmar.toml tm_supply --corner P --at vdd=1.62 --at temp=0` (sf's from the row
-at 1.62 V, 0 C of `--corner sf`).
+the 0.2 us row, and it was widened again to 216 um. The figures below are the rows at 1.62 V, 0 C
+of `signoff sim signoff/zebmar.toml tm_supply --corner P` on commit 06d1913 (schematic).
 
 | process at 1.62 V, 0 C | stack current (uA) | tap drop (V) | settling (us) | recovery (us) |
 |---|---|---|---|---|
 | tt | 44.2 | 0.3237 | 0.043 | 0.015 |
-| ss | 7.19 | 0.3240 | 0.228 | 0.064 |
+| ss | 7.19 | 0.3240 | 0.228 | 0.068 |
 | ff | 178 | 0.3231 | 0.014 | 0.005 |
 | fs | 289 | 0.3220 | 0.010 | 0.004 |
-| sf | 2.68 | 0.3240 | 0.560 | 0.154 |
+| sf | 2.68 | 0.3240 | 0.560 | 0.164 |
 
-The largest current is 1.04 mA at fs, 1.98 V, 70 C
-(`signoff sim signoff/zebmar.toml tm_supply --corner fs --at vdd=1.98 --at temp=70`), where the
-foot's own drop lowers the tap drop to 0.388 V.
+The largest current is 1,036 uA at fs, 1.98 V, 70 C, the recorded row `tm_stack_current_fs_hot`
+of `signoff sim signoff/zebmar.toml tm_supply --corner fs` on commit 06d1913 (schematic). There the
+foot's own drop lowers the tap drop to 0.388 V. The row's bound of 1.3 mA is the current that the
+27 um foot carries with FOOT 50 mV above VSS, which takes 10 mV from the tap drop. A one-device deck
+of the foot switch in that run's folder (fs, 1.98 V, 70 C, gate at VDD) gave 1.37 mA at 50 mV.
 
 ### Reservoir and droop
 
@@ -86,31 +89,63 @@ a wordline edge. Each test-mode write takes charge from the tap twice.
 
 - When TMW rises, the VWL rail (16 driver sources, header, switch and wire) is switched from VDD
   onto the tap and lifts it by 2.3 to 3.3 mV.
-- When the wordline rises, the row (32 pass gates and wire) is charged from the tap, which droops
-  by 9.1 to 14.2 mV at the five corners (row `tm_tap_droop`, at most 20 mV).
+- When the wordline rises, the row (32 pass gates and wire) is charged from the tap. WP rises with
+  it, and the write drivers pull one bitline of every column to 0, so one pass gate of each cell
+  has its source at 0 V and a fully inverted channel under the rising wordline.
+
+The droop is 10.5 (fs) to 16.2 mV (sf) at the five corners (row `tm_tap_droop`) and 18.2 mV at
+sf, 1.98 V, 0 C (row `tm_tap_droop_sf_cold`), both at most 20 mV, from the tm_supply runs on
+commit 06d1913 above. With every bitline tied to VDD, as tm_supply had them before, the same runs
+on commit a15f446 gave 9.1 to 14.2 mV and 15.9 mV, so the written columns add 10 to 15% to the
+droop.
 
 ### Settling time and write rate
 
 Settling is the time from TM rising until the tap is within 2 mV of its final level. Recovery is
 the time from a test-mode wordline rising until the tap is back within 2 mV of its level before
-the write. The worst case of both is sf at 1.62 V, 0 C (table above). With a factor of 3 the
-datasheet gives:
+the write. The rows `tm_settle` (at most 1.0 us) and `tm_recover` (at most 0.2 us) judge both at
+1.62 V, 0 C for every process, and the datasheet's times are three times those limits. The worst
+case simulated is sf at 1.62 V, 0 C (table above).
 
-| datasheet figure | value | worst simulated | factor |
+| datasheet figure | value | row limit | worst simulated |
 |---|---|---|---|
-| wait after TM rises before the first test-mode write | 3 us | 0.56 us | 5.4 |
-| test-mode write period | at least 0.6 us (1.67 MHz) | 0.154 us | 3.9 |
+| wait after TM rises before the first test-mode write | 3 us | 1.0 us (`tm_settle`) | 0.560 us |
+| test-mode write period | at least 0.6 us (1.67 MHz) | 0.2 us (`tm_recover`) | 0.164 us |
 
-The rows `tm_settle` (at most 1 us) and `tm_recover` (at most 0.2 us) hold these factors at
-1.62 V, 0 C for every process.
+The simulated figures are 5.4 and 3.7 times below the datasheet's.
+
+### Entry with CLK parked high
+
+The foot switch is driven by TMF, the TM pin through two inverters in `zm_ctrl`, and not by the
+latched TM (TML). The input latches are closed while CLK is high, so with the foot on TML a tester
+that parks CLK high with EN low, raises TM and waits would turn the stack on only when the clock
+starts, and the first test-mode write would see an unsettled tap.
+
+`tm_entry` runs that sequence on the row slice of `tm_level`. CLK rises at 20 ns and stays high,
+so the latches hold TM low, and TM rises at 50 ns. 3 us after TM the clock starts with a 12 ns
+period, half a cycle before the first test-mode write, and then stops low until a second write
+0.6 us later. `wl_drop` is taken on the first write as in `tm_level`, and the row
+`tm_wl_drop_entry_clk_high` holds it within 0.25 to 0.45 V at sf, 1.62 V, 0 C, where the stack
+settles slowest. The deck simulates 3.66 us against the 13.57 us of `tm_level`.
+
+| stack foot | wl_drop, first write (V) | second write (V) | row |
+|---|---|---|---|
+| TMF, the TM pin | 0.3353 | 0.3380 | met |
+| TML, the latched TM | 0.0526 | 0.3377 | missed |
+
+Both come from `signoff sim signoff/zebmar.toml tm_entry --corner sf --at vdd=1.62 --at temp=0`
+(schematic row slice, extracted wire loads). The first is commit 06d1913 (38 CPU-seconds). The
+second is a copy of the same tree outside the repository with the foot of `XVWL` wired back to
+TML in cells/zebmar.sp and in the deck. There the stack turned on at the CLK fall 6 ns before the
+write, and it had settled by the second write.
 
 ### Standby
 
 The stack draws current whenever TM is high (2.7 uA to 1.04 mA), whatever EN and CLK do, because the
-foot switch follows the latched TM alone. All standby figures of the macro assume TM low. With TM low the foot
+foot switch follows the TM pin alone. All standby figures of the macro assume TM low. With TM low the foot
 is off and the stack leaks only through it. After TM rises the tester must wait the settling time
-above before the first test-mode write. Reads in test mode keep the full wordline, because TMW
-includes the latched WE.
+above before the first test-mode write, whether CLK runs, stays low or stays high meanwhile. Reads
+in test mode keep the full wordline, because TMW includes the latched WE.
 
 ### Wordline level
 
