@@ -10,8 +10,8 @@ and the specification, and each was checked here by the shortest simulation name
 come from the review of the first cut, built on the schematic at every corner. Each was shown by
 the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/run` on a clean
 clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R23 come
-from the review of the complete macro. Their rows name their own runs, all on the schematic
-periphery.
+from the review of the complete macro, and N1 from the access waveform of the datasheet. Their
+rows name their own runs, all on the schematic periphery.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,17 @@ periphery.
        VDD. tm_tap_droop: 13.52 mV at tt against 11.83 mV, and 10.5 to 16.2 mV over the five
        corners against 9.1 to 14.2 mV. tm_recover at sf, 1.62 V, 0 C went from 0.154 to 0.164 us.
        `signoff sim signoff/zebmar.toml tm_supply --corner C` on commits 06d1913 and a15f446.
+   * - N1
+     - The access plot of the datasheet (ss, 1.62 V, 0 C) shows about 50 mV of ringing on CLK and Q
+       after their falling edges.
+     - minor
+     - None in the circuit. The ringing is the trapezoidal rule's at the bench's 0.1 ns step limit:
+       it changes sign at every time point (period 0.19 to 0.20 ns, two steps), and Gear at the
+       same step or either method at 10 ps shows none. The same step limit makes t_access_ns and
+       q_first_ns 0.07 to 0.15 ns later than at 10 ps, where both rows are still met. The benches
+       keep their settings.
+     - The access deck at ss run again in its signoff run folder with `ngspice -b`: trapezoidal at
+       0.1 ns (CLK -54 and +54 mV, Q1 -71 and +58 mV, t_access_ns 3.1217), Gear at 0.1 ns (one
+       undershoot of 5 and 13 mV, 3.0789 ns), trapezoidal and Gear at 10 ps (no ringing, 2.9681 and
+       2.9731 ns). At ff, 1.98 V, 0 C, q_first_ns was 1.4785 ns at 0.1 ns and 1.4070 ns at 10 ps.
+       The column periphery note, section Ringing in the access waveform, gives the runs.

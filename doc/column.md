@@ -169,6 +169,42 @@ the BL input must give an offset of -30 mV (and -45 mV gives +45 mV). An extra 1
 SOB must give the same, slower sense delay. An input shifted beyond the bracket, or a missing sense
 amplifier, must print no offset.
 
+## Ringing in the access waveform
+
+The datasheet's access plot shows CLK and Q ringing by about 50 mV after their falling edges. The
+ringing comes from the trapezoidal rule, not from the circuit, which holds no inductance.
+
+We ran the access deck at ss, 1.62 V, 0 C (extracted array, schematic periphery, the deck and
+cells of commit a15f446, unchanged in 06d1913) four times with `ngspice -b` in the run folder of
+`signoff sim signoff/zebmar.toml access --corner ss`, with that run's start-up file and CLK and Q1
+(the slowest output) saved. The deck as signoff runs it uses ngspice's default trapezoidal rule
+with the time step limited to 0.1 ns. The second run added `.options method=gear`, and the other
+two repeat both with the step limited to 10 ps. The table gives CLK falling at 35.2 ns and Q1 at
+44.2 ns, from the first point within 0.1 V of ground. CLK rang the same after all eight of its
+falling edges.
+
+| run | CLK after falling (mV) | Q1 after falling (mV) | left 1 to 3 ns later (mV) | t_access_ns | q_first_ns |
+|---|---|---|---|---|---|
+| trapezoidal, 0.1 ns | -54, +54, -48, +46 ... | -71, +58, -46, +39 ... | 21 (CLK), 12 (Q1) | 3.1217 | 2.9725 |
+| Gear, 0.1 ns | one undershoot of -5 | one undershoot of -13 | 0.01 or less | 3.0789 | 2.9019 |
+| trapezoidal, 10 ps | none | none | 0.01 or less | 2.9681 | 2.8360 |
+| Gear, 10 ps | none | none | 0.01 or less | 2.9731 | 2.8403 |
+
+In the first run the ringing changes sign at every time point, so its period is two steps (0.19 ns
+on CLK and 0.20 ns on Q1), and the step there is the 0.1 ns limit. This is the trapezoidal rule's
+undamped oscillation on a node whose time constant is far below the step. Gear damps it, and a
+smaller step removes it with either method.
+
+The step limit also moves two judged figures. At 0.1 ns both methods give a later access time and
+a later first move of Q than at 10 ps, where the two methods agree within 5 ps. The truncation
+error delays every edge of the control chain, and SAE rises 73 ps later than at 10 ps. At ff,
+1.98 V, 0 C, the condition of the row `q_first_move_ff_cold`, `signoff sim signoff/zebmar.toml
+access --corner ff --at vdd=1.98 --at temp=0` on commit 06d1913 and its deck run again in that
+folder with a 10 ps limit (trapezoidal rule in both) gave q_first_ns of 1.4785 ns at the deck's 0.1 ns and 1.4070 ns at 10 ps (t_access_ns 1.5883 and
+1.4742 ns). Both rows stay met at 10 ps, with 2.97 ns of access at ss against at most 6 ns and
+1.407 ns to the first move of Q at ff, 1.98 V, 0 C against at least 1 ns. The benches keep their
+settings.
+
 ## Design notes
 
 - In the first version SO and SOB were the latch nodes themselves. The nodes start at VDD and share

@@ -101,6 +101,14 @@ them, to 16 ps.
 
 ![Read access at ss](access.png)
 
+The ringing of about 50 mV on CLK and Q after their falling edges is numerical. It comes from the
+trapezoidal rule at the access bench's 0.1 ns step limit, and Gear integration or a 10 ps step
+removes it. The same step limit makes CLK to Q and the first move of Q 0.07 to 0.15 ns later than a
+10 ps step gives at ss, 1.62 V, 0 C and at ff, 1.98 V, 0 C, so the timing table above is on the
+safe side for CLK to Q and 0.07 ns high for the first move of Q (1.407 ns at ff, 1.98 V, 0 C). These
+are reruns of the access deck of commit 06d1913 with ngspice (extracted array), listed in the note
+Column periphery and row decoder, section Ringing in the access waveform.
+
 ## Test mode
 
 TM high turns on a stack of five diode-connected PMOS that makes a tap VDD/5 below VDD. On
