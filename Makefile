@@ -149,6 +149,7 @@ plots: netlists wire_loads
 	$(PYTHON) doc/plots/wtrip_hist.py
 	$(PYTHON) doc/plots/access.py
 	$(PYTHON) doc/plots/tm_wordline.py
+	$(PYTHON) doc/plots/sleep.py
 
 clean:
 	rm -rf build spec

@@ -135,7 +135,7 @@ class Bench:
             clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
         return [pwl("clk", clock), buffer("clk")]
 
-    def deck(self, saves, control, tmax=0.5):
+    def deck(self, saves, control, tmax=0.5, options="klu", initial=None):
         pins = ["clk en we tm a0 a1 a2 a3"]
         pins.append(" ".join(f"d{b}" for b in range(BITS)))
         pins.append(" ".join(f"q{b}" for b in range(BITS)) + " vddm 0 sleep")
@@ -165,9 +165,10 @@ class Bench:
             lines.append(f"XL{bit} q{bit} 0 0 vdd vdd ql{bit} sky130_fd_sc_hd__inv_1")
         lines += [
             "",
-            ".options klu",
+            *(initial or []),
+            f".options {options}",
             ".save " + " ".join(saves),
-            f".tran 0.02n {self.stop():.3f}n 0 {tmax}n",
+            f".tran 0.02n {self.stop():.3f}n 0 {tmax}n" + (" uic" if initial else ""),
             "",
             ".control",
             "run",
@@ -706,6 +707,9 @@ def array_bench():
 
 
 SLEEP_NS = 400.0      # long enough for the discharge to take VDDP below 0.2 V at every corner
+# Gear integration for the decks with long quiet stretches: there the trapezoidal rule's step-to-step
+# ringing on the stiff supply nodes grows with the 2 ns steps and reached the cells.
+SLEEP_OPTIONS = "klu method=gear"
 PINS = ["clk", "en", "we", "tm"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
 
 
@@ -770,7 +774,7 @@ def sleep_current_bench():
         "",
         "* Gear integration: with the long steps of a static deck, the trapezoidal rule rings from",
         "* step to step by tens of uA on each supply, and the nA figure is the small difference.",
-        ".options klu method=gear",
+        f".options {SLEEP_OPTIONS}",
         ".save " + " ".join(f"i(v{r.lower()})" for r in groups) + " " + " ".join(f"i(vp{n})" for n in pins),
         f".tran 0.1n {stop:.0f}n 0 100n uic",
         "",
@@ -831,8 +835,14 @@ def wake_check(bench, index):
 
 
 def retention_bench():
-    """Every word written, SLEEP with every input high, woken after T_WAKE and read back."""
+    """Every word written, SLEEP with every input high, woken after T_WAKE and read back.
+
+    The transient starts from .ic with uic, each cell holding the complement of the word that
+    will be written, so a write that does not take shows, and T_WAKE before the first CLK rise
+    for the periphery to power up. Finding the operating point took minutes.
+    """
     cycles = [Cycle("w", a, address_code(a)) for a in range(WORDS)]
+    cycles[0].gap = T_WAKE
     cycles += [asleep("r", 0, address_code(0), SLEEP_NS)]
     cycles += [Cycle("r", a, address_code(a)) for a in range(1, WORDS)]
     bench = Bench("Zebmar retention: every word through sleep with the inputs high, then read back",
@@ -842,7 +852,8 @@ def retention_bench():
     control = ["let vup = 0.98 * 2 * vh", "let vbl = 0.95 * 2 * vh"]
     control += wake_check(bench, WORDS)
     control += bench.read_check()
-    return bench.deck(saves, control, tmax=2.0)
+    initial = ["* START", *stored_words(lambda a: ~address_code(a)), *held_outputs(), ""]
+    return bench.deck(saves, control, tmax=2.0, options=SLEEP_OPTIONS, initial=initial)
 
 
 class AbortBench(Bench):
@@ -857,19 +868,20 @@ class AbortBench(Bench):
 def sleep_abort_bench():
     """Against the datasheet's rule: the other words keep their data and the macro works after wake.
 
-    The words start from .ic, and word 5's write is cut by SLEEP. The first cycle after wake
-    comes T_WAKE after SLEEP falls; word 5 is then written and read again.
+    The transient starts from .ic with uic, every word holding its address-coded word, and T_WAKE
+    before the first CLK rise for the periphery to power up. Word 5's write is cut by SLEEP. The
+    first cycle after wake comes T_WAKE after SLEEP falls; word 5 is then written and read again.
     """
     victim = 5
     first_gap = 1.5 + SLEEP_NS + T_WAKE - PERIOD
-    cycles = [Cycle("w", victim, ~address_code(victim))]
+    cycles = [Cycle("w", victim, ~address_code(victim), gap=T_WAKE)]
     others = [a for a in range(WORDS) if a != victim]
     cycles += [Cycle("r", others[0], address_code(others[0]), gap=first_gap)]
     cycles += [Cycle("r", a, address_code(a)) for a in others[1:]]
     cycles += [Cycle("w", victim, ~address_code(victim)), Cycle("r", victim, ~address_code(victim))]
     bench = AbortBench("Zebmar sleep against the rule: SLEEP raised during a write with CLK high", cycles)
-    text = bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=2.0)
-    return text.replace(".options klu", "\n".join(["* STORED DATA", *stored_words(address_code), "", ".options klu"]))
+    initial = ["* START", *stored_words(address_code), *held_outputs(), ""]
+    return bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=2.0, options=SLEEP_OPTIONS, initial=initial)
 
 
 def main(folder):

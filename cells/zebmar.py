@@ -34,8 +34,6 @@ def netlist(name="zebmar", supplies=SHARED):
         "+ CLKP ENP WEP TMP AP0 AP1 AP2 AP3",
         f"+ {periphery_data}",
         f"+ {wordlines}",
-        "+ " + names("BL", COLUMNS),
-        "+ " + names("BLB", COLUMNS),
         f"+ AWAKE VDDP {sleep} VSS zm_sleep",
         "",
         "* CONTROL",
