@@ -30,12 +30,13 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0):
+    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, enable=1):
         self.kind = kind          # "w" or "r"
         self.address = address
         self.data = data & MASK
         self.test_mode = test_mode
         self.gap = gap            # ns of extra CLK-low time before this cycle
+        self.enable = enable
 
 
 def pwl(name, points, high="{vdd}", node=None):
@@ -53,17 +54,21 @@ def pwl(name, points, high="{vdd}", node=None):
     return "\n".join(text)
 
 
-def buffer(name):
-    """The kit buffer that drives input NAME from its source NAME_s."""
-    return f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
+def buffer(name, probe=False):
+    """The kit buffer that drives input NAME from its source NAME_s, with probe through Vpin_NAME."""
+    if not probe:
+        return f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
+    return f"XB{name} {name}_s 0 0 vdd vdd {name}_b sky130_fd_sc_hd__buf_2\nVpin_{name} {name}_b {name} 0"
 
 
 class Bench:
-    def __init__(self, title, cycles, late_inputs=False, tail=4.0):
+    def __init__(self, title, cycles, late_inputs=False, tail=4.0, idle=None, probe_pins=False):
         self.title = title
         self.cycles = cycles
         self.late_inputs = late_inputs
         self.tail = tail
+        self.idle = idle              # levels applied after the last cycle, with CLK left low
+        self.probe_pins = probe_pins  # a zero-volt source between each buffer and its pin
 
     def rise(self, index):
         gaps = sum(cycle.gap for cycle in self.cycles[:index + 1])
@@ -79,32 +84,38 @@ class Bench:
     def stop(self):
         return self.rise(len(self.cycles) - 1) + PERIOD + self.tail
 
-    def input_sources(self):
-        signals = {"en": lambda c: 1,
+    def signals(self):
+        """Every input but CLK, in the macro's pin order, each as its level in a cycle."""
+        signals = {"en": lambda c: c.enable,
                    "we": lambda c: 1 if c.kind == "w" else 0,
                    "tm": lambda c: c.test_mode}
         for bit in range(4):
             signals[f"a{bit}"] = lambda c, bit=bit: c.address >> bit & 1
         for bit in range(BITS):
             signals[f"d{bit}"] = lambda c, bit=bit: c.data >> bit & 1
+        return signals
+
+    def input_sources(self):
         sources = []
-        for name, value in signals.items():
+        for name, value in self.signals().items():
             points = [(0.0, value(self.cycles[0]))]
             points += [(self.change(i), value(c)) for i, c in enumerate(self.cycles)]
+            if self.idle:
+                points.append((self.change(len(self.cycles)), value(self.idle)))
             sources.append(pwl(name, points))
-            sources.append(buffer(name))
+            sources.append(buffer(name, self.probe_pins))
         return sources + self.clock_sources()
 
     def clock_sources(self):
         clock = [(0.0, 0)]
         for index in range(len(self.cycles)):
             clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
-        return [pwl("clk", clock), buffer("clk")]
+        return [pwl("clk", clock), buffer("clk", self.probe_pins)]
 
-    def deck(self, saves, control, tmax=0.5):
-        pins = ["clk en we tm a0 a1 a2 a3"]
-        pins.append(" ".join(f"d{b}" for b in range(BITS)))
-        pins.append(" ".join(f"q{b}" for b in range(BITS)) + " vddm 0")
+    def deck(self, saves, control, tmax=0.5, options=""):
+        pins = ["clk", *self.signals(), *(f"q{b}" for b in range(BITS)), "vddm", "0"]
+        data, outputs = pins.index("d0"), pins.index("q0")
+        pins = [" ".join(pins[:data]), " ".join(pins[data:outputs]), " ".join(pins[outputs:])]
         lines = [
             f"* {self.title}",
             "* Typed out by benches/make_benches.py; edit that script, not this file.",
@@ -130,7 +141,7 @@ class Bench:
             lines.append(f"XL{bit} q{bit} 0 0 vdd vdd ql{bit} sky130_fd_sc_hd__inv_1")
         lines += [
             "",
-            ".options klu",
+            " ".join([".options klu", options]).strip(),
             ".save " + " ".join(saves),
             f".tran 0.02n {self.stop():.3f}n 0 {tmax}n",
             "",
@@ -265,6 +276,62 @@ def energy_bench():
     ]
     control += bench.read_check()
     return bench.deck(saves, control, tmax=0.1)
+
+
+def standby_bench(settle=1000.0, window=100.0, gap=100.0):
+    """Every word written and the last one read, then EN, WE and TM low with CLK stopped low.
+
+    A and D keep the last write's levels, so pins are held both high and low. The current is
+    averaged over one window settle ns after the last input edge, and over a second window gap ns
+    later, which must agree with it.
+    """
+    cycles = [Cycle("w", a, checkerboard(a)) for a in range(WORDS)]
+    last = cycles[-1]
+    cycles.append(Cycle("r", last.address, last.data))
+    bench = Bench("Zebmar standby current: EN low, CLK stopped low, TM low, every word written", cycles,
+                  idle=Cycle("r", last.address, last.data, enable=0), probe_pins=True)
+    quiet = bench.change(len(cycles)) + EDGE
+    first = (quiet + settle, quiet + settle + window)
+    second = (first[1] + gap, first[1] + gap + window)
+    bench.tail = second[1] + 1.0 - (bench.rise(len(cycles) - 1) + PERIOD)
+
+    pins = ["clk", *bench.signals()]
+    saves = OUTPUT_SAVES + ["v(vddm)", "i(vddm)"] + [f"v({pin}) i(vpin_{pin})" for pin in pins]
+    powers = [f"v({pin}) * i(vpin_{pin})" for pin in pins]
+    control = [
+        "* The writes put every cell at a full level, and the read every output latch, before the idle",
+        "* tail. The operating point leaves the output latches at their metastable point and may leave",
+        "* a cell there, drawing crowbar current, so no figure is printed unless the read is right.",
+        "* A pin held high adds its whole current, and a pin held low only returns current already",
+        "* drawn from VDD, so the figure is the power taken from VDD and the pins over VDD.",
+        "let p_pins = " + " + ".join(powers[:6]),
+    ]
+    for start in range(6, len(powers), 6):
+        control.append("let p_pins = p_pins + " + " + ".join(powers[start:start + 6]))
+    control += [
+        "let i_pins = p_pins / v(vddm)",
+        "let i_total = i_pins - i(vddm)",
+        f"meas tran i_first avg i_total from={first[0]:.3f}n to={first[1]:.3f}n",
+        f"meas tran i_second avg i_total from={second[0]:.3f}n to={second[1]:.3f}n",
+        f"meas tran i_pins_first avg i_pins from={first[0]:.3f}n to={first[1]:.3f}n",
+        "let i_standby_ua = i_first * 1e6",
+        "let i_window1_ua = i_first * 1e6",
+        "let i_window2_ua = i_second * 1e6",
+        "let i_pins_ua = i_pins_first * 1e6",
+        "let window_disagreement_pct = 100 * abs(i_second - i_first) / i_first",
+        *bench.read_check(),
+        "if bits_wrong eq 0",
+        '  echo "i_standby_ua = $&i_standby_ua"',
+        '  echo "i_window1_ua = $&i_window1_ua"',
+        '  echo "i_window2_ua = $&i_window2_ua"',
+        '  echo "i_pins_ua = $&i_pins_ua"',
+        '  echo "window_disagreement_pct = $&window_disagreement_pct"',
+        "end",
+    ]
+    # Gear integration, because the trapezoidal rule rang in the idle tail at a 2 ns step and put
+    # tens of nA of false current on VDD at ss. The floating nodes of off stacks settle over
+    # microseconds at ss, hence the long settling time.
+    return bench.deck(saves, control, tmax=2.0, options="method=gear")
 
 
 def preamble(title, includes):
@@ -667,6 +734,7 @@ def main(folder):
         "function_address.sp": address_bench(),
         "access.sp": access_bench(),
         "energy.sp": energy_bench(),
+        "standby.sp": standby_bench(),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "timing.sp": timing_bench(),
         "leakage.sp": leakage_bench(),

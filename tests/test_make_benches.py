@@ -91,3 +91,45 @@ def test_access_first_move_leaves_the_old_level_of_every_bit():
         # a rising bit was low, so it is caught leaving 10% of VDD; a falling bit leaving 90%
         assert sorted(moves) == [("vhi", "fall"), ("vlo", "rise")]
     assert 'echo "q_first_ns = $&q_first_ns"' in deck
+
+
+def last_source_edge(deck):
+    """Latest corner time (ns) of any PWL source of a deck."""
+    return max(float(t) for t in re.findall(r"^\+ [\d.]+n \S+ ([\d.]+)n", deck, re.M))
+
+
+def test_macro_pins_follow_the_subcircuit_order():
+    subckt = (Path(__file__).resolve().parents[1] / "cells/zebmar.sp").read_text()
+    ports = re.search(r"^\.subckt zebmar (.*?)\n(?!\+)", subckt, re.M | re.S).group(1)
+    for deck in (mb.function_bench(), mb.standby_bench()):
+        pins = re.search(r"^XM (.*?) zebmar$", deck, re.M | re.S).group(1)
+        assert pins.replace("+ ", "").split() == [p.lower() for p in ports.replace("+ ", "").split()[:-2]] + ["vddm", "0"]
+
+
+def test_standby_counts_every_input_pin():
+    deck = mb.standby_bench()
+    pins = ["clk", *mb.Bench("t", [mb.Cycle("w")]).signals()]
+    for pin in pins:
+        assert f"Vpin_{pin} {pin}_b {pin} 0" in deck
+        assert f"v({pin}) * i(vpin_{pin})" in deck
+    assert "let i_total = i_pins - i(vddm)" in deck
+
+
+def test_standby_windows_follow_the_settling_time():
+    deck = mb.standby_bench(settle=300.0)
+    first, second = (tuple(float(x) for x in m) for m in
+                     re.findall(r"meas tran i_(?:first|second) avg i_total from=([\d.]+)n to=([\d.]+)n", deck))
+    assert first[0] - last_source_edge(deck) >= 300.0
+    assert first[1] <= second[0]
+    # EN ends low and CLK makes no edge after the last cycle's fall
+    assert re.search(r"^Ven en_s 0 pwl\(0 \{vdd\}\n\+ [\d.]+n \{vdd\} [\d.]+n 0\)$", deck, re.M)
+    clock = re.search(r"^Vclk clk_s 0 pwl\(.*?\)$", deck, re.M | re.S).group(0)
+    assert clock.endswith(" 0)")
+    assert float(re.findall(r"([\d.]+)n 0", clock)[-1]) < first[0] - 300.0
+
+
+def test_standby_prints_nothing_when_the_read_is_wrong():
+    deck = mb.standby_bench()
+    guarded = deck.split("if bits_wrong eq 0")[1]
+    assert 'echo "i_standby_ua = $&i_standby_ua"' in guarded
+    assert 'echo "i_standby_ua' not in deck.split("if bits_wrong eq 0")[0]
