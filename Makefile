@@ -9,7 +9,7 @@ COMMIT_LONG = commit $$(git rev-parse HEAD)$(COMMIT_STATE)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	march_sim march_reset crossings timing population flow plots
+	march_sim march_reset crossings timing population flow plots binned
 
 # SET-UP
 setup:
@@ -78,6 +78,33 @@ timing: netlists layout
 	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$corner.log | tr '\n' ' '); \
 	  [ -n "$$figures" ] || status=1; echo "$$corner: $$figures"; \
 	done; exit $$status
+
+# BINNED MODEL SET
+# Outside CI. Each deck runs through signoff sim at fs and ff, 1.98 V, 70 C, one core a process, and
+# again from a copy of its run folder with signoff's model lines replaced by the kit's binned .lib
+# call. signoff sim exits 1 when a row misses, so benches/binned.py judges each run by its log. The
+# binned set's sections carry typical resistors and capacitors at every process.
+BINNED_BENCHES := standby
+BINNED_PROCESSES := fs ff
+
+binned: netlists layout
+	rm -rf build/binned
+	mkdir -p build/binned
+	status=0; pids=""; \
+	for process in $(BINNED_PROCESSES); do \
+	  ( for bench in $(BINNED_BENCHES); do \
+	      run=build/binned/$$bench-$$process; \
+	      $(SIM) $$bench --corner $$process --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out $$run/continuous \
+	        > $$run.log 2>&1; \
+	      $(PYTHON) benches/binned.py $$run/continuous $$run/binned >> $$run.log 2>&1 || exit 1; \
+	    done ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "$(COMMIT_SHORT)"; \
+	for process in $(BINNED_PROCESSES); do for bench in $(BINNED_BENCHES); do \
+	  grep -h "continuous:\|binned .lib\|^binned:" build/binned/$$bench-$$process.log || echo "$$bench $$process: no figures"; \
+	done; done; \
+	[ $$status = 0 ] || { echo "binned: a run failed, see build/binned/*.log"; exit 1; }
 
 # MODEL POPULATION
 # Outside CI: the model bench at each corner's own supply and temperature (and tt at 1.62 V), then
