@@ -19,11 +19,15 @@ ERROR = re.compile(r"^\s*error", re.M | re.I)
 def swap_library(deck, kit_lib=KIT_LIB):
     """The deck with signoff's continuous-set lines replaced by the binned set's .lib call, and its process."""
     lines = deck.split("\n")
-    block = [i for i, line in enumerate(lines) if MODEL_PARAM.match(line) or MODEL_INCLUDE.match(line)]
+    block = [i for i, line in enumerate(lines) if MODEL_INCLUDE.match(line)]
     if not block:
         raise ValueError("no model lines of the continuous set found")
     if block != list(range(block[0], block[-1] + 1)):
         raise ValueError("the model lines are not one block")
+    # the switches just above the includes belong to the call; signoff repeats them after .endc,
+    # where they set what the binned sections set anyway
+    while block[0] > 0 and MODEL_PARAM.match(lines[block[0] - 1]):
+        block.insert(0, block[0] - 1)
     if any(line.lstrip().lower().startswith(".lib") for line in lines):
         raise ValueError("the deck already has a .lib call")
     processes = {m.group(1) for i in block for m in [PROCESS.search(lines[i])] if m}

@@ -29,6 +29,9 @@ def signoff_deck(process="ff", rescap="low"):
         ".param vdd=1.98",
         ".include cells.spice",
         "Vdd vdd 0 {vdd}",
+        ".endc",
+        ".param MC_MM_SWITCH=0",
+        ".param mismatch_factor=1",
         ".end",
     ])
 
@@ -39,7 +42,8 @@ def test_library_lines_become_one_lib_call_of_the_same_process():
     assert process == "fs"
     lines = deck.split("\n")
     assert lines[1] == ".lib KIT/sky130.lib.spice fs"
-    assert not any("combined" in line or "MC_MM_SWITCH" in line for line in lines)
+    assert not any("combined" in line for line in lines)
+    assert [line for line in lines if "MC_MM_SWITCH" in line] == [".param MC_MM_SWITCH=0"]
     # everything else is kept, in order
     assert lines[0] == "* run at fs, 1.98 V, 70 C"
     assert lines[2:] == signoff_deck("fs").split("\n")[12:]
