@@ -73,7 +73,8 @@ def main(sim_dir, out_dir):
         name = f"{run_dir.parent.name} {run_dir.name}"
         try:
             continuous = checked((run_dir / "run.log").read_text(), run_dir)
-            process, printed = rerun(run_dir, Path(out_dir) / run_dir.parent.name / run_dir.name, Path(sim_dir) / "spice")
+            process, printed = rerun(run_dir, Path(out_dir) / run_dir.parent.name / run_dir.name,
+                                     Path(sim_dir).resolve() / "spice")
         except (OSError, ValueError, RuntimeError) as error:
             sys.exit(f"binned: {name}: {error}")
         for label, values in (("continuous", continuous), (f"binned .lib {process}", printed)):
