@@ -11,6 +11,9 @@ come from the review of the first cut, built on the schematic at every corner. E
 the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/run` on a clean
 clone of commit ae150bd, with the drawn and extracted array in every macro bench.
 
+R24 comes from the review of the complete macro, which measured the whole macro's standby current
+with a deck of its own. The standby bench now measures it in the project.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 30 22
@@ -186,3 +189,17 @@ clone of commit ae150bd, with the drawn and extracted array in every macro bench
      - In CI the faults gave decoder_one_hot 16 wrong, latch_hold 139 wrong and array_rw_tt 512
        wrong, and the three rows were met (0) without them. The two faults of signoff/zebmar.toml
        took 60 s and the one of signoff/zm_array.toml 89 s.
+   * - R24
+     - The macro's standby current is the periphery's. With EN low, CLK stopped low and TM low the
+       review's deck drew 4.15 uA at ff, 1.58 uA at fs, 0.48 uA at tt, 0.14 uA at sf and 0.07 uA at
+       ss (1.98 V, 70 C), against the array's 0.0106 uA, while the datasheet gave only the array's
+       figure.
+     - major
+     - The standby bench measures the whole macro, VDD and every input pin, after every word is
+       written and the last one read, at every process at 1.98 V, 70 C. The datasheet gives it beside
+       the array's (Standby current). The sleep mode is planned to cut it.
+     - standby rows macro_standby (recorded), macro_standby_target (stretch, at most 1 uA) and
+       macro_standby_settled (the two windows within 1%). On commit 7ab01eb (ss and sf on 9ad0eda),
+       with the schematic periphery and the extracted array, it gave 4.65 uA at ff, 1.89 uA at fs, 0.549 uA at tt, 0.146 uA at sf and 0.070 uA at ss, so
+       the target is missed at ff and fs. Under the kit's binned model set (`make binned`) it gave
+       26.9 uA at fs and 9.07 uA at ff.

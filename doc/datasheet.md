@@ -169,6 +169,49 @@ netlist shows in the model as well. In CI the model gave a read SNM mean - 4 sig
 takes the model's read SNM mean - 4 sigma at sf, 1.62 V, 70 C to 30 mV (CI, the fault
 pulldown_at_pullup_width).
 
+### Standby current
+
+With EN low and CLK stopped low, every wordline is low, the bitlines stay precharged and the macro
+draws only leakage. The array's hvt pull-ups keep its own share near 0.01 uA, so the macro's
+standby current is set by the periphery's standard-threshold devices. At ff it is about 440 times
+the array's, and it misses the 1 uA target of the sleep plan at ff and fs. The sleep mode is meant
+to cut it.
+
+The standby bench writes every word and reads the last one, so that no cell or output latch is left
+at its metastable point, then lowers EN, WE and TM and stops CLK low. A and D keep the last write's
+levels, so 12 of the 20 address and data pins are high. The figure is the power taken from VDD and
+from every input pin, divided by VDD, averaged from 1.0 to 1.1 us after the last input edge. A second
+window from 1.2 to 1.3 us must agree within 1% (row macro_standby_settled). At ss the current still
+falls slowly after the windows, so the figure there is slightly high.
+
+| process | macro, VDD and input pins | input pins alone | array alone |
+|---|---|---|---|
+| tt | 0.549 uA | 0.00007 uA | 0.0056 uA |
+| ss | 0.070 uA | 0.00007 uA | 0.0051 uA |
+| ff | 4.65 uA | 0.00007 uA | 0.0106 uA |
+| fs | 1.89 uA | 0.00007 uA | 0.0083 uA |
+| sf | 0.146 uA | 0.00007 uA | 0.0093 uA |
+
+Every figure is at 1.98 V, 70 C, on signoff's continuous model set, without mismatch. The macro
+figures are the schematic periphery with the extracted array, from `signoff sim
+signoff/zebmar.toml standby --corner PROCESS --at vdd=1.98 --at temp=70` on commit 7ab01eb (ss and
+sf on 9ad0eda, whose netlists and standby deck are the same). The two windows agreed within 0.58%
+at every process, ss being the worst. The array figures are the extracted array alone, from `signoff sim
+signoff/zebmar.toml leakage --corner PROCESS --at vdd=1.98 --at temp=70 --samples 0` on commit
+7ab01eb. With 10 mismatch samples a process, CI gave at most 0.0117 uA (ff) for the array.
+
+The kit's binned model set, which most users load, leaks far more at the fast-PMOS corners. `make
+binned` on commit 7ab01eb reran the same decks with the binned set's library call in place of
+signoff's (`make binned BINNED_BENCHES=leakage` for the array):
+
+| process | macro, binned set | macro, continuous set | array, binned set | array, continuous set |
+|---|---|---|---|---|
+| fs | 26.9 uA | 1.89 uA | 0.254 uA | 0.0083 uA |
+| ff | 9.07 uA | 4.65 uA | 0.053 uA | 0.0106 uA |
+
+Under the binned set the macro draws 14 times as much at fs, and the array 30 times. The standby
+deck's read of the last word was right under both sets.
+
 ### Screening a population
 
 `make population` simulates the model bench at each corner's own supply and temperature and at tt,
