@@ -69,7 +69,7 @@ CWBLB BLB 0 {c_bl_wire}
 
 * DEVICE UNDER TEST AND ITS OUTPUT LATCH
 XSA BL BLB SAE SO SOB VDD VSS zm_sa
-XDO SO SOB VSS Q VDD VSS zm_dout
+XDO SO SOB VSS VDD Q VDD VSS zm_dout
 XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__inv_1
 CQ Q 0 10f
 

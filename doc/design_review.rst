@@ -13,6 +13,9 @@ clone of commit ae150bd, with the drawn and extracted array in every macro bench
 from the review of the complete macro, and N1 from the access waveform of the datasheet. Their
 rows name their own runs, all on the schematic periphery.
 
+R24 comes from the review of the complete macro, which measured the whole macro's standby current
+with a deck of its own. The standby bench now measures it in the project.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 30 22
@@ -238,3 +241,17 @@ rows name their own runs, all on the schematic periphery.
        undershoot of 5 and 13 mV, 3.0789 ns), trapezoidal and Gear at 10 ps (no ringing, 2.9681 and
        2.9731 ns). At ff, 1.98 V, 0 C, q_first_ns was 1.4785 ns at 0.1 ns and 1.4070 ns at 10 ps.
        The column periphery note, section Ringing in the access waveform, gives the runs.
+   * - R24
+     - The macro's standby current is the periphery's. With EN low, CLK stopped low and TM low the
+       review's deck drew 4.15 uA at ff, 1.58 uA at fs, 0.48 uA at tt, 0.14 uA at sf and 0.07 uA at
+       ss (1.98 V, 70 C), against the array's 0.0106 uA, while the datasheet gave only the array's
+       figure.
+     - major
+     - The standby bench measures the whole macro, VDD and every input pin, after every word is
+       written and the last one read, at every process at 1.98 V, 70 C. The datasheet gives it beside
+       the array's (Standby current). The sleep mode is planned to cut it.
+     - standby rows macro_standby (recorded), macro_standby_target (stretch, at most 1 uA) and
+       macro_standby_settled (the two windows within 1%). On commit 7ab01eb (ss and sf on 9ad0eda),
+       with the schematic periphery and the extracted array, it gave 4.65 uA at ff, 1.89 uA at fs, 0.549 uA at tt, 0.146 uA at sf and 0.070 uA at ss, so
+       the target is missed at ff and fs. Under the kit's binned model set (`make binned`) it gave
+       26.9 uA at fs and 9.07 uA at ff.
