@@ -14,7 +14,7 @@ SETUP = 3.0         # ns, inputs move this long before CLK rises
 SAMPLE = 10.0       # ns after CLK rises: after CLK falls and precharge is back (review R1)
 EDGE = 0.1          # ns, source edges ahead of the kit buffers
 SLEEP_SETUP = 2.0   # ns from EN low to SLEEP rising, after the last cycle's CLK-low phase
-T_WAKE = 150.0      # ns, the datasheet's least time from SLEEP falling to the next CLK rise
+T_WAKE = 70.0       # ns, the datasheet's least time from SLEEP falling to the next CLK rise
 
 CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
