@@ -377,7 +377,7 @@ def standby_bench(settle=1000.0, window=100.0, gap=100.0):
     # Gear integration, because the trapezoidal rule rang in the idle tail at a 2 ns step and put
     # tens of nA of false current on VDD at ss. The floating nodes of off stacks settle over
     # microseconds at ss, hence the long settling time.
-    return bench.deck(saves, control, tmax=2.0, options="method=gear")
+    return bench.deck(saves, control, tmax=10.0, options="method=gear")
 
 
 def preamble(title, includes):

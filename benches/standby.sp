@@ -412,7 +412,7 @@ XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 
 .options klu method=gear
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(vddm) i(vddm) v(clk) i(vpin_clk) v(en) i(vpin_en) v(we) i(vpin_we) v(tm) i(vpin_tm) v(a0) i(vpin_a0) v(a1) i(vpin_a1) v(a2) i(vpin_a2) v(a3) i(vpin_a3) v(d0) i(vpin_d0) v(d1) i(vpin_d1) v(d2) i(vpin_d2) v(d3) i(vpin_d3) v(d4) i(vpin_d4) v(d5) i(vpin_d5) v(d6) i(vpin_d6) v(d7) i(vpin_d7) v(d8) i(vpin_d8) v(d9) i(vpin_d9) v(d10) i(vpin_d10) v(d11) i(vpin_d11) v(d12) i(vpin_d12) v(d13) i(vpin_d13) v(d14) i(vpin_d14) v(d15) i(vpin_d15) v(sleep) i(vpin_sleep)
-.tran 0.02n 1507.100n 0 2.0n
+.tran 0.02n 1507.100n 0 10.0n
 
 .control
 run

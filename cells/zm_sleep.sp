@@ -1,18 +1,20 @@
 * GATES
-* Always-on logic: every PMOS is high-threshold. The kit has no high-threshold NMOS. Channels
-* are 0.35 um because at 0.15 um the kit's binned models leak up to 100 times more at fs and ff
-* (an inverter with its input high 0.87 nA against under 15 pA at 0.35 um, 1.98 V, 70 C).
-.subckt sleep_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.35
+* Always-on logic: every PMOS is high-threshold. The kit has no high-threshold NMOS. An inverter's
+* PMOS is off across the full supply in sleep wherever its input is high, so it is 0.35 um long:
+* at 0.15 um the kit's binned models leak up to 100 times more at fs and ff (0.87 nA against under
+* 15 pA, 1.98 V, 70 C). The NAND gates keep 0.15 um, because AWAKE low turns one of their PMOS
+* on in sleep, and their smaller gates save switching energy on every access.
+.subckt sleep_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.15
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lnmos} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
 .ends
 
 * B is the gating input and sits next to VSS
-.subckt sleep_nand2 A B Y VDD VSS
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+.subckt sleep_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.21*wn} pd={2*wn+0.58} ps={2*wn+0.42} nrd={0.29/wn} nrs={0.21/wn}
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.21*wn} as={0.29*wn} pd={2*wn+0.42} ps={2*wn+0.58} nrd={0.21/wn} nrs={0.29/wn}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
 .ends
 
 * series PMOS at twice the width
@@ -25,9 +27,10 @@ XPB Y B M VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35 ad=0.487 as=0.353 pd=3.9
 
 * Input held low while AWAKE is low. The pin only ever reaches these gates, so a pin left
 * high in sleep has no path into VDDP.
+* Minimum gates: every access charges their nodes and the input latch behind them from VDD.
 .subckt sleep_force PIN AWAKE OUT VDD VSS
-XG PIN AWAKE OUTB VDD VSS sleep_nand2
-XI OUTB OUT VDD VSS sleep_inv wp=1
+XG PIN AWAKE OUTB VDD VSS sleep_nand2 wn=0.42 wp=0.42
+XI OUTB OUT VDD VSS sleep_inv wn=0.42 wp=0.42
 .ends
 
 * SLEEP

@@ -9,9 +9,11 @@ R1 to R10 come from the review of the first plan. R11 to R13 come from a second 
 and the specification, and each was checked here by the shortest simulation named in its row. R14 to R20
 come from the review of the first cut, built on the schematic at every corner. Each was shown by
 the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/run` on a clean
-clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R23 come
-from the review of the complete macro, and N1 from the access waveform of the datasheet. Their
-rows name their own runs, all on the schematic periphery.
+clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R24, R26
+and R27 come from the review of the complete macro and of the sleep plan, and N1 from the access
+waveform of the datasheet. Their rows name their own runs, all on the schematic periphery with the
+extracted array where the macro is simulated. R25 and R28 to R30 belong to the wordline assist and
+are not built yet.
 
 R24 comes from the review of the complete macro, which measured the whole macro's standby current
 with a deck of its own. The standby bench now measures it in the project.
@@ -255,3 +257,28 @@ with a deck of its own. The standby bench now measures it in the project.
        with the schematic periphery and the extracted array, it gave 4.65 uA at ff, 1.89 uA at fs, 0.549 uA at tt, 0.146 uA at sf and 0.070 uA at ss, so
        the target is missed at ff and fs. Under the kit's binned model set (`make binned`) it gave
        26.9 uA at fs and 9.07 uA at ff.
+   * - R26
+     - Sleep keeps Q in output latches on VDD. Built from pfet_01v8, the 16 latches drew 0.47 uA at
+       ff, 1.98 V, 70 C with SO and SOB high and 0.94 uA with them low, against 0.1 uA for the whole
+       macro in sleep.
+     - major
+     - Every always-on PMOS is pfet_01v8_hvt (zm_dout, zm_sleep, the wordline drivers' well is
+       VDD). zm_dout takes SO, SOB and LE through NAND gates with AWAKE, which hold SO and SOB high
+       and the latch closed in sleep. The always-on gates are l = 0.35 um and the Q pull-up
+       l = 0.25 um, against the binned models' leakage.
+     - sleep, which prints each always-on group's current: the output latches drew 0.0012 uA at
+       ff, 1.98 V, 70 C with the inputs low and high (`signoff sim signoff/zebmar.toml sleep
+       --corner ff --at vdd=1.98 --at temp=70`, commit 0aaf742), and the rows
+       sleep_current_inputs_low and sleep_current_inputs_high hold the macro to 0.1 uA at every
+       process.
+   * - R27
+     - In sleep an SoC may leave D, A or WE high, and each input latch's transmission gate and
+       keeper then feed VDDP from the pin, so a sleep row on VDD alone passes while the pins supply
+       microamps.
+     - major
+     - Every pin passes NAND(pin, AWAKE) and an inverter in zm_sleep, on VDD, before it reaches a
+       periphery gate, so the periphery sees every input low in sleep and a pin drives only a gate.
+       The sleep figure counts VDD and every pin, through a zero-volt source per pin.
+     - sleep_current_inputs_high and sleep_pin_current (every input high, pins at most 1 nA at tt,
+       1.98 V, 70 C). The planted fault d3_isolation_left_out, D3 wired past its gate, is caught by
+       sleep_pin_current.

@@ -144,12 +144,13 @@ and temperature are in doc/crossings.md.
 | zm_pre | cells/zm_pre.sp | bitline precharge and equalise |
 | zm_wdrv | cells/zm_wdrv.sp | tristate write driver, enabled by WP |
 | zm_sa | cells/zm_sa.sp | latch-type sense amplifier with PMOS isolation |
-| zm_dout | cells/zm_dout.sp | output latch and Q driver, transparent while LE is high |
+| zm_dout | cells/zm_dout.sp | output latch and Q driver, transparent while LE is high; always on, hvt, with its inputs isolated by AWAKE so Q holds through sleep |
 | zm_rowdec | cells/zm_rowdec.sp | static NAND decoder with two 2-to-4 predecoders |
 | zm_wldrv | cells/zm_wldrv.sp | wordline driver whose pull-up source is the VWL rail |
 | zm_vwl | cells/zm_vwl.sp | VWL rail: VDD header, or the tap of the test-mode PMOS stack on test-mode writes |
-| zm_ctrl | cells/zm_ctrl.sp | input latches, phase logic and delay chains, all our own gates with junction areas |
-| zebmar | cells/zebmar.sp | the macro top, typed out by cells/zebmar.py |
+| zm_ctrl | cells/zm_ctrl.sp | input latches, phase logic and delay chains, all our own gates with junction areas; TMF, the TM pin buffered, drives the test-mode stack's foot |
+| zm_sleep | cells/zm_sleep.sp | sleep: hvt header from VDD to the periphery's VDDP with its discharge and decoupling, power-good and AWAKE, wordline clamps, and the isolation gate of every input pin (doc/sleep.md) |
+| zebmar | cells/zebmar.sp | the macro top, typed out by cells/zebmar.py with cells/zebmar_probe.sp, the same netlist with each always-on group on a supply pin of its own for the sleep bench |
 | march_cm | rtl/march_cm.sv | March C- controller with solid and checkerboard backgrounds and the test-mode waits, synthesisable SystemVerilog |
 
 The error model is in model/. zebmar_model.py holds the equations of the linear threshold model,

@@ -42,7 +42,8 @@ column circuits and control) is a hand-written transistor netlist that has not b
 | TM | in | write-margin test mode; high lowers the wordline on write cycles |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| Q[15:0] | out | read data; changes only on reads and holds between them |
+| Q[15:0] | out | read data; changes only on reads and holds between them, also in sleep |
+| SLEEP | in | sleep; high turns the periphery's supply off, the array and Q keep their data |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The inputs were driven in every bench by kit buffers (sky130_fd_sc_hd__buf_2), and each Q was loaded by a
@@ -72,6 +73,10 @@ cold is the hardest write and sf at high supply and hot the weakest read.
   under 1 ns. The March C- controller captures Q that way.
 - With EN low, or with CLK stopped low, every wordline is low and the bitlines stay precharged. The
   standby figures assume TM low.
+- SLEEP may be raised only with EN low, CLK low and TM low, and must be lowered at least t_wake
+  (70 ns) before the next CLK rise. In sleep the inputs may sit at any level and draw no current,
+  Q holds the last word read and every word keeps its data. After wake the macro starts in its
+  precharge phase. The note Sleep mode describes the domains and the isolation.
 
 ## Timing
 
@@ -90,6 +95,7 @@ with the extracted array.
 | input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | `make timing`, commit 6d25ffb |
 | input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | `make timing`, commit 6d25ffb |
 | CLK rising to Q valid, max | 6 ns | 3.12 ns | 1.66 ns | ss: CI, access; ff: `signoff sim ... access --corner ff`, commit f36c70b |
+| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 22.1 ns from SLEEP falling to VDDP, bitlines and isolation back | | ss: `signoff sim ... retention --corner ss`, commit f3d370f (row t_wake, at most 23.3 ns) |
 | CLK rising to the first move of Q on a read, min | 1 ns | 2.97 ns | 1.58 ns; 1.48 ns at 1.98 V, 0 C | CI, access (row q_first_move_ff_cold at 0 C) |
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from

@@ -84,3 +84,46 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: 72 fingers in each stack device (W 216 um) and the foot switch widened from 20 to 27 um.
   The same run gives 2.68 uA, recovery 0.154 us and settling 0.560 us; the largest stack current
   is 1.04 mA at fs, 1.98 V, 70 C.
+
+## Output latches at their metastable point in the sleep bench
+- Seen: the first sleep bench at tt, 1.98 V, 70 C drew 794 uA from the output latches' supply with
+  every input low (`signoff sim signoff/zebmar.toml sleep`, commit 49f5a24).
+- Cause: the operating point left the 16 cross-coupled latches of zm_dout at their symmetric point.
+- Fix: the sleep bench gives every output latch and every cell a defined level by .ic and starts from
+  them (uic). The standby bench writes every word and reads one for the same reason.
+
+## Sleep current that did not settle
+- Seen: with 100 ns steps the sleep bench's supply current differed by 13.8% between two 1 us windows
+  at ff, 1.98 V, 70 C, and the array's supply alternated between +26 uA and -26 uA from one time
+  point to the next around a 9 nA mean (same bench, commit 0aaf742).
+- Cause: the trapezoidal rule rings from step to step on the stiff supply nodes at long steps.
+- Fix: Gear integration in the sleep, retention and sleep_abort benches. The windows then agree
+  within 0.01%.
+
+## Header drop over 30 mV
+- Seen: 30.7 mV of drop on VDDP during a read at ss, 1.62 V, 0 C with a header of 72 fingers of 5 um
+  at l = 0.25 um (`signoff sim signoff/zebmar.toml access --corner ss`, commit 0aaf742), against the
+  30 mV target. With 60 fingers at l = 0.15 um it had been 28.3 mV.
+- Cause: l = 0.25 um, chosen for the binned models' leakage, has 1.5 times the on-resistance per um.
+- Fix: 96 fingers (480 um).
+
+## Words read wrong after sleep at ss
+- Seen: retention read 56 of 256 bits wrong at ss, 1.62 V, 0 C, and sleep_abort 73 (commit 0aaf742:
+  0.42 um wordline clamps, AWAKE straight from the power-good gate, trapezoidal rule with 2 ns steps
+  in sleep, and an operating point at the start).
+- Cause: not isolated by a run. A wordline raised while VDDP ramps, or the trapezoidal rule's ringing
+  over the long steps in sleep, can each disturb cells. Finding the operating point of these decks
+  also took several minutes.
+- Fix: 2 um wordline clamps, AWAKE held back by a slow chain until the periphery has settled, Gear
+  integration, and a start from .ic with uic. A wake from the collapsed state at ss, 1.62 V, 0 C then
+  flipped no cell and raised no wordline above 8 mV, and retention and sleep_abort read 0 bits
+  wrong at ss (commit f3d370f).
+
+## zm_sleep's supply left open in the macro netlist
+- Seen: with bitline clamps added, zm_sleep's instance in the macro had 101 ports, and in the
+  retention deck its VDD sat near 0 V while the macro's VDD was at 1.62 V: the SLEEP inverter's
+  PMOS had 24 mV across it, the header stayed off and every read after wake was wrong. The same
+  instance with a zero-volt source between the two VDD nets worked.
+- Cause: not found in ngspice. The probe netlist, which names zm_sleep's supply VDDS, worked.
+- Fix: the bitline clamps were taken out, which the settled sleep current no longer needed, and the
+  instance is back to 69 ports.
