@@ -84,7 +84,7 @@ timing: netlists layout
 # again from a copy of its run folder with signoff's model lines replaced by the kit's binned .lib
 # call. signoff sim exits 1 when a row misses, so benches/binned.py judges each run by its log. The
 # binned set's sections carry typical resistors and capacitors at every process.
-BINNED_BENCHES := standby sleep
+BINNED_BENCHES := sleep
 BINNED_PROCESSES := fs ff
 
 binned: netlists layout

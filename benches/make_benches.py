@@ -35,13 +35,12 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, enable=1, sleep=0.0):
+    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, sleep=0.0):
         self.kind = kind          # "w" or "r"
         self.address = address
         self.data = data & MASK
         self.test_mode = test_mode
         self.gap = gap            # ns of extra CLK-low time before this cycle
-        self.enable = enable
         self.sleep = sleep        # ns of SLEEP high within that gap
         if sleep:
             self.gap = SLEEP_SETUP + sleep + T_WAKE
@@ -67,22 +66,17 @@ def pwl(name, points, high="{vdd}", node=None):
     return "\n".join(text)
 
 
-def buffer(name, probe=False):
-    """The kit buffer that drives input NAME from its source NAME_s, with probe through Vpin_NAME."""
-    if not probe:
-        return f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
-    return f"XB{name} {name}_s 0 0 vdd vdd {name}_b sky130_fd_sc_hd__buf_2\nVpin_{name} {name}_b {name} 0"
+def buffer(name):
+    """The kit buffer that drives input NAME from its source NAME_s."""
+    return f"XB{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
 
 
 class Bench:
-    def __init__(self, title, cycles, late_inputs=False, tail=4.0, idle=None, probe_pins=False,
-                 sleep_pins=None):
+    def __init__(self, title, cycles, late_inputs=False, tail=4.0, sleep_pins=None):
         self.title = title
         self.cycles = cycles
         self.late_inputs = late_inputs
         self.tail = tail
-        self.idle = idle              # levels applied after the last cycle, with CLK left low
-        self.probe_pins = probe_pins  # a zero-volt source between each buffer and its pin
         self.sleep_pins = sleep_pins  # level of WE, A and D while asleep; None holds them
 
     def sleep_window(self, index):
@@ -106,7 +100,7 @@ class Bench:
 
     def signals(self):
         """Every input but CLK, in the macro's pin order, each as its level in a cycle."""
-        signals = {"en": lambda c: c.enable,
+        signals = {"en": lambda c: 1,
                    "we": lambda c: 1 if c.kind == "w" else 0,
                    "tm": lambda c: c.test_mode}
         for bit in range(4):
@@ -127,10 +121,8 @@ class Bench:
                     points.append((entry, 0))
                 elif name != "tm" and self.sleep_pins is not None:
                     points.append((entry, self.sleep_pins))
-            if self.idle:
-                points.append((self.change(len(self.cycles)), value(self.idle)))
             sources.append(pwl(name, sorted(points)))
-            sources.append(buffer(name, self.probe_pins))
+            sources.append(buffer(name))
         return sources + self.clock_sources()
 
     def sleep_sources(self):
@@ -139,13 +131,13 @@ class Bench:
             if cycle.sleep:
                 rise, fall = self.sleep_window(index)
                 sleep += [(rise, 1), (fall, 0)]
-        return [pwl("sleep", sleep), buffer("sleep", self.probe_pins)]
+        return [pwl("sleep", sleep), buffer("sleep")]
 
     def clock_sources(self):
         clock = [(0.0, 0)]
         for index in range(len(self.cycles)):
             clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
-        return [pwl("clk", clock), buffer("clk", self.probe_pins)]
+        return [pwl("clk", clock), buffer("clk")]
 
     def deck(self, saves, control, tmax=0.5, options="", initial=None):
         pins = ["clk", *self.signals(), *(f"q{b}" for b in range(BITS)), "vddm", "0", "sleep"]
@@ -322,62 +314,6 @@ def energy_bench():
     ]
     control += bench.read_check()
     return bench.deck(saves, control, tmax=0.1)
-
-
-def standby_bench(settle=1000.0, window=100.0, gap=100.0):
-    """Every word written and the last one read, then EN, WE and TM low with CLK stopped low.
-
-    A and D keep the last write's levels, so pins are held both high and low. The current is
-    averaged over one window settle ns after the last input edge, and over a second window gap ns
-    later, which must agree with it.
-    """
-    cycles = [Cycle("w", a, checkerboard(a)) for a in range(WORDS)]
-    last = cycles[-1]
-    cycles.append(Cycle("r", last.address, last.data))
-    bench = Bench("Zebmar standby current: EN low, CLK stopped low, TM low, every word written", cycles,
-                  idle=Cycle("r", last.address, last.data, enable=0), probe_pins=True)
-    quiet = bench.change(len(cycles)) + EDGE
-    first = (quiet + settle, quiet + settle + window)
-    second = (first[1] + gap, first[1] + gap + window)
-    bench.tail = second[1] + 1.0 - (bench.rise(len(cycles) - 1) + PERIOD)
-
-    pins = ["clk", *bench.signals(), "sleep"]
-    saves = OUTPUT_SAVES + ["v(vddm)", "i(vddm)"] + [f"v({pin}) i(vpin_{pin})" for pin in pins]
-    powers = [f"v({pin}) * i(vpin_{pin})" for pin in pins]
-    control = [
-        "* The writes put every cell at a full level, and the read every output latch, before the idle",
-        "* tail. The operating point leaves the output latches at their metastable point and may leave",
-        "* a cell there, drawing crowbar current, so no figure is printed unless the read is right.",
-        "* A pin held high adds its whole current, and a pin held low only returns current already",
-        "* drawn from VDD, so the figure is the power taken from VDD and the pins over VDD.",
-        "let p_pins = " + " + ".join(powers[:6]),
-    ]
-    for start in range(6, len(powers), 6):
-        control.append("let p_pins = p_pins + " + " + ".join(powers[start:start + 6]))
-    control += [
-        "let i_pins = p_pins / v(vddm)",
-        "let i_total = i_pins - i(vddm)",
-        f"meas tran i_first avg i_total from={first[0]:.3f}n to={first[1]:.3f}n",
-        f"meas tran i_second avg i_total from={second[0]:.3f}n to={second[1]:.3f}n",
-        f"meas tran i_pins_first avg i_pins from={first[0]:.3f}n to={first[1]:.3f}n",
-        "let i_standby_ua = i_first * 1e6",
-        "let i_window1_ua = i_first * 1e6",
-        "let i_window2_ua = i_second * 1e6",
-        "let i_pins_ua = i_pins_first * 1e6",
-        "let window_disagreement_pct = 100 * abs(i_second - i_first) / i_first",
-        *bench.read_check(),
-        "if bits_wrong eq 0",
-        '  echo "i_standby_ua = $&i_standby_ua"',
-        '  echo "i_window1_ua = $&i_window1_ua"',
-        '  echo "i_window2_ua = $&i_window2_ua"',
-        '  echo "i_pins_ua = $&i_pins_ua"',
-        '  echo "window_disagreement_pct = $&window_disagreement_pct"',
-        "end",
-    ]
-    # Gear integration, because the trapezoidal rule rang in the idle tail at a 2 ns step and put
-    # tens of nA of false current on VDD at ss. The floating nodes of off stacks settle over
-    # microseconds at ss, hence the long settling time.
-    return bench.deck(saves, control, tmax=10.0, options="method=gear")
 
 
 def preamble(title, includes):
@@ -798,17 +734,25 @@ def held_outputs():
 
 
 def sleep_current_bench():
-    """The macro asleep with every input low, then every input high, on per-group supplies.
+    """The macro with EN low, then asleep with every input low, then with every input high.
 
-    The transient starts from .ic with uic: an address-coded word in every row of the extracted
-    array and a defined output latch, every other node at 0 V as in a collapsed periphery. A
-    symmetric operating point would leave cells at VDD/2, and finding it took minutes.
+    Each always-on group has its own supply here, and each pin's buffer reaches the pin through a
+    zero-volt source. The transient starts from .ic with uic: an address-coded word in every row
+    of the extracted array and a defined output latch, every other node at 0 V, from which the
+    periphery powers up with EN low and CLK low. A symmetric operating point would leave cells at
+    VDD/2, and finding it took minutes.
     """
-    settle, window, switch = 19000.0, 1000.0, 20000.0
-    stop = 2 * switch
+    settle, window, phase_length = 19000.0, 1000.0, 20000.0
     groups = list(zebmar.PROBE.values())
+    labels = {"VDDA": "array", "VDDO": "dout", "VDDS": "sleep_block", "VDDW": "wells"}
+    pins = PINS + ["sleep"]
+    # standby levels: EN, WE, TM and CLK low, half the address and data pins high
+    standby = {"sleep": 0, "a0": 1, "a2": 1} | {f"d{b}": 1 for b in range(0, BITS, 2)}
+    phases = [("standby", lambda pin: standby.get(pin, 0)),
+              ("low", lambda pin: int(pin == "sleep")),
+              ("high", lambda pin: 1)]
     lines = [
-        "* Zebmar sleep current: SLEEP high, every input low and then every input high",
+        "* Zebmar standby and sleep current: EN low, then SLEEP high with every input low and high",
         "* Typed out by benches/make_benches.py; edit that script, not this file.",
         ".include $ROOT/cells/zm_cell.sp",
         ".include $ROOT/cells/zm_array.sp",
@@ -820,10 +764,8 @@ def sleep_current_bench():
         "",
         "* INPUTS, each buffer reaches its pin through a zero-volt source",
     ]
-    pins = PINS + ["sleep"]
     for name in pins:
-        level = [(0.0, 1)] if name == "sleep" else [(0.0, 0), (switch, 1)]
-        lines.append(pwl(name, level))
+        lines.append(pwl(name, [(index * phase_length, level(name)) for index, (_, level) in enumerate(phases)]))
         lines.append(f"XB{name} {name}_s 0 0 vdd vdd {name}_b sky130_fd_sc_hd__buf_2")
         lines.append(f"Vp{name} {name}_b {name} 0")
     lines += [
@@ -843,20 +785,22 @@ def sleep_current_bench():
         "* Gear integration: with the long steps of a static deck, the trapezoidal rule rings from",
         "* step to step by tens of uA on each supply, and the nA figure is the small difference.",
         f".options klu {SLEEP_OPTIONS}",
-        ".save " + " ".join(f"i(v{r.lower()})" for r in groups) + " " + " ".join(f"i(vp{n})" for n in pins),
-        f".tran 0.1n {stop:.0f}n 0 100n uic",
+        ".save " + " ".join(f"i(v{r.lower()})" for r in groups) + " "
+        + " ".join(f"v({n}) i(vp{n})" for n in pins) + " v(vdd)",
+        f".tran 0.1n {len(phases) * phase_length:.0f}n 0 100n uic",
         "",
         ".control",
         "run",
         "let rise_pct = -100",
+        "let vsupply = v(vdd)[0]",
     ]
-    # Currents drawn from each supply, and the pins' current whichever way it flows, over the
-    # later window. Leakage into nodes that start at 0 V dies away over microseconds, so the
-    # figure is an upper bound while the current still falls from one window to the next.
-    labels = {"VDDA": "array", "VDDO": "dout", "VDDS": "sleep_block", "VDDW": "wells"}
-    for phase, start in (("low", 0.0), ("high", switch)):
-        first = (start + settle - window, start + settle)
-        second = (first[1], first[1] + window)
+    # Each group's current and the pins' over the later of two windows at the end of each phase.
+    # A pin held high adds its whole current and a pin held low only returns current already drawn
+    # from VDD, so the pins count as their power over VDD. Leakage into nodes that start at 0 V
+    # dies away over microseconds, so a figure is an upper bound while the current still falls.
+    for index, (phase, _) in enumerate(phases):
+        end = index * phase_length + settle + window
+        first, second = (end - 2 * window, end - window), (end - window, end)
         parts = []
         for rail in groups:
             name = f"i_{labels[rail]}_{phase}"
@@ -866,18 +810,25 @@ def sleep_current_bench():
             parts.append(f"{name}_ua")
         lines.append(f"let i_pins_{phase}_ua = 0")
         for pin in pins:
-            lines.append(f"meas tran p_{pin}_{phase} avg i(vp{pin}) from={second[0]:.0f}n to={second[1]:.0f}n")
-            lines.append(f"let i_pins_{phase}_ua = i_pins_{phase}_ua + abs(p_{pin}_{phase}) * 1e6")
+            lines.append(f"let p_{pin} = v({pin}) * i(vp{pin})")
+            lines.append(f"meas tran p_{pin}_{phase} avg p_{pin} from={second[0]:.0f}n to={second[1]:.0f}n")
+            lines.append(f"let i_pins_{phase}_ua = i_pins_{phase}_ua + p_{pin}_{phase} / vsupply * 1e6")
         lines.append(f'echo "i_pins_{phase}_ua = $&i_pins_{phase}_ua"')
-        lines.append(f"let i_sleep_{phase}_ua = i_pins_{phase}_ua + " + " + ".join(parts))
-        lines.append(f'echo "i_sleep_{phase}_ua = $&i_sleep_{phase}_ua"')
-        # the supplies' total must not rise from the earlier window to the later
-        for label, (begin, end) in (("w1", first), ("w2", second)):
-            terms = " + ".join(f"i(v{r.lower()})" for r in groups)
-            lines.append(f"let total_{label} = -({terms})")
-            lines.append(f"meas tran {label}_{phase} avg total_{label} from={begin:.0f}n to={end:.0f}n")
+        total = "i_standby_ua" if phase == "standby" else f"i_sleep_{phase}_ua"
+        lines.append(f"let {total} = i_pins_{phase}_ua + " + " + ".join(parts))
+        lines.append(f'echo "{total} = $&{total}"')
+        terms = " + ".join(f"i(v{r.lower()})" for r in groups)
+        lines.append(f"let total = -({terms})")
+        for label, (begin, stop) in (("w1", first), ("w2", second)):
+            lines.append(f"meas tran {label}_{phase} avg total from={begin:.0f}n to={stop:.0f}n")
         lines.append(f"let d = (w2_{phase} - w1_{phase}) / w1_{phase} * 100")
-        lines.append("let rise_pct = (rise_pct + d + abs(rise_pct - d)) / 2")
+        if phase == "standby":
+            lines += ["let i_window1_ua = w1_standby * 1e6", "let i_window2_ua = w2_standby * 1e6",
+                      "let window_disagreement_pct = abs(d)",
+                      'echo "i_window1_ua = $&i_window1_ua"', 'echo "i_window2_ua = $&i_window2_ua"',
+                      'echo "window_disagreement_pct = $&window_disagreement_pct"']
+        else:
+            lines.append("let rise_pct = (rise_pct + d + abs(rise_pct - d)) / 2")
     lines += ['echo "sleep_rise_pct = $&rise_pct"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -958,7 +909,6 @@ def main(folder):
         "function_address.sp": address_bench(),
         "access.sp": access_bench(),
         "energy.sp": energy_bench(),
-        "standby.sp": standby_bench(),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "timing.sp": timing_bench(),
         "leakage.sp": leakage_bench(),

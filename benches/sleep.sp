@@ -1,4 +1,4 @@
-* Zebmar sleep current: SLEEP high, every input low and then every input high
+* Zebmar standby and sleep current: EN low, then SLEEP high with every input low and high
 * Typed out by benches/make_benches.py; edit that script, not this file.
 .include $ROOT/cells/zm_cell.sp
 .include $ROOT/cells/zm_array.sp
@@ -13,102 +13,113 @@ Vvddw vddw 0 {vdd}
 
 * INPUTS, each buffer reaches its pin through a zero-volt source
 Vclk clk_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBclk clk_s 0 0 vdd vdd clk_b sky130_fd_sc_hd__buf_2
 Vpclk clk_b clk 0
 Ven en_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBen en_s 0 0 vdd vdd en_b sky130_fd_sc_hd__buf_2
 Vpen en_b en 0
 Vwe we_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBwe we_s 0 0 vdd vdd we_b sky130_fd_sc_hd__buf_2
 Vpwe we_b we 0
 Vtm tm_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBtm tm_s 0 0 vdd vdd tm_b sky130_fd_sc_hd__buf_2
 Vptm tm_b tm 0
-Va0 a0_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Va0 a0_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBa0 a0_s 0 0 vdd vdd a0_b sky130_fd_sc_hd__buf_2
 Vpa0 a0_b a0 0
 Va1 a1_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBa1 a1_s 0 0 vdd vdd a1_b sky130_fd_sc_hd__buf_2
 Vpa1 a1_b a1 0
-Va2 a2_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Va2 a2_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBa2 a2_s 0 0 vdd vdd a2_b sky130_fd_sc_hd__buf_2
 Vpa2 a2_b a2 0
 Va3 a3_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBa3 a3_s 0 0 vdd vdd a3_b sky130_fd_sc_hd__buf_2
 Vpa3 a3_b a3 0
-Vd0 d0_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd0 d0_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd0 d0_s 0 0 vdd vdd d0_b sky130_fd_sc_hd__buf_2
 Vpd0 d0_b d0 0
 Vd1 d1_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd1 d1_s 0 0 vdd vdd d1_b sky130_fd_sc_hd__buf_2
 Vpd1 d1_b d1 0
-Vd2 d2_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd2 d2_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd2 d2_s 0 0 vdd vdd d2_b sky130_fd_sc_hd__buf_2
 Vpd2 d2_b d2 0
 Vd3 d3_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd3 d3_s 0 0 vdd vdd d3_b sky130_fd_sc_hd__buf_2
 Vpd3 d3_b d3 0
-Vd4 d4_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd4 d4_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd4 d4_s 0 0 vdd vdd d4_b sky130_fd_sc_hd__buf_2
 Vpd4 d4_b d4 0
 Vd5 d5_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd5 d5_s 0 0 vdd vdd d5_b sky130_fd_sc_hd__buf_2
 Vpd5 d5_b d5 0
-Vd6 d6_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd6 d6_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd6 d6_s 0 0 vdd vdd d6_b sky130_fd_sc_hd__buf_2
 Vpd6 d6_b d6 0
 Vd7 d7_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd7 d7_s 0 0 vdd vdd d7_b sky130_fd_sc_hd__buf_2
 Vpd7 d7_b d7 0
-Vd8 d8_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd8 d8_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd8 d8_s 0 0 vdd vdd d8_b sky130_fd_sc_hd__buf_2
 Vpd8 d8_b d8 0
 Vd9 d9_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd9 d9_s 0 0 vdd vdd d9_b sky130_fd_sc_hd__buf_2
 Vpd9 d9_b d9 0
-Vd10 d10_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd10 d10_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd10 d10_s 0 0 vdd vdd d10_b sky130_fd_sc_hd__buf_2
 Vpd10 d10_b d10 0
 Vd11 d11_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd11 d11_s 0 0 vdd vdd d11_b sky130_fd_sc_hd__buf_2
 Vpd11 d11_b d11 0
-Vd12 d12_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd12 d12_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd12 d12_s 0 0 vdd vdd d12_b sky130_fd_sc_hd__buf_2
 Vpd12 d12_b d12 0
 Vd13 d13_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd13 d13_s 0 0 vdd vdd d13_b sky130_fd_sc_hd__buf_2
 Vpd13 d13_b d13 0
-Vd14 d14_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
+Vd14 d14_s 0 pwl(0 {vdd}
++ 20000.000n {vdd} 20000.100n 0
++ 40000.000n 0 40000.100n {vdd})
 XBd14 d14_s 0 0 vdd vdd d14_b sky130_fd_sc_hd__buf_2
 Vpd14 d14_b d14 0
 Vd15 d15_s 0 pwl(0 0
-+ 20000.000n 0 20000.100n {vdd})
++ 40000.000n 0 40000.100n {vdd})
 XBd15 d15_s 0 0 vdd vdd d15_b sky130_fd_sc_hd__buf_2
 Vpd15 d15_b d15 0
-Vsleep sleep_s 0 pwl(0 {vdd})
+Vsleep sleep_s 0 pwl(0 0
++ 20000.000n 0 20000.100n {vdd})
 XBsleep sleep_s 0 0 vdd vdd sleep_b sky130_fd_sc_hd__buf_2
 Vpsleep sleep_b sleep 0
 
@@ -412,154 +423,304 @@ XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 * Gear integration: with the long steps of a static deck, the trapezoidal rule rings from
 * step to step by tens of uA on each supply, and the nA figure is the small difference.
 .options klu method=gear
-.save i(vvdda) i(vvddo) i(vvdds) i(vvddw) i(vpclk) i(vpen) i(vpwe) i(vptm) i(vpa0) i(vpa1) i(vpa2) i(vpa3) i(vpd0) i(vpd1) i(vpd2) i(vpd3) i(vpd4) i(vpd5) i(vpd6) i(vpd7) i(vpd8) i(vpd9) i(vpd10) i(vpd11) i(vpd12) i(vpd13) i(vpd14) i(vpd15) i(vpsleep)
-.tran 0.1n 40000n 0 100n uic
+.save i(vvdda) i(vvddo) i(vvdds) i(vvddw) v(clk) i(vpclk) v(en) i(vpen) v(we) i(vpwe) v(tm) i(vptm) v(a0) i(vpa0) v(a1) i(vpa1) v(a2) i(vpa2) v(a3) i(vpa3) v(d0) i(vpd0) v(d1) i(vpd1) v(d2) i(vpd2) v(d3) i(vpd3) v(d4) i(vpd4) v(d5) i(vpd5) v(d6) i(vpd6) v(d7) i(vpd7) v(d8) i(vpd8) v(d9) i(vpd9) v(d10) i(vpd10) v(d11) i(vpd11) v(d12) i(vpd12) v(d13) i(vpd13) v(d14) i(vpd14) v(d15) i(vpd15) v(sleep) i(vpsleep) v(vdd)
+.tran 0.1n 60000n 0 100n uic
 
 .control
 run
 let rise_pct = -100
-meas tran i_array_low avg i(vvdda) from=19000n to=20000n
+let vsupply = v(vdd)[0]
+meas tran i_array_standby avg i(vvdda) from=19000n to=20000n
+let i_array_standby_ua = -i_array_standby * 1e6
+echo "i_array_standby_ua = $&i_array_standby_ua"
+meas tran i_dout_standby avg i(vvddo) from=19000n to=20000n
+let i_dout_standby_ua = -i_dout_standby * 1e6
+echo "i_dout_standby_ua = $&i_dout_standby_ua"
+meas tran i_sleep_block_standby avg i(vvdds) from=19000n to=20000n
+let i_sleep_block_standby_ua = -i_sleep_block_standby * 1e6
+echo "i_sleep_block_standby_ua = $&i_sleep_block_standby_ua"
+meas tran i_wells_standby avg i(vvddw) from=19000n to=20000n
+let i_wells_standby_ua = -i_wells_standby * 1e6
+echo "i_wells_standby_ua = $&i_wells_standby_ua"
+let i_pins_standby_ua = 0
+let p_clk = v(clk) * i(vpclk)
+meas tran p_clk_standby avg p_clk from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_clk_standby / vsupply * 1e6
+let p_en = v(en) * i(vpen)
+meas tran p_en_standby avg p_en from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_en_standby / vsupply * 1e6
+let p_we = v(we) * i(vpwe)
+meas tran p_we_standby avg p_we from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_we_standby / vsupply * 1e6
+let p_tm = v(tm) * i(vptm)
+meas tran p_tm_standby avg p_tm from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_tm_standby / vsupply * 1e6
+let p_a0 = v(a0) * i(vpa0)
+meas tran p_a0_standby avg p_a0 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_a0_standby / vsupply * 1e6
+let p_a1 = v(a1) * i(vpa1)
+meas tran p_a1_standby avg p_a1 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_a1_standby / vsupply * 1e6
+let p_a2 = v(a2) * i(vpa2)
+meas tran p_a2_standby avg p_a2 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_a2_standby / vsupply * 1e6
+let p_a3 = v(a3) * i(vpa3)
+meas tran p_a3_standby avg p_a3 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_a3_standby / vsupply * 1e6
+let p_d0 = v(d0) * i(vpd0)
+meas tran p_d0_standby avg p_d0 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d0_standby / vsupply * 1e6
+let p_d1 = v(d1) * i(vpd1)
+meas tran p_d1_standby avg p_d1 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d1_standby / vsupply * 1e6
+let p_d2 = v(d2) * i(vpd2)
+meas tran p_d2_standby avg p_d2 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d2_standby / vsupply * 1e6
+let p_d3 = v(d3) * i(vpd3)
+meas tran p_d3_standby avg p_d3 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d3_standby / vsupply * 1e6
+let p_d4 = v(d4) * i(vpd4)
+meas tran p_d4_standby avg p_d4 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d4_standby / vsupply * 1e6
+let p_d5 = v(d5) * i(vpd5)
+meas tran p_d5_standby avg p_d5 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d5_standby / vsupply * 1e6
+let p_d6 = v(d6) * i(vpd6)
+meas tran p_d6_standby avg p_d6 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d6_standby / vsupply * 1e6
+let p_d7 = v(d7) * i(vpd7)
+meas tran p_d7_standby avg p_d7 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d7_standby / vsupply * 1e6
+let p_d8 = v(d8) * i(vpd8)
+meas tran p_d8_standby avg p_d8 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d8_standby / vsupply * 1e6
+let p_d9 = v(d9) * i(vpd9)
+meas tran p_d9_standby avg p_d9 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d9_standby / vsupply * 1e6
+let p_d10 = v(d10) * i(vpd10)
+meas tran p_d10_standby avg p_d10 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d10_standby / vsupply * 1e6
+let p_d11 = v(d11) * i(vpd11)
+meas tran p_d11_standby avg p_d11 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d11_standby / vsupply * 1e6
+let p_d12 = v(d12) * i(vpd12)
+meas tran p_d12_standby avg p_d12 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d12_standby / vsupply * 1e6
+let p_d13 = v(d13) * i(vpd13)
+meas tran p_d13_standby avg p_d13 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d13_standby / vsupply * 1e6
+let p_d14 = v(d14) * i(vpd14)
+meas tran p_d14_standby avg p_d14 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d14_standby / vsupply * 1e6
+let p_d15 = v(d15) * i(vpd15)
+meas tran p_d15_standby avg p_d15 from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_d15_standby / vsupply * 1e6
+let p_sleep = v(sleep) * i(vpsleep)
+meas tran p_sleep_standby avg p_sleep from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_sleep_standby / vsupply * 1e6
+echo "i_pins_standby_ua = $&i_pins_standby_ua"
+let i_standby_ua = i_pins_standby_ua + i_array_standby_ua + i_dout_standby_ua + i_sleep_block_standby_ua + i_wells_standby_ua
+echo "i_standby_ua = $&i_standby_ua"
+let total = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
+meas tran w1_standby avg total from=18000n to=19000n
+meas tran w2_standby avg total from=19000n to=20000n
+let d = (w2_standby - w1_standby) / w1_standby * 100
+let i_window1_ua = w1_standby * 1e6
+let i_window2_ua = w2_standby * 1e6
+let window_disagreement_pct = abs(d)
+echo "i_window1_ua = $&i_window1_ua"
+echo "i_window2_ua = $&i_window2_ua"
+echo "window_disagreement_pct = $&window_disagreement_pct"
+meas tran i_array_low avg i(vvdda) from=39000n to=40000n
 let i_array_low_ua = -i_array_low * 1e6
 echo "i_array_low_ua = $&i_array_low_ua"
-meas tran i_dout_low avg i(vvddo) from=19000n to=20000n
+meas tran i_dout_low avg i(vvddo) from=39000n to=40000n
 let i_dout_low_ua = -i_dout_low * 1e6
 echo "i_dout_low_ua = $&i_dout_low_ua"
-meas tran i_sleep_block_low avg i(vvdds) from=19000n to=20000n
+meas tran i_sleep_block_low avg i(vvdds) from=39000n to=40000n
 let i_sleep_block_low_ua = -i_sleep_block_low * 1e6
 echo "i_sleep_block_low_ua = $&i_sleep_block_low_ua"
-meas tran i_wells_low avg i(vvddw) from=19000n to=20000n
+meas tran i_wells_low avg i(vvddw) from=39000n to=40000n
 let i_wells_low_ua = -i_wells_low * 1e6
 echo "i_wells_low_ua = $&i_wells_low_ua"
 let i_pins_low_ua = 0
-meas tran p_clk_low avg i(vpclk) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_clk_low) * 1e6
-meas tran p_en_low avg i(vpen) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_en_low) * 1e6
-meas tran p_we_low avg i(vpwe) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_we_low) * 1e6
-meas tran p_tm_low avg i(vptm) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_tm_low) * 1e6
-meas tran p_a0_low avg i(vpa0) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_a0_low) * 1e6
-meas tran p_a1_low avg i(vpa1) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_a1_low) * 1e6
-meas tran p_a2_low avg i(vpa2) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_a2_low) * 1e6
-meas tran p_a3_low avg i(vpa3) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_a3_low) * 1e6
-meas tran p_d0_low avg i(vpd0) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d0_low) * 1e6
-meas tran p_d1_low avg i(vpd1) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d1_low) * 1e6
-meas tran p_d2_low avg i(vpd2) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d2_low) * 1e6
-meas tran p_d3_low avg i(vpd3) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d3_low) * 1e6
-meas tran p_d4_low avg i(vpd4) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d4_low) * 1e6
-meas tran p_d5_low avg i(vpd5) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d5_low) * 1e6
-meas tran p_d6_low avg i(vpd6) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d6_low) * 1e6
-meas tran p_d7_low avg i(vpd7) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d7_low) * 1e6
-meas tran p_d8_low avg i(vpd8) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d8_low) * 1e6
-meas tran p_d9_low avg i(vpd9) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d9_low) * 1e6
-meas tran p_d10_low avg i(vpd10) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d10_low) * 1e6
-meas tran p_d11_low avg i(vpd11) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d11_low) * 1e6
-meas tran p_d12_low avg i(vpd12) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d12_low) * 1e6
-meas tran p_d13_low avg i(vpd13) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d13_low) * 1e6
-meas tran p_d14_low avg i(vpd14) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d14_low) * 1e6
-meas tran p_d15_low avg i(vpd15) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_d15_low) * 1e6
-meas tran p_sleep_low avg i(vpsleep) from=19000n to=20000n
-let i_pins_low_ua = i_pins_low_ua + abs(p_sleep_low) * 1e6
+let p_clk = v(clk) * i(vpclk)
+meas tran p_clk_low avg p_clk from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_clk_low / vsupply * 1e6
+let p_en = v(en) * i(vpen)
+meas tran p_en_low avg p_en from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_en_low / vsupply * 1e6
+let p_we = v(we) * i(vpwe)
+meas tran p_we_low avg p_we from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_we_low / vsupply * 1e6
+let p_tm = v(tm) * i(vptm)
+meas tran p_tm_low avg p_tm from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_tm_low / vsupply * 1e6
+let p_a0 = v(a0) * i(vpa0)
+meas tran p_a0_low avg p_a0 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_a0_low / vsupply * 1e6
+let p_a1 = v(a1) * i(vpa1)
+meas tran p_a1_low avg p_a1 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_a1_low / vsupply * 1e6
+let p_a2 = v(a2) * i(vpa2)
+meas tran p_a2_low avg p_a2 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_a2_low / vsupply * 1e6
+let p_a3 = v(a3) * i(vpa3)
+meas tran p_a3_low avg p_a3 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_a3_low / vsupply * 1e6
+let p_d0 = v(d0) * i(vpd0)
+meas tran p_d0_low avg p_d0 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d0_low / vsupply * 1e6
+let p_d1 = v(d1) * i(vpd1)
+meas tran p_d1_low avg p_d1 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d1_low / vsupply * 1e6
+let p_d2 = v(d2) * i(vpd2)
+meas tran p_d2_low avg p_d2 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d2_low / vsupply * 1e6
+let p_d3 = v(d3) * i(vpd3)
+meas tran p_d3_low avg p_d3 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d3_low / vsupply * 1e6
+let p_d4 = v(d4) * i(vpd4)
+meas tran p_d4_low avg p_d4 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d4_low / vsupply * 1e6
+let p_d5 = v(d5) * i(vpd5)
+meas tran p_d5_low avg p_d5 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d5_low / vsupply * 1e6
+let p_d6 = v(d6) * i(vpd6)
+meas tran p_d6_low avg p_d6 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d6_low / vsupply * 1e6
+let p_d7 = v(d7) * i(vpd7)
+meas tran p_d7_low avg p_d7 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d7_low / vsupply * 1e6
+let p_d8 = v(d8) * i(vpd8)
+meas tran p_d8_low avg p_d8 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d8_low / vsupply * 1e6
+let p_d9 = v(d9) * i(vpd9)
+meas tran p_d9_low avg p_d9 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d9_low / vsupply * 1e6
+let p_d10 = v(d10) * i(vpd10)
+meas tran p_d10_low avg p_d10 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d10_low / vsupply * 1e6
+let p_d11 = v(d11) * i(vpd11)
+meas tran p_d11_low avg p_d11 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d11_low / vsupply * 1e6
+let p_d12 = v(d12) * i(vpd12)
+meas tran p_d12_low avg p_d12 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d12_low / vsupply * 1e6
+let p_d13 = v(d13) * i(vpd13)
+meas tran p_d13_low avg p_d13 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d13_low / vsupply * 1e6
+let p_d14 = v(d14) * i(vpd14)
+meas tran p_d14_low avg p_d14 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d14_low / vsupply * 1e6
+let p_d15 = v(d15) * i(vpd15)
+meas tran p_d15_low avg p_d15 from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_d15_low / vsupply * 1e6
+let p_sleep = v(sleep) * i(vpsleep)
+meas tran p_sleep_low avg p_sleep from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_sleep_low / vsupply * 1e6
 echo "i_pins_low_ua = $&i_pins_low_ua"
 let i_sleep_low_ua = i_pins_low_ua + i_array_low_ua + i_dout_low_ua + i_sleep_block_low_ua + i_wells_low_ua
 echo "i_sleep_low_ua = $&i_sleep_low_ua"
-let total_w1 = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
-meas tran w1_low avg total_w1 from=18000n to=19000n
-let total_w2 = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
-meas tran w2_low avg total_w2 from=19000n to=20000n
+let total = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
+meas tran w1_low avg total from=38000n to=39000n
+meas tran w2_low avg total from=39000n to=40000n
 let d = (w2_low - w1_low) / w1_low * 100
 let rise_pct = (rise_pct + d + abs(rise_pct - d)) / 2
-meas tran i_array_high avg i(vvdda) from=39000n to=40000n
+meas tran i_array_high avg i(vvdda) from=59000n to=60000n
 let i_array_high_ua = -i_array_high * 1e6
 echo "i_array_high_ua = $&i_array_high_ua"
-meas tran i_dout_high avg i(vvddo) from=39000n to=40000n
+meas tran i_dout_high avg i(vvddo) from=59000n to=60000n
 let i_dout_high_ua = -i_dout_high * 1e6
 echo "i_dout_high_ua = $&i_dout_high_ua"
-meas tran i_sleep_block_high avg i(vvdds) from=39000n to=40000n
+meas tran i_sleep_block_high avg i(vvdds) from=59000n to=60000n
 let i_sleep_block_high_ua = -i_sleep_block_high * 1e6
 echo "i_sleep_block_high_ua = $&i_sleep_block_high_ua"
-meas tran i_wells_high avg i(vvddw) from=39000n to=40000n
+meas tran i_wells_high avg i(vvddw) from=59000n to=60000n
 let i_wells_high_ua = -i_wells_high * 1e6
 echo "i_wells_high_ua = $&i_wells_high_ua"
 let i_pins_high_ua = 0
-meas tran p_clk_high avg i(vpclk) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_clk_high) * 1e6
-meas tran p_en_high avg i(vpen) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_en_high) * 1e6
-meas tran p_we_high avg i(vpwe) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_we_high) * 1e6
-meas tran p_tm_high avg i(vptm) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_tm_high) * 1e6
-meas tran p_a0_high avg i(vpa0) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_a0_high) * 1e6
-meas tran p_a1_high avg i(vpa1) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_a1_high) * 1e6
-meas tran p_a2_high avg i(vpa2) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_a2_high) * 1e6
-meas tran p_a3_high avg i(vpa3) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_a3_high) * 1e6
-meas tran p_d0_high avg i(vpd0) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d0_high) * 1e6
-meas tran p_d1_high avg i(vpd1) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d1_high) * 1e6
-meas tran p_d2_high avg i(vpd2) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d2_high) * 1e6
-meas tran p_d3_high avg i(vpd3) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d3_high) * 1e6
-meas tran p_d4_high avg i(vpd4) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d4_high) * 1e6
-meas tran p_d5_high avg i(vpd5) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d5_high) * 1e6
-meas tran p_d6_high avg i(vpd6) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d6_high) * 1e6
-meas tran p_d7_high avg i(vpd7) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d7_high) * 1e6
-meas tran p_d8_high avg i(vpd8) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d8_high) * 1e6
-meas tran p_d9_high avg i(vpd9) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d9_high) * 1e6
-meas tran p_d10_high avg i(vpd10) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d10_high) * 1e6
-meas tran p_d11_high avg i(vpd11) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d11_high) * 1e6
-meas tran p_d12_high avg i(vpd12) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d12_high) * 1e6
-meas tran p_d13_high avg i(vpd13) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d13_high) * 1e6
-meas tran p_d14_high avg i(vpd14) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d14_high) * 1e6
-meas tran p_d15_high avg i(vpd15) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_d15_high) * 1e6
-meas tran p_sleep_high avg i(vpsleep) from=39000n to=40000n
-let i_pins_high_ua = i_pins_high_ua + abs(p_sleep_high) * 1e6
+let p_clk = v(clk) * i(vpclk)
+meas tran p_clk_high avg p_clk from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_clk_high / vsupply * 1e6
+let p_en = v(en) * i(vpen)
+meas tran p_en_high avg p_en from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_en_high / vsupply * 1e6
+let p_we = v(we) * i(vpwe)
+meas tran p_we_high avg p_we from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_we_high / vsupply * 1e6
+let p_tm = v(tm) * i(vptm)
+meas tran p_tm_high avg p_tm from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_tm_high / vsupply * 1e6
+let p_a0 = v(a0) * i(vpa0)
+meas tran p_a0_high avg p_a0 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_a0_high / vsupply * 1e6
+let p_a1 = v(a1) * i(vpa1)
+meas tran p_a1_high avg p_a1 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_a1_high / vsupply * 1e6
+let p_a2 = v(a2) * i(vpa2)
+meas tran p_a2_high avg p_a2 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_a2_high / vsupply * 1e6
+let p_a3 = v(a3) * i(vpa3)
+meas tran p_a3_high avg p_a3 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_a3_high / vsupply * 1e6
+let p_d0 = v(d0) * i(vpd0)
+meas tran p_d0_high avg p_d0 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d0_high / vsupply * 1e6
+let p_d1 = v(d1) * i(vpd1)
+meas tran p_d1_high avg p_d1 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d1_high / vsupply * 1e6
+let p_d2 = v(d2) * i(vpd2)
+meas tran p_d2_high avg p_d2 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d2_high / vsupply * 1e6
+let p_d3 = v(d3) * i(vpd3)
+meas tran p_d3_high avg p_d3 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d3_high / vsupply * 1e6
+let p_d4 = v(d4) * i(vpd4)
+meas tran p_d4_high avg p_d4 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d4_high / vsupply * 1e6
+let p_d5 = v(d5) * i(vpd5)
+meas tran p_d5_high avg p_d5 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d5_high / vsupply * 1e6
+let p_d6 = v(d6) * i(vpd6)
+meas tran p_d6_high avg p_d6 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d6_high / vsupply * 1e6
+let p_d7 = v(d7) * i(vpd7)
+meas tran p_d7_high avg p_d7 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d7_high / vsupply * 1e6
+let p_d8 = v(d8) * i(vpd8)
+meas tran p_d8_high avg p_d8 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d8_high / vsupply * 1e6
+let p_d9 = v(d9) * i(vpd9)
+meas tran p_d9_high avg p_d9 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d9_high / vsupply * 1e6
+let p_d10 = v(d10) * i(vpd10)
+meas tran p_d10_high avg p_d10 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d10_high / vsupply * 1e6
+let p_d11 = v(d11) * i(vpd11)
+meas tran p_d11_high avg p_d11 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d11_high / vsupply * 1e6
+let p_d12 = v(d12) * i(vpd12)
+meas tran p_d12_high avg p_d12 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d12_high / vsupply * 1e6
+let p_d13 = v(d13) * i(vpd13)
+meas tran p_d13_high avg p_d13 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d13_high / vsupply * 1e6
+let p_d14 = v(d14) * i(vpd14)
+meas tran p_d14_high avg p_d14 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d14_high / vsupply * 1e6
+let p_d15 = v(d15) * i(vpd15)
+meas tran p_d15_high avg p_d15 from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_d15_high / vsupply * 1e6
+let p_sleep = v(sleep) * i(vpsleep)
+meas tran p_sleep_high avg p_sleep from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_sleep_high / vsupply * 1e6
 echo "i_pins_high_ua = $&i_pins_high_ua"
 let i_sleep_high_ua = i_pins_high_ua + i_array_high_ua + i_dout_high_ua + i_sleep_block_high_ua + i_wells_high_ua
 echo "i_sleep_high_ua = $&i_sleep_high_ua"
-let total_w1 = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
-meas tran w1_high avg total_w1 from=38000n to=39000n
-let total_w2 = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
-meas tran w2_high avg total_w2 from=39000n to=40000n
+let total = -(i(vvdda) + i(vvddo) + i(vvdds) + i(vvddw))
+meas tran w1_high avg total from=58000n to=59000n
+meas tran w2_high avg total from=59000n to=60000n
 let d = (w2_high - w1_high) / w1_high * 100
 let rise_pct = (rise_pct + d + abs(rise_pct - d)) / 2
 echo "sleep_rise_pct = $&rise_pct"

@@ -101,35 +101,29 @@ def last_source_edge(deck):
 def test_macro_pins_follow_the_subcircuit_order():
     subckt = (Path(__file__).resolve().parents[1] / "cells/zebmar.sp").read_text()
     ports = re.search(r"^\.subckt zebmar (.*?)\n(?!\+)", subckt, re.M | re.S).group(1)
-    for deck in (mb.function_bench(), mb.standby_bench()):
+    for deck in (mb.function_bench(), mb.retention_bench()):
         pins = re.search(r"^XM (.*?) zebmar$", deck, re.M | re.S).group(1)
         assert pins.replace("+ ", "").split() == [p.lower() for p in ports.replace("+ ", "").split()[:-3]] + ["vddm", "0", "sleep"]
 
 
-def test_standby_counts_every_input_pin():
-    deck = mb.standby_bench()
-    pins = ["clk", *mb.Bench("t", [mb.Cycle("w")]).signals()]
-    for pin in pins:
-        assert f"Vpin_{pin} {pin}_b {pin} 0" in deck
-        assert f"v({pin}) * i(vpin_{pin})" in deck
-    assert "let i_total = i_pins - i(vddm)" in deck
+def test_sleep_deck_counts_every_input_pin():
+    deck = mb.sleep_current_bench()
+    for pin in mb.PINS + ["sleep"]:
+        assert f"Vp{pin} {pin}_b {pin} 0" in deck
+        assert f"let p_{pin} = v({pin}) * i(vp{pin})" in deck
+    for total in ("i_standby_ua", "i_sleep_low_ua", "i_sleep_high_ua"):
+        assert f'echo "{total} = $&{total}"' in deck
 
 
-def test_standby_windows_follow_the_settling_time():
-    deck = mb.standby_bench(settle=300.0)
-    first, second = (tuple(float(x) for x in m) for m in
-                     re.findall(r"meas tran i_(?:first|second) avg i_total from=([\d.]+)n to=([\d.]+)n", deck))
-    assert first[0] - last_source_edge(deck) >= 300.0
-    assert first[1] <= second[0]
-    # EN ends low and CLK makes no edge after the last cycle's fall
-    assert re.search(r"^Ven en_s 0 pwl\(0 \{vdd\}\n\+ [\d.]+n \{vdd\} [\d.]+n 0\)$", deck, re.M)
-    clock = re.search(r"^Vclk clk_s 0 pwl\(.*?\)$", deck, re.M | re.S).group(0)
-    assert clock.endswith(" 0)")
-    assert float(re.findall(r"([\d.]+)n 0", clock)[-1]) < first[0] - 300.0
-
-
-def test_standby_prints_nothing_when_the_read_is_wrong():
-    deck = mb.standby_bench()
-    guarded = deck.split("if bits_wrong eq 0")[1]
-    assert 'echo "i_standby_ua = $&i_standby_ua"' in guarded
-    assert 'echo "i_standby_ua' not in deck.split("if bits_wrong eq 0")[0]
+def test_sleep_deck_windows_close_each_phase():
+    deck = mb.sleep_current_bench()
+    changes = sorted({float(t) for t in re.findall(r"^\+ ([\d.]+)n", deck, re.M)})
+    assert changes == [20000.0, 40000.0]
+    for phase, end in (("standby", 20000.0), ("low", 40000.0), ("high", 60000.0)):
+        later = re.search(rf"meas tran w2_{phase} avg total from=(\d+)n to=(\d+)n", deck).groups()
+        earlier = re.search(rf"meas tran w1_{phase} avg total from=(\d+)n to=(\d+)n", deck).groups()
+        assert float(later[1]) == end and float(earlier[1]) == float(later[0])
+        assert float(earlier[0]) - (end - 20000.0) >= 300.0
+    # SLEEP low in standby, then high to the end; EN low throughout the standby phase
+    assert re.search(r"^Vsleep sleep_s 0 pwl\(0 0\n\+ 20000.000n 0 20000.100n \{vdd\}\)$", deck, re.M)
+    assert re.search(r"^Ven en_s 0 pwl\(0 0\n\+ 40000.000n 0 40000.100n \{vdd\}\)$", deck, re.M)
