@@ -336,3 +336,53 @@ Besides the specification's rows, two of our own hold the model to the test-mode
 1.62 V, 27 C: `tm_wtrip_m4s` must stay above 0 V, and `weak_tm_margin` (the negated test-mode
 trip of the weak cell) must stay above 0 V. A model run takes about 30 s of CPU at each corner
 and temperature. A `cell_mc` run takes about 0.8 s.
+
+## Periphery threshold for standby
+
+With EN low, CLK stopped low and TM low the macro's current is set by the periphery's
+standard-threshold devices, not by the array. We split the current by block at ff, 1.98 V, 70 C
+on commit 3e20ff1: the standby deck was rerun in its signoff run folder
+(`signoff sim signoff/zebmar.toml standby --corner ff --at vdd=1.98 --at temp=70`) with a
+zero-volt source in front of each block's supply pin, averaged over the deck's first window. The
+split deck gave the same total as the unsplit one (4.189 uA). Schematic periphery, extracted
+array. A block's figure is the current it takes from its own rail, so bitline leakage into the
+array is booked to the precharge and the wordline drivers' current is taken out of zm_vwl.
+
+| block | current at ff (uA) |
+|---|---|
+| zm_ctrl | 2.113 |
+| zm_wldrv, 16 drivers, from VWL | 1.291 |
+| zm_rowdec | 0.440 |
+| zm_wdrv, 16 | 0.235 |
+| zm_vwl, without the drivers | 0.092 |
+| zm_array | 0.0088 |
+| zm_pre, 16 | 0.0049 |
+| zm_dout, 16 | 0.0015 |
+| zm_sleep, without VDDP | about 0.001 |
+| zm_sa, 16 | 0.0007 |
+
+The same split was not run at fs.
+
+The deselected wordline driver holds SELB high and WL low, so its pull-up sees the full supply
+across it. It was moved to `pfet_01v8_hvt` and widened from 4 to 6 um. At 4 um hvt, SELB to WL was
+0.273 ns at ss against the row's 0.3 ns, and 6 um brings it back to 0.207 ns. Access did not move,
+because SAE is timed by the control block's own delay chain and not by the wordline.
+
+| move | commit | read access, ss (ns) | SELB to WL, ss (ns) | standby ff (uA) | standby fs (uA) |
+|---|---|---|---|---|---|
+| none | 3e20ff1 | 3.770 | 0.202 | 4.189 | 1.675 |
+| zm_wldrv pull-up hvt, 6 um | dcd0e39 | 3.770 | 0.207 | 2.898 | 1.283 |
+
+Every figure is from the schematic periphery with the extracted array. The standby figures are at
+1.98 V, 70 C (`signoff sim signoff/zebmar.toml standby --corner ff --at vdd=1.98 --at temp=70`,
+and the same at fs). Read access is `signoff sim signoff/zebmar.toml access --corner ss`, and SELB
+to WL is the `wordline_delay` row of `signoff sim signoff/zebmar.toml tm_supply --corner ss`. On
+dcd0e39 every other row of those runs was met, and so was `decoder_one_hot`
+(`signoff sim signoff/zebmar.toml decoder --corner ss`). The move saves 1.291 uA at ff, which is
+the drivers' whole share, and 0.392 uA at fs. The 1 uA target is still missed at ff and fs.
+Standby at tt, sf and ss, the timing bench and the energy bench were not rerun.
+
+The control block is now the largest share. Its off PMOS sit in the input latches, in the delay
+chains and in the final drivers of PREB, WLEN, SAE, LE and WP, which drive the rising edges of the
+access, so the latches are the move least likely to cost access. In the row decoder the predecode NANDs and line
+drivers are off the access path, because the address settles while CLK is low.
