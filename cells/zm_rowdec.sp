@@ -14,7 +14,7 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .ends
 
 * row NAND, WLEN (A) arrives last and sits next to the output
-* the 1.5 um stack pulls SELB low into a 2 um / 1 um wordline driver in well under 0.1 ns at ss
+* the 1.5 um stack pulls SELB low into the wordline driver (6 um and 2 um of gate); row wordline_delay holds SELB to WL
 .subckt zm_rowdec_nand3 A B C Y VDD VSS
 XN3 Y A N2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42 nrd=0.1933 nrs=0.14
 XN2 N2 B N1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.315 as=0.315 pd=3.42 ps=3.42 nrd=0.14 nrs=0.14
