@@ -249,14 +249,18 @@ with a deck of its own. The standby bench now measures it in the project.
        ss (1.98 V, 70 C), against the array's 0.0106 uA, while the datasheet gave only the array's
        figure.
      - major
-     - The standby bench measures the whole macro, VDD and every input pin, after every word is
-       written and the last one read, at every process at 1.98 V, 70 C. The datasheet gives it beside
-       the array's (Standby current). The sleep mode is planned to cut it.
-     - standby rows macro_standby (recorded), macro_standby_target (stretch, at most 1 uA) and
-       macro_standby_settled (the two windows within 1%). On commit 7ab01eb (ss and sf on 9ad0eda),
-       with the schematic periphery and the extracted array, it gave 4.65 uA at ff, 1.89 uA at fs, 0.549 uA at tt, 0.146 uA at sf and 0.070 uA at ss, so
-       the target is missed at ff and fs. Under the kit's binned model set (`make binned`) it gave
-       26.9 uA at fs and 9.07 uA at ff.
+     - The sleep bench's first phase measures the whole macro, VDD and every input pin, with EN,
+       CLK, WE and TM low for 20 us from a stored word in every row and a defined output latch, at
+       every process at 1.98 V, 70 C. The datasheet gives it beside the array's and the sleep
+       current (Standby and sleep current). The sleep mode cuts it to the array's, and the wordline
+       drivers' pull-up is hvt (6 um), which took 1.29 uA off at ff.
+     - rows macro_standby (recorded), macro_standby_target (stretch, at most 1 uA) and
+       macro_standby_settled (two 1 us windows within 1%). CI on commit 2307172, with the schematic
+       periphery and the extracted array: 2.86 uA at ff, 1.26 uA at fs, 0.359 uA at tt, 0.099 uA
+       at sf and 0.052 uA at ss, so the target is still missed at ff and fs, where the control
+       block draws 2.1 uA (sizing note, Periphery threshold for standby). A first bench that wrote
+       every word (commit 7ab01eb, before the sleep mode) gave 4.65 uA at ff. Under the kit's binned
+       set (`make binned`, commit 2307172) it gave 21.6 uA at fs and 7.11 uA at ff.
    * - R26
      - Sleep keeps Q in output latches on VDD. Built from pfet_01v8, the 16 latches drew 0.47 uA at
        ff, 1.98 V, 70 C with SO and SOB high and 0.94 uA with them low, against 0.1 uA for the whole
@@ -264,11 +268,10 @@ with a deck of its own. The standby bench now measures it in the project.
      - major
      - Every always-on PMOS is pfet_01v8_hvt (zm_dout, zm_sleep, the wordline drivers' well is
        VDD). zm_dout takes SO, SOB and LE through NAND gates with AWAKE, which hold SO and SOB high
-       and the latch closed in sleep. The always-on gates are l = 0.35 um and the Q pull-up
-       l = 0.25 um, against the binned models' leakage.
-     - sleep, which prints each always-on group's current: the output latches drew 0.0012 uA at
-       ff, 1.98 V, 70 C with the inputs low and high (`signoff sim signoff/zebmar.toml sleep
-       --corner ff --at vdd=1.98 --at temp=70`, commit 0aaf742), and the rows
+       and the latch closed in sleep. The always-on inverters' PMOS and the header are long
+       (0.35 and 0.25 um) against the binned models' leakage.
+     - sleep, which prints each always-on group's current: the output latches drew 0.0011 uA at
+       ff, 1.98 V, 70 C with the inputs low and high (CI on commit 2307172), and the rows
        sleep_current_inputs_low and sleep_current_inputs_high hold the macro to 0.1 uA at every
        process.
    * - R27

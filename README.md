@@ -34,34 +34,37 @@ it in co-simulation. The datasheet for an engineer who places the macro is
 ## Results
 
 Every figure below names the run that made it and what was simulated. "CI" is `.ci/run` on a clean
-clone of commit 51527d5 (8 cores, empty HOME, 1,762 s), whose `signoff run signoff/zebmar.toml`
+clone of commit 2307172 (8 cores, empty HOME, 3,720 s), whose `signoff run signoff/zebmar.toml`
 writes build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
-build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS, and signoff/pending is empty. The
+build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS (78 of 78 items, 5 of 5 goals and
+5 of 5 planted faults for the macro). signoff/pending lists the targets not met yet. The
 16 x 16 array is drawn, and every bench that holds the array simulates Magic's capacitance
 extraction of it with the schematic periphery ("extracted array" below). signoff labels those rows
 "met on the schematic", because the periphery is schematic. The cell benches run the schematic
 cell, which carries the drawn cell's junction areas, and `make wire_loads` checks those areas
-against the extraction. The CI runs on f228b60 and 9341f56 printed the same figures for the rows
-they had; 51527d5 added the row on the earliest move of Q. Later commits change only documents.
-The last column gives the status against the specification.
+against the extraction. The cell, its Monte Carlo and the model did not change with the sleep mode,
+and their figures below are from CI on commit 51527d5; CI on 2307172 printed the same cell rows.
+Later commits change only documents. The last column gives the status against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
 | bits read wrong, checkerboard and inverse, tt | 0 | 0 | extracted array | CI, function | met |
 | bits read wrong, checkerboard and inverse, every corner | 0 | 0 | extracted array | CI, function | met |
 | bits read wrong at 1.5 V, ss, 0 C (stretch) | 0 | 0 | extracted array | CI, function | met |
-| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.12 ns | extracted array | CI, access | met |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.61 ns | extracted array | CI, access | met |
 | read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf, Q holding 1) | schematic cell, 200 samples a corner | CI, cell_mc | met |
 | write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc | met |
 | test-mode wordline drop VDD - WL while the cell is written, every corner | 0.25 to 0.45 V | 0.327 (fs) to 0.411 (sf) V | schematic row slice, extracted wire loads | CI, tm_level | met |
 | test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 287 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
 | weak cell (50 mV normal trip) written in test mode, tt, 1.62 V | never | 0 writes took | schematic column slice, extracted wire loads | CI, tm_screen | met |
 | array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA | extracted array | CI, leakage | met |
-| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.70 pJ | extracted array | CI, energy | met |
+| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.93 pJ | extracted array | CI, energy | met |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
 
 Energy rose from 4.54 pJ with estimated wire loads and the standard-threshold pull-up (CI on
-commit 2bcbb41) to 4.70 pJ on the extracted array, so 6% of margin is left. The datasheet
+commit 2bcbb41) to 4.70 pJ on the extracted array (CI on 51527d5), and to 4.93 pJ with the sleep
+mode, whose input and output isolation gates are charged from VDD on every access, so 1.3% of
+margin is left. The datasheet
 (doc/datasheet.md) adds the timing at ss and ff and the test-mode figures a tester needs.
 
 The project's own rows, from the same run:
@@ -71,7 +74,7 @@ The project's own rows, from the same run:
 | bits read wrong, a different word at every address and its complement, tt | 0 | 0 | extracted array | function_address |
 | bits read wrong in test mode, reads and writes alternating, inputs moving 0.6 ns after CLK rises, tt | 0 | 0 | extracted array | tm_function |
 | array standby current, 1.98 V, 70 C, every process, 10 mismatch samples each | at most 1 uA | 0.0117 uA (ff) | extracted array | leakage |
-| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.48 ns | extracted array | access |
+| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.69 ns | extracted array | access |
 | wordlines wrong over 16 addresses with WLEN high and low, every corner | 0 | 0 | schematic decoder and drivers | decoder |
 | latched bits wrong with inputs moving 0.6 ns after CLK rises, every corner | 0 | 0 | schematic control block | control |
 | good cell at the test-mode -4 sigma trip not written in test mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
@@ -80,15 +83,36 @@ The project's own rows, from the same run:
 | sense-amplifier offset mean, fs | within 50 mV | 0.41 mV | schematic, 200 samples | sa_mc |
 | sense delay, SAE to outputs split, 100 mV input | at most 0.5 ns | 0.205 ns (ss) | schematic | sa_mc |
 | test-mode stack current, 1.62 V, 0 C, every process | at least 1.5 uA | 2.68 uA (sf) | schematic | tm_supply |
-| test-mode tap droop for one write | at most 20 mV | 14.2 mV (sf) | schematic, extracted wordline load | tm_supply |
+| test-mode tap droop for one write, bitlines driven by the write drivers | at most 20 mV | 16.7 mV (sf) | schematic, extracted wordline load | tm_supply |
 | settling after TM rises, 1.62 V, 0 C | at most 1 us | 0.560 us (sf) | schematic | tm_supply |
-| tap recovery after a test-mode write, 1.62 V, 0 C | at most 0.2 us | 0.154 us (sf) | schematic, extracted wordline load | tm_supply |
+| tap recovery after a test-mode write, 1.62 V, 0 C | at most 0.2 us | 0.166 us (sf) | schematic, extracted wordline load | tm_supply |
 | SELB to WL, full row, normal mode | at most 0.3 ns | 0.202 ns (ss) | schematic, extracted wordline load | tm_supply |
 | model test-mode write trip, mean - 4 sigma, tt, 1.62 V | at least 0 | 287 mV | model | model |
 | model: depth below ground to write the weak cell in test mode, tt and sf at 1.98 V, 0 C | at least 0 | 236 and 285 mV | model | model |
 
 The row `tm_tap_droop_sf_cold` (the tap droop at sf, 1.98 V, 0 C, at most 20 mV) holds the case
 where `make crossings` found the largest droop (doc/crossings.md). CI gave 15.9 mV for it.
+
+The sleep mode and the macro's standby current, from CI on 2307172 (schematic periphery, extracted
+array, 1.98 V, 70 C unless noted; doc/sleep.md):
+
+| figure | bound | value | run |
+|---|---|---|---|
+| macro current asleep, VDD and every input pin, inputs low, every process | at most 0.1 uA | 0.0109 uA (ff) | sleep |
+| macro current asleep, inputs high, every process | at most 0.1 uA (target 0.05) | 0.0110 uA (ff) | sleep |
+| current into the input pins asleep, inputs high, tt | at most 0.001 uA | -0.18 pA (the pins return current) | sleep |
+| macro current with EN low, CLK stopped low, every process | recorded, target 1 uA | 2.86 uA (ff), 1.26 (fs), 0.36 (tt), 0.099 (sf), 0.052 (ss); missed at ff and fs | sleep |
+| bits read wrong after every word slept with every input high, every corner | 0 | 0 | retention |
+| VDDP at the end of the sleep, every corner | at most 0.2 V | 4.2 mV (tt) | retention |
+| t_wake, SLEEP falling to VDDP, bitlines and isolation back, ss, 1.62 V, 0 C | at most 23.3 ns (datasheet 70 ns) | 18.5 ns | retention |
+| bits wrong after SLEEP rose during a write with CLK high, ss | 0 | 0 | sleep_abort |
+| header drop on VDDP during a read, ss, 1.62 V, 0 C | target at most 30 mV | 21.6 mV | access |
+| test-mode drop on the first write after TM rose with CLK parked high, sf, 1.62 V, 0 C | 0.25 to 0.45 V | 0.334 V | tm_entry |
+| test-mode stack current, fs, 1.98 V, 70 C | recorded, at most 1.3 mA | 1.036 mA | tm_supply |
+
+Under the kit's binned model set (`make binned`, outside CI) the macro asleep draws 0.056 uA at ff
+and 0.266 uA at fs, where the array's own pull-ups draw 0.253 uA (doc/datasheet.md, Standby and
+sleep current).
 
 The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, ended SIGNOFF PASS:
 
@@ -128,6 +152,7 @@ The planted faults, each a patch in tests/faults/ that signoff applies to a copy
 | pulldown_at_pullup_width | the cell's pull-down typed at the pull-up's width | model_read_snm_m4s | 30.2 mV at sf, 1.62 V, 70 C |
 | march_down_r0w1_ascends | the controller's {down r0 w1} run upward | march_bench | 1 case missed |
 | bitline_via_missing | the via1 of the bitline contact left out of the layout | array_rw_tt (zm_array) | 512 bits wrong |
+| d3_isolation_left_out | D3 wired from its pin straight to the control block, past its sleep isolation gate | sleep_pin_current | 127 uA into the pins asleep with the inputs high, tt |
 
 One more patch, tests/faults/pullup_too_wide.patch (the pull-up typed three times too wide), is a
 listed miss. It moves the model's test-mode write trip mean - 4 sigma from 0.287 to 0.110 V at tt,
@@ -227,6 +252,16 @@ CPU-minutes estimated in the plan.
 
 `signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
 
+`.ci/run` on a clean clone of commit 2307172 (the sleep mode) with 8 cores and an empty HOME took
+3,720 s of wall time (62 minutes), over the 30 minutes aimed at and within the 120 minutes allowed.
+Its six whole-macro function runs took 1,160 to 1,240 s each, against about 600 s in earlier CI
+runs, and the five retention runs about 600 s each. Two more simulations from outside CI shared the
+8 cores during its first half, and every whole-macro run needs about 2.7 GB, so eight at once fill
+most of the 24 GB. The new benches add about 4,500 CPU-s: retention (5 runs), sleep (5 runs of about
+120 s), sleep_abort, tm_entry and the d3_isolation_left_out fault. Cheaper settings measured for
+sa_mc, cell_mc, tm_mc, tm_level, leakage and tm_function (about 1,200 CPU-s in all, same figures
+within a bisection step) are not in this commit, because they had not been through CI.
+
 `.ci/run` on a clean clone of commit 51527d5 with 8 cores and an empty HOME took 1,762 s of wall
 time (29 minutes): 71 s of tests, then 1,569 s for the specification's and the project's rows and
 110 s for the four planted faults of signoff/zebmar.toml. signoff/zm_array.toml (DRC, LVS,
@@ -247,6 +282,7 @@ other parts.
 - doc/datasheet.md: the macro for the engineer who places it.
 - doc/sizing.md: the cell's sensitivities, linear model, sizes and Monte Carlo check.
 - doc/testmode.md: the test-mode stack, reservoir, settling time and write period.
+- doc/sleep.md: the sleep mode, its domains, header, isolation and clamps, and its benches.
 - doc/column.md: the column periphery and decoder, with their delays.
 - doc/layout.md: the drawn cell and array, its extraction and the results on it.
 - doc/march.md: the March C- controller, the macro's pin-level model and the co-simulation cases.

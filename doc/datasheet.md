@@ -85,7 +85,10 @@ CLK rises. The control bench and tm_function move the inputs 0.6 ns after CLK ri
 pass at every corner. The datasheet therefore gives these values, which CI checks on every landing
 ("CI" is the run named under Results).
 The least setup and hold come from the timing bench, which bisects the input edge against CLK on the
-control block, decoder and column periphery (`make timing`). Read access is taken on the whole macro
+control block, decoder and column periphery (`make timing`). That bench holds the control block without
+zm_sleep's input gates, which put two gates ahead of CLK and of every input alike; it was not run
+again after the sleep mode, and the benches' 3 ns setup and 0.6 ns hold passed in CI on commit
+2307172. Read access is taken on the whole macro
 with the extracted array.
 
 | parameter | value | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | run |
@@ -94,13 +97,13 @@ with the extracted array.
 | CLK high time, min | 6 ns | | | CI, function |
 | input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | `make timing`, commit 6d25ffb |
 | input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | `make timing`, commit 6d25ffb |
-| CLK rising to Q valid, max | 6 ns | 3.12 ns | 1.66 ns | ss: CI, access; ff: `signoff sim ... access --corner ff`, commit f36c70b |
-| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 22.1 ns from SLEEP falling to VDDP, bitlines and isolation back | | ss: `signoff sim ... retention --corner ss`, commit f3d370f (row t_wake, at most 23.3 ns) |
-| CLK rising to the first move of Q on a read, min | 1 ns | 2.97 ns | 1.58 ns; 1.48 ns at 1.98 V, 0 C | CI, access (row q_first_move_ff_cold at 0 C) |
+| CLK rising to Q valid, max | 6 ns | 3.61 ns | 1.87 ns | CI on commit 2307172, access |
+| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.5 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.5 ns | CI on commit 2307172, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
+| CLK rising to the first move of Q on a read, min | 1 ns | 3.23 ns | 1.75 ns; 1.69 ns at 1.98 V, 0 C | CI on commit 2307172, access (row q_first_move_ff_cold at 0 C) |
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
 the word of the read before, in the access bench's two reads that flip every bit. In CI it was
-1.98 ns at tt, 2.45 ns at fs and 1.82 ns at sf as well. It was least at ff, 1.98 V, 0 C, and that
+2.23 ns at tt, 2.73 ns at fs and 2.01 ns at sf as well (commit 2307172). It was least at ff, 1.98 V, 0 C, and that
 condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
 TM bits (half of them rising and half falling) and takes the least value that latches every one of
 them, to 16 ps.
@@ -192,48 +195,54 @@ netlist shows in the model as well. In CI the model gave a read SNM mean - 4 sig
 takes the model's read SNM mean - 4 sigma at sf, 1.62 V, 70 C to 30 mV (CI, the fault
 pulldown_at_pullup_width).
 
-### Standby current
+### Standby and sleep current
 
-With EN low and CLK stopped low, every wordline is low, the bitlines stay precharged and the macro
-draws only leakage. The array's hvt pull-ups keep its own share near 0.01 uA, so the macro's
-standby current is set by the periphery's standard-threshold devices. At ff it is about 440 times
-the array's, and it misses the 1 uA target of the sleep plan at ff and fs. The sleep mode is meant
-to cut it.
+With EN low and CLK stopped low the macro draws only leakage, and most of it is the periphery's:
+the array's hvt pull-ups keep its own share near 0.01 uA. With SLEEP high the periphery's supply is
+off and the macro draws about what the array does. Both figures count the macro's supply and every
+input pin. The sleep mode is described in the note Sleep mode.
 
-The standby bench writes every word and reads the last one, so that no cell or output latch is left
-at its metastable point, then lowers EN, WE and TM and stops CLK low. A and D keep the last write's
-levels, so 12 of the 20 address and data pins are high. The figure is the power taken from VDD and
-from every input pin, divided by VDD, averaged from 1.0 to 1.1 us after the last input edge. A second
-window from 1.2 to 1.3 us must agree within 1% (row macro_standby_settled). At ss the current still
-falls slowly after the windows, so the figure there is slightly high.
+| process | EN low | asleep, inputs low | asleep, inputs high | array alone |
+|---|---|---|---|---|
+| tt | 0.359 uA | 0.0054 uA | 0.0054 uA | 0.0056 uA |
+| ss | 0.052 uA | 0.0047 uA | 0.0048 uA | 0.0051 uA |
+| ff | 2.86 uA | 0.0109 uA | 0.0110 uA | 0.0106 uA |
+| fs | 1.26 uA | 0.0082 uA | 0.0083 uA | 0.0083 uA |
+| sf | 0.099 uA | 0.0090 uA | 0.0092 uA | 0.0093 uA |
 
-| process | macro, VDD and input pins | input pins alone | array alone |
-|---|---|---|---|
-| tt | 0.549 uA | 0.00007 uA | 0.0056 uA |
-| ss | 0.070 uA | 0.00007 uA | 0.0051 uA |
-| ff | 4.65 uA | 0.00007 uA | 0.0106 uA |
-| fs | 1.89 uA | 0.00007 uA | 0.0083 uA |
-| sf | 0.146 uA | 0.00007 uA | 0.0093 uA |
-
-Every figure is at 1.98 V, 70 C, on signoff's continuous model set, without mismatch. The macro
-figures are the schematic periphery with the extracted array, from `signoff sim
-signoff/zebmar.toml standby --corner PROCESS --at vdd=1.98 --at temp=70` on commit 7ab01eb (ss and
-sf on 9ad0eda, whose netlists and standby deck are the same). The two windows agreed within 0.58%
-at every process, ss being the worst. The array figures are the extracted array alone, from `signoff sim
-signoff/zebmar.toml leakage --corner PROCESS --at vdd=1.98 --at temp=70 --samples 0` on commit
-7ab01eb. With 10 mismatch samples a process, CI gave at most 0.0117 uA (ff) for the array.
+Every figure is at 1.98 V, 70 C, on signoff's continuous model set, without mismatch, with the
+schematic periphery and the extracted array. The first three columns are the sleep bench
+(`signoff sim signoff/zebmar.toml sleep --corner PROCESS --at vdd=1.98 --at temp=70`), which
+starts from a stored word in every row and a defined output latch, holds EN, CLK, WE and TM low
+with half the address and data pins high for 20 us, then raises SLEEP with every input low for
+20 us and every input high for 20 us. Each figure is the mean over the last 1 us of its phase; the
+EN-low figure agrees with the 1 us before it within 1% (row macro_standby_settled), and the sleep
+figures no longer rise (row sleep_current_settled). A pin held high counts its whole current, and a
+pin held low only returns current already drawn from VDD, so the pins count as their power over VDD.
+The array figures are the extracted array alone, from the leakage bench (`signoff sim
+signoff/zebmar.toml leakage --corner PROCESS --at vdd=1.98 --at temp=70 --samples 0`, commit
+7ab01eb; the array has not changed since). The first three columns are CI on commit 2307172 (rows
+macro_standby, sleep_current_inputs_low and sleep_current_inputs_high). With EN low the macro misses
+the 1 uA target at ff and fs, where the control block's standard-threshold devices set it (the
+sizing note, Periphery threshold for standby). Asleep it draws 0.011 uA at most, against the
+0.1 uA bound and the 0.05 uA target, and the array is most of it.
 
 The kit's binned model set, which most users load, leaks far more at the fast-PMOS corners. `make
-binned` on commit 7ab01eb reran the same decks with the binned set's library call in place of
-signoff's (`make binned BINNED_BENCHES=leakage` for the array):
+binned` reruns the sleep bench at fs and ff with the binned set's library call in place of
+signoff's:
 
-| process | macro, binned set | macro, continuous set | array, binned set | array, continuous set |
-|---|---|---|---|---|
-| fs | 26.9 uA | 1.89 uA | 0.254 uA | 0.0083 uA |
-| ff | 9.07 uA | 4.65 uA | 0.053 uA | 0.0106 uA |
+| process | set | EN low | asleep, inputs low | asleep, inputs high | array's share asleep |
+|---|---|---|---|---|---|
+| fs | binned | 21.6 uA | 0.265 uA | 0.266 uA | 0.253 uA |
+| fs | continuous | 1.26 uA | 0.0082 uA | 0.0083 uA | 0.0072 uA |
+| ff | binned | 7.11 uA | 0.0559 uA | 0.0562 uA | 0.0516 uA |
+| ff | continuous | 2.86 uA | 0.0109 uA | 0.0110 uA | 0.0094 uA |
 
-Under the binned set the macro draws 14 times as much at fs, and the array 30 times. The standby
-deck's read of the last word was right under both sets.
+These are `make binned` on commit 2307172 (the sleep bench, schematic periphery, extracted array,
+1.98 V, 70 C). Under the binned set the macro asleep meets 0.1 uA at ff but not at fs, where the
+array's own hvt pull-ups draw 0.253 uA: the binned set's fs section gives that PMOS a threshold
+near 0.27 V. The header and the always-on gates were chosen to hold under both sets, and asleep
+they add 0.013 uA at fs under the binned set, most of it the output latches.
 
 ### Screening a population
 

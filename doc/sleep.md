@@ -31,8 +31,8 @@ Every always-on PMOS is high-threshold. The kit has no high-threshold NMOS, so t
 nfet_01v8, each either on in sleep or in series with an off device. The header is l = 0.25 um and
 every always-on inverter's PMOS l = 0.35 um, because those devices are off across the full supply
 in sleep, and at l = 0.15 um the kit's binned model set leaks up to 100 times more at fs and ff
-(about 0.9 nA against 15 pA for a small inverter at fs, 1.98 V, 70 C, in a one-device study of both
-model sets). The NAND gates keep l = 0.15 um, because AWAKE low turns one of their PMOS on in sleep,
+(about 0.9 nA against 15 pA for a small inverter at fs, 1.98 V, 70 C; Devices for both model sets,
+below). The NAND gates keep l = 0.15 um, because AWAKE low turns one of their PMOS on in sleep,
 and every access charges their nodes. The Q driver's 3 um pull-up also keeps l = 0.15 um: at
 l = 0.25 um it added 0.36 pJ to every read through its gate, and energy has little margin.
 
@@ -54,21 +54,45 @@ above (tt, 1.8 V, 27 C, against at most 5 pJ).
   starts in its precharge phase with every wordline and WP low, whatever its latches held, and the
   precharge restores the bitlines.
 - t_wake, from SLEEP falling to VDDP at 98% of VDD, every bitline at 95% and AWAKE high, is
-  22.1 ns at ss, 1.62 V, 0 C (retention bench, below). The datasheet asks for 70 ns, three times
-  the 23.3 ns bound of row t_wake, and the retention and sleep_abort benches wake with exactly that.
+  18.5 ns at ss, 1.62 V, 0 C and 9.5 to 15.6 ns at the other corners (retention bench in CI on
+  commit 2307172). The datasheet asks for 70 ns, three times the 23.3 ns bound of row t_wake and
+  3.8 times the figure at ss, and the retention and sleep_abort benches wake with exactly 70 ns.
+  The bound was set from 22.1 ns, measured at ss before the last changes to the output latch.
+
+![VDDP, a wordline and Q through sleep and wake](sleep.png)
+
+The plot is made by doc/plots/sleep.py from the retention bench at tt (`make plots`); doc/plots.md
+gives its run.
 
 ## Header size and drop
 
 The header carries the periphery's current during accesses. At ss, 1.62 V, 0 C its on-resistance is
 about 8.4 kohm um at l = 0.25 um. The drop on VDDP during a read is what the access bench measures
-(row header_drop, target at most 30 mV); 72 fingers gave 30.7 mV, so the header has 96.
+(row header_drop, target at most 30 mV); 72 fingers gave 30.7 mV, so the header has 96, and CI on
+commit 2307172 gave 21.6 mV at ss, 1.62 V, 0 C (29.7 mV at ss, 1.98 V, 0 C, which no row judges).
+
+## Devices for both model sets
+
+signoff loads the kit's continuous model set, and most users load its binned set, which leaks far
+more at the fast-PMOS corners. One-device and one-gate decks under both sets, at 1.98 V, 70 C with the
+device off across the full supply (decks in build/, not committed), gave:
+
+| device | continuous, fs | binned, fs | binned, ff |
+|---|---|---|---|
+| pfet_01v8_hvt, l 0.15 um, per um | 2.95 pA | 141 pA | 28.1 pA |
+| pfet_01v8_hvt, l 0.25 um, per um | 0.594 pA | 0.676 pA | 0.642 pA |
+| hvt inverter, input high, l 0.15 um | 19.7 pA | 866 pA | 155 pA |
+| hvt inverter, input high, l 0.35 um | 2.92 pA | 2.09 pA | 2.08 pA |
+
+At l = 0.25 um the header's off-current is its drain junction's in both sets, so stacking would buy
+nothing. Its on-resistance is 8.37 kohm um at ss, 1.62 V, 0 C.
 
 ## Sleep current
 
-The sleep bench holds SLEEP high from the start, with every cell given its address-coded word and
-every output latch a defined state by .ic on the extracted array's nets, and every other node at
-0 V (uic). It runs 20 us with every input low, then 20 us with every input high, and reads each
-supply over the last 1 us of each phase. Each always-on group has its own supply in this bench
+The sleep bench starts with every cell holding its address-coded word and every output latch a
+defined state, by .ic on the extracted array's nets, and every other node at 0 V (uic). It runs
+20 us with EN low and SLEEP low (the macro's standby current), then 20 us asleep with every input
+low and 20 us with every input high, and reads each supply over the last 1 us of each phase. Each always-on group has its own supply in this bench
 (cells/zebmar_probe.sp, typed out with cells/zebmar.sp), so it prints the array's, the output
 latches', zm_sleep's and the drivers' n-well current, and every pin's current through a zero-volt
 source. The rows hold the total, VDD and every pin, to at most 0.1 uA with the inputs low and high,
