@@ -101,6 +101,20 @@ VDD - 0.45 V and VDD - 0.25 V, with a dot at each corner's measured level.
 The measure interpolates at the start of its window, between points that wrdata does not write,
 so the plotted wordline sits 4.7 mV above the dot at sf. The script allows 5 mV between the two.
 
+## Sleep and wake
+
+doc/sleep.png shows the retention bench at tt (1.8 V, 27 C, extracted array, no mismatch), made by
+doc/plots/sleep.py with `signoff sim signoff/zebmar.toml retention --corner tt -j 2 --out
+build/plots/sleep` on commit 2307172 and a rerun of its deck in the run folder with the plotted
+nodes saved. The left panels are the entry, the right ones the wake and the first reads.
+
+| figure | value |
+|---|---|
+| bits_wrong, signoff run and rerun | 0, 0 |
+| t_wake_ns | 12.317 ns |
+| VDDP at the end of the sleep | 4.2 mV |
+| SLEEP rising, falling, first CLK rise | 269.1, 669.1, 739.1 ns |
+
 ## What was not done
 
 The plots are not run in CI, and no planted fault checks them. `make test` runs only the parsing
