@@ -74,7 +74,7 @@ XC8 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 * NOTGOOD is high while SLEEP is high or VDDP is below about half of VDD; awake, the VDDP
 * input's PMOS sees only the header drop and stays off. AWAKE rises only after NOTGOOD has
 * also passed a slow chain, so the clamps and the isolation hold until the periphery's
-* logic has settled from its power-up state (a stray wordline on wake disturbed cells at ss).
+* logic has settled from its power-up state, to keep a stray wordline on wake off the cells.
 * The chain's falling stages are starved long NMOS; its rising stages are fast.
 XPG VDDP SLEEPB NOTGOOD VDD VSS sleep_nand2
 XPD1 NOTGOOD PD1 VDD VSS sleep_inv
