@@ -2,11 +2,9 @@ Sense amplifier offset under mismatch
 .include $ROOT/cells/zm_cell.sp
 .include $ROOT/cells/zm_loads.sp
 
-* Input differential v(BL) - v(BLB) at SAE. The lower line sits below VDD by |vin| and the other stays
-* at VDD, as in a read, so the common mode near the decision point is that of a real column.
-.param vin=0
-.param vbl={vdd - (abs(vin) - vin)/2}
-.param vblb={vdd - (abs(vin) + vin)/2}
+* The control script reads the supply, and whether this run draws mismatch, from these.
+.csparam vsup={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -73,9 +71,20 @@ XDO SO SOB VSS Q VDD VSS zm_dout
 XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__inv_1
 CQ Q 0 10f
 
-* The bitlines float once the operating point is released, so .ic sets the split. Cells alternate
-* their stored value, so leakage loads both lines alike.
-.ic v(bl)={vbl} v(blb)={vblb} v(xdo.x)={vdd} v(xdo.xb)=0
+* INPUT
+* Input differential v(BL) - v(BLB) at SAE. The lower line sits below VDD by |vin| and the other stays
+* at VDD, as in a read, so the common mode near the decision point is that of a real column. Each line
+* is held by its source through a switch for the operating point and floats from 0.1 ns, before SAE
+* rises. The script alters the two sources between runs, which needs no reset of the circuit.
+VBLIN BLIN 0 {vdd}
+VBLBIN BLBIN 0 {vdd}
+VHOLD HOLD 0 pwl(0 1 0.1n 1 0.11n 0)
+SBL BLIN BL HOLD 0 bitline_hold
+SBLB BLBIN BLB HOLD 0 bitline_hold
+.model bitline_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* Cells alternate their stored value, so leakage loads both lines alike.
+.ic v(xdo.x)={vdd} v(xdo.xb)=0
 + v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)=0
 + v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)={vdd} v(xc7.qb)=0
 + v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)={vdd} v(xc9.qb)=0 v(xc10.q)=0 v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)=0
@@ -89,22 +98,32 @@ let d_high = 0
 let d_low = 0
 let lo = -0.25
 let hi = 0.25
-let mid = 0
 let d = 0
 let k = 0
+let vin = 0
+let vbl = 0
+let vblb = 0
 let delay1 = 0
 let delay0 = 0
 
 * BRACKET
 * Both ends must decide the right way and resolve fully, or no offset is printed and the run fails.
-alterparam vin=0.25
-reset
-tran 2p 2n 0 10p
+* The search reads only the sign of the decision at 2 ns, which 20 ps steps keep. The sense delay
+* is a time between two crossings, so it keeps 10 ps steps.
+let vin = 0.25
+let vbl = vsup - (abs(vin) - vin)/2
+let vblb = vsup - (abs(vin) + vin)/2
+alter vblin dc = $&vbl
+alter vblbin dc = $&vblb
+tran 2p 2n 0 20p
 let vh = v(vdd)[0]/2
 let d_high = v(so)[length(v(so))-1] - v(sob)[length(v(sob))-1]
-alterparam vin=-0.25
-reset
-tran 2p 2n 0 10p
+let vin = -0.25
+let vbl = vsup - (abs(vin) - vin)/2
+let vblb = vsup - (abs(vin) + vin)/2
+alter vblin dc = $&vbl
+alter vblbin dc = $&vblb
+tran 2p 2n 0 20p
 let d_low = v(so)[length(v(so))-1] - v(sob)[length(v(sob))-1]
 
 if d_high > vh
@@ -113,15 +132,17 @@ if d_high > vh
 * BISECTION ON THE DECISION
 * ten steps resolve 0.5 mV, against an offset sigma near 10 mV
     while k < 10
-      let mid = (lo + hi)/2
-      alterparam vin=$&mid
-      reset
-      tran 2p 2n 0 10p
+      let vin = (lo + hi)/2
+      let vbl = vsup - (abs(vin) - vin)/2
+      let vblb = vsup - (abs(vin) + vin)/2
+      alter vblin dc = $&vbl
+      alter vblbin dc = $&vblb
+      tran 2p 2n 0 20p
       let d = v(so)[length(v(so))-1] - v(sob)[length(v(sob))-1]
       if d > 0
-        let hi = mid
+        let hi = vin
       else
-        let lo = mid
+        let lo = vin
       end
       let k = k + 1
     end
@@ -129,22 +150,31 @@ if d_high > vh
     echo "offset_v = $&offset_v"
 
 * SENSE DELAY AT 100 MV, BOTH POLARITIES
-    alterparam vin=0.1
-    reset
-    tran 2p 2n 0 10p
-    let diff = v(so) - v(sob)
-    meas tran t_sae when v(sae)=$&vh rise=1
-    meas tran t_set when diff=$&vh rise=1
-    let delay1 = t_set - t_sae
-    alterparam vin=-0.1
-    reset
-    tran 2p 2n 0 10p
-    let diff = v(sob) - v(so)
-    meas tran t_sae when v(sae)=$&vh rise=1
-    meas tran t_set when diff=$&vh rise=1
-    let delay0 = t_set - t_sae
-    let t_sense_ns = max(delay1, delay0)*1e9
-    echo "t_sense_ns = $&t_sense_ns"
+* Only the runs without mismatch hold the sense delay to its row, so a mismatch sample skips it.
+    if mismatch eq 0
+      let vin = 0.1
+      let vbl = vsup - (abs(vin) - vin)/2
+      let vblb = vsup - (abs(vin) + vin)/2
+      alter vblin dc = $&vbl
+      alter vblbin dc = $&vblb
+      tran 2p 2n 0 10p
+      let diff = v(so) - v(sob)
+      meas tran t_sae when v(sae)=$&vh rise=1
+      meas tran t_set when diff=$&vh rise=1
+      let delay1 = t_set - t_sae
+      let vin = -0.1
+      let vbl = vsup - (abs(vin) - vin)/2
+      let vblb = vsup - (abs(vin) + vin)/2
+      alter vblin dc = $&vbl
+      alter vblbin dc = $&vblb
+      tran 2p 2n 0 10p
+      let diff = v(sob) - v(so)
+      meas tran t_sae when v(sae)=$&vh rise=1
+      meas tran t_set when diff=$&vh rise=1
+      let delay0 = t_set - t_sae
+      let t_sense_ns = max(delay1, delay0)*1e9
+      echo "t_sense_ns = $&t_sense_ns"
+    end
   else
     echo "bracket failed: vin = -0.25 V did not read 0"
   end
