@@ -30,7 +30,7 @@ set vsup = "$&vsup"
 dc vu 0 $vsup 4m
 wrdata butterfly.txt v(q_side) v(qb_side)
 
-tran 5n 20.4u 0 5n
+tran 5n 20.4u 0 10n
 let vlow = v(vdd)[0] * 0.35
 meas tran wtrip_w0 find v(bl) when v(xcell.qb)=vlow rise=1
 meas tran wtrip_w1 find v(blb) when v(xcell.q)=vlow rise=1 td=10.2u

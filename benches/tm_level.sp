@@ -205,7 +205,7 @@ CWwlen wlen 0 {c_control_wire}
 .save v(vdd) v(clk) v(wl0) v(vwl)
 
 .control
-tran 1n 13.57u 0 5n
+tran 1n 13.57u 0 20n
 let vh = v(vdd)[0]/2
 
 * MEASURED WRITE

@@ -25,7 +25,7 @@ Vblb blb 0 pwl(0 {vdd} 10.3u {vdd} 20.3u -0.4 20.4u {vdd})
 .save v(vdd) v(bl) v(blb) v(wl) v(xcell.q) v(xcell.qb)
 
 .control
-tran 5n 20.4u 0 5n
+tran 5n 20.4u 0 10n
 
 * TRIPS
 * The trip is where the node that held 0 passes 0.35 VDD, as in cell_mc and the model.
