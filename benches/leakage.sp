@@ -47,8 +47,11 @@ Vbl15 bl15 0 {vdd}
 XA bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd 0 zm_array
 
+* Gear integration, because the trapezoidal rule rings on the supply and bitline currents
+* after the write, by far more than the leakage, and the average would keep what is left of it.
+.options klu method=gear
 .save i(vdd) i(vbl0) i(vblb0) i(vbl1) i(vblb1) i(vbl2) i(vblb2) i(vbl3) i(vblb3) i(vbl4) i(vblb4) i(vbl5) i(vblb5) i(vbl6) i(vblb6) i(vbl7) i(vblb7) i(vbl8) i(vblb8) i(vbl9) i(vblb9) i(vbl10) i(vblb10) i(vbl11) i(vblb11) i(vbl12) i(vblb12) i(vbl13) i(vblb13) i(vbl14) i(vblb14) i(vbl15) i(vblb15)
-.tran 0.05n 30n 0 1n
+.tran 0.05n 30n 0 5n
 
 .control
 run

@@ -198,7 +198,8 @@ def test_mode_bench(write_period_ns):
     cycles += [Cycle("r", spare, 0x0000, 1)]
     cycles[0].gap = 0.0
     bench = Bench("Zebmar test mode: {w0} {r0 w1} {r1} on four words, inputs late", cycles, late_inputs=True)
-    return bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=1.0)
+    # long steps cross the idle write periods, and the edges still set their own
+    return bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=10.0)
 
 
 def access_bench():
@@ -302,8 +303,11 @@ def leakage_bench():
         f"XA {pins}",
         "+ " + " ".join("wl" for _ in range(WORDS)) + " vdd 0 zm_array",
         "",
+        "* Gear integration, because the trapezoidal rule rings on the supply and bitline currents",
+        "* after the write, by far more than the leakage, and the average would keep what is left of it.",
+        ".options klu method=gear",
         ".save i(vdd) " + " ".join(f"i(vbl{c}) i(vblb{c})" for c in range(BITS)),
-        ".tran 0.05n 30n 0 1n",
+        ".tran 0.05n 30n 0 5n",
         "",
         ".control",
         "run",

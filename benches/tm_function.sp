@@ -277,7 +277,7 @@ XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 
 .options klu
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
-.tran 0.02n 4929.000n 0 1.0n
+.tran 0.02n 4929.000n 0 10.0n
 
 .control
 run
