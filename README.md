@@ -241,6 +241,66 @@ cell_mc samples 1,800 s. signoff starts the runs in the order of the rows, so si
 includes the parts with the long single runs (function_address, tm_function, the flow) ahead of the
 other parts.
 
+Commits 825982e, 13ac754 and 7126ebd make six benches cheaper. No sample, corner, word, cycle or
+figure was dropped, and reltol, abstol and vntol stay at ngspice's defaults. Each line below is
+`signoff sim signoff/zebmar.toml BENCH --corner C -j 1`, with `--samples N` where samples are
+given, run on an export of commit a15f446 (before) and with the decks of commit 7126ebd (after) at
+the same time, so that both met the same load on the shared 8-core machine. The CPU time is user
+plus system time of the whole command under `/usr/bin/time`, divided by its runs, so it includes
+signoff's own set-up. Other users' runs shared the machine, so the times are higher than on an
+idle one, and the ratio of the two columns is what counts.
+
+| bench | runs | netlist | before, CPU s a run | after, CPU s a run |
+|---|---|---|---|---|
+| sa_mc | fs, 24 mismatch samples and the nominal run | schematic | 17.5 | 9.4 |
+| sa_mc | ss, nominal | schematic | 16.2 | 13.2 |
+| cell_mc | fs, 1.62 V, 24 samples at 0 C and 24 at 70 C | schematic | 0.98 | 0.86 |
+| cell_mc | tt, 1.62 V, 8 samples at 0 C and 8 at 70 C | schematic | 1.13 | 0.94 |
+| tm_mc | tt, 1.62 V, 24 samples | schematic | 1.12 | 0.80 |
+| tm_level | tt, ss, ff, fs, sf, one run each | schematic row slice | 127, 138, 128, 139, 134 | 111, 118, 102, 101, 108 |
+| leakage | ff, nominal and 10 samples at 1.98 V, 70 C | extracted array | 13.5 | 10.3 |
+| leakage | fs, nominal and 10 samples at 1.98 V, 70 C | extracted array | 13.0 | 8.0 |
+| tm_function | tt | extracted array | 641 | 410 |
+| tm_function | ss | extracted array | 492 | 263 |
+
+What changed, and what it did to the figures of the same runs:
+
+- sa_mc (825982e). The bitlines are set by two sources that a switch releases at 0.1 ns, so each
+  step of the search alters the sources in place of a reset, which parsed the netlist again. The
+  bracket and the bisection take 20 ps steps and the sense delay keeps 10 ps. Only the runs without
+  mismatch measure the sense delay, because only they feed sa_sense_delay. With the switch and 10 ps
+  steps, 8 samples at fs gave the old offsets exactly. At 20 ps, 6 of the 24 samples at fs moved by
+  one bisection step (0.49 mV), 5 of them towards zero, so the sigma went from 14.45 to 14.36 mV
+  and the mean from -3.93 to -3.89 mV. The sense delay read 0.197351 ns against 0.197353 ns at fs,
+  and 0.205066 ns against 0.205075 ns at ss.
+- cell_mc and tm_mc (13ac754). The write-trip ramps take 10 ns steps in place of 5 ns. Against
+  2 ns steps in the 16 cell_mc runs at tt, a trip moved by at most 0.8 mV at 5 ns and 1.7 mV at
+  10 ns. In the runs of the table the mean trips rose by 0.1 to 0.6 mV, no sigma moved by more
+  than 0.3 mV, and the read SNM did not change.
+- tm_level (13ac754). 20 ns steps in place of 5 ns. wl_drop moved by at most 0.02 mV at the five
+  corners. With 100 ns steps it rose by 2.4 mV at ff, because the crossing that opens the plateau
+  was then found on the wordline's edge.
+- leakage (7126ebd). Gear integration with KLU, and 5 ns steps in place of 1 ns. Under the
+  trapezoidal rule the summed supply and bitline current swung by about 9 uA from step to step
+  after the write, and the old figure was what the average kept of that. Under Gear the current is
+  flat. The figure went from 0.0105592 to 0.010435 uA at ff (nominal, 1.98 V, 70 C), the largest
+  of the ten samples at ff from 0.0117004 to 0.0115763 uA, and the nominal run at fs (1.62 V, 0 C)
+  from 0.00234 to 0.00224 uA.
+- tm_function (7126ebd). 10 ns steps in place of 1 ns, which cross the idle part of each test-mode
+  write period. No bit was read wrong at tt or ss, and Q moved by at most 26 uV at every sample.
+
+The function, function_address, access and energy decks were not changed. We tried the options on
+an excerpt of the function deck at tt, 1.8 V, 27 C (8 cycles typed by make_benches.py's Bench
+class under the header of the function run on a15f446, extracted array, ngspice's `rusage`). Its
+run read and expanded the netlist in about 55 CPU-s of about 140. Against 4,720 Newton iterations,
+2 ns steps in place of 0.5 ns gave 3% fewer, 0.3 ns source edges 3.5% fewer, bypass 10% more and
+Gear 53% more. A larger itl4 changed nothing, so the rejected steps are rejected on truncation
+error. The 0.3 ns source edges also slowed the 10 to 90% edges that the kit buffers pass to the
+pins (41 to 71 ps became 86 to 105 ps) and moved every event by about 0.15 ns, so EDGE stays at
+0.1 ns. In the
+access run at ss (a15f446), 0.2 and 0.5 ns steps in place of 0.1 ns moved t_access by 0.6% and
+1.6% and the split by 11 and 6 mV, so its steps stay.
+
 ## Documents
 
 - doc/datasheet.md: the macro for the engineer who places it.
