@@ -35,11 +35,12 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, sleep=0.0):
+    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, sleep=0.0, assist=0):
         self.kind = kind          # "w" or "r"
         self.address = address
         self.data = data & MASK
         self.test_mode = test_mode
+        self.assist = assist      # WA
         self.gap = gap            # ns of extra CLK-low time before this cycle
         self.sleep = sleep        # ns of SLEEP high within that gap
         if sleep:
@@ -102,7 +103,8 @@ class Bench:
         """Every input but CLK, in the macro's pin order, each as its level in a cycle."""
         signals = {"en": lambda c: 1,
                    "we": lambda c: 1 if c.kind == "w" else 0,
-                   "tm": lambda c: c.test_mode}
+                   "tm": lambda c: c.test_mode,
+                   "wa": lambda c: c.assist}
         for bit in range(4):
             signals[f"a{bit}"] = lambda c, bit=bit: c.address >> bit & 1
         for bit in range(BITS):
@@ -139,7 +141,7 @@ class Bench:
             clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
         return [pwl("clk", clock), buffer("clk")]
 
-    def deck(self, saves, control, tmax=0.5, options="", initial=None):
+    def deck(self, saves, control, tmax=0.5, options="", initial=None, uic=True):
         pins = ["clk", *self.signals(), *(f"q{b}" for b in range(BITS)), "vddm", "0", "sleep"]
         data, outputs = pins.index("d0"), pins.index("q0")
         pins = [" ".join(pins[:data]), " ".join(pins[data:outputs]), " ".join(pins[outputs:])]
@@ -172,7 +174,7 @@ class Bench:
             *(initial or []),
             " ".join([".options klu", options]).strip(),
             ".save " + " ".join(saves),
-            f".tran 0.02n {self.stop():.3f}n 0 {tmax}n" + (" uic" if initial else ""),
+            f".tran 0.02n {self.stop():.3f}n 0 {tmax}n" + (" uic" if initial and uic else ""),
             "",
             ".control",
             "run",
@@ -211,8 +213,12 @@ def sweep(word_of):
     return cycles
 
 
-def function_bench():
-    bench = Bench("Zebmar function: checkerboard and inverse over all 16 words", sweep(checkerboard))
+def function_bench(assist=0):
+    cycles = sweep(checkerboard)
+    title = "Zebmar function: checkerboard and inverse over all 16 words"
+    for cycle in cycles:
+        cycle.assist = assist
+    bench = Bench(title + (", WA high" if assist else ""), cycles)
     return bench.deck(OUTPUT_SAVES, bench.read_check())
 
 
@@ -294,11 +300,12 @@ def access_bench():
     return bench.deck(saves, control, tmax=0.1)
 
 
-def energy_bench():
+def energy_bench(assist=0):
     """A write that flips every bit, then a read, after two warm-up cycles."""
-    cycles = [Cycle("w", 5, INVERSE), Cycle("r", 5, INVERSE),
-              Cycle("w", 5, CHECKERBOARD), Cycle("r", 5, CHECKERBOARD)]
-    bench = Bench("Zebmar energy: one 16-bit write and one 16-bit read", cycles)
+    cycles = [Cycle("w", 5, INVERSE, assist=assist), Cycle("r", 5, INVERSE, assist=assist),
+              Cycle("w", 5, CHECKERBOARD, assist=assist), Cycle("r", 5, CHECKERBOARD, assist=assist)]
+    title = "Zebmar energy: one 16-bit write and one 16-bit read"
+    bench = Bench(title + (", WA high" if assist else ""), cycles)
     saves = OUTPUT_SAVES + ["i(vddm)"]
     write_from, read_from = bench.change(2), bench.change(3)
     read_to = read_from + PERIOD
@@ -449,13 +456,13 @@ def control_slice(bench):
         *bench.input_sources(),
         "",
         "* CONTROL, DECODER AND ROWS",
-        "XCTRL clk en we tm a0 a1 a2 a3",
+        "XCTRL clk en we tm wa a0 a1 a2 a3",
         f"+ {data}",
         "+ al0 al1 al2 al3 alb0 alb1 alb2 alb3",
         f"+ {latched}",
-        "+ preb wlen wp sae le tml tmw tmf vdd 0 zm_ctrl",
+        "+ preb wlen wp sae le tml tmw tmf aw vdd 0 zm_ctrl",
         "XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen " + selects + " vdd 0 zm_rowdec",
-        "XVWL tmf tmw vwl vdd 0 zm_vwl",
+        "XVWL tmf tmw aw wlen vwl vdd 0 zm_vwl",
     ]
     lines += [f"XWL{r} selb{r} vwl wl{r} vdd 0 zm_wldrv" for r in range(WORDS)]
     row_loads(lines)
@@ -475,6 +482,7 @@ def control_slice(bench):
     outputs += [(f"alb{b}", lambda c, b=b: 1 - (c.address >> b & 1)) for b in range(4)]
     outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in columns]
     outputs += [("tml", lambda c: c.test_mode)]
+    outputs += [("aw", lambda c: c.assist * (c.kind == "w") * (1 - c.test_mode))]
     return lines, outputs
 
 
@@ -486,6 +494,9 @@ def control_bench():
     """
     words = [0x0, 0xF, 0x5, 0xA, 0x3, 0xC, 0x9, 0x6]
     cycles = [Cycle("w" if i % 2 else "r", a, address_code(a), test_mode=i % 2) for i, a in enumerate(words)]
+    # WA on a plain write, on a test-mode write (TM wins) and on a read, then off again
+    cycles += [Cycle("w", 0x7, address_code(0x7), assist=1), Cycle("w", 0xB, address_code(0xB), 1, assist=1),
+               Cycle("r", 0x8, address_code(0x8), assist=1), Cycle("w", 0x1, address_code(0x1))]
     bench = Bench("Zebmar control: input latches against inputs that move just after CLK rises", cycles,
                   late_inputs=True)
     lines, outputs = control_slice(bench)
@@ -524,7 +535,7 @@ class TimingBench(Bench):
 
     def input_sources(self):
         rise = self.rise(1)
-        signals = {"en": lambda c: 1, "we": lambda c: 1, "tm": lambda c: c.test_mode}
+        signals = {"en": lambda c: 1, "we": lambda c: 1, "tm": lambda c: c.test_mode, "wa": lambda c: 0}
         signals |= {f"a{b}": lambda c, b=b: c.address >> b & 1 for b in range(4)}
         signals |= {f"d{b}": lambda c, b=b: c.data >> b & 1 for b in range(BITS)}
         sources = []
@@ -718,7 +729,7 @@ SLEEP_NS = 400.0      # long enough for the discharge to take VDDP below 0.2 V a
 # Gear integration for the decks with long quiet stretches: there the trapezoidal rule's step-to-step
 # ringing on the stiff supply nodes grows with the 2 ns steps and reached the cells.
 SLEEP_OPTIONS = "method=gear"
-PINS = ["clk", "en", "we", "tm"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
+PINS = ["clk", "en", "we", "tm", "wa"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
 
 
 def stored_words(word_of):
@@ -907,6 +918,58 @@ def sleep_abort_bench():
     return bench.deck(OUTPUT_SAVES, bench.read_check(), tmax=2.0, options=SLEEP_OPTIONS, initial=initial)
 
 
+# WORDLINE ASSIST
+def boost_check(bench, index, row):
+    """Lowest rise of the selected wordline above VDD, from the wordline's peak after the kick
+    to WLEN falling, which starts the wordline's own fall, on assisted write index; and the kick."""
+    start = bench.rise(index)
+    tag = f"c{index}"
+    return [
+        f"meas tran kick_{tag} when v(xm.xvwl.plate)=$&vh rise=1 from={start:.3f}n",
+        f"meas tran end_{tag} when v(xm.wlen)=$&vh fall=1 from={start:.3f}n",
+        f"meas tran peak_{tag} max_at v(xm.wl{row}) from=$&kick_{tag} to=$&end_{tag}",
+        f"meas tran top_{tag} max v(xm.wl{row}) from=$&kick_{tag} to=$&end_{tag}",
+        f"meas tran low_{tag} min v(xm.wl{row}) from=$&peak_{tag} to=$&end_{tag}",
+        f"let rise_{tag} = low_{tag} - 2 * vh",
+        f"let bleed_{tag} = top_{tag} - low_{tag}",
+        f"let boost_bleed_v = (boost_bleed_v + bleed_{tag} + abs(boost_bleed_v - bleed_{tag})) / 2",
+        f"let wl_boost_v = (wl_boost_v + rise_{tag} - abs(wl_boost_v - rise_{tag})) / 2",
+        f"let window_{tag} = (end_{tag} - kick_{tag}) * 1e9",
+        f"let boost_window_ns = (boost_window_ns + window_{tag} - abs(boost_window_ns - window_{tag})) / 2",
+    ]
+
+
+def assist_bench():
+    """Two assisted writes, rows 0 and 15, read back: the boost on the selected wordline and the VWL peak."""
+    cycles = [Cycle("w", 0, CHECKERBOARD, assist=1), Cycle("w", 15, INVERSE, assist=1),
+              Cycle("r", 0, CHECKERBOARD, assist=1), Cycle("r", 15, INVERSE, assist=1)]
+    bench = Bench("Zebmar wordline assist: the boosted wordline on two writes with WA high", cycles)
+    saves = OUTPUT_SAVES + ["v(xm.wl0)", "v(xm.wl15)", "v(xm.vwl)", "v(xm.xvwl.plate)", "v(xm.wlen)"]
+    control = ["let wl_boost_v = 10", "let boost_window_ns = 1e3", "let boost_bleed_v = 0"]
+    control += boost_check(bench, 0, 0) + boost_check(bench, 1, 15)
+    control += ['echo "wl_boost_v = $&wl_boost_v"', 'echo "boost_window_ns = $&boost_window_ns"',
+                'echo "boost_bleed_v = $&boost_bleed_v"',
+                "meas tran vwl_max max v(xm.vwl)", "let vwl_peak_v = vwl_max",
+                'echo "vwl_peak_v = $&vwl_peak_v"']
+    control += bench.read_check()
+    return bench.deck(saves, control)
+
+
+def write_mc_bench(assist):
+    """Every word written once over its complement, then read, for runs with mismatch.
+
+    The operating point holds each cell at the complement of the word that will be written, so
+    every cell of the array takes one real write. It is solved without uic, so the periphery
+    starts powered up at every supply and the first cycle needs no wake-up gap.
+    """
+    cycles = [Cycle("w", a, checkerboard(a), assist=assist) for a in range(WORDS)]
+    cycles += [Cycle("r", a, checkerboard(a), assist=assist) for a in range(WORDS)]
+    title = "Zebmar dynamic write: every cell written once through the self-timed write pulse"
+    bench = Bench(title + (", WA high" if assist else ""), cycles)
+    initial = ["* START", *stored_words(lambda a: ~checkerboard(a)), *held_outputs(), ""]
+    return bench.deck(OUTPUT_SAVES, bench.read_check(), initial=initial, uic=False)
+
+
 def main(folder):
     decks = {
         "function.sp": function_bench(),
@@ -922,6 +985,11 @@ def main(folder):
         "sleep.sp": sleep_current_bench(),
         "retention.sp": retention_bench(),
         "sleep_abort.sp": sleep_abort_bench(),
+        "assist.sp": assist_bench(),
+        "function_assist.sp": function_bench(assist=1),
+        "energy_assist.sp": energy_bench(assist=1),
+        "write_mc.sp": write_mc_bench(assist=0),
+        "write_mc_assist.sp": write_mc_bench(assist=1),
     }
     for name, text in decks.items():
         (folder / name).write_text(text)

@@ -28,6 +28,10 @@ Vtm tm_s 0 pwl(0 0
 + 40000.000n 0 40000.100n {vdd})
 XBtm tm_s 0 0 vdd vdd tm_b sky130_fd_sc_hd__buf_2
 Vptm tm_b tm 0
+Vwa wa_s 0 pwl(0 0
++ 40000.000n 0 40000.100n {vdd})
+XBwa wa_s 0 0 vdd vdd wa_b sky130_fd_sc_hd__buf_2
+Vpwa wa_b wa 0
 Va0 a0_s 0 pwl(0 {vdd}
 + 20000.000n {vdd} 20000.100n 0
 + 40000.000n 0 40000.100n {vdd})
@@ -423,7 +427,7 @@ XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 * Gear integration: with the long steps of a static deck, the trapezoidal rule rings from
 * step to step by tens of uA on each supply, and the nA figure is the small difference.
 .options klu method=gear
-.save i(vvdda) i(vvddo) i(vvdds) i(vvddw) v(clk) i(vpclk) v(en) i(vpen) v(we) i(vpwe) v(tm) i(vptm) v(a0) i(vpa0) v(a1) i(vpa1) v(a2) i(vpa2) v(a3) i(vpa3) v(d0) i(vpd0) v(d1) i(vpd1) v(d2) i(vpd2) v(d3) i(vpd3) v(d4) i(vpd4) v(d5) i(vpd5) v(d6) i(vpd6) v(d7) i(vpd7) v(d8) i(vpd8) v(d9) i(vpd9) v(d10) i(vpd10) v(d11) i(vpd11) v(d12) i(vpd12) v(d13) i(vpd13) v(d14) i(vpd14) v(d15) i(vpd15) v(sleep) i(vpsleep) v(vdd)
+.save i(vvdda) i(vvddo) i(vvdds) i(vvddw) v(clk) i(vpclk) v(en) i(vpen) v(we) i(vpwe) v(tm) i(vptm) v(wa) i(vpwa) v(a0) i(vpa0) v(a1) i(vpa1) v(a2) i(vpa2) v(a3) i(vpa3) v(d0) i(vpd0) v(d1) i(vpd1) v(d2) i(vpd2) v(d3) i(vpd3) v(d4) i(vpd4) v(d5) i(vpd5) v(d6) i(vpd6) v(d7) i(vpd7) v(d8) i(vpd8) v(d9) i(vpd9) v(d10) i(vpd10) v(d11) i(vpd11) v(d12) i(vpd12) v(d13) i(vpd13) v(d14) i(vpd14) v(d15) i(vpd15) v(sleep) i(vpsleep) v(vdd)
 .tran 0.1n 60000n 0 100n uic
 
 .control
@@ -455,6 +459,9 @@ let i_pins_standby_ua = i_pins_standby_ua + p_we_standby / vsupply * 1e6
 let p_tm = v(tm) * i(vptm)
 meas tran p_tm_standby avg p_tm from=19000n to=20000n
 let i_pins_standby_ua = i_pins_standby_ua + p_tm_standby / vsupply * 1e6
+let p_wa = v(wa) * i(vpwa)
+meas tran p_wa_standby avg p_wa from=19000n to=20000n
+let i_pins_standby_ua = i_pins_standby_ua + p_wa_standby / vsupply * 1e6
 let p_a0 = v(a0) * i(vpa0)
 meas tran p_a0_standby avg p_a0 from=19000n to=20000n
 let i_pins_standby_ua = i_pins_standby_ua + p_a0_standby / vsupply * 1e6
@@ -556,6 +563,9 @@ let i_pins_low_ua = i_pins_low_ua + p_we_low / vsupply * 1e6
 let p_tm = v(tm) * i(vptm)
 meas tran p_tm_low avg p_tm from=39000n to=40000n
 let i_pins_low_ua = i_pins_low_ua + p_tm_low / vsupply * 1e6
+let p_wa = v(wa) * i(vpwa)
+meas tran p_wa_low avg p_wa from=39000n to=40000n
+let i_pins_low_ua = i_pins_low_ua + p_wa_low / vsupply * 1e6
 let p_a0 = v(a0) * i(vpa0)
 meas tran p_a0_low avg p_a0 from=39000n to=40000n
 let i_pins_low_ua = i_pins_low_ua + p_a0_low / vsupply * 1e6
@@ -652,6 +662,9 @@ let i_pins_high_ua = i_pins_high_ua + p_we_high / vsupply * 1e6
 let p_tm = v(tm) * i(vptm)
 meas tran p_tm_high avg p_tm from=59000n to=60000n
 let i_pins_high_ua = i_pins_high_ua + p_tm_high / vsupply * 1e6
+let p_wa = v(wa) * i(vpwa)
+meas tran p_wa_high avg p_wa from=59000n to=60000n
+let i_pins_high_ua = i_pins_high_ua + p_wa_high / vsupply * 1e6
 let p_a0 = v(a0) * i(vpa0)
 meas tran p_a0_high avg p_a0 from=59000n to=60000n
 let i_pins_high_ua = i_pins_high_ua + p_a0_high / vsupply * 1e6

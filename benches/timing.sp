@@ -12,6 +12,8 @@ Vwe we_s 0 pwl(0 {vdd} {(17.0-tsu)*1e-9} {vdd} {(17.1-tsu)*1e-9} {vdd} {(17.0+th
 XBwe we_s 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 Vtm tm_s 0 pwl(0 0 {(17.0-tsu)*1e-9} 0 {(17.1-tsu)*1e-9} {vdd} {(17.0+th)*1e-9} {vdd} {(17.1+th)*1e-9} 0)
 XBtm tm_s 0 0 vdd vdd tm sky130_fd_sc_hd__buf_2
+Vwa wa_s 0 pwl(0 0 {(17.0-tsu)*1e-9} 0 {(17.1-tsu)*1e-9} 0 {(17.0+th)*1e-9} 0 {(17.1+th)*1e-9} 0)
+XBwa wa_s 0 0 vdd vdd wa sky130_fd_sc_hd__buf_2
 Va0 a0_s 0 pwl(0 {vdd} {(17.0-tsu)*1e-9} {vdd} {(17.1-tsu)*1e-9} 0 {(17.0+th)*1e-9} 0 {(17.1+th)*1e-9} {vdd})
 XBa0 a0_s 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
 Va1 a1_s 0 pwl(0 0 {(17.0-tsu)*1e-9} 0 {(17.1-tsu)*1e-9} {vdd} {(17.0+th)*1e-9} {vdd} {(17.1+th)*1e-9} 0)
@@ -60,13 +62,13 @@ Vclk clk_s 0 pwl(0 0
 XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * CONTROL, DECODER AND ROWS
-XCTRL clk en we tm a0 a1 a2 a3
+XCTRL clk en we tm wa a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + al0 al1 al2 al3 alb0 alb1 alb2 alb3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ preb wlen wp sae le tml tmw tmf vdd 0 zm_ctrl
++ preb wlen wp sae le tml tmw tmf aw vdd 0 zm_ctrl
 XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 zm_rowdec
-XVWL tmf tmw vwl vdd 0 zm_vwl
+XVWL tmf tmw aw wlen vwl vdd 0 zm_vwl
 XWL0 selb0 vwl wl0 vdd 0 zm_wldrv
 XWL1 selb1 vwl wl1 vdd 0 zm_wldrv
 XWL2 selb2 vwl wl2 vdd 0 zm_wldrv
@@ -224,7 +226,7 @@ CWwlen wlen 0 {c_control_wire}
 .param tsu=3 th=3
 
 .options klu
-.save v(vdd) v(al0) v(al1) v(al2) v(al3) v(alb0) v(alb1) v(alb2) v(alb3) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15) v(tml)
+.save v(vdd) v(al0) v(al1) v(al2) v(al3) v(alb0) v(alb1) v(alb2) v(alb3) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15) v(tml) v(aw)
 
 .control
 * Working vectors are made before the first run, so they live in the const plot.
@@ -305,6 +307,8 @@ while k < 10
   let errors = errors + ((p_dl15 gt vh) ne 1)
   meas tran p_tml find v(tml) at=22.700n
   let errors = errors + ((p_tml gt vh) ne 1)
+  meas tran p_aw find v(aw) at=22.700n
+  let errors = errors + ((p_aw gt vh) ne 0)
   if k eq 0
     let low_errors = errors
   end
@@ -399,6 +403,8 @@ while k < 10
   let errors = errors + ((p_dl15 gt vh) ne 1)
   meas tran p_tml find v(tml) at=22.700n
   let errors = errors + ((p_tml gt vh) ne 1)
+  meas tran p_aw find v(aw) at=22.700n
+  let errors = errors + ((p_aw gt vh) ne 0)
   if k eq 0
     let low_errors = errors
   end

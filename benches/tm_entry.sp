@@ -34,15 +34,15 @@ Vdo do_s 0 pulse({vdd} 0 {t0-period/4} {edge} {edge} {period-edge} {2*period})
 XBdo do_s 0 0 vdd vdd do sky130_fd_sc_hd__buf_2
 
 * CONTROL AND DECODE
-XCTRL clk en we tm a a a a de do de do de do de do de do de do de do de do
+XCTRL clk en we tm 0 a a a a de do de do de do de do de do de do de do de do
 + al0 al1 al2 al3 alb0 alb1 alb2 alb3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ preb wlen wp sae le tml tmw tmf vdd 0 zm_ctrl
++ preb wlen wp sae le tml tmw tmf aw vdd 0 zm_ctrl
 XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen
 + sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b sel9b sel10b sel11b sel12b sel13b sel14b sel15b vdd 0 zm_rowdec
 
 * WORDLINE SUPPLY AND DRIVERS
-XVWL tmf tmw vwl vdd 0 zm_vwl
+XVWL tmf tmw aw wlen vwl vdd 0 zm_vwl
 XWL0 sel0b vwl wl0 vdd 0 zm_wldrv
 XWL1 sel1b vwl wl1 vdd 0 zm_wldrv
 XWL2 sel2b vwl wl2 vdd 0 zm_wldrv

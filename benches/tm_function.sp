@@ -24,6 +24,8 @@ Vwe we_s 0 pwl(0 {vdd}
 XBwe we_s 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 Vtm tm_s 0 pwl(0 {vdd})
 XBtm tm_s 0 0 vdd vdd tm sky130_fd_sc_hd__buf_2
+Vwa wa_s 0 pwl(0 0)
+XBwa wa_s 0 0 vdd vdd wa sky130_fd_sc_hd__buf_2
 Va0 a0_s 0 pwl(0 0
 + 5.600n 0 5.700n {vdd}
 + 605.600n {vdd} 605.700n 0
@@ -255,7 +257,7 @@ Vsleep sleep_s 0 pwl(0 0)
 XBsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
 * MACRO
-XM clk en we tm a0 a1 a2 a3
+XM clk en we tm wa a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 sleep zebmar
 

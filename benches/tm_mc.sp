@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 * TEST-MODE WORDLINE
 * TM and TMW are held high, so the operating point is the settled tap. The wordline is
 * static through the ramps, so it carries no wire load.
-XVWL vdd vdd vwl vdd 0 zm_vwl
+XVWL vdd vdd 0 0 vwl vdd 0 zm_vwl
 XWL 0 vwl wl vdd 0 zm_wldrv
 
 * CELL

@@ -24,9 +24,9 @@ FIGURES = ["dv_weak", "dv_good", "weak_flips", "good_fails", "weak_normal_fails"
 # because a flip kicks a shared wordline and can flip the other cell before its own trip.
 TRIP = """
 Vdd vdd 0 {{vdd}}
-XVWL0 vdd vdd vwl0 vdd 0 zm_vwl
+XVWL0 vdd vdd 0 0 vwl0 vdd 0 zm_vwl
 XWL0 0 vwl0 wl0 vdd 0 zm_wldrv
-XVWL1 vdd vdd vwl1 vdd 0 zm_vwl
+XVWL1 vdd vdd 0 0 vwl1 vdd 0 zm_vwl
 XWL1 0 vwl1 wl1 vdd 0 zm_wldrv
 Vs s 0 pwl(0 {{vdd}} {settle} {{vdd}} {end} {low})
 XT0 s vdd wl0 vdd 0 zm_cell

@@ -21,7 +21,7 @@ Vcngr vdd cngr {dv_weak}
 Vcnbl cnbl 0 pwl(0 {vdd} 10n {vdd} 1.01u {t_weak})
 .ic v(cnq)={vdd} v(cnqb)=0
 * Test-mode trip: wordline from a driver on a settled stack, BL ramps to t_good.
-XCVWL vdd vdd cvwl vdd 0 zm_vwl
+XCVWL vdd vdd 0 0 cvwl vdd 0 zm_vwl
 XCWL 0 cvwl cwl vdd 0 zm_wldrv
 XCTL ctbl ctgl ctqb ctq vdd 0 zm_half
 XCTR vdd ctgr ctq ctqb vdd 0 zm_half
@@ -73,15 +73,15 @@ Vzero zero_s 0 0
 XBzero zero_s 0 0 vdd vdd zero sky130_fd_sc_hd__buf_2
 
 * CONTROL AND DECODE
-XCTRL clk en we tm a0 a1 zero zero d0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
+XCTRL clk en we tm 0 a0 a1 zero zero d0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + al0 al1 al2 al3 alb0 alb1 alb2 alb3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ preb wlen wp sae le tml tmw tmf vdd 0 zm_ctrl
++ preb wlen wp sae le tml tmw tmf aw vdd 0 zm_ctrl
 XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen
 + sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b sel9b sel10b sel11b sel12b sel13b sel14b sel15b vdd 0 zm_rowdec
 
 * WORDLINE SUPPLY AND DRIVERS
-XVWL tmf tmw vwl vdd 0 zm_vwl
+XVWL tmf tmw aw wlen vwl vdd 0 zm_vwl
 XWL0 sel0b vwl wl0 vdd 0 zm_wldrv
 XWL1 sel1b vwl wl1 vdd 0 zm_wldrv
 XWL2 sel2b vwl wl2 vdd 0 zm_wldrv

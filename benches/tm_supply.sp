@@ -23,7 +23,7 @@ Vwp wp_s 0 pwl(0 0 11u 0 11.0001u {vdd} 12.9u {vdd} 12.9001u 0)
 XBwp wp_s 0 0 vdd vdd wp sky130_fd_sc_hd__buf_8
 
 * WORDLINE SUPPLY AND DRIVERS
-XVWL tm tmw vwl vdds 0 zm_vwl
+XVWL tm tmw 0 0 vwl vdds 0 zm_vwl
 XWL0 sel0b vwl wl0 vdd 0 zm_wldrv
 XWL1 vdd vwl wl1 vdd 0 zm_wldrv
 XWL2 vdd vwl wl2 vdd 0 zm_wldrv

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from loads import COLUMNS, CONTROL_FF, ROWS
+from wire_loads import WORDLINE_WIRE_FF
 from zm_array import names
 
 
@@ -25,27 +26,27 @@ def netlist(name="zebmar", supplies=SHARED):
     wordlines = names("WL", ROWS)
     lines = [
         "* Typed out by cells/zebmar.py; edit that script, not this file.",
-        f".subckt {name} CLK EN WE TM {addresses}",
+        f".subckt {name} CLK EN WE TM WA {addresses}",
         f"+ {data}",
         f"+ {outputs} {rails} VSS SLEEP",
         "",
         "* SLEEP, header and isolation; the periphery runs from VDDP",
-        f"XSLP SLEEP CLK EN WE TM {addresses} {data}",
-        "+ CLKP ENP WEP TMP AP0 AP1 AP2 AP3",
+        f"XSLP SLEEP CLK EN WE TM WA {addresses} {data}",
+        "+ CLKP ENP WEP TMP WAP AP0 AP1 AP2 AP3",
         f"+ {periphery_data}",
         f"+ {wordlines}",
         f"+ AWAKE VDDP {sleep} VSS zm_sleep",
         "",
         "* CONTROL",
-        f"XCTRL CLKP ENP WEP TMP AP0 AP1 AP2 AP3 {periphery_data}",
+        f"XCTRL CLKP ENP WEP TMP WAP AP0 AP1 AP2 AP3 {periphery_data}",
         "+ AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3",
         f"+ {latched_data}",
-        "+ PREB WLEN WP SAE LE TML TMW TMF VDDP VSS zm_ctrl",
+        "+ PREB WLEN WP SAE LE TML TMW TMF AW VDDP VSS zm_ctrl",
         "",
         "* ROWS",
         "XDEC AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 WLEN",
         f"+ {selects} VDDP VSS zm_rowdec",
-        "XVWL TMF TMW VWL VDDP VSS zm_vwl",
+        f"XVWL TMF TMW AW WLEN VWL VDDP VSS zm_vwl c_replica={WORDLINE_WIRE_FF / 2:.4g}f",
         "* the drivers' n-well stays on VDD, reverse biased when VWL is at the tap or collapsed",
     ]
     for row in range(ROWS):

@@ -1,25 +1,25 @@
 * Typed out by cells/zebmar.py; edit that script, not this file.
-.subckt zebmar_probe CLK EN WE TM A0 A1 A2 A3
+.subckt zebmar_probe CLK EN WE TM WA A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDA VDDO VDDS VDDW VSS SLEEP
 
 * SLEEP, header and isolation; the periphery runs from VDDP
-XSLP SLEEP CLK EN WE TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ CLKP ENP WEP TMP AP0 AP1 AP2 AP3
+XSLP SLEEP CLK EN WE TM WA A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ CLKP ENP WEP TMP WAP AP0 AP1 AP2 AP3
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AWAKE VDDP VDDS VSS zm_sleep
 
 * CONTROL
-XCTRL CLKP ENP WEP TMP AP0 AP1 AP2 AP3 DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
+XCTRL CLKP ENP WEP TMP WAP AP0 AP1 AP2 AP3 DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ PREB WLEN WP SAE LE TML TMW TMF VDDP VSS zm_ctrl
++ PREB WLEN WP SAE LE TML TMW TMF AW VDDP VSS zm_ctrl
 
 * ROWS
 XDEC AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 WLEN
 + SEL0B SEL1B SEL2B SEL3B SEL4B SEL5B SEL6B SEL7B SEL8B SEL9B SEL10B SEL11B SEL12B SEL13B SEL14B SEL15B VDDP VSS zm_rowdec
-XVWL TMF TMW VWL VDDP VSS zm_vwl
+XVWL TMF TMW AW WLEN VWL VDDP VSS zm_vwl c_replica=13.72f
 * the drivers' n-well stays on VDD, reverse biased when VWL is at the tap or collapsed
 XWL0 SEL0B VWL WL0 VDDW VSS zm_wldrv
 XWL1 SEL1B VWL WL1 VDDW VSS zm_wldrv

@@ -46,11 +46,11 @@ XQB S QB VDD VSS ctrl_inv
 .ends
 
 * CONTROL
-.subckt zm_ctrl CLK EN WE TM A0 A1 A2 A3
+.subckt zm_ctrl CLK EN WE TM WA A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ PREB WLEN WP SAE LE TML TMW TMF VDD VSS
++ PREB WLEN WP SAE LE TML TMW TMF AW VDD VSS
 
 * clock input
 XCK0 CLK CLKN VDD VSS ctrl_inv
@@ -80,13 +80,14 @@ XSD8 SD7 CLKB VDD VSS ctrl_inv
 * low, so the latched inputs and TMW never move under a live wordline.
 XHO1 CLKI CLKB HOLDB VDD VSS ctrl_nor2
 XHO2 HOLDB HOLD VDD VSS ctrl_inv wn=0.84 wp=1.68
-XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 23 latches, two clock gates each per phase
+XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 24 latches, two clock gates each per phase
 XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36 $ same load as OPEN
 
 * input latches
 XLEN EN OPEN OPENB ENL ENLB VDD VSS ctrl_latch
 XLWE WE OPEN OPENB WEL WELB VDD VSS ctrl_latch
 XLTM TM OPEN OPENB TML TMLB VDD VSS ctrl_latch
+XLWA WA OPEN OPENB WAL WALB VDD VSS ctrl_latch
 XLA0 A0 OPEN OPENB AL0 ALB0 VDD VSS ctrl_latch
 XLA1 A1 OPEN OPENB AL1 ALB1 VDD VSS ctrl_latch
 XLA2 A2 OPEN OPENB AL2 ALB2 VDD VSS ctrl_latch
@@ -114,9 +115,10 @@ XPR2 PREN PRE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XPR3 PRE1 PRE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
 XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 32 um of precharge PMOS gate across 16 columns
 
-* Wordline enable. Normal cycles end it at CLKB; test-mode writes hold it
-* until CLKA falls, so the static trip decides the write.
-XWE1 CLKB TMWB ALLOW VDD VSS ctrl_nand2
+* Wordline enable. Normal cycles end it at CLKB. Test-mode writes hold it
+* until CLKA falls, so the static trip decides the write, and assisted writes
+* hold it as well, so the boost has the whole CLK-high phase at low supply.
+XWE1 CLKB TMWB AWB ALLOW VDD VSS ctrl_nand3
 XWE3 CLKA ENL ALLOW WLENB VDD VSS ctrl_nand3
 XWE4 WLENB WLEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 16 row NANDs, 40 um of gate
 
@@ -146,6 +148,10 @@ XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 53 um of output-latch gate
 * test-mode write select
 XTW1 TML WEL ENL TMWB VDD VSS ctrl_nand3
 XTW2 TMWB TMW VDD VSS ctrl_inv wn=0.84 wp=1.68
+
+* Assisted write select. TM wins: a test-mode write takes the tap and no boost.
+XAW1 WAL WEL TMLB AWB VDD VSS ctrl_nand3
+XAW2 AWB AW VDD VSS ctrl_inv
 
 * Test-mode stack foot. It follows the TM pin, not the latch, so the stack
 * starts settling when TM rises even with CLK parked high and the latches closed.

@@ -34,9 +34,9 @@ XI OUTB OUT VDD VSS sleep_inv wn=0.42 wp=0.42
 .ends
 
 * SLEEP
-.subckt zm_sleep SLEEP CLK EN WE TM A0 A1 A2 A3
+.subckt zm_sleep SLEEP CLK EN WE TM WA A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ CLKP ENP WEP TMP AP0 AP1 AP2 AP3
++ CLKP ENP WEP TMP WAP AP0 AP1 AP2 AP3
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AWAKE VDDP VDD VSS
@@ -83,7 +83,7 @@ XPD3 PD2 PD3 VDD VSS sleep_inv
 XPD4 PD3 PD4 VDD VSS sleep_inv lnmos=4
 XAWN NOTGOOD PD4 GOOD VDD VSS sleep_nor2
 XAWC GOOD CLAMP VDD VSS sleep_inv wn=1 wp=2 $ 16 clamp gates
-XAWA CLAMP AWAKE VDD VSS sleep_inv wn=1 wp=2 $ 24 input gates and 48 output isolation gates
+XAWA CLAMP AWAKE VDD VSS sleep_inv wn=1 wp=2 $ 25 input gates and 48 output isolation gates
 
 * WORDLINE CLAMPS
 * The drivers lose their supply in sleep. 2 um holds a wordline under 0.1 V against a driver
@@ -110,6 +110,7 @@ XFCLK CLK AWAKE CLKP VDD VSS sleep_force
 XFEN EN AWAKE ENP VDD VSS sleep_force
 XFWE WE AWAKE WEP VDD VSS sleep_force
 XFTM TM AWAKE TMP VDD VSS sleep_force
+XFWA WA AWAKE WAP VDD VSS sleep_force
 XFA0 A0 AWAKE AP0 VDD VSS sleep_force
 XFA1 A1 AWAKE AP1 VDD VSS sleep_force
 XFA2 A2 AWAKE AP2 VDD VSS sleep_force

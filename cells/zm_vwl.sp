@@ -1,4 +1,25 @@
-.subckt zm_vwl TM TMW VWL VDD VSS
+* GATES
+.subckt vwl_inv A Y VDD VSS wn=0.42 wp=0.84
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.ends
+
+* series NMOS at twice the unit width
+.subckt vwl_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.21*wn} pd={2*wn+0.58} ps={2*wn+0.42} nrd={0.29/wn} nrs={0.21/wn}
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.21*wn} as={0.29*wn} pd={2*wn+0.42} ps={2*wn+0.58} nrd={0.21/wn} nrs={0.29/wn}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.ends
+
+.subckt vwl_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.353 as=0.487 pd=3.78 ps=3.94 nrd=0.13 nrs=0.17
+XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=3.78 nrd=0.17 nrs=0.13
+.ends
+
+.subckt zm_vwl TM TMW AW WLEN VWL VDD VSS c_replica=13.7f
 
 * TEST-MODE STACK
 * Five equal diodes share VDD - V(FOOT), so TAP sits VDD/5 below VDD at every corner.
@@ -29,24 +50,77 @@ XC8 VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=4
 XC9 VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 XC10 VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
+* GATE SUPPLY
+* The rail-select gates run from VG. It is VDD, and follows VWL while the assist holds the
+* rail, so the header and the tap switch keep their gates at VWL when the boost lifts VWL
+* above VDD. Wells at VG, which is never below either source.
+XGA VG VGON VDD VG sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 $ twice the header gate's pull-up, so VG holds while HOFF rises
+XGB VG VGSELB VWL VG sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 $ VG follows the kick within tens of ps
+XGIN VGON VGSELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XGIP VGON VGSELB VG VG sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
 * RAIL SELECT
 * Cross-coupled NANDs give break-before-make: the tap switch closes only after
 * the header gate HOFF is high, and the header opens only after SWB is high.
-* Overlap would dump VDD charge onto the tap.
+* Overlap would dump VDD charge onto the tap. AHOLDB low also holds the header off.
 XIN TMWB TMW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XIP TMWB TMW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ minimum inverter, two gate loads
+XIP TMWB TMW VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 $ minimum inverter, two gate loads
 
 XSWNA SWB TMW SWM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0.3452 nrs=0.25 $ drives the 8 um switch gate
 XSWNB SWM HOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0.25 nrs=0.3452
-XSWPA SWB TMW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
-XSWPB SWB HOFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+XSWPA SWB TMW VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+XSWPB SWB HOFF VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 
-XHDNA HOFF TMWB HDM VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 nrd=0.1726 nrs=0.125 $ twice as wide, drives the 16 um header gate
-XHDNB HDM SWB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 nrd=0.125 nrs=0.1726
-XHDPA HOFF TMWB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726
-XHDPB HOFF SWB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726
+XHDNA HOFF TMWB HDM VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.5292 pd=5.62 ps=5.46 nrd=0.1151 nrs=0.0833 $ three in series, as strong as the two at 1.68 um
+XHDNB HDM SWB HDN VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.5292 as=0.5292 pd=5.46 ps=5.46 nrd=0.0833 nrs=0.0833
+XHDNC HDN AHOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.5292 as=0.7308 pd=5.46 ps=5.62 nrd=0.0833 nrs=0.1151
+XHDPA HOFF TMWB VG VG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726
+XHDPB HOFF SWB VG VG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726
+XHDPC HOFF AHOLDB VG VG sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.0863 nrs=0.0863 $ turns the header off within the replica's margin at ss, 1.2 V
 
 * RAIL SWITCHES
 XH VWL HOFF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 $ rail dips about 0.1 V on a read edge and the wordline still ends at VDD
 XT VWL SWB TAP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 $ PMOS because the tap is 0.3 V under VDD
+
+* ASSIST TIMING
+* A replica row tells when the selected wordline is up: a row NAND as in zm_rowdec, a driver
+* of half the width and half a wordline (half the pass gates and half the extracted wire), so it
+* rises with the real one at every corner and supply for half the energy.
+XRNA RSELB WLEN RN2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42 nrd=0.1933 nrs=0.14
+XRNB RN2 AW RN1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.315 as=0.315 pd=3.42 ps=3.42 nrd=0.14 nrs=0.14
+XRNC RN1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.315 as=0.435 pd=3.42 ps=3.58 nrd=0.14 nrs=0.1933
+XRPA RSELB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XRPB RSELB AW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XRDP RWL RSELB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+XRDN RWL RSELB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* sixteen pass gates with their channels formed, so the replica is never lighter than half a row
+XRG VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 nf=16 ad=1.88 as=3.12 pd=17.92 ps=20.88 nrd=0.0216 nrs=0.0216
+CRW RWL VSS {c_replica}
+
+* D1 rises with the replica wordline, D5 four gate pairs later
+XDT RWL RUPB VDD VSS vwl_inv
+XD1 RUPB D1 VDD VSS vwl_inv
+XD2A D1 D2B VDD VSS vwl_inv
+XD2B D2B D2 VDD VSS vwl_inv
+XD3A D2 D3B VDD VSS vwl_inv
+XD3B D3B D3 VDD VSS vwl_inv
+XD4A D3 D4B VDD VSS vwl_inv
+XD4B D4B D4 VDD VSS vwl_inv
+XD5A D4 D5B VDD VSS vwl_inv
+XD5B D5B D5 VDD VSS vwl_inv
+
+* Header off from D1 to D5 falling. The replica only runs on assisted writes, so D1 and D5
+* need no AW. VG follows VWL only once HOFF is seen high, so its gate charge comes from VDD and
+* not from the rail. The plate rises one gate after VGSELB falls and falls at D3 falling,
+* before the header comes back. In a test-mode write HOFF is high too, but AW and the replica are off.
+XHL D1 D5 AHOLDB VDD VSS vwl_nor2
+XHU1 HOFF HUB VDD VSS vwl_inv
+XHU2 HUB HUP VDD VSS vwl_inv
+XVS HUP AW VGSELB VDD VSS vwl_nand2
+XBS1 D3 HUP BSTB VDD VSS vwl_nand2 wn=2.52 wp=2.52
+XBS2 BSTB PLATE VDD VSS vwl_inv wn=4 wp=8 $ the plate edge is the kick: 8 um swings 80 fF in about 0.3 ns at ss, 1.2 V
+
+* BOOST CAPACITOR
+* The kick is VDD times Cb over Cb plus the rail, the selected wordline and the 16 drivers.
+XCB PLATE VWL sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends
