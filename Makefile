@@ -177,6 +177,7 @@ plots: netlists wire_loads
 	$(PYTHON) doc/plots/access.py
 	$(PYTHON) doc/plots/tm_wordline.py
 	$(PYTHON) doc/plots/sleep.py
+	$(PYTHON) doc/plots/assist.py
 
 clean:
 	rm -rf build spec
