@@ -19,11 +19,17 @@ import zebmar_model  # noqa: E402
 DEVICES = ["XPG", "XPD", "XPU"]
 SIDES = ["XL", "XR"]  # XL holds Q, XR holds QB
 TEST_MODE_DROP = 0.2  # wordline high at VDD - VDD/5
+# Boosted wordline at VDD (1 + BOOST_RISE). The kick is a capacitance ratio and scales with VDD,
+# so the rise is a share of VDD, taken from the least that the boost row allows at 1.2 V (0.1 V).
+BOOST_RISE = 0.1 / 1.2
 BITLINE_LOW = -0.4  # ramps end below ground, so a write that fails at 0 V still gives a trip
 WEAK_TRIP = 0.05
 WEAK_SHIFTS = [0.04 * k for k in range(31)]  # to 1.2 V: slow PMOS at 1.98 V needs about 0.9 V
 SETTLE = 100e-9  # read and standby currents and the start state are taken just before the ramp
-RAMP = 20e-6  # 0.1 mV/ns, slow enough that the flip lags the static trip by well under 1 mV
+# 0.1 mV/ns at 1.62 V, where the flip lags the static trip by well under 1 mV. With slow PMOS at
+# 0 C the lag grows as the supply falls, to about 2 mV at 1.2 V and 9 mV at 1.0 V, so the trip
+# there reads low.
+RAMP = 20e-6
 TIME_STEP = 5e-9
 # The trip is where the node that held 0 passes 0.35 VDD. That node stays below 0.25 VDD up to
 # the trip, and some cells linger near VDD/2 for 100 ns after it.
@@ -37,6 +43,8 @@ METRICS = {
     "wtrip_w1": ("_mv", 1e3),
     "tm_wtrip_w0": ("_mv", 1e3),
     "tm_wtrip_w1": ("_mv", 1e3),
+    "boost_wtrip_w0": ("_mv", 1e3),
+    "boost_wtrip_w1": ("_mv", 1e3),
     "iread_q0": ("_ua", 1e6),
     "iread_q1": ("_ua", 1e6),
     "ileak_q0": ("_na", 1e9),
@@ -86,7 +94,19 @@ XL1 vdd vdd wloff vdd sl1 zm_cell
 .ic v(xw1.q)=0 v(xw1.qb)={{vdd}} v(xt1.q)=0 v(xt1.qb)={{vdd}}
 .ic v(xl0.q)=0 v(xl0.qb)={{vdd}} v(xl1.q)={{vdd}} v(xl1.qb)=0
 """
-CELL_INSTANCES = ["xw0", "xw1", "xt0", "xt1", "xl0", "xl1"]
+# The boosted writes run in a deck of their own, so the flips of XB0 and XB1 leave the time
+# steps, and so the figures, of the other cells as they were.
+BOOST = """
+Vdd vdd 0 {{vdd}}
+Vwlb wlb 0 {{vdd*{level}}}
+Vs s 0 pwl(0 {{vdd}} {settle} {{vdd}} {end} {low})
+XB0 s vdd wlb vdd 0 zm_cell
+XB1 vdd s wlb vdd 0 zm_cell
+.ic v(xb0.q)={{vdd}} v(xb0.qb)=0 v(xb1.q)=0 v(xb1.qb)={{vdd}}
+"""
+WRITE_INSTANCES = ["xw0", "xw1", "xt0", "xt1", "xl0", "xl1"]
+BOOST_INSTANCES = ["xb0", "xb1"]
+CELL_INSTANCES = WRITE_INSTANCES + BOOST_INSTANCES
 HALF_INSTANCES = {"XL": "xhl", "XR": "xhr"}
 
 
@@ -123,6 +143,12 @@ def device_paths(side, name, model):
     paths = [f"m.{cell}.{side}.{name}.{inner}".lower() for cell in CELL_INSTANCES]
     paths.append(f"m.{HALF_INSTANCES[side]}.{name}.{inner}".lower())
     return paths
+
+
+def paths_of(paths, instances):
+    """The device paths that lie in the given top-level instances."""
+    instances = set(instances)
+    return [path for path in paths if path.split(".")[1] in instances]
 
 
 def shift_sign(model):
@@ -168,6 +194,11 @@ def butterfly_analysis(point):
             "dc vu 0 $vsup 4m", f"wrdata butterfly{point}.txt v(ql) v(qr)"]
 
 
+def boost_analysis(point):
+    return [f"tran {TIME_STEP:g} {SETTLE + RAMP:g} 0 {TIME_STEP:g}",
+            f"wrdata boost{point}.txt v(s) v(xb0.qb) v(xb1.q)"]
+
+
 def write_analysis(point):
     return [f"tran {TIME_STEP:g} {SETTLE + RAMP:g} 0 {TIME_STEP:g}",
             f"wrdata write{point}.txt v(s) v(xw0.qb) v(xw1.q) v(xt0.qb) v(xt1.q)",
@@ -184,6 +215,13 @@ def run_deck(folder, name, lines):
         raise RuntimeError(f"ngspice failed, see {folder / (name + '.log')}")
 
 
+def ramp_circuits():
+    """The write deck (plain and test-mode wordlines, standby cells) and the boosted-write deck."""
+    ramp = {"settle": f"{SETTLE:g}", "end": f"{SETTLE + RAMP:g}", "low": BITLINE_LOW}
+    return (WRITES.format(level=1 - TEST_MODE_DROP, **ramp),
+            BOOST.format(level=f"{1 + BOOST_RISE:.15g}", **ramp))
+
+
 def simulate(folder, header, half_text, cell_text, points, vdd=None, temp=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -195,15 +233,15 @@ def simulate(folder, header, half_text, cell_text, points, vdd=None, temp=None):
     common.append(half_text.rstrip())
     paths = sorted({path for point in points for path in point})
 
-    half_paths = [p for p in paths if p.startswith("m.xh")]
+    half_paths = paths_of(paths, HALF_INSTANCES.values())
     run_deck(folder, "butterfly", common + [BUTTERFLY]
              + control_block(points, half_paths, butterfly_analysis))
 
-    cell_paths = [p for p in paths if not p.startswith("m.xh")]
-    writes = WRITES.format(level=1 - TEST_MODE_DROP, settle=f"{SETTLE:g}",
-                           end=f"{SETTLE + RAMP:g}", low=BITLINE_LOW)
+    writes, boost = ramp_circuits()
     run_deck(folder, "writes", common + [cell_text.rstrip(), writes]
-             + control_block(points, cell_paths, write_analysis))
+             + control_block(points, paths_of(paths, WRITE_INSTANCES), write_analysis))
+    run_deck(folder, "boost", common + [cell_text.rstrip(), boost]
+             + control_block(points, paths_of(paths, BOOST_INSTANCES), boost_analysis))
 
     return [point_metrics(folder, point) for point in range(len(points))]
 
@@ -233,6 +271,8 @@ def point_metrics(folder, point):
     snm_q0, snm_q1 = butterfly.eye_sizes(*butterfly.read_sweep(folder / f"butterfly{point}.txt"))
     time, (bitline, w0, w1, t0, t1) = read_columns(folder / f"write{point}.txt", 5)
     _, currents = read_columns(folder / f"current{point}.txt", 4)
+    boost_time, (boost_bitline, b0, b1) = read_columns(folder / f"boost{point}.txt", 3)
+    boost_settled = int(np.searchsorted(boost_time, 0.9 * SETTLE))
     vdd = float(bitline[0])
     settled = int(np.searchsorted(time, 0.9 * SETTLE))
     return {
@@ -242,6 +282,8 @@ def point_metrics(folder, point):
         "wtrip_w1": write_trip(bitline, w1, vdd, settled),
         "tm_wtrip_w0": write_trip(bitline, t0, vdd, settled),
         "tm_wtrip_w1": write_trip(bitline, t1, vdd, settled),
+        "boost_wtrip_w0": write_trip(boost_bitline, b0, vdd, boost_settled),
+        "boost_wtrip_w1": write_trip(boost_bitline, b1, vdd, boost_settled),
         "iread_q0": float(currents[0][settled]),
         "iread_q1": float(currents[1][settled]),
         "ileak_q0": float(currents[2][settled]),
@@ -360,7 +402,9 @@ def main(argv=None):
             suffix, scale = "", 1.0
         for label, value in zip(("nominal", "mean", "sigma"), summary[metric]):
             print(f"{metric}_{label}{suffix} = {value * scale:.6g}")
-    for pair in (("snm_q0", "snm_q1"), ("wtrip_w0", "wtrip_w1"), ("tm_wtrip_w0", "tm_wtrip_w1")):
+    pairs = [("snm_q0", "snm_q1"), ("wtrip_w0", "wtrip_w1"), ("tm_wtrip_w0", "tm_wtrip_w1"),
+             ("boost_wtrip_w0", "boost_wtrip_w1")]
+    for pair in pairs:
         margins = [zebmar_model.margin(*summary[metric][1:]) for metric in pair]
         for metric, value in zip(pair, margins):
             print(f"{metric}_m4s = {value:.6g}")

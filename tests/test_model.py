@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -204,3 +205,91 @@ def test_command_with_a_missing_netlist_fails(tmp_path):
     code = sensitivity.main(["--header", str(header), "--netlist", str(tmp_path / "none.sp"),
                              "--folder", str(tmp_path)])
     assert code != 0
+
+
+# BOOSTED WORDLINE
+def test_boost_rise_gives_0_1_v_at_1_2_v():
+    assert 1.2 * sensitivity.BOOST_RISE == pytest.approx(0.1)
+
+
+def test_boosted_wordline_level_is_written_into_its_deck():
+    writes, boost = sensitivity.ramp_circuits()
+    level = re.search(r"^Vwlb wlb 0 \{vdd\*([0-9.]+)\}$", boost, re.M)
+    assert level and float(level.group(1)) == pytest.approx(1 + sensitivity.BOOST_RISE, rel=1e-12)
+    assert "Vwlb" not in writes
+    for cell in sensitivity.BOOST_INSTANCES:
+        assert re.search(rf"^{cell}\b.* wlb vdd 0 zm_cell$", boost, re.I | re.M)
+
+
+def test_boosted_cells_get_their_own_threshold_shifts():
+    paths = sensitivity.device_paths("XL", "XPG", "sky130_fd_pr__nfet_01v8")
+    boost = sensitivity.paths_of(paths, sensitivity.BOOST_INSTANCES)
+    assert boost == ["m.xb0.xl.xpg.msky130_fd_pr__nfet_01v8", "m.xb1.xl.xpg.msky130_fd_pr__nfet_01v8"]
+    assert not set(boost) & set(sensitivity.paths_of(paths, sensitivity.WRITE_INSTANCES))
+
+
+def write_waveforms(folder, point, vdd=1.0):
+    """ngspice wrdata files of one point: flips at 0.2 V (plain), 0.0 V (test mode), 0.3 V (boosted)."""
+    sweep = np.linspace(0.0, vdd, 251)
+    curve = vdd / (1.0 + np.exp((sweep - vdd / 2) / 0.01))
+    np.savetxt(folder / f"butterfly{point}.txt", np.column_stack([sweep, curve, sweep, curve]))
+    time = np.linspace(0.0, sensitivity.SETTLE + sensitivity.RAMP, 4021)
+    ramp = np.clip((time - sensitivity.SETTLE) / sensitivity.RAMP, 0.0, 1.0)
+    bitline = vdd + (sensitivity.BITLINE_LOW - vdd) * ramp
+
+    def node(trip):
+        return np.where(bitline > trip, 0.1 * vdd, vdd)
+
+    def columns(*waves):
+        return np.column_stack([c for wave in waves for c in (time, wave)])
+
+    nodes = [node(0.2), node(0.2), node(0.0), node(0.0)]
+    np.savetxt(folder / f"write{point}.txt", columns(bitline, *nodes))
+    np.savetxt(folder / f"current{point}.txt", columns(*[np.full(time.size, 1e-5)] * 4))
+    np.savetxt(folder / f"boost{point}.txt", columns(bitline, node(0.3), node(0.31)))
+
+
+def test_boosted_write_trips_are_read_from_their_own_file(tmp_path):
+    write_waveforms(tmp_path, 0)
+    metrics = sensitivity.point_metrics(tmp_path, 0)
+    step = (1.0 - sensitivity.BITLINE_LOW) / 4020
+    assert metrics["wtrip_w0"] == pytest.approx(0.2, abs=step)
+    assert metrics["tm_wtrip_w1"] == pytest.approx(0.0, abs=step)
+    assert metrics["boost_wtrip_w0"] == pytest.approx(0.3, abs=step)
+    assert metrics["boost_wtrip_w1"] == pytest.approx(0.31, abs=step)
+
+
+def test_boosted_cell_that_starts_flipped_is_refused(tmp_path):
+    write_waveforms(tmp_path, 0)
+    data = np.loadtxt(tmp_path / "boost0.txt")
+    data[:, 3] = 1.0
+    np.savetxt(tmp_path / "boost0.txt", data)
+    with pytest.raises(ValueError):
+        sensitivity.point_metrics(tmp_path, 0)
+
+
+def test_boosted_figures_are_printed_with_the_worse_direction(tmp_path, monkeypatch, capsys):
+    netlist = ROOT / "cells" / "zm_half.sp"
+    thresholds = sensitivity.thresholds_of(sensitivity.parse_half(netlist.read_text()))
+    slopes = [-0.8, 0.2, 0.3, -0.15, 0.3, 0.0]
+    results = synthetic_results(slopes, thresholds)
+    for result in results:
+        result["boost_wtrip_w1"] -= 0.01
+
+    def simulate(folder, *args):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return results
+
+    monkeypatch.setattr(sensitivity, "simulate", simulate)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    code = sensitivity.main(["--header", str(header), "--netlist", str(netlist),
+                             "--folder", str(tmp_path / "run"), "--no-weak"])
+    assert code == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    sigma = math.sqrt(sum((slope * t[3]) ** 2 for slope, t in zip(slopes, thresholds)))
+    assert float(figures["boost_wtrip_w0_sigma"]) == pytest.approx(sigma, rel=1e-5)
+    assert float(figures["boost_wtrip_w0_m4s"]) == pytest.approx(0.3 - 4 * sigma, rel=1e-5)
+    assert float(figures["boost_wtrip_w1_m4s"]) == pytest.approx(0.29 - 4 * sigma, rel=1e-5)
+    assert figures["boost_wtrip_m4s"] == figures["boost_wtrip_w1_m4s"]
+    assert "boost_wtrip_w0_mv" in (tmp_path / "run" / "sensitivity.csv").read_text()
