@@ -34,5 +34,18 @@ tran 5n 20.4u 0 10n
 let vlow = v(vdd)[0] * 0.35
 meas tran wtrip_w0 find v(bl) when v(xcell.qb)=vlow rise=1
 meas tran wtrip_w1 find v(blb) when v(xcell.q)=vlow rise=1 td=10.2u
+
+* BOOSTED WORDLINE
+* The same sample again with the wordline at VDD (1 + 0.1/1.2), the sensitivity model's
+* BOOST_RISE. It runs only at the assist's supplies, up to 1.5 V, so the rows' runs at 1.62 and
+* 1.98 V cost no more.
+if $vsup < 1.55
+  let vboost = $vsup * (1 + 0.1 / 1.2)
+  alter vwl dc = vboost
+  tran 5n 20.4u 0 10n
+  let vlow = v(vdd)[0] * 0.35
+  meas tran boost_wtrip_w0 find v(bl) when v(xcell.qb)=vlow rise=1
+  meas tran boost_wtrip_w1 find v(blb) when v(xcell.q)=vlow rise=1 td=10.2u
+end
 .endc
 .end

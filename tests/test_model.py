@@ -293,3 +293,10 @@ def test_boosted_figures_are_printed_with_the_worse_direction(tmp_path, monkeypa
     assert float(figures["boost_wtrip_w1_m4s"]) == pytest.approx(0.29 - 4 * sigma, rel=1e-5)
     assert figures["boost_wtrip_m4s"] == figures["boost_wtrip_w1_m4s"]
     assert "boost_wtrip_w0_mv" in (tmp_path / "run" / "sensitivity.csv").read_text()
+
+
+def test_cell_mc_boosts_its_wordline_as_the_model_does():
+    deck = (ROOT / "benches" / "cell_mc.sp").read_text()
+    rise = re.search(r"^\s*let vboost = \$vsup \* \(1 \+ ([0-9.]+) / ([0-9.]+)\)$", deck, re.M)
+    assert rise and float(rise.group(1)) / float(rise.group(2)) == pytest.approx(sensitivity.BOOST_RISE)
+    assert re.search(r"^\s*meas tran boost_wtrip_w0 find v\(bl\) when v\(xcell\.qb\)=vlow rise=1$", deck, re.M)
