@@ -47,6 +47,8 @@ The definitions follow §2.2 of the thesis.
   0.35 VDD.
 - Test-mode write trip (`tm_wtrip_*`): the same with the wordline at VDD - VDD/5, the test-mode tap
   level, from an ideal source.
+- Boosted write trip (`boost_wtrip_*`): the same with the wordline at VDD (1 + 0.1/1.2), the write
+  assist's level, from an ideal source (Boosted write, below).
 - Read current: current out of the precharged bitline on the side holding 0, wordline and both
   bitlines at VDD.
 - Leakage: current into the cell's VSS with the wordline low and both bitlines at VDD.
@@ -187,6 +189,133 @@ current in saturation with the bitline as its source, so the bitline must fall b
 whole drop to restore that current. The plan assumed 0.4 to 0.75 times the drop. This is why the
 test-mode row does not bind with a 0.25 um2 pass gate. The weak cell is caught with 216 mV to
 spare, and good cells keep 286 mV above 0 mV at mean - 4 sigma.
+
+## Boosted write
+
+With WA high a write kicks VWL, and so the selected wordline, above VDD while the write driver
+pulls the bitline down (Zebmar architecture, Wordline assist). Reads keep the plain wordline. The
+model writes two more cells, XB0 and XB1, with their wordline driven by an ideal source at
+VDD (1 + `BOOST_RISE`), where `BOOST_RISE` is 0.1/1.2. At 1.2 V this puts the wordline 0.1 V
+above VDD, the least rise that the boost row allows. The kick is a capacitance ratio, so the rise
+is kept as the same share of VDD at other supplies (83 mV at 1.0 V). The bitline ramp, the start
+state, the trip level and the threshold shifts are those of the plain write. When the boost
+circuit has been characterised, its own least rise replaces the constant.
+
+The boosted cells run in a deck of their own. In the write deck their flips add time points to
+the other cells' transients, and in a trial at tt, 1.62 V, 27 C that moved the nominal plain and
+test-mode trips by up to 0.5 mV. With the separate deck every figure that the model printed before
+is unchanged. All 42 figures at tt, 1.62 V, 0, 27 and
+70 C and at tt, 1.98 V, 0 C are equal to the last digit on commit 75ecfb7 and on commit 82fdc78
+(`signoff sim signoff/zebmar.toml model --corner tt`), and so are the five old rows there:
+
+| row at tt | figure (V) |
+|---|---|
+| model_tm_write_trip_m4s, 1.62 V, 27 C | 0.287479 |
+| model_weak_cell_tm_margin, 1.62 V, 27 C | 0.235864 |
+| model_weak_cell_tm_margin_sf_high, 1.98 V, 0 C | 0.289092 |
+| model_read_snm_m4s, 1.62 V, 70 C | 0.256743 |
+| model_write_trip_m4s, 1.62 V, 0 and 70 C | 0.598492 and 0.601088 |
+
+The extra deck costs about 40% more CPU a model run (91 s against 66 s at tt, 1.62 V, 27 C, both
+timed on the same shared machine).
+
+### Rows at low supply
+
+| row | figure | corner | supply, temperature | limit | model |
+|---|---|---|---|---|---|
+| model_boost_write_trip_m4s | `model.boost_wtrip_m4s` | fs | 1.0 V, 0 C | at least 0.15 V | 0.242823 V |
+| model_read_snm_m4s_low_supply | `model.snm_m4s` | sf | 1.2 V, 70 C | at least 0.05 V | 0.143034 V |
+
+Both figures are from commit 82fdc78, by
+`signoff sim signoff/zebmar.toml model --corner fs --at vdd=1.0 --at temp=0` and
+`signoff sim signoff/zebmar.toml model --corner sf --at vdd=1.2 --at temp=70`. The first run gives
+the write figures below (w0 / w1 where the two directions differ).
+
+| fs, 1.0 V, 0 C | plain wordline (mV) | boosted wordline (mV) |
+|---|---|---|
+| nominal | 212.2 | 300.5 |
+| mean | 210.6 / 210.9 | 301.3 / 301.1 |
+| sigma | 13.2 / 13.3 | 14.5 / 14.6 |
+| mean - 4 sigma | 157.6 / 157.7 | 243.3 / 242.8 |
+
+Change for a one-sigma rise of each threshold, same run (`sensitivity.csv`):
+
+| metric | XL.XPG | XL.XPD | XL.XPU | XR.XPG | XR.XPD | XR.XPU |
+|---|---|---|---|---|---|---|
+| wtrip_w0 (mV) | -10.01 | -0.25 | +5.91 | -2.56 | +5.81 | 0.00 |
+| boost_wtrip_w0 (mV) | -10.17 | +0.01 | +6.65 | -3.33 | +7.20 | +0.04 |
+
+The boost raises the trip by 88 mV for an 83 mV rise of the wordline, so, as in test mode, the
+trip follows the wordline about one for one. The pass gate weighs the same, while the pull-up
+holding 1 and the opposite pull-down weigh more, so sigma grows by about 10%. The plain write at
+1.0 V keeps 7.6 mV above the 150 mV floor and the boosted write 92.8 mV.
+
+### Low supply
+
+We ran the model at every corner at 1.0 and 1.2 V, 0 and 70 C, on commit 82fdc78
+(`signoff sim signoff/zebmar.toml model --corner tt,ss,ff,fs,sf --at vdd=1.0,1.2 --at temp=0,70`).
+Every run finished, and nothing in the model had to change for the low supply.
+
+- Start state: the node that holds 0 starts at no more than 0.14 VDD (the boosted cells), and it
+  is below 0.21 VDD with the bitline 5 mV above the trip, so the 0.25 VDD start check and the
+  0.35 VDD trip level hold.
+- Trip level: a level of 0.25, 0.30 or 0.40 VDD moves the trip by at most 0.6 mV, except with slow
+  PMOS at 0 C and 1.0 V (4.2 mV at sf, 2.7 mV at ss), where the flip itself is slow.
+- Weak-cell grid: the 50 mV point is bracketed everywhere, at a shift between 0.16 V (fs, 1.0 V,
+  0 C) and 0.46 V (sf, 1.2 V, 0 C). The trip is close to linear in the shift (second differences of
+  1.8 mV or less a 40 mV step), so the interpolation error is a fraction of a millivolt.
+- Ramp: with slow PMOS at 0 C the flip lags the ramp more as the supply falls. The table gives the
+  nominal trips with the ramp and the largest time step 16 times longer (320 us and 80 ns) minus
+  those of the model's 20 us and 5 ns, from the model's nominal point rerun with those two
+  constants changed. The lag makes the trip read low, so it is on the safe side, and it is under
+  1 mV at the corner of the boosted row.
+
+| corner, temperature, supply | plain (mV) | test mode (mV) | boosted (mV) |
+|---|---|---|---|
+| sf, 0 C, 1.62 V | -0.03 | +0.38 | +0.14 |
+| sf, 0 C, 1.2 V | +1.51 | +1.15 | +1.60 |
+| fs, 0 C, 1.0 V | +0.27 | +0.52 | +0.83 |
+| ss, 0 C, 1.0 V | +4.18 | +3.54 | +6.32 |
+| sf, 0 C, 1.0 V | +7.06 | +6.03 | +9.07 |
+
+The same runs give the figures that the wordline assist was planned from. At 1.2 V the read SNM
+m4s is 143.0 mV (sf, 70 C) and the plain write trip m4s 272.0 mV (fs, 0 C), and at 1.0 V they are
+96.1 and 157.6 mV, against 143, 271, 97 and 159 mV in the plan. The boosted write trip m4s is
+lowest at fs, 0 C at both supplies (242.8 mV at 1.0 V and 369.8 mV at 1.2 V).
+
+Note that at low supply the read SNM is lowest at 0 C, not at 70 C as at 1.62 V. At sf its m4s is
+137.2 mV at 1.2 V, 0 C (143.0 mV at 70 C) and 87.8 mV at 1.0 V, 0 C (96.1 mV at 70 C). The row at
+1.2 V is written at 70 C, as planned, and 0 C leaves it 87 mV above its limit.
+
+The weak-cell grid also gives the boosted trip of a cell whose pass gates are raised. At fs,
+1.2 V, 0 C a shift of 0.355 V brings the plain trip to -30 mV, and the same cell's boosted trip is
++64 mV, so the least boost writes it with the bitline at ground. This is the model's view of the
+shifted-cell row, with an ideal wordline.
+
+### Monte Carlo
+
+`cell_mc` runs the same sample a second time with its wordline source altered to VDD
+(1 + 0.1/1.2) and prints `boost_wtrip_w0` and `boost_wtrip_w1`. It does so only at supplies up to
+1.5 V, so the 1.62 and 1.98 V runs of its rows do no extra work. At fs, 1.62 V, 0 and 70 C, all
+1600 figures of 200 samples were equal to the last digit before and after the change
+(`signoff sim signoff/zebmar.toml cell_mc --corner fs`, on commit 75ecfb7 and with the deck of
+commit 839086c). At 1.0 V the second transient takes one ngspice run from 0.57 to 0.71 s of
+CPU.
+
+`signoff sim signoff/zebmar.toml cell_mc --corner fs --at vdd=1.0 --at temp=0` on commit 82fdc78,
+200 samples, against the model run above (w0 / w1, mV):
+
+| fs, 1.0 V, 0 C | Monte Carlo mean | Monte Carlo sigma | Monte Carlo m4s | model mean | model sigma | model m4s |
+|---|---|---|---|---|---|---|
+| plain write trip | 211.6 / 212.1 | 13.1 / 14.4 | 159.1 / 154.5 | 210.6 / 210.9 | 13.2 / 13.3 | 157.6 / 157.7 |
+| boosted write trip | 300.0 / 300.8 | 14.1 / 15.5 | 243.4 / 238.8 | 301.3 / 301.1 | 14.5 / 14.6 | 243.3 / 242.8 |
+
+The model's boosted sigma is 3% above the Monte Carlo for w0 and 6% below it for w1, inside the
+sampling error of 200 samples (about 5% for a sigma). The worse direction's m4s is 4.0 mV lower in
+the Monte Carlo. No row is set on the Monte Carlo figure.
+
+Not run: the Monte Carlo at other corners and temperatures at low supply, and any boosted figure
+with the boost circuit's own wordline waveform.
 
 ## Candidates
 
@@ -329,13 +458,14 @@ The changes are a few tenths of a percent of each margin, so the sizes stand.
 
 | bench | circuit | prints |
 |---|---|---|
-| cell_mc | two `zm_half` (butterfly) and one `zm_cell` (write ramps), one mismatch sample a run | `snm_q0`, `snm_q1` (from `benches/butterfly.py`), `wtrip_w0`, `wtrip_w1`, all in V |
-| model | command `python3 model/sensitivity.py`, 13 shifted points and a 31-point weak-cell grid at the corner | nominal, mean and sigma of every metric (`snm_q0_sigma`, `wtrip_w0_mean`, `iread_q0_mean_ua`, `ileak_q0_sigma_na` and so on), m4s of each and of the worse of each pair (`snm_m4s`, `wtrip_m4s`, `tm_wtrip_m4s`), `weak_pg_shift`, `weak_tm_wtrip` and `weak_tm_margin` |
+| cell_mc | two `zm_half` (butterfly) and one `zm_cell` (write ramps), one mismatch sample a run | `snm_q0`, `snm_q1` (from `benches/butterfly.py`), `wtrip_w0`, `wtrip_w1`, and at supplies up to 1.5 V `boost_wtrip_w0`, `boost_wtrip_w1`, all in V |
+| model | command `python3 model/sensitivity.py`, 13 shifted points and a 31-point weak-cell grid at the corner | nominal, mean and sigma of every metric (`snm_q0_sigma`, `wtrip_w0_mean`, `iread_q0_mean_ua`, `ileak_q0_sigma_na` and so on), m4s of each and of the worse of each pair (`snm_m4s`, `wtrip_m4s`, `tm_wtrip_m4s`, `boost_wtrip_m4s`), `weak_pg_shift`, `weak_tm_wtrip` and `weak_tm_margin` |
 
 Besides the specification's rows, two of our own hold the model to the test-mode row at tt,
 1.62 V, 27 C: `tm_wtrip_m4s` must stay above 0 V, and `weak_tm_margin` (the negated test-mode
-trip of the weak cell) must stay above 0 V. A model run takes about 30 s of CPU at each corner
-and temperature. A `cell_mc` run takes about 0.8 s.
+trip of the weak cell) must stay above 0 V. Two more hold it to the write assist's cell rows
+(Boosted write). A model run took about 30 s of CPU at each corner and temperature before the
+boosted deck, which adds about 40%. A `cell_mc` run takes about 0.8 s.
 
 ## Periphery threshold for standby
 
