@@ -1,4 +1,4 @@
-* Zebmar wordline assist: the boosted wordline on two writes with WA high
+* Zebmar wordline assist: the boosted wordline on two writes with WA high, 20 ns period
 * Typed out by benches/make_benches.py; edit that script, not this file.
 .include $ROOT/cells/zm_cell.sp
 .include $ROOT/cells/zm_array.sp
@@ -12,121 +12,121 @@ Vddm vddm 0 {vdd}
 Ven en_s 0 pwl(0 {vdd})
 XBen en_s 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 Vwe we_s 0 pwl(0 {vdd}
-+ 26.000n {vdd} 26.100n 0)
++ 42.000n {vdd} 42.100n 0)
 XBwe we_s 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 Vtm tm_s 0 pwl(0 0)
 XBtm tm_s 0 0 vdd vdd tm sky130_fd_sc_hd__buf_2
 Vwa wa_s 0 pwl(0 {vdd})
 XBwa wa_s 0 0 vdd vdd wa sky130_fd_sc_hd__buf_2
 Va0 a0_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBa0 a0_s 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
 Va1 a1_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBa1 a1_s 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_2
 Va2 a2_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBa2 a2_s 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
 Va3 a3_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBa3 a3_s 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
 Vd0 d0_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd0 d0_s 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 Vd1 d1_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd1 d1_s 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
 Vd2 d2_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd2 d2_s 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
 Vd3 d3_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd3 d3_s 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
 Vd4 d4_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd4 d4_s 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
 Vd5 d5_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd5 d5_s 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
 Vd6 d6_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd6 d6_s 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
 Vd7 d7_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd7 d7_s 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_2
 Vd8 d8_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd8 d8_s 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_2
 Vd9 d9_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd9 d9_s 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
 Vd10 d10_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd10 d10_s 0 0 vdd vdd d10 sky130_fd_sc_hd__buf_2
 Vd11 d11_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd11 d11_s 0 0 vdd vdd d11 sky130_fd_sc_hd__buf_2
 Vd12 d12_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd12 d12_s 0 0 vdd vdd d12 sky130_fd_sc_hd__buf_2
 Vd13 d13_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd13 d13_s 0 0 vdd vdd d13 sky130_fd_sc_hd__buf_2
 Vd14 d14_s 0 pwl(0 {vdd}
-+ 14.000n {vdd} 14.100n 0
-+ 26.000n 0 26.100n {vdd}
-+ 38.000n {vdd} 38.100n 0)
++ 22.000n {vdd} 22.100n 0
++ 42.000n 0 42.100n {vdd}
++ 62.000n {vdd} 62.100n 0)
 XBd14 d14_s 0 0 vdd vdd d14 sky130_fd_sc_hd__buf_2
 Vd15 d15_s 0 pwl(0 0
-+ 14.000n 0 14.100n {vdd}
-+ 26.000n {vdd} 26.100n 0
-+ 38.000n 0 38.100n {vdd})
++ 22.000n 0 22.100n {vdd}
++ 42.000n {vdd} 42.100n 0
++ 62.000n 0 62.100n {vdd})
 XBd15 d15_s 0 0 vdd vdd d15 sky130_fd_sc_hd__buf_2
 Vclk clk_s 0 pwl(0 0
 + 5.000n 0 5.100n {vdd}
-+ 11.000n {vdd} 11.100n 0
-+ 17.000n 0 17.100n {vdd}
-+ 23.000n {vdd} 23.100n 0
-+ 29.000n 0 29.100n {vdd}
++ 15.000n {vdd} 15.100n 0
++ 25.000n 0 25.100n {vdd}
 + 35.000n {vdd} 35.100n 0
-+ 41.000n 0 41.100n {vdd}
-+ 47.000n {vdd} 47.100n 0)
++ 45.000n 0 45.100n {vdd}
++ 55.000n {vdd} 55.100n 0
++ 65.000n 0 65.100n {vdd}
++ 75.000n {vdd} 75.100n 0)
 XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Vsleep sleep_s 0 pwl(0 0)
 XBsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
@@ -156,7 +156,7 @@ XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 
 .options klu
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(xm.wl0) v(xm.wl15) v(xm.vwl) v(xm.xvwl.plate) v(xm.wlen)
-.tran 0.02n 57.000n 0 0.5n
+.tran 0.02n 89.000n 0 0.5n
 
 .control
 run
@@ -175,8 +175,8 @@ let boost_bleed_v = (boost_bleed_v + bleed_c0 + abs(boost_bleed_v - bleed_c0)) /
 let wl_boost_v = (wl_boost_v + rise_c0 - abs(wl_boost_v - rise_c0)) / 2
 let window_c0 = (end_c0 - kick_c0) * 1e9
 let boost_window_ns = (boost_window_ns + window_c0 - abs(boost_window_ns - window_c0)) / 2
-meas tran kick_c1 when v(xm.xvwl.plate)=$&vh rise=1 from=17.000n
-meas tran end_c1 when v(xm.wlen)=$&vh fall=1 from=17.000n
+meas tran kick_c1 when v(xm.xvwl.plate)=$&vh rise=1 from=25.000n
+meas tran end_c1 when v(xm.wlen)=$&vh fall=1 from=25.000n
 meas tran peak_c1 max_at v(xm.wl15) from=$&kick_c1 to=$&end_c1
 meas tran top_c1 max v(xm.wl15) from=$&kick_c1 to=$&end_c1
 meas tran low_c1 min v(xm.wl15) from=$&peak_c1 to=$&end_c1
@@ -193,162 +193,162 @@ meas tran vwl_max max v(xm.vwl)
 let vwl_peak_v = vwl_max
 echo "vwl_peak_v = $&vwl_peak_v"
 let bits_wrong = 0
-meas tran s2_0 find v(q0) at=39.000n
+meas tran s2_0 find v(q0) at=63.000n
 let bits_wrong = bits_wrong + ((s2_0 gt vh) ne 1)
 if ((s2_0 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 0, expected 1, Q at $&s2_0 V"
 end
-meas tran s2_1 find v(q1) at=39.000n
+meas tran s2_1 find v(q1) at=63.000n
 let bits_wrong = bits_wrong + ((s2_1 gt vh) ne 0)
 if ((s2_1 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 1, expected 0, Q at $&s2_1 V"
 end
-meas tran s2_2 find v(q2) at=39.000n
+meas tran s2_2 find v(q2) at=63.000n
 let bits_wrong = bits_wrong + ((s2_2 gt vh) ne 1)
 if ((s2_2 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 2, expected 1, Q at $&s2_2 V"
 end
-meas tran s2_3 find v(q3) at=39.000n
+meas tran s2_3 find v(q3) at=63.000n
 let bits_wrong = bits_wrong + ((s2_3 gt vh) ne 0)
 if ((s2_3 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 3, expected 0, Q at $&s2_3 V"
 end
-meas tran s2_4 find v(q4) at=39.000n
+meas tran s2_4 find v(q4) at=63.000n
 let bits_wrong = bits_wrong + ((s2_4 gt vh) ne 1)
 if ((s2_4 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 4, expected 1, Q at $&s2_4 V"
 end
-meas tran s2_5 find v(q5) at=39.000n
+meas tran s2_5 find v(q5) at=63.000n
 let bits_wrong = bits_wrong + ((s2_5 gt vh) ne 0)
 if ((s2_5 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 5, expected 0, Q at $&s2_5 V"
 end
-meas tran s2_6 find v(q6) at=39.000n
+meas tran s2_6 find v(q6) at=63.000n
 let bits_wrong = bits_wrong + ((s2_6 gt vh) ne 1)
 if ((s2_6 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 6, expected 1, Q at $&s2_6 V"
 end
-meas tran s2_7 find v(q7) at=39.000n
+meas tran s2_7 find v(q7) at=63.000n
 let bits_wrong = bits_wrong + ((s2_7 gt vh) ne 0)
 if ((s2_7 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 7, expected 0, Q at $&s2_7 V"
 end
-meas tran s2_8 find v(q8) at=39.000n
+meas tran s2_8 find v(q8) at=63.000n
 let bits_wrong = bits_wrong + ((s2_8 gt vh) ne 1)
 if ((s2_8 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 8, expected 1, Q at $&s2_8 V"
 end
-meas tran s2_9 find v(q9) at=39.000n
+meas tran s2_9 find v(q9) at=63.000n
 let bits_wrong = bits_wrong + ((s2_9 gt vh) ne 0)
 if ((s2_9 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 9, expected 0, Q at $&s2_9 V"
 end
-meas tran s2_10 find v(q10) at=39.000n
+meas tran s2_10 find v(q10) at=63.000n
 let bits_wrong = bits_wrong + ((s2_10 gt vh) ne 1)
 if ((s2_10 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 10, expected 1, Q at $&s2_10 V"
 end
-meas tran s2_11 find v(q11) at=39.000n
+meas tran s2_11 find v(q11) at=63.000n
 let bits_wrong = bits_wrong + ((s2_11 gt vh) ne 0)
 if ((s2_11 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 11, expected 0, Q at $&s2_11 V"
 end
-meas tran s2_12 find v(q12) at=39.000n
+meas tran s2_12 find v(q12) at=63.000n
 let bits_wrong = bits_wrong + ((s2_12 gt vh) ne 1)
 if ((s2_12 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 12, expected 1, Q at $&s2_12 V"
 end
-meas tran s2_13 find v(q13) at=39.000n
+meas tran s2_13 find v(q13) at=63.000n
 let bits_wrong = bits_wrong + ((s2_13 gt vh) ne 0)
 if ((s2_13 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 13, expected 0, Q at $&s2_13 V"
 end
-meas tran s2_14 find v(q14) at=39.000n
+meas tran s2_14 find v(q14) at=63.000n
 let bits_wrong = bits_wrong + ((s2_14 gt vh) ne 1)
 if ((s2_14 gt vh) ne 1)
 echo "wrong bit: cycle 2, address 0, bit 14, expected 1, Q at $&s2_14 V"
 end
-meas tran s2_15 find v(q15) at=39.000n
+meas tran s2_15 find v(q15) at=63.000n
 let bits_wrong = bits_wrong + ((s2_15 gt vh) ne 0)
 if ((s2_15 gt vh) ne 0)
 echo "wrong bit: cycle 2, address 0, bit 15, expected 0, Q at $&s2_15 V"
 end
-meas tran s3_0 find v(q0) at=51.000n
+meas tran s3_0 find v(q0) at=83.000n
 let bits_wrong = bits_wrong + ((s3_0 gt vh) ne 0)
 if ((s3_0 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 0, expected 0, Q at $&s3_0 V"
 end
-meas tran s3_1 find v(q1) at=51.000n
+meas tran s3_1 find v(q1) at=83.000n
 let bits_wrong = bits_wrong + ((s3_1 gt vh) ne 1)
 if ((s3_1 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 1, expected 1, Q at $&s3_1 V"
 end
-meas tran s3_2 find v(q2) at=51.000n
+meas tran s3_2 find v(q2) at=83.000n
 let bits_wrong = bits_wrong + ((s3_2 gt vh) ne 0)
 if ((s3_2 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 2, expected 0, Q at $&s3_2 V"
 end
-meas tran s3_3 find v(q3) at=51.000n
+meas tran s3_3 find v(q3) at=83.000n
 let bits_wrong = bits_wrong + ((s3_3 gt vh) ne 1)
 if ((s3_3 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 3, expected 1, Q at $&s3_3 V"
 end
-meas tran s3_4 find v(q4) at=51.000n
+meas tran s3_4 find v(q4) at=83.000n
 let bits_wrong = bits_wrong + ((s3_4 gt vh) ne 0)
 if ((s3_4 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 4, expected 0, Q at $&s3_4 V"
 end
-meas tran s3_5 find v(q5) at=51.000n
+meas tran s3_5 find v(q5) at=83.000n
 let bits_wrong = bits_wrong + ((s3_5 gt vh) ne 1)
 if ((s3_5 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 5, expected 1, Q at $&s3_5 V"
 end
-meas tran s3_6 find v(q6) at=51.000n
+meas tran s3_6 find v(q6) at=83.000n
 let bits_wrong = bits_wrong + ((s3_6 gt vh) ne 0)
 if ((s3_6 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 6, expected 0, Q at $&s3_6 V"
 end
-meas tran s3_7 find v(q7) at=51.000n
+meas tran s3_7 find v(q7) at=83.000n
 let bits_wrong = bits_wrong + ((s3_7 gt vh) ne 1)
 if ((s3_7 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 7, expected 1, Q at $&s3_7 V"
 end
-meas tran s3_8 find v(q8) at=51.000n
+meas tran s3_8 find v(q8) at=83.000n
 let bits_wrong = bits_wrong + ((s3_8 gt vh) ne 0)
 if ((s3_8 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 8, expected 0, Q at $&s3_8 V"
 end
-meas tran s3_9 find v(q9) at=51.000n
+meas tran s3_9 find v(q9) at=83.000n
 let bits_wrong = bits_wrong + ((s3_9 gt vh) ne 1)
 if ((s3_9 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 9, expected 1, Q at $&s3_9 V"
 end
-meas tran s3_10 find v(q10) at=51.000n
+meas tran s3_10 find v(q10) at=83.000n
 let bits_wrong = bits_wrong + ((s3_10 gt vh) ne 0)
 if ((s3_10 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 10, expected 0, Q at $&s3_10 V"
 end
-meas tran s3_11 find v(q11) at=51.000n
+meas tran s3_11 find v(q11) at=83.000n
 let bits_wrong = bits_wrong + ((s3_11 gt vh) ne 1)
 if ((s3_11 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 11, expected 1, Q at $&s3_11 V"
 end
-meas tran s3_12 find v(q12) at=51.000n
+meas tran s3_12 find v(q12) at=83.000n
 let bits_wrong = bits_wrong + ((s3_12 gt vh) ne 0)
 if ((s3_12 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 12, expected 0, Q at $&s3_12 V"
 end
-meas tran s3_13 find v(q13) at=51.000n
+meas tran s3_13 find v(q13) at=83.000n
 let bits_wrong = bits_wrong + ((s3_13 gt vh) ne 1)
 if ((s3_13 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 13, expected 1, Q at $&s3_13 V"
 end
-meas tran s3_14 find v(q14) at=51.000n
+meas tran s3_14 find v(q14) at=83.000n
 let bits_wrong = bits_wrong + ((s3_14 gt vh) ne 0)
 if ((s3_14 gt vh) ne 0)
 echo "wrong bit: cycle 3, address 15, bit 14, expected 0, Q at $&s3_14 V"
 end
-meas tran s3_15 find v(q15) at=51.000n
+meas tran s3_15 find v(q15) at=83.000n
 let bits_wrong = bits_wrong + ((s3_15 gt vh) ne 1)
 if ((s3_15 gt vh) ne 1)
 echo "wrong bit: cycle 3, address 15, bit 15, expected 1, Q at $&s3_15 V"

@@ -87,9 +87,9 @@ def screen_cycles():
 
 def screen_body(shift):
     bench = mb.Bench("Zebmar assist screen: a shifted cell in column 0 written with and without WA",
-                     screen_cycles())
+                     screen_cycles(), period=mb.ASSIST_PERIOD)
     lines, _ = mb.control_slice(bench)
-    lines = [line for line in lines if not line.startswith(".include $ROOT")]
+    lines = [line for line in lines if not line.startswith((".include $ROOT", "* Typed out"))]
     lines += [
         "",
         "* SHIFTED CELL, column 0",
@@ -111,7 +111,7 @@ def screen_body(shift):
     ]
     held = 1
     for index, cycle in enumerate(bench.cycles):
-        at = bench.rise(index) + mb.SAMPLE
+        at = bench.rise(index) + bench.sample
         lines.append(f"meas tran q{index} find v(sq) at={at:.3f}n")
         data = cycle.data & 1
         if cycle.assist:

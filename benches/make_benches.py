@@ -12,6 +12,7 @@ PERIOD = 12.0       # ns, CLK high for the first half
 FIRST_EDGE = 5.0    # ns, first CLK rise; latches are transparent before it
 SETUP = 3.0         # ns, inputs move this long before CLK rises
 SAMPLE = 10.0       # ns after CLK rises: after CLK falls and precharge is back (review R1)
+ASSIST_PERIOD = 20.0  # ns, the datasheet's clock period for writes with WA high at 1.2 V
 EDGE = 0.1          # ns, source edges ahead of the kit buffers
 SLEEP_SETUP = 2.0   # ns from EN low to SLEEP rising, after the last cycle's CLK-low phase
 T_WAKE = 70.0       # ns, the datasheet's least time from SLEEP falling to the next CLK rise
@@ -73,8 +74,11 @@ def buffer(name):
 
 
 class Bench:
-    def __init__(self, title, cycles, late_inputs=False, tail=4.0, sleep_pins=None):
+    def __init__(self, title, cycles, late_inputs=False, tail=4.0, sleep_pins=None, period=PERIOD):
         self.title = title
+        self.period = period
+        # reads are sampled 2 ns before the next CLK rise on a longer period
+        self.sample = SAMPLE if period == PERIOD else period - 2.0
         self.cycles = cycles
         self.late_inputs = late_inputs
         self.tail = tail
@@ -82,12 +86,12 @@ class Bench:
 
     def sleep_window(self, index):
         """SLEEP rising and falling (ns) in the gap before cycle index."""
-        start = self.rise(index - 1) + PERIOD + SLEEP_SETUP
+        start = self.rise(index - 1) + self.period + SLEEP_SETUP
         return start, start + self.cycles[index].sleep
 
     def rise(self, index):
         gaps = sum(cycle.gap for cycle in self.cycles[:index + 1])
-        return FIRST_EDGE + index * PERIOD + gaps
+        return FIRST_EDGE + index * self.period + gaps
 
     def change(self, index):
         # Late inputs move just after the previous CLK rise, while the latches
@@ -97,7 +101,7 @@ class Bench:
         return self.rise(index) - SETUP
 
     def stop(self):
-        return self.rise(len(self.cycles) - 1) + PERIOD + self.tail
+        return self.rise(len(self.cycles) - 1) + self.period + self.tail
 
     def signals(self):
         """Every input but CLK, in the macro's pin order, each as its level in a cycle."""
@@ -138,7 +142,7 @@ class Bench:
     def clock_sources(self):
         clock = [(0.0, 0)]
         for index in range(len(self.cycles)):
-            clock += [(self.rise(index), 1), (self.rise(index) + PERIOD / 2, 0)]
+            clock += [(self.rise(index), 1), (self.rise(index) + self.period / 2, 0)]
         return [pwl("clk", clock), buffer("clk")]
 
     def deck(self, saves, control, tmax=0.5, options="", initial=None, uic=True):
@@ -192,7 +196,7 @@ class Bench:
         for index, cycle in enumerate(self.cycles):
             if cycle.kind != "r":
                 continue
-            at = self.rise(index) + SAMPLE
+            at = self.rise(index) + self.sample
             for bit in range(BITS):
                 expected = cycle.data >> bit & 1
                 control.append(f"meas tran s{index}_{bit} find v(q{bit}) at={at:.3f}n")
@@ -218,7 +222,8 @@ def function_bench(assist=0):
     title = "Zebmar function: checkerboard and inverse over all 16 words"
     for cycle in cycles:
         cycle.assist = assist
-    bench = Bench(title + (", WA high" if assist else ""), cycles)
+    bench = Bench(title + (f", WA high, {ASSIST_PERIOD:g} ns period" if assist else ""), cycles,
+                  period=ASSIST_PERIOD if assist else PERIOD)
     return bench.deck(OUTPUT_SAVES, bench.read_check())
 
 
@@ -305,10 +310,11 @@ def energy_bench(assist=0):
     cycles = [Cycle("w", 5, INVERSE, assist=assist), Cycle("r", 5, INVERSE, assist=assist),
               Cycle("w", 5, CHECKERBOARD, assist=assist), Cycle("r", 5, CHECKERBOARD, assist=assist)]
     title = "Zebmar energy: one 16-bit write and one 16-bit read"
-    bench = Bench(title + (", WA high" if assist else ""), cycles)
+    bench = Bench(title + (f", WA high, {ASSIST_PERIOD:g} ns period" if assist else ""), cycles,
+                  period=ASSIST_PERIOD if assist else PERIOD)
     saves = OUTPUT_SAVES + ["i(vddm)"]
     write_from, read_from = bench.change(2), bench.change(3)
-    read_to = read_from + PERIOD
+    read_to = read_from + bench.period
     control = [
         "let p = -v(vdd) * i(vddm)",
         f"meas tran e_write integ p from={write_from:.3f}n to={read_from:.3f}n",
@@ -786,7 +792,7 @@ def sleep_current_bench():
     lines += [
         "",
         "* MACRO",
-        "XM clk en we tm a0 a1 a2 a3",
+        "XM clk en we tm wa a0 a1 a2 a3",
         "+ " + " ".join(f"d{b}" for b in range(BITS)),
         "+ " + " ".join(f"q{b}" for b in range(BITS)) + " " + " ".join(r.lower() for r in groups) + " 0 sleep zebmar_probe",
         "",
@@ -943,7 +949,8 @@ def assist_bench():
     """Two assisted writes, rows 0 and 15, read back: the boost on the selected wordline and the VWL peak."""
     cycles = [Cycle("w", 0, CHECKERBOARD, assist=1), Cycle("w", 15, INVERSE, assist=1),
               Cycle("r", 0, CHECKERBOARD, assist=1), Cycle("r", 15, INVERSE, assist=1)]
-    bench = Bench("Zebmar wordline assist: the boosted wordline on two writes with WA high", cycles)
+    bench = Bench(f"Zebmar wordline assist: the boosted wordline on two writes with WA high, {ASSIST_PERIOD:g} ns period",
+                  cycles, period=ASSIST_PERIOD)
     saves = OUTPUT_SAVES + ["v(xm.wl0)", "v(xm.wl15)", "v(xm.vwl)", "v(xm.xvwl.plate)", "v(xm.wlen)"]
     control = ["let wl_boost_v = 10", "let boost_window_ns = 1e3", "let boost_bleed_v = 0"]
     control += boost_check(bench, 0, 0) + boost_check(bench, 1, 15)
@@ -965,7 +972,8 @@ def write_mc_bench(assist):
     cycles = [Cycle("w", a, checkerboard(a), assist=assist) for a in range(WORDS)]
     cycles += [Cycle("r", a, checkerboard(a), assist=assist) for a in range(WORDS)]
     title = "Zebmar dynamic write: every cell written once through the self-timed write pulse"
-    bench = Bench(title + (", WA high" if assist else ""), cycles)
+    bench = Bench(title + (f", WA high, {ASSIST_PERIOD:g} ns period" if assist else ""), cycles,
+                  period=ASSIST_PERIOD if assist else PERIOD)
     initial = ["* START", *stored_words(lambda a: ~checkerboard(a)), *held_outputs(), ""]
     return bench.deck(OUTPUT_SAVES, bench.read_check(), initial=initial, uic=False)
 

@@ -128,7 +128,7 @@ XBsleep sleep_s 0 0 vdd vdd sleep_b sky130_fd_sc_hd__buf_2
 Vpsleep sleep_b sleep 0
 
 * MACRO
-XM clk en we tm a0 a1 a2 a3
+XM clk en we tm wa a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vddo vdds vddw 0 sleep zebmar_probe
 
