@@ -9,7 +9,7 @@ COMMIT_LONG = commit $$(git rev-parse HEAD)$(COMMIT_STATE)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	march_sim march_reset crossings timing population flow plots binned
+	march_sim march_reset crossings timing population flow plots binned lowvdd
 
 # SET-UP
 setup:
@@ -78,6 +78,41 @@ timing: netlists layout
 	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$corner.log | tr '\n' ' '); \
 	  [ -n "$$figures" ] || status=1; echo "$$corner: $$figures"; \
 	done; exit $$status
+
+# LOWEST SUPPLY
+# Outside CI. The function bench at ss and fs, 0 C, from LOWVDD_FROM down in 50 mV steps, one
+# core a process. Each process stops at its first supply with a bit read wrong or without a figure;
+# a run without a figure fails the target.
+LOWVDD_FROM := 1.60
+LOWVDD_STEPS := 13
+LOWVDD_PROCESSES := ss fs
+
+lowvdd: netlists layout
+	rm -rf build/lowvdd
+	mkdir -p build/lowvdd
+	pids=""; \
+	for process in $(LOWVDD_PROCESSES); do \
+	  ( for step in $$(seq 0 $$(( $(LOWVDD_STEPS) - 1 ))); do \
+	      vdd=$$(awk -v from=$(LOWVDD_FROM) -v step=$$step 'BEGIN {printf "%.2f", from - 0.05 * step}'); \
+	      run=build/lowvdd/$$process-$$vdd; \
+	      $(SIM) function --corner $$process --at vdd=$$vdd --at temp=0 -j 1 --out $$run > $$run.log 2>&1; \
+	      wrong=$$(awk -F, '$$1 == "function" {print $$3}' $$run/spec/values.csv 2>/dev/null); \
+	      echo "$$vdd $${wrong:-none}" >> build/lowvdd/$$process.txt; \
+	      [ -n "$$wrong" ] && awk -v wrong=$$wrong 'BEGIN {exit !(wrong == 0)}' || break; \
+	    done ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	echo "$(COMMIT_SHORT)"; \
+	status=0; \
+	for process in $(LOWVDD_PROCESSES); do \
+	  echo "$$process, 0 C"; \
+	  awk '{printf "  %s V: bits_wrong %s\n", $$1, $$2 == "none" ? "none (no figure)" : $$2}' build/lowvdd/$$process.txt; \
+	  lowest=$$(awk '$$2 != "none" && $$2 == 0 {vdd = $$1} END {print vdd}' build/lowvdd/$$process.txt); \
+	  echo "  lowest supply passed: $${lowest:-none}"; \
+	  ! grep -q " none$$" build/lowvdd/$$process.txt || status=1; \
+	done; \
+	[ $$status = 0 ] || echo "lowvdd: a run left no figure, see build/lowvdd/*.log"; \
+	exit $$status
 
 # BINNED MODEL SET
 # Outside CI. Each deck runs through signoff sim at fs and ff, 1.98 V, 70 C, one core a process, and

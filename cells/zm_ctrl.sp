@@ -30,6 +30,16 @@ XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.353 as=0.487 pd=3.78 
 XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=3.78 nrd=0.17 nrs=0.13
 .ends
 
+* Y = not ((A or B) and C), unit strength
+.subckt ctrl_oai21 A B C Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
+XNB Y B M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=2.1 nrd=0.35 nrs=0.25
+XNC M C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.176 as=0.244 pd=2.1 ps=2.26 nrd=0.25 nrs=0.35
+XPA N A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.353 as=0.487 pd=3.78 ps=3.94 nrd=0.13 nrs=0.17
+XPB Y B N VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=3.78 nrd=0.17 nrs=0.13
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+.ends
+
 * Static latch, transparent while G is high (GB low). Q and QB are buffered
 * so the storage node never sees the load.
 .subckt ctrl_latch D G GB Q QB VDD VSS
@@ -54,27 +64,36 @@ XQB S QB VDD VSS ctrl_inv
 
 * clock input
 XCK0 CLK CLKN VDD VSS ctrl_inv
-XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68 $ fans out to the two delay chains, HOLD and LE
+XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68 $ fans out to the PREB, WLEN, CLKAB and HOLD gates
 
-* Non-overlap delay. WLEN must rise only after PREB has turned the precharge
-* off, and PREB takes five gates from CLKI.
-XNO1 CLKI NO1 VDD VSS ctrl_inv l=0.3
-XNO2 NO1 NO2 VDD VSS ctrl_inv l=0.3
-XNO3 NO2 NO3 VDD VSS ctrl_inv l=0.3
-XNO4 NO3 NO4 VDD VSS ctrl_inv l=0.3
-XNO5 NO4 NO5 VDD VSS ctrl_inv l=0.3
-XNO6 NO5 CLKA VDD VSS ctrl_inv l=0.3
-
-* Sense delay from CLKA to CLKB. Long-channel inverters set about 0.7 ns at
-* tt, the time the bitlines get to split before SAE.
-XSD1 CLKA SD1 VDD VSS ctrl_inv l=0.35
-XSD2 SD1 SD2 VDD VSS ctrl_inv l=0.35
-XSD3 SD2 SD3 VDD VSS ctrl_inv l=0.35
-XSD4 SD3 SD4 VDD VSS ctrl_inv l=0.35
-XSD5 SD4 SD5 VDD VSS ctrl_inv l=0.35
-XSD6 SD5 SD6 VDD VSS ctrl_inv l=0.35
+* Sense delay. CLKB rises once a copy of the cell, on a copy of the wordline
+* driver at a fourteenth of a row's load, has pulled a half-size bitline
+* through the NAND's threshold, so it follows the wordlines and the cells' read
+* current across supply and process. CLKB falls four gates after the copy
+* bitline is precharged again, and stays high while WP is, so HOLD waits for
+* the write pulse to end.
+XNO1 CLKI PREB CLKAB VDD VSS ctrl_nand2
+XSDP SDWL CLKAB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 $ a fourteenth of the 6 um driver
+XSDN SDWL CLKAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XSDG VSS SDWL VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.3 ad=0.302 as=0.302 pd=2.66 ps=2.66 nrd=0.279 nrs=0.279 $ with the copy's pass gate, 1.88 um of the 26.88 um on a wordline
+CSDW SDWL VSS 1.96f $ a fourteenth of the wordline wire
+XSBP SDBL SDWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XSBG SDBL SDWL SDBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1176 as=0.1953 pd=1.12 ps=1.305 nrd=0.3452 nrs=0.3452 $ the cell's pass gate
+XSBD SDBN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1953 as=0.2226 pd=1.305 ps=1.37 nrd=0.3452 nrs=0.3452 $ and pull-down
+CSDB SDBL VSS 3f $ with the gates below, half of a bitline's 17 fF
+XSD4 SDBL SD4 VDD VSS ctrl_inv
+XSD5 SD4 SD5 VDD VSS ctrl_inv
+XSD6 SD5 SD6 VDD VSS ctrl_inv
 XSD7 SD6 SD7 VDD VSS ctrl_inv
-XSD8 SD7 CLKB VDD VSS ctrl_inv
+XSD3 SDBL SD7 WP2 CLKB VDD VSS ctrl_nand3
+
+* Write time. A read ends its wordline at CLKB, and a write four gates later,
+* so the bitline is driven for seven gates of the wordline pulse. The chain
+* stays still on reads.
+XSW1 CLKB WEL SW1 VDD VSS ctrl_nand2
+XSW2 SW1 SW2 VDD VSS ctrl_inv
+XSW3 SW2 SW3 VDD VSS ctrl_inv
+XSW4 SW3 WEL SWX VDD VSS ctrl_nand2
 
 * HOLD rises with CLK and falls with CLKB, after every wordline and WP are
 * low, so the latched inputs and TMW never move under a live wordline.
@@ -108,16 +127,17 @@ XLD13 D13 OPEN OPENB DL13 DLB13 VDD VSS ctrl_latch
 XLD14 D14 OPEN OPENB DL14 DLB14 VDD VSS ctrl_latch
 XLD15 D15 OPEN OPENB DL15 DLB15 VDD VSS ctrl_latch
 
-* precharge: off while HOLD and EN, drives 48 precharge gates
-XPR1 HOLD ENL PREN VDD VSS ctrl_nand2
+* precharge: off while CLK or CLKB is high with EN, drives 48 precharge gates
+XPR1 CLKI CLKB ENL PREN VDD VSS ctrl_oai21
 XPR2 PREN PRE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XPR3 PRE1 PRE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
 XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 32 um of precharge PMOS gate across 16 columns
 
-* Wordline enable. Normal cycles end it at CLKB; test-mode writes hold it
-* until CLKA falls, so the static trip decides the write.
-XWE1 CLKB TMWB ALLOW VDD VSS ctrl_nand2
-XWE3 CLKA ENL ALLOW WLENB VDD VSS ctrl_nand3
+* Wordline enable. It rises only once PREB is high, so the wordline never
+* meets the precharge. Normal cycles end it at CLKB, or SWX on writes;
+* test-mode writes hold it until CLK falls, so the static trip decides the write.
+XWE1 CLKB TMWB SWX ALLOW VDD VSS ctrl_nand3
+XWE3 CLKI PREB ALLOW WLENB VDD VSS ctrl_nand3
 XWE4 WLENB WLEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 16 row NANDs, 40 um of gate
 
 * write pulse, 16 write drivers
@@ -133,12 +153,11 @@ XSA3 SA1 SA2 VDD VSS ctrl_inv wn=1.68 wp=3.36
 XSA4 SA2 SAE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 93 um of foot, isolation and output gates
 
 * Output latch enable. It opens once the sense amplifier has resolved and
-* closes on CLK falling, about 1 ns before SAE and precharge are released.
+* closes when the copy bitline is precharged after CLK falls, four gates
+* before SAE and PREB are released.
 XLE1 SAE SD1E VDD VSS ctrl_inv
-XLE2 SD1E SD2E VDD VSS ctrl_inv
-XLE3 SD2E SD3E VDD VSS ctrl_inv
-XLE4 SD3E SAED VDD VSS ctrl_inv
-XLE5 SAED CLKI LEB VDD VSS ctrl_nand2
+XLE2 SD1E SAED VDD VSS ctrl_inv
+XLE5 SAED SD4 LEB VDD VSS ctrl_nand2
 XLE6 LEB LE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
 XLE7 LE1 LE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
 XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 53 um of output-latch gate
