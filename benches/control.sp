@@ -360,7 +360,7 @@ CWwlen wlen 0 {c_control_wire}
 
 .options klu
 .save v(vdd) v(al0) v(al1) v(al2) v(al3) v(alb0) v(alb1) v(alb2) v(alb3) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15) v(tml)
-.tran 0.02n 105.000n 0 0.2n
+.tran 0.02n 105.000n 0 0.5n
 
 .control
 run

@@ -493,7 +493,7 @@ def control_bench():
         "",
         ".options klu",
         ".save v(vdd) " + " ".join(f"v({name})" for name, _ in outputs),
-        f".tran 0.02n {bench.stop():.3f}n 0 0.2n",
+        f".tran 0.02n {bench.stop():.3f}n 0 0.5n",
         "",
         ".control",
         "run",
