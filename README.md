@@ -244,47 +244,149 @@ doc/ (doc/plots/ and layout/plot.py). Every other netlist and bench is hand-writ
 
 ## Run time
 
-The first whole-macro function run at tt (the commit that added the control block and the macro
-netlist, before the cell was sized) took 829 CPU-seconds under `/usr/bin/time` for `signoff sim
-signoff/zebmar.toml function --corner tt`, which makes two runs (1.8 V and the stretch row's 1.5 V).
-That is about 415 CPU-seconds, or 7 CPU-minutes, a run for about 2,400 devices, against the 20 to 60
-CPU-minutes estimated in the plan.
+`.ci/run` runs `signoff run` on signoff/zebmar.toml and signoff/zm_array.toml at once. signoff
+starts the runs of a configuration eight at a time in the order of the rows, the locked rows of
+signoff/zebmar.limits.toml first, and then simulates the planted faults side by side, each fault's
+runs one after another. Eight runs are going nearly all the time, so the wall time of the rows is
+close to their CPU time over eight, and cheaper runs are what shorten CI. We aim for 30 minutes of
+wall time on 8 cores, within the 120 minutes allowed.
 
-`signoff sim signoff/zebmar.toml function --corner tt` on the extracted array (commit e45a654) took 1,095 CPU-seconds under `/usr/bin/time` for its two runs.
+The first whole-macro function run at tt, before the cell was sized, took 829 CPU-s for the two
+runs of `signoff sim signoff/zebmar.toml function --corner tt` (1.8 V and 1.5 V), and the same two
+runs on the extracted array took 1,095 CPU-s (commit e45a654). `.ci/run` on a clean clone of commit
+51527d5 with 8 cores and an empty HOME took 1,762 s: 71 s of tests, 1,569 s of rows and 110 s of
+planted faults, with signoff/zm_array.toml (about 290 s) beside them. The runs on 9341f56 and
+f228b60 show that the wall time moves by about 150 s from run to run. In the CI run on ae150bd the
+runs added up to about 10,700 s, the six function runs about 600 s each. On commit
+2307172 (the sleep mode) it took 3,720 s. Its run folders add up to 26,440 s of runs (each run's
+own wall time, eight at a time): the six whole-macro function runs took 1,160 to 1,250 s each and
+the five retention runs 800 to 1,010 s each, and the faults took 280 s at the end. Two more
+simulations from outside CI shared the 8 cores during its first half. Every whole-macro run needs
+about 2.7 GB, so eight at once fill most of the 24 GB.
 
-`.ci/run` on a clean clone of commit 2307172 (the sleep mode) with 8 cores and an empty HOME took
-3,720 s of wall time (62 minutes), over the 30 minutes aimed at and within the 120 minutes allowed.
-Its six whole-macro function runs took 1,160 to 1,240 s each, against about 600 s in earlier CI
-runs, and the five retention runs about 600 s each. Two more simulations from outside CI shared the
-8 cores during its first half, and every whole-macro run needs about 2.7 GB, so eight at once fill
-most of the 24 GB. The new benches add about 4,500 CPU-s: retention (5 runs), sleep (5 runs of about
-120 s), sleep_abort, tm_entry and the d3_isolation_left_out fault. Cheaper settings measured for
-sa_mc, cell_mc, tm_mc, tm_level, leakage and tm_function (about 1,200 CPU-s in all, same figures
-within a bisection step) are not in this commit, because they had not been through CI.
+### CPU time of every bench
 
-`.ci/run` on a clean clone of commit 51527d5 with 8 cores and an empty HOME took 1,762 s of wall
-time (29 minutes): 71 s of tests, then 1,569 s for the specification's and the project's rows and
-110 s for the four planted faults of signoff/zebmar.toml. signoff/zm_array.toml (DRC, LVS,
-extraction, its rows and its planted fault, about 290 s) ran beside it, and does not add to the
-wall time. The run on 9341f56, without the access run at ff, 1.98 V, 0 C, took 1,578 s, and the
-run on f228b60 1,743 s for the same rows and faults, so the wall time moves by about 150 s from
-run to run. That is within the 30 minutes aimed at and the 120 minutes allowed, with little to spare. This run added the March co-simulation (about 60 s), the stock flow (about 180 s on two
-cores) and five model runs at 0 C to the rows of the CI run on e27fb52 (1,768 s, with the two
-configurations one after the other). In the CI run on commit ae150bd the row runs took about
-10,700 s added up (each run's own wall time, eight at a time), of which the six whole-macro
-function runs took 3,600 s (about 600 s each), the 200 sa_mc samples at fs 2,100 s and the 2,000
-cell_mc samples 1,800 s. signoff starts the runs in the order of the rows, so signoff/zebmar.toml
-includes the parts with the long single runs (function_address, tm_function, the flow) ahead of the
-other parts.
+Each bench was run alone at one corner on commit 75ecfb7 with `/usr/bin/time signoff sim
+signoff/zebmar.toml BENCH --corner C -j 1`, adding `--at` where the rows have it. The CPU time is
+user plus system time over the runs, so it includes signoff's own set-up. Other simulations shared
+the machine (a load of 4 to 8 on its 8 cores), which makes the times up to twice an idle machine's
+and lets a repeat differ by about 15%. The runs in CI are counted from the run folders of the CI run
+on 2307172. The rows have not changed since, only their order (commit f8f592e). Where the table
+names 7126ebd, the time is the after column of the table further down.
 
-Commits 825982e, 13ac754 and 7126ebd make six benches cheaper. No sample, corner, word, cycle or
-figure was dropped, and reltol, abstol and vntol stay at ngspice's defaults. Each line below is
-`signoff sim signoff/zebmar.toml BENCH --corner C -j 1`, with `--samples N` where samples are
-given, run on an export of commit a15f446 (before) and with the decks of commit 7126ebd (after) at
-the same time, so that both met the same load on the shared 8-core machine. The CPU time is user
-plus system time of the whole command under `/usr/bin/time`, divided by its runs, so it includes
-signoff's own set-up. Other users' runs shared the machine, so the times are higher than on an
-idle one, and the ratio of the two columns is what counts.
+| bench | runs in CI | measured at | CPU s a run | CPU s in CI |
+|---|---|---|---|---|
+| function | 6: every corner and ss at 1.5 V | tt, 1.8 V | 1,073 | 6,440 |
+| retention | 5: every corner | tt | 950 | 4,750 |
+| sa_mc | 205: 200 samples at fs, the nominal run at every corner | 7126ebd | 9.4 to 13.2 | 1,950 |
+| cell_mc | 2,000: 200 samples at every corner, 0 C and 70 C | 7126ebd | 0.86 to 0.94 | 1,800 |
+| access | 6: every corner and ff at 1.98 V, 0 C | ss, and ss at 1.98 V, 0 C | 241 | 1,450 |
+| function_address | 1: tt | tt | 1,013 | 1,010 |
+| sleep | 5: every corner at 1.98 V, 70 C | tt | 163 | 820 |
+| model | 12 | tt, four runs | 64 | 760 |
+| sleep_abort | 1: ss | ss | 585 | 590 |
+| tm_level | 5 | 7126ebd | 101 to 118 | 540 |
+| leakage | 51: 10 samples at every corner and the nominal run at ff | 7126ebd | 8.0 to 10.3 | 460 |
+| control | 5 | tt | 89 | 440 |
+| tm_function | 1: tt | 7126ebd | 410 | 410 |
+| tm_screen | 1 | tt, 1.62 V | 278 | 280 |
+| tm_supply | 12 | tt, four runs | 18 | 210 |
+| energy | 1: tt | tt | 177 | 180 |
+| tm_mc | 200 | 7126ebd | 0.80 | 160 |
+| march_sim | 1 | tt | 76 | 76 |
+| tm_entry | 1: sf, 1.62 V, 0 C | sf, 1.62 V, 0 C | 38 | 38 |
+| decoder | 5 | tt | 6.2 | 31 |
+| march_reset | 1 | tt | 2.1 | 2 |
+| march_flow | 1, on two cores | not measured (245 s of wall time in CI on 2307172) | | |
+| all rows | 2,525 | | | 22,400 |
+
+The planted faults of signoff/zebmar.toml add five decoder runs, five control runs, a march_sim
+run, five model runs and a sleep run (about 1,030 CPU-s). The five control runs of
+latch_open_phase follow one another, so they set the 280 s that the faults took in CI.
+
+### Where the time goes
+
+The 26 whole-macro runs (function, function_address, tm_function, access, energy, retention, sleep
+and sleep_abort) are 1% of the runs and 70% of the CPU time. We reran their run folders with
+`ngspice -b run.sp` and ngspice's `rusage` (commit 75ecfb7, same shared machine):
+
+- The function run at tt spent 53 s expanding subcircuits and parameters and 1,095 s in the
+  transient, with 40,342 Newton iterations for 6,489 accepted and 1,218 rejected time points.
+  Evaluating the transistors took 69% of the transient.
+- A function cycle takes about 100 time points. In an excerpt of eight cycles about 12 fell in the
+  first 0.5 ns after each of the cycle's three source edges (inputs, CLK rising, CLK falling),
+  most of the rest in the activity that follows them, and one per 0.5 ns in the quiet stretches.
+  The step is set by truncation error wherever the circuit moves.
+- Retention at tt spent 80 s expanding and 1,015 s in the transient (32,366 iterations, 5,399
+  accepted and 1,708 rejected time points). The 400 ns asleep and the wake took only 390 of the
+  accepted points. The cost is its 32 cycles under Gear integration, at about 150 time points a
+  cycle against the trapezoidal rule's 100.
+- Expanding the netlist takes 50 to 80 CPU-s in every whole-macro run and about 20 CPU-s in a
+  control run, and it grows with the square of the number of instances of a subcircuit with
+  parameters. The cells have four such subcircuits (ctrl_inv, dout_nand2, sleep_inv and
+  sleep_nand2, 213 instances in the macro). With the kit's models, 200, 400 and 800 instances of a
+  two-transistor subcircuit with a parameter expanded in 7.5, 23 and 76 s, and 1,600 transistors
+  in subcircuits without parameters in 7.3 s. A copy of the function run folder at tt with those
+  four written out as fixed-size subcircuits (the same devices and sizes) expanded in 23.5 s
+  against 64 s, and gave the same operating point at all 1,499 nodes. That would save about
+  40 CPU-s in each whole-macro run, about 1,000 CPU-s in CI. The cells' netlists were not changed
+  here.
+
+### Changes
+
+Commit 156da87 gives the control bench a 0.5 ns step limit in place of 0.2 ns. Side by side on the
+shared machine, `signoff sim signoff/zebmar.toml control --corner tt -j 1` took 73 CPU-s on an
+export of 75ecfb7 and 67 CPU-s on 156da87. `rusage` on the run folders counts 5,369 against 4,886
+Newton iterations at tt and 5,168 against 4,840 at ss. The same pair at ss read 74 CPU-s before and
+86 after, while the two ss folders rerun under `rusage` took 79 and 70 CPU-s (52 and 45 s of
+transient), so a single timing on this machine says little and the iterations are the firmer
+measure. latch_errors stayed 0 at both corners, and no sampled latch output moved by more than
+2.1 mV at tt or 3.2 mV at ss, with at least 0.8 V to the logic threshold. With the same deck, the
+planted fault latch_open_phase still reads 139 errors at tt. The step saves about 7 CPU-s in each of
+the ten control runs of CI, five of which set the length of the faults.
+
+Commit f8f592e changes the order of the rows. signoff/zebmar.toml includes the sleep part ahead of
+the macro part, so the retention and sleep_abort runs are queued right after the locked rows and
+ahead of function_address and tm_function. The sleep current rows moved beside the standby rows in
+the macro part, which read the same five runs of the sleep bench. The march_flow rows are locked
+rows, so the place of the flow part never mattered. No run and no figure changed. We modelled
+signoff's eight slots with each run's wall time in the CI run on 2307172, scaled by the cheaper
+settings since. The old and new orders end at the same time, about the CPU time over eight, for
+the present rows and with four more function runs of 1,240 s queued right after the locked rows,
+because the short sa_mc samples fill in last. The new order only keeps the longest runs that are
+not locked from starting late. Queued last, the same four runs end 620 s later than queued right
+after the locked rows, so long new rows belong in a part ahead of the short ones.
+
+These two changes save about 70 CPU-s of the 22,400, and the whole-macro decks are unchanged.
+We tried the following on them, and none is used:
+
+- Device bypass (`.options bypass=1`, off by default in ngspice). In the function run at tt it
+  cut the transient from 1,095 to 954 s, with every Q within 1 uV and every bitline at SAE within
+  0.6 mV. In the access run at ss it cut the CPU time from 216 to 174 s and moved t_access by
+  0.75 ps and q_first by 8 ps. The retention run at ss with bypass read word 9 as its start value,
+  16 bits wrong, so bypass cannot be trusted here.
+- The trapezoidal rule at a 0.5 ns step limit in place of Gear at 2 ns in retention. It took 731
+  against 1,033 CPU-s at ss, 0 bits wrong, VDDP asleep within 0.01 mV and no cell closer to its
+  flip (1.620 V between Q and QB). t_wake went from 18.550 to 18.698 ns, and a reference run
+  (trapezoidal rule, trtol=1) gives 18.543 ns. Gear's figure is within 0.007 ns of it and the
+  trapezoidal rule's 0.155 ns away, because the AWAKE delay chain is integrated less closely. The
+  run folder at ss was the one at tt under the ss lines of signoff's sleep_abort run, and it gives
+  the t_wake of CI on 2307172 (18.5499 ns) exactly.
+- trtol=14 on the function deck. It cut the transient by 27%, but bitlines at SAE moved by up to
+  34 mV and SAE by up to 80 ps.
+- 200 and 500 ns step limits in place of 100 ns in the sleep bench. They cut the run at sf by
+  17% and 21%, but moved i_standby_ua at sf by 0.05% and 0.2%, against 0.02% between the 100 ns run
+  and a reference at trtol=1. Standby at sf still drifts by 0.46% a microsecond, and a `meas avg`
+  window ends at the first time point past its end, so longer steps move the window. The run
+  folder at sf was the one at tt under sf's model lines, and it gives the figures of CI on 2307172
+  at sf exactly.
+
+Earlier, commits 825982e, 13ac754 and 7126ebd made six benches cheaper. No sample, corner, word,
+cycle or figure was dropped, and reltol, abstol and vntol stay at ngspice's defaults. Each line
+below is `signoff sim signoff/zebmar.toml BENCH --corner C -j 1`, with `--samples N` where samples
+are given, run on an export of commit a15f446 (before) and with the decks of commit 7126ebd (after)
+at the same time, so that both met the same load on the shared 8-core machine. The ratio of the two
+columns is what counts.
 
 | bench | runs | netlist | before, CPU s a run | after, CPU s a run |
 |---|---|---|---|---|
@@ -325,17 +427,15 @@ What changed, and what it did to the figures of the same runs:
 - tm_function (7126ebd). 10 ns steps in place of 1 ns, which cross the idle part of each test-mode
   write period. No bit was read wrong at tt or ss, and Q moved by at most 26 uV at every sample.
 
-The function, function_address, access and energy decks were not changed. We tried the options on
-an excerpt of the function deck at tt, 1.8 V, 27 C (8 cycles typed by make_benches.py's Bench
-class under the header of the function run on a15f446, extracted array, ngspice's `rusage`). Its
+On an excerpt of the function deck at tt, 1.8 V, 27 C (8 cycles typed by make_benches.py's Bench
+class under the header of the function run on a15f446, extracted array, ngspice's `rusage`), the
 run read and expanded the netlist in about 55 CPU-s of about 140. Against 4,720 Newton iterations,
 2 ns steps in place of 0.5 ns gave 3% fewer, 0.3 ns source edges 3.5% fewer, bypass 10% more and
 Gear 53% more. A larger itl4 changed nothing, so the rejected steps are rejected on truncation
 error. The 0.3 ns source edges also slowed the 10 to 90% edges that the kit buffers pass to the
 pins (41 to 71 ps became 86 to 105 ps) and moved every event by about 0.15 ns, so EDGE stays at
-0.1 ns. In the
-access run at ss (a15f446), 0.2 and 0.5 ns steps in place of 0.1 ns moved t_access by 0.6% and
-1.6% and the split by 11 and 6 mV, so its steps stay.
+0.1 ns. In the access run at ss (a15f446), 0.2 and 0.5 ns steps in place of 0.1 ns moved t_access
+by 0.6% and 1.6% and the split by 11 and 6 mV, so its steps stay.
 
 ## Documents
 
