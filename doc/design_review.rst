@@ -12,8 +12,8 @@ the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/r
 clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R24, R26
 and R27 come from the review of the complete macro and of the sleep plan, and N1 from the access
 waveform of the datasheet. Their rows name their own runs, all on the schematic periphery with the
-extracted array where the macro is simulated. R25 and R28 to R30 belong to the wordline assist and
-are not built yet.
+extracted array where the macro is simulated. R25 and R28 to R30 belong to the wordline assist, and
+their rows name their runs.
 
 R24 comes from the review of the complete macro, which measured the whole macro's standby current
 with a deck of its own. The standby bench now measures it in the project.
@@ -285,3 +285,37 @@ with a deck of its own. The standby bench now measures it in the project.
      - sleep_current_inputs_high and sleep_pin_current (every input high, pins at most 1 nA at tt,
        1.98 V, 70 C). The planted fault d3_isolation_left_out, D3 wired past its gate, is caught by
        sleep_pin_current.
+   * - R28
+     - The kick is a capacitance ratio and scales with VDD. A capacitor that gives 0.19 V at 1.2 V
+       puts VWL near 2.0 V at 1.62 V, ss, 0 C, so no capacitor meets both the 1.98 V cap at 1.62 V
+       and 0.1 V at 1.2 V at every corner.
+     - major
+     - WA is specified for 1.2 to 1.5 V only (datasheet, Operating conditions and Wordline assist).
+       The boost capacitor is a 6 x 6 um sky130_fd_pr__cap_mim_m3_1 between the plate and VWL.
+     - assist_vwl_peak: VWL at most 1.98 V with WA high at 1.5 V, every process at 0 and 70 C.
+       1.899 V at ss, 1.5 V, 0 C (`signoff sim signoff/zebmar.toml assist --corner ss --at vdd=1.5
+       --at temp=0`, commit 6933bbe).
+   * - R29
+     - A boosted VWL turns on every PMOS whose gate or n-well is at VDD, so the header, the tap
+       switch and the deselected drivers bleed it, and a row on the VWL spike passes while the
+       selected wordline gains far less.
+     - major
+     - The header's and tap switch's gates are driven from VG, which follows VWL while the rail is
+       held (and VDD otherwise). VG is switched only once HOFF is seen high, so the header's gate
+       charge comes from VDD. The deselected drivers are hvt, with 0.2 to 0.3 V of reverse
+       gate drive. The header turns off only after a replica row shows the wordline up.
+     - assist_wordline_boost: the selected wordline itself, at its lowest from its peak after the
+       kick to WLEN falling, at least 0.1 V above VDD at 1.2 V, every process at 0 and 70 C. The
+       bench also prints the bleed (peak less lowest), 4 to 10 mV at ss and ff, 1.2 V (commit
+       0654f20).
+   * - R30
+     - The unassisted cell writes at 1.2 V and 1.0 V, so the checkerboard and write-trip rows pass
+       with a weak or missing boost.
+     - minor
+     - A screen bench with a cell whose pass gates are shifted by a DC source, the shift found by
+       bisection in each run so that its normal write trip is -30 mV at the run's corner, 1.2 V,
+       0 C.
+     - assist_shifted_cell_written (every write takes with WA high, every process, 1.2 V, 0 C) and
+       assist_shifted_cell_unassisted (none takes with WA low, fs). The planted fault
+       boost_on_wrong_phase, the plate driven from the complement of its timing phase, is caught by
+       assist_shifted_cell_written.

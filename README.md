@@ -172,8 +172,8 @@ and temperature are in doc/crossings.md.
 | zm_dout | cells/zm_dout.sp | output latch and Q driver, transparent while LE is high; always on, hvt, with its inputs isolated by AWAKE so Q holds through sleep |
 | zm_rowdec | cells/zm_rowdec.sp | static NAND decoder with two 2-to-4 predecoders |
 | zm_wldrv | cells/zm_wldrv.sp | wordline driver whose pull-up source is the VWL rail |
-| zm_vwl | cells/zm_vwl.sp | VWL rail: VDD header, or the tap of the test-mode PMOS stack on test-mode writes |
-| zm_ctrl | cells/zm_ctrl.sp | input latches, phase logic and delay chains, all our own gates with junction areas; TMF, the TM pin buffered, drives the test-mode stack's foot |
+| zm_vwl | cells/zm_vwl.sp | VWL rail: VDD header, or the tap of the test-mode PMOS stack on test-mode writes; with WA, a replica row, the gate supply VG and a MIM boost capacitor that kick the rail above VDD on writes (doc/assist.md) |
+| zm_ctrl | cells/zm_ctrl.sp | input latches, phase logic and delay chains, all our own gates with junction areas; TMF, the TM pin buffered, drives the test-mode stack's foot; AW (WA and WE and not TM) holds an assisted write's wordline until CLK falls |
 | zm_sleep | cells/zm_sleep.sp | sleep: hvt header from VDD to the periphery's VDDP with its discharge and decoupling, power-good and AWAKE, wordline clamps, and the isolation gate of every input pin (doc/sleep.md) |
 | zebmar | cells/zebmar.sp | the macro top, typed out by cells/zebmar.py with cells/zebmar_probe.sp, the same netlist with each always-on group on a supply pin of its own for the sleep bench |
 | march_cm | rtl/march_cm.sv | March C- controller with solid and checkerboard backgrounds and the test-mode waits, synthesisable SystemVerilog |
@@ -443,6 +443,7 @@ by 0.6% and 1.6% and the split by 11 and 6 mV, so its steps stay.
 - doc/sizing.md: the cell's sensitivities, linear model, sizes and Monte Carlo check.
 - doc/testmode.md: the test-mode stack, reservoir, settling time and write period.
 - doc/sleep.md: the sleep mode, its domains, header, isolation and clamps, and its benches.
+- doc/assist.md: the wordline assist, its boost capacitor, timing and the boosted rail.
 - doc/column.md: the column periphery and decoder, with their delays.
 - doc/layout.md: the drawn cell and array, its extraction and the results on it.
 - doc/march.md: the March C- controller, the macro's pin-level model and the co-simulation cases.

@@ -40,6 +40,7 @@ column circuits and control) is a hand-written transistor netlist that has not b
 | EN | in | access enable; low leaves the macro in standby |
 | WE | in | write enable; high writes D, low reads |
 | TM | in | write-margin test mode; high lowers the wordline on write cycles |
+| WA | in | write assist; high boosts the selected wordline above VDD on write cycles, for supplies of 1.2 to 1.5 V; TM wins over it |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data; changes only on reads and holds between them, also in sleep |
@@ -54,6 +55,7 @@ kit inverter (sky130_fd_sc_hd__inv_1).
 | parameter | min | max |
 |---|---|---|
 | supply VDD | 1.62 V | 1.98 V |
+| supply VDD with WA high on writes | 1.2 V | 1.5 V |
 | junction temperature | 0 C | 70 C |
 
 The corners run are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), fs (1.62 V, 0 C) and sf
@@ -164,6 +166,28 @@ cycles between test-mode writes. A test-mode March takes 2,538 cycles (50.8 us) 
 161 cycles (3.2 us). It reports done, fail, and the address and lowest bit of the first failing read.
 
 ![Test-mode wordline level](tm_wordline.png)
+
+## Wordline assist
+
+WA high on a write lifts the selected wordline above VDD for the rest of the write. VWL is charged
+to VDD through its header as usual, and once a replica row shows the wordline up, the header is
+turned off with its gate taken to VWL and a 6 x 6 um MIM capacitor kicks VWL up. The pass gates
+then write a cell that the plain wordline cannot. Reads keep the plain wordline, and TM high makes
+WA ignored. WA is latched with WE and has the same setup and hold.
+
+WA is for supplies from 1.2 to 1.5 V. The kick is a ratio of capacitances, so it grows with VDD,
+and at 1.5 V VWL stays at or below 1.98 V, the specification's highest supply. Above 1.5 V WA must
+be low. Writes with WA high at 1.2 V take a 20 ns clock period (CLK high 10 ns), because the
+selected wordline, driven through a high-threshold PMOS, takes about 2 ns to reach half of VDD at
+ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) describes the circuit.
+
+| parameter | value | run |
+|---|---|---|
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V | 0.197 V (ff, 70 C) to 0.264 V (ss, 0 C), against at least 0.1 V | `signoff sim ... assist`, ss and ff at 1.2 V, commit 0654f20 |
+| VWL peak with WA high, 1.5 V | 1.899 V (ss, 0 C), against at most 1.98 V | `signoff sim ... assist --corner ss --at vdd=1.5 --at temp=0`, commit 6933bbe |
+| checkerboard and inverse with WA high, ss, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | `signoff sim ... function_assist --corner ss --at vdd=1.2 --at temp=0`, commit c0e6bff |
+| cell shifted to a -30 mV normal write trip, written with WA high, 1.2 V, 0 C | every write, at tt, ss, ff, fs and sf; none with WA low | `signoff sim ... assist_screen`, commit c0e6bff (ss on 0654f20) |
+| clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
 
 ## Results
 

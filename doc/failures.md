@@ -127,3 +127,39 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Cause: not found in ngspice. The probe netlist, which names zm_sleep's supply VDDS, worked.
 - Fix: the bitline clamps were taken out, which the settled sleep current no longer needed, and the
   instance is back to 69 ports.
+
+## Boost plate of the wrong polarity
+- Seen: the first assisted write at tt, 1.2 V kicked VWL down to 0.96 V and the wordline with it
+  (`signoff sim signoff/zebmar.toml assist --corner tt --at vdd=1.2`, first cut of zm_vwl).
+- Cause: the plate driver had one inverter too many, so the plate fell when it should rise.
+- Fix: the plate is the NAND's output through one inverter.
+
+## Kick after the wordline had ended at ss, 1.2 V
+- Seen: at ss, 1.2 V, 0 C the plate rose 0.2 ns after WLEN had fallen, so no write was boosted
+  (same bench, second cut).
+- Cause: the chain from WLEN to the kick took 6 ns: a skewed detector on the replica wordline, two
+  inverters between each step, a header gate (HOFF) pulled up by a 1.68 um PMOS from a VG that
+  sagged, and two more inverters after HOFF. The replica wordline was also lighter than half a real
+  one.
+- Fix: a plain inverter as detector, the header off from D1, the plate one gate after HOFF is seen
+  high, a 3.36 um HOFF pull-up and an 8 um VDD switch on VG, a replica of 16 formed pass-gate
+  channels, and an 8 um plate driver. The kick then came 4 ns after WLEN at ss, 1.2 V, 0 C.
+
+## VWL drained by the header gate
+- Seen: VG, and with it VWL, sagged by about 0.1 V at tt, 1.2 V when the header was turned off with
+  VG already switched to VWL.
+- Cause: the header's gate, about 30 fC at 1.2 V, was charged from the rail it was meant to hold.
+- Fix: VG stays on VDD until HOFF is seen high, and only then follows VWL.
+
+## Boost window of half a nanosecond at ss, 1.2 V on a 12 ns clock
+- Seen: with the low-supply control timing, an assisted write at ss, 1.2 V, 0 C had 0.5 ns between
+  the kick and WLEN falling, and the lowest wordline level could not be read.
+- Cause: the selected wordline takes 2 ns to reach half of VDD there, because the 6 um hvt driver
+  has about 0.2 V of overdrive at 1.2 V, 0 C, and the kick waits for it. On a 12 ns clock the
+  CLK-high phase leaves no room for the kick and the write.
+- First fix tried: an assisted write kept CLKI high past CLK falling until a write time after the
+  kick. The extension reached 3.6 ns past CLK falling, the input latches were then open for only
+  2.2 ns, and the hvt input gate of zm_sleep could not turn an address latch over in that time, so
+  the next word was written to the old address. It was taken out.
+- Fix: assisted writes at 1.2 V take a 20 ns clock (10 ns high), which the datasheet gives. The
+  kick then comes 4.6 ns before WLEN falls at ss, 1.2 V, 0 C.
