@@ -60,3 +60,58 @@ The kick is a capacitance ratio and scales with VDD, so one capacitor cannot hol
 limited to 1.5 V, and the capacitor is sized between two rows: the selected wordline at least 0.1 V
 above VDD at 1.2 V (target 0.15 to 0.25 V), and VWL at most 1.98 V at 1.5 V, every corner at 0 and
 70 C.
+
+The capacitor is a 6 x 6 um MIM capacitor, 76 fF typical and 65 to 87 fF at the kit's low and high
+capacitance corners. Its bottom plate
+is on the driven side, so its parasitic loads the plate driver and not VWL. Against the rail, the
+selected wordline, the 16 drivers' junctions and the gates on VG, it gave 0.264 V on the selected
+wordline at ss, 1.2 V, 0 C and 0.197 V at ff, 1.2 V, 70 C, and a VWL peak of 1.899 V at ss, 1.5 V,
+0 C. A 5 x 5 um capacitor had given 0.146 V at ff, 1.2 V, 70 C.
+
+The bleed, the selected wordline's peak after the kick less its lowest before WLEN falls, was 4 to
+10 mV at ss and ff at 1.2 V. The boost is therefore set by where VWL starts: the header is turned
+off while the wordline is still drawing its last charge, so VWL starts the kick under VDD (54 mV
+under at ss, 1.2 V, 0 C in a rerun of the assist deck with its waveforms, commit 6933bbe).
+
+## Timing
+
+The kick waits for the selected wordline, and the wordline driver's pull-up is high-threshold, so at
+ss, 1.2 V, 0 C the wordline takes about 2 ns to reach half of VDD and the kick comes about 4 ns
+after WLEN rises. An assisted write holds WLEN until CLK falls, so the boost needs a CLK-high phase
+of more than about 5 ns there. The datasheet gives a 20 ns clock (10 ns high) for writes with WA
+high at 1.2 V, and the assisted benches run it. On that clock the kick came 4.6 ns before WLEN fell
+at ss, 1.2 V, 0 C.
+
+Keeping the wordline past CLK falling until a self-timed write time had passed was tried and taken
+out (Design failures, Boost window of half a nanosecond). It shortened the time the input latches
+are open, and at 1.2 V the high-threshold input gates of the sleep block could not turn a latch
+over in that time.
+
+## Benches and rows
+
+| row | bench | what it holds |
+|---|---|---|
+| assist_wordline_boost | assist | selected wordline at least 0.1 V above VDD, 1.2 V, every process at 0 and 70 C |
+| assist_wordline_boost_target | assist | the same against 0.15 to 0.25 V (stretch) |
+| assist_vwl_peak | assist | VWL at most 1.98 V with WA high at 1.5 V, every process at 0 and 70 C |
+| assist_checkerboard | function_assist | checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C |
+| assist_checkerboard_1v0 | function_assist | the same at 1.0 V, ss (stretch) |
+| assist_shifted_cell_written | assist_screen | a cell shifted to a -30 mV normal trip is written on every assisted write, every process, 1.2 V, 0 C |
+| assist_shifted_cell_unassisted | assist_screen | and never without WA, fs, 1.2 V, 0 C |
+| write_mc_1v62, write_mc_assist_1v2 | write_mc, write_mc_assist | every cell written once over its complement with the self-timed write pulse, two whole-macro mismatch samples at fs, 0 C, 1.62 V without WA and 1.2 V with it |
+| energy_assist_1v2 | energy_assist | energy with WA high at tt, 1.2 V, 27 C, target at most 2.5 pJ |
+| tm_wl_drop_with_wa | tm_level | the test-mode level with TM and WA both high |
+| model_boost_write_trip_m4s | model | write trip mean - 4 sigma with the boosted wordline, fs, 1.0 V, 0 C |
+
+The screen's cell has both pass gates lowered by a DC source between its wordline and their gates.
+Each run first bisects the shift (12 steps over 0 to 0.8 V) on a lone cell with the wordline at VDD
+and a slow bitline ramp, until the cell flips at -30 mV, then writes the shifted cell in a column
+slice with the real control block, decoder, drivers and VWL, first with WA low and then with WA
+high, both ways. The error model takes the boosted wordline at the least rise that
+assist_wordline_boost allows at 1.2 V, 0.1 V, as a share of VDD, so its write trip is a bound on
+the circuit's.
+
+The read SNM at low supply is least at 0 C, not at 70 C: the model gave 137 mV at sf, 1.2 V, 0 C
+against 143 mV at 70 C, and the low-supply SNM row is held at both.
+
+![Assisted write at 1.2 V](assist.png)
