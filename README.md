@@ -114,7 +114,23 @@ Under the kit's binned model set (`make binned`, outside CI) the macro asleep dr
 and 0.266 uA at fs, where the array's own pull-ups draw 0.253 uA (doc/datasheet.md, Standby and
 sleep current).
 
-The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, ended SIGNOFF PASS:
+The wordline assist (doc/assist.md), from `signoff sim signoff/zebmar.toml BENCH --corner C --at
+...` on the schematic periphery with the extracted array; WA high on writes at 1.2 V runs a 20 ns
+clock:
+
+| figure | bound | value | run |
+|---|---|---|---|
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V | at least 0.1 V (target 0.15 to 0.25 V) | 0.264 V (ss, 0 C), 0.197 V (ff, 70 C) | assist, commit 0654f20 |
+| VWL peak with WA high, 1.5 V | at most 1.98 V | 1.899 V (ss, 0 C) | assist, commit 6933bbe |
+| checkerboard and inverse with WA high, ss, 1.2 V, 0 C | 0 bits wrong | 0 | function_assist, commit c0e6bff |
+| cell shifted to a -30 mV normal trip, writes with WA high that did not take, 1.2 V, 0 C | 0 | 0 at tt, ss, ff, fs and sf | assist_screen, commits 0654f20 (ss) and c0e6bff |
+| the same cell, writes with WA low that took, fs, 1.2 V, 0 C | 0 | 0 | assist_screen, commit c0e6bff |
+| every cell written once over its complement with WA high, fs, 1.2 V, 0 C, 2 mismatch samples | 0 bits wrong | 0 and 0 | write_mc_assist, commit c0e6bff |
+| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.23 pJ (4.98 pJ at 1.8 V, energy, commit 0654f20) | energy_assist, commit c0e6bff |
+| model write trip with the wordline 0.1/1.2 of VDD above it, mean - 4 sigma, fs, 1.0 V, 0 C | at least 150 mV | 243 mV | model, commit 82fdc78 |
+| model read SNM, mean - 4 sigma, sf, 1.2 V | at least 50 mV | 137 mV (0 C), 143 mV (70 C) | model, commit 82fdc78 |
+
+The drawn array, from `signoff run signoff/zm_array.toml` in the CI run on 2307172, ended SIGNOFF PASS:
 
 | figure | bound | value |
 |---|---|---|
