@@ -8,7 +8,8 @@ wordline, so the read SNM is not touched. WA is meant for supplies from 1.2 V to
 
 ## Circuit
 
-Everything but the WA input latch is in zm_vwl, next to the test-mode stack that shares the rail.
+Everything but the WA latch, its select and the wordline hold is in zm_vwl, next to the test-mode
+stack that shares the rail.
 
 | part | devices | purpose |
 |---|---|---|

@@ -19,7 +19,7 @@ zm_sleep holds everything that makes the boundary:
 - the power-good gate, NAND(VDDP, not SLEEP), and a slow chain behind it that holds AWAKE low for a
   few ns after VDDP is back;
 - a 2 um NMOS clamp on every wordline, on while AWAKE is low;
-- an input gate on each of the 24 pins, NAND(pin, AWAKE) and an inverter, which holds the periphery's
+- an input gate on each of the 25 pins, NAND(pin, AWAKE) and an inverter, which holds the periphery's
   input low while AWAKE is low.
 
 zm_dout isolates its own inputs. SO and SOB reach the latch through NAND(SOB, AWAKE) and
