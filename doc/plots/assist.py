@@ -1,17 +1,24 @@
 #!/usr/bin/env python3
+import sys
+from pathlib import Path
 
 import common
 
 CORNER = "fs"
 AT = {"vdd": 1.2, "temp": 0}
 OUT = "build/plots/assist"
-ROW, BIT = 0, 0       # the first assisted write, and a cell of it that flips
+ROW, BIT = 0, 0       # a cell of the first assisted write
 BEFORE, AFTER = 1e-9, 2e-9
 
 
 def main():
-    run = {"commit": common.commit(), "commands": [common.sim(["assist"], CORNER, OUT, at=AT)]}
-    folder = common.nominal_folder(common.ROOT / OUT, "assist")
+    # A finished run folder of the assist bench at this condition may be named instead, as CI leaves it.
+    if len(sys.argv) > 1:
+        folder = Path(sys.argv[1]).resolve()
+        run = {"commit": common.commit(), "commands": [f"the run in {folder}"]}
+    else:
+        run = {"commit": common.commit(), "commands": [common.sim(["assist"], CORNER, OUT, at=AT)]}
+        folder = common.nominal_folder(common.ROOT / OUT, "assist")
     supply, temperature = common.deck_conditions((folder / "run.sp").read_text())
     names = ["bits_wrong", "wl_boost_v", "vwl_peak_v", "boost_bleed_v"]
     printed = common.read_figures(folder / "run.log", names)
