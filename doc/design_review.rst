@@ -12,8 +12,8 @@ the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/r
 clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R24, R26
 and R27 come from the review of the complete macro and of the sleep plan, and N1 from the access
 waveform of the datasheet. Their rows name their own runs, all on the schematic periphery with the
-extracted array where the macro is simulated. R25 and R28 to R30 belong to the wordline assist and
-are not built yet.
+extracted array where the macro is simulated. R25 and R28 to R30 belong to the wordline assist. R25,
+the periphery's own lowest supply, is built, and R28 to R30 are not built yet.
 
 R24 comes from the review of the complete macro, which measured the whole macro's standby current
 with a deck of its own. The standby bench now measures it in the project.
@@ -261,6 +261,27 @@ with a deck of its own. The standby bench now measures it in the project.
        block draws 2.1 uA (sizing note, Periphery threshold for standby). A first bench that wrote
        every word (commit 7ab01eb, before the sleep mode) gave 4.65 uA at ff. Under the kit's binned
        set (`make binned`, commit 2307172) it gave 21.6 uA at fs and 7.11 uA at ff.
+   * - R25
+     - The assist is meant to work from 1.0 to 1.5 V, but without it the checkerboard at ss, 1.2 V,
+       0 C read 256 of 512 bits wrong (`signoff sim signoff/zebmar.toml function --corner ss --at
+       vdd=1.2 --at temp=0`, commit 75ecfb7), while the cell still has margin at 1.0 V. The control
+       block's chains of l = 0.3 and 0.35 um inverters, whose PMOS threshold is about 0.2 V above
+       the minimum length's, slowed 3.1 and 3.2 times from 1.62 to 1.2 V at ss, 0 C, and a cell's
+       100 mV of bitline split 2.1 times. CLKB came as CLK fell, so LE never opened, and CLKA and
+       CLKB fell through the same chains, so HOLD and the precharge were held through the next
+       CLK rise.
+     - major
+     - The wordline enable waits for PREB, SAE follows a copy of the wordline driver and of a cell
+       on a half-size bitline, and CLKB, the precharge and the input latches are released a few
+       gates after CLK falls. LE closes when the copy bitline is precharged, four gates ahead of
+       SAE. `make lowvdd` walks the function bench down in 50 mV steps at ss and fs, 0 C.
+     - `make lowvdd LOWVDD_FROM=1.30` on commit a8e926f: 0 bits wrong down to 1.20 V at ss and
+       1.10 V at fs, 0 C, 257 wrong at ss, 1.15 V, where rising inputs through zm_sleep's hvt
+       isolation gates no longer reach the input latches in time (Zebmar, Results, Control timing
+       and the lowest supply). On the same commit function at tt and ss, access at ss (2.81 ns)
+       and at ff, 1.98 V, 0 C (first move of Q 1.22 ns), energy (4.945 pJ), control and decoder at
+       every corner and tm_function at tt were met. The runs at fs, 1.05 V, and of function_1v5,
+       tm_level, tm_entry, retention and sleep_abort were ended from outside and gave no figure.
    * - R26
      - Sleep keeps Q in output latches on VDD. Built from pfet_01v8, the 16 latches drew 0.47 uA at
        ff, 1.98 V, 70 C with SO and SOB high and 0.94 uA with them low, against 0.1 uA for the whole

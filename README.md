@@ -159,6 +159,87 @@ listed miss. It moves the model's test-mode write trip mean - 4 sigma from 0.287
 1.62 V, which passes every row, so it is not a [[fault]] entry. The runs at the crossings of supply
 and temperature are in doc/crossings.md.
 
+### Control timing and the lowest supply
+
+Below the specified supply the control block, not the cell, set the lowest working supply: at ss,
+0 C the function bench read 256 of 512 bits wrong at 1.2 V and none at 1.3 V on commit 75ecfb7. Its
+two delay chains were long-channel inverters that slowed faster with falling supply than anything
+they waited for, and CLKA and CLKB also fell through them, so HOLD and the precharge waited a second
+chain delay after CLK fell (Design failures, Periphery too slow below 1.3 V, and the design review,
+R25). A scratch
+deck of each element alone at ss, 0 C gave these delays (input edge through two unit inverters,
+chains loaded by a unit inverter, the cell on a column with zm_pre, zm_wdrv, zm_sa, 16 cells and the
+bitline wire, and an ideal wordline):
+
+| element, ss, 0 C | 1.62 V | 1.2 V | 1.0 V | slower at 1.2 V | slower at 1.0 V |
+|---|---|---|---|---|---|
+| six inverters at l = 0.3 um, the former non-overlap chain | 0.665 ns | 2.063 ns | 9.92 ns | 3.1 | 14.9 |
+| the former sense chain, six inverters at 0.35 um and two at 0.15 um | 0.930 ns | 3.016 ns | 16.2 ns | 3.2 | 17.4 |
+| six inverters at 0.15 um | 0.314 ns | 0.832 ns | 2.52 ns | 2.6 | 8.0 |
+| row NAND and hvt wordline driver, input to WL at VDD/2 | 0.323 ns | 1.122 ns | 7.02 ns | 3.5 | 21.7 |
+| zm_sleep input gate (hvt), pin rising to its output | 0.208 ns | 0.750 ns | 4.88 ns | 3.6 | 23.5 |
+| cell, wordline to 100 mV of bitline split | 0.032 ns | 0.067 ns | 0.146 ns | 2.1 | 4.6 |
+
+The kit's BSIM threshold at ss, 0 C, with 1.2 V across a 1 um device, is 0.74 V for a pfet_01v8 at
+l = 0.15 um and 0.94 to 0.96 V at 0.3 to 0.35 um, while the cell's l = 0.3 um pass gate has 0.72 V
+against 0.82 V at 0.15 um. On commit a8e926f the wordline enable waits for PREB, SAE follows a copy
+of the wordline driver and of the cell on a half-size bitline, and CLKB, the precharge and the
+input latches are released a few gates after CLK falls.
+
+The rows re-run on commit a8e926f, each `signoff sim signoff/zebmar.toml BENCH --corner C -j 1` on
+the extracted array, against CI on commit 2307172 (energy against the same command on 75ecfb7):
+
+| row | bound | before (CI, 2307172) | after (a8e926f) | command |
+|---|---|---|---|---|
+| function_tt and function, tt | 0 bits wrong | 0 | 0, and 0 at 1.5 V | `function --corner tt` |
+| function, ss, 1.62 V | 0 bits wrong | 0 | 0 | `function --corner ss` |
+| read_access, ss | at most 6 ns | 3.61 ns | 2.81 ns | `access --corner ss` |
+| bitline_split, ss | at least 0 | 1.630 V at fs, the least corner | 1.503 V | `access --corner ss` |
+| header_drop (stretch), ss | target at most 30 mV | 21.6 mV | 25.8 mV | `access --corner ss` |
+| q_first_move_ff_cold, ff, 1.98 V, 0 C | at least 1.0 ns | 1.69 ns | 1.22 ns | `access --corner ff --at vdd=1.98 --at temp=0` |
+| energy, tt | at most 5 pJ | 4.935 pJ | 4.945 pJ | `energy --corner tt` |
+| latch_hold, every corner | 0 | 0 | 0 | `control --corner tt,ss,ff,fs,sf` |
+| decoder_one_hot, every corner | 0 | 0 | 0 | `decoder --corner tt,ss,ff,fs,sf` |
+| tm_function_tt | 0 | 0 | 0 | `tm_function --corner tt` |
+
+Not run on this commit: function_1v5 (ss, 1.5 V), tm_level, tm_entry, retention, sleep_abort and
+access at fs, where the goal bitline_split_margin takes its split. Each was started, and each
+simulation was ended from outside (SIGTERM) while a CI run held the shared machine, so none gave a
+figure. The function
+bench did pass at ss from 1.30 down to 1.20 V on the same commit (below).
+
+`make lowvdd` walks the function bench down from `LOWVDD_FROM` (1.60 V) in 50 mV steps at ss and
+fs, 0 C, and stops each process at its first failing supply. It was run with `LOWVDD_FROM=1.30` on
+commit a8e926f, since the rows above hold 1.62 V at ss, and it printed the bits read wrong of 512
+below:
+
+| supply | ss, 0 C | fs, 0 C |
+|---|---|---|
+| 1.30 V | 0 | 0 |
+| 1.25 V | 0 | 0 |
+| 1.20 V | 0 | 0 |
+| 1.15 V | 257 | 0 |
+| 1.10 V | not run | 0 |
+| 1.05 V | not run | no figure |
+
+The run at fs, 1.05 V left no figure, because its simulation was ended from outside in the same
+way, so the target exited 1 and fs is known to hold down to 1.10 V only. The lowest supply without
+the assist is therefore 1.20 V at ss and at least 1.10 V at fs.
+
+At ss, 1.15 V nearly every bit written as 1 read back as 0 (257 bits). In the five-cycle scratch deck
+at the same condition the address latch output AL0 never rose for the second write, which went to
+row 0 again. Rising inputs reach the input latch through zm_sleep's isolation gate, whose output
+PMOS is a 0.42/0.35 um pfet_01v8_hvt with about 0.1 V of overdrive there, and it has to charge the
+latch node through the transmission gate. At 1.2 V the same bit took 2.8 ns from the latch opening
+and arrived 1.1 ns after CLK rose, 1.1 ns before the latch closed again. HOLD also falls later at
+low supply (4.9 ns after CLK falls at 1.15 V), because CLKB waits for the copy bitline's precharge
+and four inverters. The output latch's hvt input stage is the next limit on reads: at ss, 1.2 V it
+took 1.36 ns from LE to flip. At 1.0 V, the assist's stretch goal, the table above gives 4.9 ns
+for a rising input through the isolation gate and 7.0 ns from the row NAND's input to the
+wordline, so no read fits the 6 ns CLK-high phase at ss without a faster path in the always-on
+gates and the wordline drivers. Their threshold type was not changed, because the sleep current
+(the sleep bench at ff, 1.98 V, 70 C) was not run again.
+
 ## Blocks
 
 | block | file | function |
@@ -173,7 +254,7 @@ and temperature are in doc/crossings.md.
 | zm_rowdec | cells/zm_rowdec.sp | static NAND decoder with two 2-to-4 predecoders |
 | zm_wldrv | cells/zm_wldrv.sp | wordline driver whose pull-up source is the VWL rail |
 | zm_vwl | cells/zm_vwl.sp | VWL rail: VDD header, or the tap of the test-mode PMOS stack on test-mode writes |
-| zm_ctrl | cells/zm_ctrl.sp | input latches, phase logic and delay chains, all our own gates with junction areas; TMF, the TM pin buffered, drives the test-mode stack's foot |
+| zm_ctrl | cells/zm_ctrl.sp | input latches and phase logic, all our own gates with junction areas; SAE is timed by a copy of the wordline driver and of a cell on a half-size bitline; TMF, the TM pin buffered, drives the test-mode stack's foot |
 | zm_sleep | cells/zm_sleep.sp | sleep: hvt header from VDD to the periphery's VDDP with its discharge and decoupling, power-good and AWAKE, wordline clamps, and the isolation gate of every input pin (doc/sleep.md) |
 | zebmar | cells/zebmar.sp | the macro top, typed out by cells/zebmar.py with cells/zebmar_probe.sp, the same netlist with each always-on group on a supply pin of its own for the sleep bench |
 | march_cm | rtl/march_cm.sv | March C- controller with solid and checkerboard backgrounds and the test-mode waits, synthesisable SystemVerilog |

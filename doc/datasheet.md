@@ -60,6 +60,11 @@ The corners run are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), fs (1
 (1.98 V, 70 C). Note that this kit's fs section has slow NMOS and fast PMOS, so fs at low supply and
 cold is the hardest write and sf at high supply and hot the weakest read.
 
+Below 1.62 V only the function bench was run. Without an assist, the checkerboard and its inverse
+read back with no bit wrong at the 12 ns clock down to 1.20 V at ss and 1.10 V at fs, 0 C, in 50 mV
+steps (`make lowvdd LOWVDD_FROM=1.30`, commit a8e926f; the run at fs, 1.05 V left no figure). At ss,
+1.15 V, 257 of 512 bits were wrong. No other figure of this datasheet is given below 1.62 V.
+
 ## Operation
 
 - A, D, EN, WE and TM pass transparent latches. The latches close when CLK rises and open again only
@@ -100,6 +105,12 @@ with the extracted array.
 | CLK rising to Q valid, max | 6 ns | 3.61 ns | 1.87 ns | CI on commit 2307172, access |
 | SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.5 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.5 ns | CI on commit 2307172, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
 | CLK rising to the first move of Q on a read, min | 1 ns | 3.23 ns | 1.75 ns; 1.69 ns at 1.98 V, 0 C | CI on commit 2307172, access (row q_first_move_ff_cold at 0 C) |
+
+The control block was changed after that CI run (commit a8e926f, which times the sense amplifier
+from a copy of the wordline driver and cell). On that commit `signoff sim signoff/zebmar.toml access
+--corner ss` gave 2.81 ns from CLK to Q and 2.51 ns to the first move of Q, and the same bench at
+ff, 1.98 V, 0 C gave 1.22 ns to the first move of Q. The other figures of the table were not run
+again.
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
 the word of the read before, in the access bench's two reads that flip every bit. In CI it was

@@ -127,3 +127,49 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Cause: not found in ngspice. The probe netlist, which names zm_sleep's supply VDDS, worked.
 - Fix: the bitline clamps were taken out, which the settled sleep current no longer needed, and the
   instance is back to 69 ports.
+
+## Periphery too slow below 1.3 V
+- Seen: `signoff sim signoff/zebmar.toml function --corner ss --at vdd=1.2 --at temp=0` on commit
+  75ecfb7 read 256 of 512 bits wrong, and 0 at 1.3 V. In a four-cycle scratch deck of the whole macro
+  at the same condition, CLKB rose 3.2 ns after CLKA, just as CLK fell, so LE never opened, SAE fired
+  in the CLK-low phase and HOLD stayed high until after the next CLK rise. Q never left its
+  power-up level.
+- Cause: the non-overlap and sense delays were chains of l = 0.3 and 0.35 um inverters, whose PMOS
+  threshold is 0.94 to 0.96 V at ss, 0 C against 0.74 V at 0.15 um. From 1.62 to 1.2 V they slowed
+  by 3.1 and 3.2 times, while a cell's 100 mV of bitline split slowed by 2.1 times (Zebmar, Results, Control
+  timing and the lowest supply, gives the table). CLKA and CLKB also fell through the same chains, so HOLD, the precharge and the input
+  latches waited a second pass of both after CLK fell.
+- Fix: the wordline enable waits for PREB itself, and SAE is timed by a copy of the wordline driver
+  and of the cell on a half-size bitline, so both follow what they wait for at any supply. CLKB and
+  the precharge are released a few gates after CLK falls, and LE closes when the copy bitline is
+  precharged, four gates ahead of SAE (commit a8e926f).
+
+## Sense enable ahead of the bitline split at fs, 1.2 V
+- Seen: with SAE timed by the copy of the wordline driver alone, a five-cycle scratch deck of the
+  whole macro (two writes, three reads) read a word back as the word before at fs, 1.2 V, 0 C. The
+  latch nodes of the sense amplifier were 30 mV apart when SAE crossed VDD/2 (rerun at a 50 ps step
+  limit), and at the benches' 0.5 ns limit the latch resolved the wrong way.
+- Cause: fs has fast PMOS and slow NMOS, so the copy's hvt pull-up ran ahead of the cells' read
+  current, and the PMOS isolation stops passing the falling bitline once SAE is half way up.
+- Fix: the copy of the driver drives a copy of the cell, and CLKB waits for its bitline. The same
+  deck then put 0.19 V or more between the latch nodes at SAE at fs and ss, 1.2 V.
+
+## Output latch left half written at ss, 1.2 V
+- Seen: with LE closing two gates after CLK fell and four inverters between SAE and LE, the scratch
+  deck at ss, 1.2 V, 0 C left Q at 0.83 V on a read. LE was open for 0.95 ns.
+- Cause: zm_dout's input stage raises X through two series hvt PMOS of 1 um, which at ss, 1.2 V
+  have about 0.23 V of overdrive and took 1.25 ns after LE rose.
+- Fix: LE closes when the copy bitline is precharged again, and CLKB waits two more gates so that
+  SAE still falls four gates after LE. SAE to LE is two inverters, as q_first_move_ff_cold allows.
+  LE then stayed open 2.2 ns and X flipped 0.8 ns before it closed.
+
+## Energy over 5 pJ
+- Seen: `signoff sim signoff/zebmar.toml energy --corner tt` gave 5.041 to 5.047 pJ on the first
+  versions of the copy (an eighth of a row's load, CLKB from a NAND with 1.68 um PMOS).
+- Cause: the copy of the wordline and cell, the four inverters that delay CLKB's fall and the
+  write-time gates add about as much switched capacitance as the two long chains took away, and
+  the bench's 0.1 ns step limit moves the figure by up to 0.065 pJ between netlists whose waveforms
+  differ by tens of ps (the same deck at a 20 ps limit gave 4.976 pJ where the 0.1 ns limit gave
+  5.041 pJ).
+- Fix: the copy at a fourteenth of a row's load, the minimum NAND for CLKB, and the write-time gates
+  held still on reads. The row then gave 4.945 pJ (commit a8e926f).
