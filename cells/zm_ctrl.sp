@@ -69,15 +69,15 @@ XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68 $ fans out to the PREB, WLEN, CL
 * Sense delay. CLKB rises once a copy of the cell, on a copy of the wordline
 * driver at a fourteenth of a row's load, has pulled a half-size bitline
 * through the NAND's threshold, so it follows the wordlines and the cells' read
-* current across supply and process. CLKB falls four gates after the copy
-* bitline is precharged again, and stays high while WP is, so HOLD waits for
-* the write pulse to end.
+* current across supply and process. CLKB falls once the copy bitline is
+* precharged again and four inverters have passed it on, and stays high while
+* WP is, so HOLD waits for the write pulse to end.
 XNO1 CLKI PREB CLKAB VDD VSS ctrl_nand2
 XSDP SDWL CLKAB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 $ a fourteenth of the 6 um driver
-XSDN SDWL CLKAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XSDN SDWL CLKAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 $ minimum, it only resets the copy after CLK falls
 XSDG VSS SDWL VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.3 ad=0.302 as=0.302 pd=2.66 ps=2.66 nrd=0.279 nrs=0.279 $ with the copy's pass gate, 1.88 um of the 26.88 um on a wordline
 CSDW SDWL VSS 1.96f $ a fourteenth of the wordline wire
-XSBP SDBL SDWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XSBP SDBL SDWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 $ minimum, it restores about 8 fF in the CLK-low phase
 XSBG SDBL SDWL SDBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1176 as=0.1953 pd=1.12 ps=1.305 nrd=0.3452 nrs=0.3452 $ the cell's pass gate
 XSBD SDBN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1953 as=0.2226 pd=1.305 ps=1.37 nrd=0.3452 nrs=0.3452 $ and pull-down
 CSDB SDBL VSS 3f $ with the gates below, half of a bitline's 17 fF
