@@ -163,6 +163,7 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   the next word was written to the old address. It was taken out.
 - Fix: assisted writes at 1.2 V take a 20 ns clock (10 ns high), which the datasheet gives. The
   kick then comes 4.6 ns before WLEN falls at ss, 1.2 V, 0 C.
+
 ## Periphery too slow below 1.3 V
 - Seen: `signoff sim signoff/zebmar.toml function --corner ss --at vdd=1.2 --at temp=0` on commit
   75ecfb7 read 256 of 512 bits wrong, and 0 at 1.3 V. In a four-cycle scratch deck of the whole macro
