@@ -65,7 +65,8 @@ cold is the hardest write and sf at high supply and hot the weakest read.
 Below 1.62 V only the function bench was run. Without an assist, the checkerboard and its inverse
 read back with no bit wrong at the 12 ns clock down to 1.20 V at ss and 1.10 V at fs, 0 C, in 50 mV
 steps (`make lowvdd LOWVDD_FROM=1.30`, commit a8e926f; the run at fs, 1.05 V left no figure). At ss,
-1.15 V, 257 of 512 bits were wrong. No other figure of this datasheet is given below 1.62 V.
+1.15 V, 257 of 512 bits were wrong. Below 1.62 V this datasheet gives no other figure than these
+and those of the wordline assist (Wordline assist).
 
 ## Operation
 
