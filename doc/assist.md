@@ -115,4 +115,5 @@ the circuit's.
 The read SNM at low supply is least at 0 C, not at 70 C: the model gave 137 mV at sf, 1.2 V, 0 C
 against 143 mV at 70 C, and the low-supply SNM row is held at both.
 
-![Assisted write at 1.2 V](assist.png)
+doc/plots/assist.py plots VWL, the selected wordline and a cell of an assisted write at fs, 1.2 V, 0 C
+(`make plots`). Its PNG has not been made yet.
