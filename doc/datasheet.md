@@ -201,6 +201,10 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 | cell shifted to a -30 mV normal write trip, written with WA high, 1.2 V, 0 C | every write, at tt, ss, ff, fs and sf; none with WA low | `signoff sim ... assist_screen`, commit c0e6bff (ss on 0654f20) |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
 
+At 1.2 V the benches hold every input from 3 ns before CLK rises until 3 ns before the next rise.
+The input latches there close about 2 ns after CLK rises (commit a8e926f), so the 0.6 ns hold of
+the Timing section holds only from 1.62 V, and setup and hold at 1.2 V were not bisected.
+
 ## Results
 
 Every figure names its run and where it comes from: the model (the linear threshold-sensitivity

@@ -496,7 +496,9 @@ The same split was not run at fs.
 The deselected wordline driver holds SELB high and WL low, so its pull-up sees the full supply
 across it. It was moved to `pfet_01v8_hvt` and widened from 4 to 6 um. At 4 um hvt, SELB to WL was
 0.273 ns at ss against the row's 0.3 ns, and 6 um brings it back to 0.207 ns. Access did not move,
-because SAE is timed by the control block's own delay chain and not by the wordline.
+because SAE was then timed by the control block's own delay chain and not by the wordline. Since
+commit a8e926f SAE follows a copy of this driver and of a cell (Design failures, Periphery too slow
+below 1.3 V).
 
 | move | commit | read access, ss (ns) | SELB to WL, ss (ns) | standby ff (uA) | standby fs (uA) |
 |---|---|---|---|---|---|
