@@ -114,21 +114,26 @@ Under the kit's binned model set (`make binned`, outside CI) the macro asleep dr
 and 0.266 uA at fs, where the array's own pull-ups draw 0.253 uA (doc/datasheet.md, Standby and
 sleep current).
 
-The wordline assist (doc/assist.md), from `signoff sim signoff/zebmar.toml BENCH --corner C --at
-...` on the schematic periphery with the extracted array; WA high on writes at 1.2 V runs a 20 ns
-clock:
+The wordline assist (doc/assist.md), from the run folders of `.ci/run` on a clean clone of commit
+ca2b9bd (schematic periphery, extracted array; read before that run had ended). WA high on writes
+at 1.2 V runs a 20 ns clock:
 
-| figure | bound | value | run |
+| figure | bound | value | bench |
 |---|---|---|---|
-| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V | at least 0.1 V (target 0.15 to 0.25 V) | 0.264 V (ss, 0 C), 0.197 V (ff, 70 C) | assist, commit 0654f20 |
-| VWL peak with WA high, 1.5 V | at most 1.98 V | 1.899 V (ss, 0 C) | assist, commit 6933bbe |
-| checkerboard and inverse with WA high, ss, 1.2 V, 0 C | 0 bits wrong | 0 | function_assist, commit c0e6bff |
-| cell shifted to a -30 mV normal trip, writes with WA high that did not take, 1.2 V, 0 C | 0 | 0 at tt, ss, ff, fs and sf | assist_screen, commits 0654f20 (ss) and c0e6bff |
-| the same cell, writes with WA low that took, fs, 1.2 V, 0 C | 0 | 0 | assist_screen, commit c0e6bff |
-| every cell written once over its complement with WA high, fs, 1.2 V, 0 C, 2 mismatch samples | 0 bits wrong | 0 and 0 | write_mc_assist, commit c0e6bff |
-| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.23 pJ (4.98 pJ at 1.8 V, energy, commit 0654f20) | energy_assist, commit c0e6bff |
-| model write trip with the wordline 0.1/1.2 of VDD above it, mean - 4 sigma, fs, 1.0 V, 0 C | at least 150 mV | 243 mV | model, commit 82fdc78 |
-| model read SNM, mean - 4 sigma, sf, 1.2 V | at least 50 mV | 137 mV (0 C), 143 mV (70 C) | model, commit 82fdc78 |
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | at least 0.1 V (target 0.15 to 0.25 V) | 0.177 V (sf, 0 C) to 0.292 V (ss, 70 C); over 0.25 V at ss and fs | assist |
+| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | at most 1.98 V | 1.893 V (ss, 0 C) | assist |
+| checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C | 0 bits wrong | 0 and 0 | function_assist |
+| the same at 1.0 V, ss, 0 C (stretch) | 0 bits wrong | 256, missed | function_assist |
+| cell shifted to a -30 mV normal trip (shift 0.36 to 0.56 V), writes with WA high that did not take, 1.2 V, 0 C, every process | 0 | 0 | assist_screen |
+| the same cell, writes with WA low that took, fs, 1.2 V, 0 C | 0 | 0 | assist_screen |
+| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.23 pJ | energy_assist |
+| test-mode wordline drop with TM and WA high, tt | 0.25 to 0.45 V | 0.367 V | tm_level |
+
+Every cell written once over its complement with WA high at fs, 1.2 V, 0 C read back with 0 bits
+wrong in both mismatch samples of `signoff sim signoff/zebmar.toml write_mc_assist --corner fs --at
+vdd=1.2 --at temp=0 --samples 2` on commit c0e6bff. The model's write trip with the wordline
+0.1/1.2 of VDD above it is 243 mV at mean - 4 sigma at fs, 1.0 V, 0 C, and its read SNM 137 mV
+(0 C) and 143 mV (70 C) at sf, 1.2 V (model, commit 82fdc78).
 
 The drawn array, from `signoff run signoff/zm_array.toml` in the CI run on 2307172, ended SIGNOFF PASS:
 
