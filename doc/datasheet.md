@@ -195,10 +195,12 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 
 | parameter | value | run |
 |---|---|---|
-| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V | 0.197 V (ff, 70 C) to 0.264 V (ss, 0 C), against at least 0.1 V | `signoff sim ... assist`, ss and ff at 1.2 V, commit 0654f20 |
-| VWL peak with WA high, 1.5 V | 1.899 V (ss, 0 C), against at most 1.98 V | `signoff sim ... assist --corner ss --at vdd=1.5 --at temp=0`, commit 6933bbe |
-| checkerboard and inverse with WA high, ss, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | `signoff sim ... function_assist --corner ss --at vdd=1.2 --at temp=0`, commit c0e6bff |
-| cell shifted to a -30 mV normal write trip, written with WA high, 1.2 V, 0 C | every write, at tt, ss, ff, fs and sf; none with WA low | `signoff sim ... assist_screen`, commit c0e6bff (ss on 0654f20) |
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | 0.177 V (sf, 0 C) to 0.292 V (ss, 70 C), against at least 0.1 V | CI on ca2b9bd, assist |
+| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | 1.893 V (ss, 0 C), against at most 1.98 V | CI on ca2b9bd, assist |
+| checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | CI on ca2b9bd, function_assist |
+| the same at 1.0 V, ss, 0 C | 256 bits wrong: WA does not reach 1.0 V | CI on ca2b9bd, function_assist |
+| cell shifted to a -30 mV normal write trip, 1.2 V, 0 C | written on every assisted write at tt, ss, ff, fs and sf; never without WA at fs | CI on ca2b9bd, assist_screen |
+| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.23 pJ | CI on ca2b9bd, energy_assist |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
 
 At 1.2 V the benches hold every input from 3 ns before CLK rises until 3 ns before the next rise.
