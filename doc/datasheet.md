@@ -203,6 +203,9 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 | energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.23 pJ | CI on ca2b9bd, energy_assist |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
 
+"CI on ca2b9bd" here means the run folders of `.ci/run` on a clean clone of that commit, read before
+the whole run had ended.
+
 At 1.2 V the benches hold every input from 3 ns before CLK rises until 3 ns before the next rise.
 The input latches there close about 2 ns after CLK rises (commit a8e926f), so the 0.6 ns hold of
 the Timing section holds only from 1.62 V, and setup and hold at 1.2 V were not bisected.
