@@ -55,6 +55,20 @@ XQ SB Q VDD VSS ctrl_inv
 XQB S QB VDD VSS ctrl_inv
 .ends
 
+* The same latch with Q alone, for the inputs whose complement nothing reads
+* (EN, WA and the data): an unused QB buffer switched with every data change.
+.subckt ctrl_latchq D G GB Q VDD VSS
+XTN D G S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XTP D GB S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XF S SB VDD VSS ctrl_inv
+* weak clocked feedback, off while transparent, so the input never fights it
+XKN1 S GB KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5
+XKN2 KN SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=1.26 ps=1.42 nrd=0.5 nrs=0.69
+XKP1 S G KP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5
+XKP2 KP SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=1.26 ps=1.42 nrd=0.5 nrs=0.69
+XQ SB Q VDD VSS ctrl_inv
+.ends
+
 * CONTROL
 .subckt zm_ctrl CLK EN WE TM WA A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -87,11 +101,16 @@ XSD6 SD5 SD6 VDD VSS ctrl_inv
 XSD7 SD6 SD7 VDD VSS ctrl_inv
 XSD3 SDBL SD7 WP2 CLKB VDD VSS ctrl_nand3
 
-* Write time. A read ends its wordline at CLKB, and a write four gates later,
-* so the bitline is driven for seven gates of the wordline pulse. The chain
-* stays still on reads.
+* Write time. A read ends its wordline at CLKB, and a write about 1 ns later at
+* tt, 1.62 V: SW2 rises through a long always-on PMOS, so the wordline stays up
+* about 1.7 ns. The weak cell of the test-mode screen (normal trip 50 mV) needs
+* 0.85 ns from its wordline's rise to flip, and four plain gates gave it 0.6 ns.
+* SW2 falls through its own NMOS, so the chain is reset a gate after CLKB falls.
+* The chain stays still on reads.
 XSW1 CLKB WEL SW1 VDD VSS ctrl_nand2
-XSW2 SW1 SW2 VDD VSS ctrl_inv
+XSWP SWK SW1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5
+XSWL SW2 VSS SWK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5 $ l=2: 1.3 ns to SW3's threshold at tt, 1.62 V, 0.63 ns at ff, 1.98 V, 0 C; gate at VSS, so it never switches
+XSWN SW2 SW1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XSW3 SW2 SW3 VDD VSS ctrl_inv
 XSW4 SW3 WEL SWX VDD VSS ctrl_nand2
 
@@ -103,30 +122,30 @@ XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 24 latches, two clock gates ea
 XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36 $ same load as OPEN
 
 * input latches
-XLEN EN OPEN OPENB ENL ENLB VDD VSS ctrl_latch
+XLEN EN OPEN OPENB ENL VDD VSS ctrl_latchq
 XLWE WE OPEN OPENB WEL WELB VDD VSS ctrl_latch
 XLTM TM OPEN OPENB TML TMLB VDD VSS ctrl_latch
-XLWA WA OPEN OPENB WAL WALB VDD VSS ctrl_latch
+XLWA WA OPEN OPENB WAL VDD VSS ctrl_latchq
 XLA0 A0 OPEN OPENB AL0 ALB0 VDD VSS ctrl_latch
 XLA1 A1 OPEN OPENB AL1 ALB1 VDD VSS ctrl_latch
 XLA2 A2 OPEN OPENB AL2 ALB2 VDD VSS ctrl_latch
 XLA3 A3 OPEN OPENB AL3 ALB3 VDD VSS ctrl_latch
-XLD0 D0 OPEN OPENB DL0 DLB0 VDD VSS ctrl_latch
-XLD1 D1 OPEN OPENB DL1 DLB1 VDD VSS ctrl_latch
-XLD2 D2 OPEN OPENB DL2 DLB2 VDD VSS ctrl_latch
-XLD3 D3 OPEN OPENB DL3 DLB3 VDD VSS ctrl_latch
-XLD4 D4 OPEN OPENB DL4 DLB4 VDD VSS ctrl_latch
-XLD5 D5 OPEN OPENB DL5 DLB5 VDD VSS ctrl_latch
-XLD6 D6 OPEN OPENB DL6 DLB6 VDD VSS ctrl_latch
-XLD7 D7 OPEN OPENB DL7 DLB7 VDD VSS ctrl_latch
-XLD8 D8 OPEN OPENB DL8 DLB8 VDD VSS ctrl_latch
-XLD9 D9 OPEN OPENB DL9 DLB9 VDD VSS ctrl_latch
-XLD10 D10 OPEN OPENB DL10 DLB10 VDD VSS ctrl_latch
-XLD11 D11 OPEN OPENB DL11 DLB11 VDD VSS ctrl_latch
-XLD12 D12 OPEN OPENB DL12 DLB12 VDD VSS ctrl_latch
-XLD13 D13 OPEN OPENB DL13 DLB13 VDD VSS ctrl_latch
-XLD14 D14 OPEN OPENB DL14 DLB14 VDD VSS ctrl_latch
-XLD15 D15 OPEN OPENB DL15 DLB15 VDD VSS ctrl_latch
+XLD0 D0 OPEN OPENB DL0 VDD VSS ctrl_latchq
+XLD1 D1 OPEN OPENB DL1 VDD VSS ctrl_latchq
+XLD2 D2 OPEN OPENB DL2 VDD VSS ctrl_latchq
+XLD3 D3 OPEN OPENB DL3 VDD VSS ctrl_latchq
+XLD4 D4 OPEN OPENB DL4 VDD VSS ctrl_latchq
+XLD5 D5 OPEN OPENB DL5 VDD VSS ctrl_latchq
+XLD6 D6 OPEN OPENB DL6 VDD VSS ctrl_latchq
+XLD7 D7 OPEN OPENB DL7 VDD VSS ctrl_latchq
+XLD8 D8 OPEN OPENB DL8 VDD VSS ctrl_latchq
+XLD9 D9 OPEN OPENB DL9 VDD VSS ctrl_latchq
+XLD10 D10 OPEN OPENB DL10 VDD VSS ctrl_latchq
+XLD11 D11 OPEN OPENB DL11 VDD VSS ctrl_latchq
+XLD12 D12 OPEN OPENB DL12 VDD VSS ctrl_latchq
+XLD13 D13 OPEN OPENB DL13 VDD VSS ctrl_latchq
+XLD14 D14 OPEN OPENB DL14 VDD VSS ctrl_latchq
+XLD15 D15 OPEN OPENB DL15 VDD VSS ctrl_latchq
 
 * precharge: off while CLK or CLKB is high with EN, drives 48 precharge gates
 XPR1 CLKI CLKB ENL PREN VDD VSS ctrl_oai21

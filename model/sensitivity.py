@@ -22,6 +22,10 @@ TEST_MODE_DROP = 0.2  # wordline high at VDD - VDD/5
 # Boosted wordline at VDD (1 + BOOST_RISE). The kick is a capacitance ratio and scales with VDD,
 # so the rise is a share of VDD, taken from the least that the boost row allows at 1.2 V (0.1 V).
 BOOST_RISE = 0.1 / 1.2
+# The assist serves supplies up to 1.5 V, so the boosted writes run only below 1.55 V, as in
+# cell_mc. At the specification's supplies no wordline is boosted, and a cell whose read disturb
+# at VDD (1 + BOOST_RISE) flips it would stop the run with no figure that a row reads there.
+BOOST_BELOW = 1.55
 BITLINE_LOW = -0.4  # ramps end below ground, so a write that fails at 0 V still gives a trip
 WEAK_TRIP = 0.05
 WEAK_SHIFTS = [0.04 * k for k in range(31)]  # to 1.2 V: slow PMOS at 1.98 V needs about 0.9 V
@@ -222,8 +226,19 @@ def ramp_circuits():
             BOOST.format(level=f"{1 + BOOST_RISE:.15g}", **ramp))
 
 
+def supply_of(header, vdd=None):
+    """The run's supply: the given one, else the header's last .param vdd."""
+    if vdd is not None:
+        return float(vdd)
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header)
+    if not found:
+        raise ValueError("the header gives no .param vdd and no --vdd was given")
+    return float(found[-1])
+
+
 def simulate(folder, header, half_text, cell_text, points, vdd=None, temp=None):
     folder.mkdir(parents=True, exist_ok=True)
+    boosted = supply_of(header, vdd) < BOOST_BELOW
     (folder / ".spiceinit").write_text(SPICEINIT)
     common = ["* bitcell threshold sensitivities", header.rstrip()]
     if vdd is not None:
@@ -240,10 +255,11 @@ def simulate(folder, header, half_text, cell_text, points, vdd=None, temp=None):
     writes, boost = ramp_circuits()
     run_deck(folder, "writes", common + [cell_text.rstrip(), writes]
              + control_block(points, paths_of(paths, WRITE_INSTANCES), write_analysis))
-    run_deck(folder, "boost", common + [cell_text.rstrip(), boost]
-             + control_block(points, paths_of(paths, BOOST_INSTANCES), boost_analysis))
+    if boosted:
+        run_deck(folder, "boost", common + [cell_text.rstrip(), boost]
+                 + control_block(points, paths_of(paths, BOOST_INSTANCES), boost_analysis))
 
-    return [point_metrics(folder, point) for point in range(len(points))]
+    return [point_metrics(folder, point, boosted) for point in range(len(points))]
 
 
 # EXTRACTION
@@ -267,28 +283,36 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-def point_metrics(folder, point):
+def point_metrics(folder, point, boosted=True):
+    """Every metric of one point; the boosted write trips only where the boosted deck ran."""
     snm_q0, snm_q1 = butterfly.eye_sizes(*butterfly.read_sweep(folder / f"butterfly{point}.txt"))
     time, (bitline, w0, w1, t0, t1) = read_columns(folder / f"write{point}.txt", 5)
     _, currents = read_columns(folder / f"current{point}.txt", 4)
-    boost_time, (boost_bitline, b0, b1) = read_columns(folder / f"boost{point}.txt", 3)
-    boost_settled = int(np.searchsorted(boost_time, 0.9 * SETTLE))
     vdd = float(bitline[0])
     settled = int(np.searchsorted(time, 0.9 * SETTLE))
-    return {
+    metrics = {
         "snm_q0": snm_q0,
         "snm_q1": snm_q1,
         "wtrip_w0": write_trip(bitline, w0, vdd, settled),
         "wtrip_w1": write_trip(bitline, w1, vdd, settled),
         "tm_wtrip_w0": write_trip(bitline, t0, vdd, settled),
         "tm_wtrip_w1": write_trip(bitline, t1, vdd, settled),
-        "boost_wtrip_w0": write_trip(boost_bitline, b0, vdd, boost_settled),
-        "boost_wtrip_w1": write_trip(boost_bitline, b1, vdd, boost_settled),
         "iread_q0": float(currents[0][settled]),
         "iread_q1": float(currents[1][settled]),
         "ileak_q0": float(currents[2][settled]),
         "ileak_q1": float(currents[3][settled]),
     }
+    if boosted:
+        boost_time, (boost_bitline, b0, b1) = read_columns(folder / f"boost{point}.txt", 3)
+        boost_settled = int(np.searchsorted(boost_time, 0.9 * SETTLE))
+        metrics["boost_wtrip_w0"] = write_trip(boost_bitline, b0, vdd, boost_settled)
+        metrics["boost_wtrip_w1"] = write_trip(boost_bitline, b1, vdd, boost_settled)
+    return metrics
+
+
+def metrics_of(results):
+    """The metrics that the run simulated, in the order of METRICS."""
+    return [metric for metric in METRICS if metric in results[0]]
 
 
 # MODEL
@@ -296,7 +320,7 @@ def analyse(results, thresholds):
     """Change per sigma of each threshold, and the model's nominal, mean and sigma."""
     sigmas = [t[3] for t in thresholds]
     table, summary = {}, {}
-    for metric in METRICS:
+    for metric in metrics_of(results):
         values = [r[metric] for r in results]
         if any(v is None for v in values):
             raise ValueError(f"{metric}: a write did not flip within the ramp")
@@ -331,7 +355,7 @@ def linear_model(results, thresholds, weak, conditions):
              "thresholds": [{"side": side, "device": name, "model": model, "sigma": sigma}
                             for side, name, model, sigma in thresholds],
              "metrics": {}}
-    for metric in METRICS:
+    for metric in metrics_of(results):
         nominal = results[0][metric]
         pairs = zip(results[1::2], results[2::2], thresholds)
         slopes = [zebmar_model.derivatives(nominal, plus[metric], minus[metric], t[3])
@@ -349,6 +373,8 @@ def table_lines(thresholds, table):
     lines = ["metric," + ",".join(f"{side}.{name}" for side, name, _, _ in thresholds),
              "sigma_mv," + ",".join(f"{t[3] * 1e3:.2f}" for t in thresholds)]
     for metric, (suffix, scale) in METRICS.items():
+        if metric not in table:
+            continue
         lines.append(f"{metric}{suffix}," + ",".join(f"{v * scale:+.3f}" for v in table[metric]))
     return lines
 
@@ -398,13 +424,15 @@ def main(argv=None):
     if args.table:
         print("\n".join(lines))
     for metric, (suffix, scale) in METRICS.items():
+        if metric not in summary:
+            continue
         if not metric.startswith(("iread", "ileak")):
             suffix, scale = "", 1.0
         for label, value in zip(("nominal", "mean", "sigma"), summary[metric]):
             print(f"{metric}_{label}{suffix} = {value * scale:.6g}")
     pairs = [("snm_q0", "snm_q1"), ("wtrip_w0", "wtrip_w1"), ("tm_wtrip_w0", "tm_wtrip_w1"),
              ("boost_wtrip_w0", "boost_wtrip_w1")]
-    for pair in pairs:
+    for pair in [pair for pair in pairs if pair[0] in summary]:
         margins = [zebmar_model.margin(*summary[metric][1:]) for metric in pair]
         for metric, value in zip(pair, margins):
             print(f"{metric}_m4s = {value:.6g}")

@@ -300,3 +300,25 @@ def test_cell_mc_boosts_its_wordline_as_the_model_does():
     rise = re.search(r"^\s*let vboost = \$vsup \* \(1 \+ ([0-9.]+) / ([0-9.]+)\)$", deck, re.M)
     assert rise and float(rise.group(1)) / float(rise.group(2)) == pytest.approx(sensitivity.BOOST_RISE)
     assert re.search(r"^\s*meas tran boost_wtrip_w0 find v\(bl\) when v\(xcell\.qb\)=vlow rise=1$", deck, re.M)
+
+
+def test_supply_comes_from_the_argument_or_the_headers_last_param():
+    header = "* run\n.param vdd=1.8\n.temp 27\n.param vdd=1.2\n"
+    assert sensitivity.supply_of(header) == pytest.approx(1.2)
+    assert sensitivity.supply_of(header, 1.0) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        sensitivity.supply_of("* no supply\n")
+
+
+def test_specification_supplies_leave_out_the_boosted_writes(tmp_path):
+    write_waveforms(tmp_path, 0, vdd=1.62)
+    (tmp_path / "boost0.txt").unlink()
+    metrics = sensitivity.point_metrics(tmp_path, 0, boosted=False)
+    assert "boost_wtrip_w0" not in metrics and "wtrip_w0" in metrics
+    thresholds = [("XL", "XPG", "n", 0.01)]
+    results = synthetic_results([1.0], thresholds)
+    for result in results:
+        del result["boost_wtrip_w0"], result["boost_wtrip_w1"]
+    table, summary = sensitivity.analyse(results, thresholds)
+    assert "boost_wtrip_w0" not in summary and "wtrip_w0" in summary
+    assert not any(line.startswith("boost") for line in sensitivity.table_lines(thresholds, table))
