@@ -62,7 +62,7 @@ def main():
         panel.set_ylabel("V")
         panel.axvline(kick * 1e9, color="black", linestyle=":", linewidth=0.8)
         panel.legend(loc="center right", fontsize="small")
-    title = (f"Assisted write, {CORNER}, {supply:g} V, {temperature:g} C, extracted array, no mismatch; "
+    title = (f"Assisted write, {CORNER}, {supply:g} V, {temperature:g} C, extracted array, no mismatch\n"
              f"wordline {printed['wl_boost_v'] * 1e3:.0f} mV above VDD at its lowest, "
              f"VWL peak {printed['vwl_peak_v']:.3f} V")
     figure.suptitle(title, fontsize="medium")

@@ -209,3 +209,39 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   5.041 pJ).
 - Fix: the copy at a fourteenth of a row's load, the minimum NAND for CLKB, and the write-time gates
   held still on reads. The row then gave 4.945 pJ (commit a8e926f).
+
+## Normal writes too short for the test-mode screen's weak cell
+- Seen: `.ci/run` on ca2b9bd failed tm_weak_normal_written: the screen's weak cell (normal write
+  trip 50 mV) kept its 0 through a normal write of 1 at tt, 1.62 V (Q at 2 nV after the write).
+- Cause: the low-supply control (a8e926f) ends a write's wordline four gates after CLKB, so at tt,
+  1.62 V the selected wordline stood at its full level for about 0.6 ns. A rerun of the screen deck
+  with the write wordline held until CLK fell showed the weak cell crossing half way 0.84 ns after
+  its wordline rose. The design review's R3 asks that the weak cell take a normal write, so that
+  only test mode fails it.
+- Fix: SW2 in the write-time chain rises through an always-on PMOS of l = 2 um, which ends a write
+  about 1 ns later (1.3 ns from CLKB to SWX at tt, 1.62 V in a deck of the chain alone, against
+  0.24 ns before; 0.63 ns at ff, 1.98 V, 0 C). The written wordline then stayed above VDD/2 for
+  1.98 ns, against about 0.85 ns before, the weak cell crossed VDD/2 0.77 ns after its wordline rose,
+  and the screen read 0 misses (commit ee4e5c9).
+
+## Energy over 5 pJ with the longer write
+- Seen: with the longer write alone, `signoff sim signoff/zebmar.toml energy --corner tt` gave
+  5.020 pJ (write 5.176 pJ, read 4.864 pJ; 5.087 and 4.864 pJ before). A write held until CLK
+  fell gave 5.001 pJ in a rerun of the same deck, and the new chain with a 0.15 um PMOS 5.002 pJ.
+- Cause: seen in the rerun, not separated further: the written columns' low bitlines stood at 16 mV
+  when the precharge began, against 111 mV after the short write, and the precharge makes that up
+  from VDD; the slow SW2 edge also draws a little through SW3. The row had 0.5% of margin.
+- Fix: the latches of EN, WA and the 16 data inputs lose their complement buffers, which nothing
+  read and which switched with every data change (ctrl_latchq). The row then gave 4.935 pJ
+  (write 5.008 pJ, read 4.861 pJ, commit ee4e5c9).
+
+## Planted fault pulldown_at_pullup_width not caught
+- Seen: `.ci/run` on ca2b9bd: the fault's model runs at ss and fs, 1.62 V, 70 C stopped with "a
+  write cell did not start in its defined state", so signoff counted no item going from pass to
+  fail.
+- Cause: since b4fa379 the sensitivity model also ran its boosted writes (wordline at VDD times
+  1 + 0.1/1.2) at 1.62 V. With the pull-down at half width, the boosted wordline's read disturb
+  flipped those cells before the ramp began.
+- Fix: the boosted writes run only below 1.55 V, as in cell_mc, since the assist serves supplies up
+  to 1.5 V. Under the fault the model then gave read SNM mean - 4 sigma of 30 mV at sf and 93 mV at
+  ss, 1.62 V, 70 C (`signoff sim ... model` on a copy with the patch applied).
