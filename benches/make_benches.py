@@ -962,20 +962,40 @@ def assist_bench():
     return bench.deck(saves, control)
 
 
+def start_check(bench, word_of):
+    """Every cell's Q 1 ns before the first CLK rise against word_of(row); a cell that has left its
+    start counts as a bit read wrong, so a write can never pass on a cell that already held its data."""
+    at = bench.rise(0) - 1.0
+    control = ["let start_wrong = 0"]
+    for row in range(WORDS):
+        for column in range(BITS):
+            bit = word_of(row) >> column & 1
+            tag = f"q0_{row}_{column}"
+            control += [f"meas tran {tag} find v(xm.xarray.x{row}_{column}_q) at={at:.3f}n",
+                        f"let start_wrong = start_wrong + (({tag} gt vh) ne {bit})"]
+    return control + ['echo "start_wrong = $&start_wrong"']
+
+
 def write_mc_bench(assist):
     """Every word written once over its complement, then read, for runs with mismatch.
 
-    The operating point holds each cell at the complement of the word that will be written, so
-    every cell of the array takes one real write. It is solved without uic, so the periphery
-    starts powered up at every supply and the first cycle needs no wake-up gap.
+    The transient starts from .ic with uic, each cell holding the complement of the word that will
+    be written, so every cell of the array takes one real write, and T_WAKE before the first CLK
+    rise for the periphery to power up. Solving the operating point with those .ic lines took
+    about 390 s of each run. Every cell's Q is checked before the first write.
     """
     cycles = [Cycle("w", a, checkerboard(a), assist=assist) for a in range(WORDS)]
     cycles += [Cycle("r", a, checkerboard(a), assist=assist) for a in range(WORDS)]
+    cycles[0].gap = T_WAKE
     title = "Zebmar dynamic write: every cell written once through the self-timed write pulse"
     bench = Bench(title + (f", WA high, {ASSIST_PERIOD:g} ns period" if assist else ""), cycles,
                   period=ASSIST_PERIOD if assist else PERIOD)
-    initial = ["* START", *stored_words(lambda a: ~checkerboard(a)), *held_outputs(), ""]
-    return bench.deck(OUTPUT_SAVES, bench.read_check(), initial=initial, uic=False)
+    start = lambda a: ~checkerboard(a)  # noqa: E731
+    initial = ["* START", *stored_words(start), *held_outputs(), ""]
+    saves = OUTPUT_SAVES + [f"v(xm.xarray.x{row}_{column}_q)" for row in range(WORDS) for column in range(BITS)]
+    reads = bench.read_check()
+    control = start_check(bench, start) + reads[:-1] + ["let bits_wrong = bits_wrong + start_wrong", reads[-1]]
+    return bench.deck(saves, control, initial=initial)
 
 
 def main(folder):
