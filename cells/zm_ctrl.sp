@@ -1,8 +1,29 @@
 * GATES
 * Contacted diffusion 0.29 um, uncontacted stack node 0.21 um, as in the layout plan.
-.subckt ctrl_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+* Each size is a subcircuit of its own with numbers, not parameters: ngspice expands a
+* subcircuit with parameters once for every instance, which cost about 36 CPU-s of every
+* whole-macro run.
+.subckt ctrl_inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* twice the unit inverter
+.subckt ctrl_inv2 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619
+.ends
+
+* four times the unit inverter
+.subckt ctrl_inv4 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.0863095 nrs=0.0863095
+.ends
+
+* ten times the unit inverter, for the control lines across the columns
+.subckt ctrl_inv10 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.0690476 nrs=0.0690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 nrd=0.0345238 nrs=0.0345238
 .ends
 
 * series NMOS at twice the unit width, so the pull-down matches the unit inverter
@@ -78,7 +99,7 @@ XQ SB Q VDD VSS ctrl_inv
 
 * clock input
 XCK0 CLK CLKN VDD VSS ctrl_inv
-XCK1 CLKN CLKI VDD VSS ctrl_inv wn=0.84 wp=1.68 $ fans out to the PREB, WLEN, CLKAB and HOLD gates
+XCK1 CLKN CLKI VDD VSS ctrl_inv2 $ fans out to the PREB, WLEN, CLKAB and HOLD gates
 
 * Sense delay. CLKB rises once a copy of the cell, on a copy of the wordline
 * driver at a fourteenth of a row's load, has pulled a half-size bitline
@@ -117,9 +138,9 @@ XSW4 SW3 WEL SWX VDD VSS ctrl_nand2
 * HOLD rises with CLK and falls with CLKB, after every wordline and WP are
 * low, so the latched inputs and TMW never move under a live wordline.
 XHO1 CLKI CLKB HOLDB VDD VSS ctrl_nor2
-XHO2 HOLDB HOLD VDD VSS ctrl_inv wn=0.84 wp=1.68
-XLG1 HOLD OPEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 24 latches, two clock gates each per phase
-XLG2 OPEN OPENB VDD VSS ctrl_inv wn=1.68 wp=3.36 $ same load as OPEN
+XHO2 HOLDB HOLD VDD VSS ctrl_inv2
+XLG1 HOLD OPEN VDD VSS ctrl_inv4 $ 24 latches, two clock gates each per phase
+XLG2 OPEN OPENB VDD VSS ctrl_inv4 $ same load as OPEN
 
 * input latches
 XLEN EN OPEN OPENB ENL VDD VSS ctrl_latchq
@@ -149,9 +170,9 @@ XLD15 D15 OPEN OPENB DL15 VDD VSS ctrl_latchq
 
 * precharge: off while CLK or CLKB is high with EN, drives 48 precharge gates
 XPR1 CLKI CLKB ENL PREN VDD VSS ctrl_oai21
-XPR2 PREN PRE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
-XPR3 PRE1 PRE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 32 um of precharge PMOS gate across 16 columns
+XPR2 PREN PRE1 VDD VSS ctrl_inv2
+XPR3 PRE1 PRE2 VDD VSS ctrl_inv4
+XPR4 PRE2 PREB VDD VSS ctrl_inv10 $ 32 um of precharge PMOS gate across 16 columns
 
 * Wordline enable. It rises only once PREB is high, so the wordline never
 * meets the precharge. Normal cycles end it at CLKB, or SWX on writes.
@@ -161,19 +182,19 @@ XPR4 PRE2 PREB VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 32 um of precharge PMOS gate acr
 XWE0 TMW AW HLDB VDD VSS ctrl_nor2
 XWE1 CLKB HLDB SWX ALLOW VDD VSS ctrl_nand3
 XWE3 CLKI PREB ALLOW WLENB VDD VSS ctrl_nand3
-XWE4 WLENB WLEN VDD VSS ctrl_inv wn=1.68 wp=3.36 $ 16 row NANDs, 40 um of gate
+XWE4 WLENB WLEN VDD VSS ctrl_inv4 $ 16 row NANDs, 40 um of gate
 
 * write pulse, 16 write drivers
 XWP1 WLEN WEL WPB VDD VSS ctrl_nand2
-XWP2 WPB WP1 VDD VSS ctrl_inv wn=0.84 wp=1.68
-XWP3 WP1 WP2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XWP4 WP2 WP VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 120 um of write-driver gate, the heaviest control load
+XWP2 WPB WP1 VDD VSS ctrl_inv2
+XWP3 WP1 WP2 VDD VSS ctrl_inv4
+XWP4 WP2 WP VDD VSS ctrl_inv10 $ 120 um of write-driver gate, the heaviest control load
 
 * sense enable on reads, held until CLKB falls
 XSA1 CLKB ENL WELB SAEB VDD VSS ctrl_nand3
-XSA2 SAEB SA1 VDD VSS ctrl_inv wn=0.84 wp=1.68
-XSA3 SA1 SA2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XSA4 SA2 SAE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 93 um of foot, isolation and output gates
+XSA2 SAEB SA1 VDD VSS ctrl_inv2
+XSA3 SA1 SA2 VDD VSS ctrl_inv4
+XSA4 SA2 SAE VDD VSS ctrl_inv10 $ 93 um of foot, isolation and output gates
 
 * Output latch enable. It opens once the sense amplifier has resolved and
 * closes when the copy bitline is precharged after CLK falls, four gates
@@ -181,13 +202,13 @@ XSA4 SA2 SAE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 93 um of foot, isolation and outpu
 XLE1 SAE SD1E VDD VSS ctrl_inv
 XLE2 SD1E SAED VDD VSS ctrl_inv
 XLE5 SAED SD4 LEB VDD VSS ctrl_nand2
-XLE6 LEB LE1 VDD VSS ctrl_inv wn=0.84 wp=1.68
-XLE7 LE1 LE2 VDD VSS ctrl_inv wn=1.68 wp=3.36
-XLE8 LE2 LE VDD VSS ctrl_inv wn=4.2 wp=8.4 $ 53 um of output-latch gate
+XLE6 LEB LE1 VDD VSS ctrl_inv2
+XLE7 LE1 LE2 VDD VSS ctrl_inv4
+XLE8 LE2 LE VDD VSS ctrl_inv10 $ 53 um of output-latch gate
 
 * test-mode write select
 XTW1 TML WEL ENL TMWB VDD VSS ctrl_nand3
-XTW2 TMWB TMW VDD VSS ctrl_inv wn=0.84 wp=1.68
+XTW2 TMWB TMW VDD VSS ctrl_inv2
 
 * Assisted write select. TM wins: a test-mode write takes the tap and no boost.
 XAW1 WAL WEL TMLB AWB VDD VSS ctrl_nand3

@@ -1,11 +1,20 @@
 * GATES
+* One subcircuit for each size, without parameters, as in zm_ctrl.
 * Same always-on NAND as zm_sleep's, kept here so the block stands alone in a column slice
 * B is the gating input and sits next to VSS
-.subckt dout_nand2 A B Y VDD VSS wn=0.84 wp=0.84
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.21*wn} pd={2*wn+0.58} ps={2*wn+0.42} nrd={0.29/wn} nrs={0.21/wn}
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.21*wn} as={0.29*wn} pd={2*wn+0.42} ps={2*wn+0.58} nrd={0.21/wn} nrs={0.29/wn}
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.subckt dout_nand2 A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0.345238 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0.25 nrs=0.345238
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* minimum devices
+.subckt dout_nand2_min A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 nrd=0.690476 nrs=0.5
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 nrd=0.5 nrs=0.690476
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 .ends
 
 .subckt zm_dout SO SOB LE AWAKE Q VDD VSS
@@ -15,11 +24,11 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 * ISOLATION
 * SOI and SOBI are SO and SOB once the sense amplifier has resolved, and both are high
 * while AWAKE is low. Before SAE they are both low, which the closed latch ignores.
-XIS1 SOB AWAKE SOI VDD VSS dout_nand2 wn=0.42 wp=0.42 $ two stack gates, and it toggles on every read
-XIS2 SO AWAKE SOBI VDD VSS dout_nand2 wn=0.42 wp=0.42
+XIS1 SOB AWAKE SOI VDD VSS dout_nand2_min $ two stack gates, and it toggles on every read
+XIS2 SO AWAKE SOBI VDD VSS dout_nand2_min
 * LEB is high while AWAKE is low. LE itself falls with VDDP in sleep, which is the latch's
 * closed state, so the devices it drives need no isolation of their own.
-XIS3 LE AWAKE LEB VDD VSS dout_nand2 wn=0.42 wp=0.42 $ four stack gates
+XIS3 LE AWAKE LEB VDD VSS dout_nand2_min $ four stack gates
 
 * INPUT STAGES, X = not SOI and XB = not SOBI while LE is high
 * both inputs see the same gate load

@@ -1,20 +1,53 @@
 * GATES
+* One subcircuit for each size, without parameters, as in zm_ctrl.
 * Always-on logic: every PMOS is high-threshold. The kit has no high-threshold NMOS. An inverter's
 * PMOS is off across the full supply in sleep wherever its input is high, so it is 0.35 um long:
 * at 0.15 um the kit's binned models leak up to 100 times more at fs and ff (0.87 nA against under
 * 15 pA, 1.98 V, 70 C). The NAND gates keep 0.15 um, because AWAKE low turns one of their PMOS
 * on in sleep, and their smaller gates save switching energy on every access.
-.subckt sleep_inv A Y VDD VSS wn=0.42 wp=0.84 lnmos=0.15
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lnmos} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.subckt sleep_inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* minimum PMOS
+.subckt sleep_inv_min A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+.ends
+
+* starved 4 um NMOS, for the falling stages of the power-good chain
+.subckt sleep_inv_l4 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* weak, long NMOS and a 4 um PMOS, for the header gate
+.subckt sleep_inv_hgate A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+.ends
+
+* 1 and 2 um, for the clamp and AWAKE lines
+.subckt sleep_inv2 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .ends
 
 * B is the gating input and sits next to VSS
-.subckt sleep_nand2 A B Y VDD VSS wn=0.84 wp=0.84
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.21*wn} pd={2*wn+0.58} ps={2*wn+0.42} nrd={0.29/wn} nrs={0.21/wn}
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.21*wn} as={0.29*wn} pd={2*wn+0.42} ps={2*wn+0.58} nrd={0.21/wn} nrs={0.29/wn}
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.subckt sleep_nand2 A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0.345238 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0.25 nrs=0.345238
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* minimum devices
+.subckt sleep_nand2_min A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 nrd=0.690476 nrs=0.5
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 nrd=0.5 nrs=0.690476
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 .ends
 
 * series PMOS at twice the width
@@ -29,8 +62,8 @@ XPB Y B M VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35 ad=0.487 as=0.353 pd=3.9
 * high in sleep has no path into VDDP.
 * Minimum gates: every access charges their nodes and the input latch behind them from VDD.
 .subckt sleep_force PIN AWAKE OUT VDD VSS
-XG PIN AWAKE OUTB VDD VSS sleep_nand2 wn=0.42 wp=0.42
-XI OUTB OUT VDD VSS sleep_inv wn=0.42 wp=0.42
+XG PIN AWAKE OUTB VDD VSS sleep_nand2_min
+XI OUTB OUT VDD VSS sleep_inv_min
 .ends
 
 * SLEEP
@@ -45,7 +78,7 @@ XI OUTB OUT VDD VSS sleep_inv wn=0.42 wp=0.42
 XSI SLEEP SLEEPB VDD VSS sleep_inv
 * Weak, long pull-down so the header gate falls over a few ns on wake and the inrush
 * into VDDP stays near the periphery's own peak current.
-XSD SLEEPB HGATE VDD VSS sleep_inv wn=0.42 wp=4 lnmos=0.5
+XSD SLEEPB HGATE VDD VSS sleep_inv_hgate
 
 * HEADER
 * hvt at l = 0.25 um, where the off-current is the drain junction's in both of the kit's model
@@ -78,12 +111,12 @@ XC8 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 * The chain's falling stages are starved long NMOS; its rising stages are fast.
 XPG VDDP SLEEPB NOTGOOD VDD VSS sleep_nand2
 XPD1 NOTGOOD PD1 VDD VSS sleep_inv
-XPD2 PD1 PD2 VDD VSS sleep_inv lnmos=4
+XPD2 PD1 PD2 VDD VSS sleep_inv_l4
 XPD3 PD2 PD3 VDD VSS sleep_inv
-XPD4 PD3 PD4 VDD VSS sleep_inv lnmos=4
+XPD4 PD3 PD4 VDD VSS sleep_inv_l4
 XAWN NOTGOOD PD4 GOOD VDD VSS sleep_nor2
-XAWC GOOD CLAMP VDD VSS sleep_inv wn=1 wp=2 $ 16 clamp gates
-XAWA CLAMP AWAKE VDD VSS sleep_inv wn=1 wp=2 $ 25 input gates and 48 output isolation gates
+XAWC GOOD CLAMP VDD VSS sleep_inv2 $ 16 clamp gates
+XAWA CLAMP AWAKE VDD VSS sleep_inv2 $ 25 input gates and 48 output isolation gates
 
 * WORDLINE CLAMPS
 * The drivers lose their supply in sleep. 2 um holds a wordline under 0.1 V against a driver

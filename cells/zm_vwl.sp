@@ -1,15 +1,30 @@
 * GATES
-.subckt vwl_inv A Y VDD VSS wn=0.42 wp=0.84
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nrd={0.29/wn} nrs={0.29/wn}
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+* One subcircuit for each size, without parameters, as in zm_ctrl.
+.subckt vwl_inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* 4 and 8 um, for the boost plate
+.subckt vwl_inv10 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 .ends
 
 * series NMOS at twice the unit width
-.subckt vwl_nand2 A B Y VDD VSS wn=0.84 wp=0.84
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.21*wn} pd={2*wn+0.58} ps={2*wn+0.42} nrd={0.29/wn} nrs={0.21/wn}
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.21*wn} as={0.29*wn} pd={2*wn+0.42} ps={2*wn+0.58} nrd={0.21/wn} nrs={0.29/wn}
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nrd={0.29/wp} nrs={0.29/wp}
+.subckt vwl_nand2 A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0.345238 nrs=0.25
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0.25 nrs=0.345238
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+.ends
+
+* three times the unit NAND, for the plate driver
+.subckt vwl_nand2_x3 A B Y VDD VSS
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.5292 pd=5.62 ps=5.46 nrd=0.115079 nrs=0.0833333
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.5292 as=0.7308 pd=5.46 ps=5.62 nrd=0.0833333 nrs=0.115079
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.115079 nrs=0.115079
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.115079 nrs=0.115079
 .ends
 
 .subckt vwl_nor2 A B Y VDD VSS
@@ -117,8 +132,8 @@ XHL D1 D5 AHOLDB VDD VSS vwl_nor2
 XHU1 HOFF HUB VDD VSS vwl_inv
 XHU2 HUB HUP VDD VSS vwl_inv
 XVS HUP AW VGSELB VDD VSS vwl_nand2
-XBS1 D3 HUP BSTB VDD VSS vwl_nand2 wn=2.52 wp=2.52
-XBS2 BSTB PLATE VDD VSS vwl_inv wn=4 wp=8 $ the plate edge is the kick: 8 um swings 80 fF in about 0.3 ns at ss, 1.2 V
+XBS1 D3 HUP BSTB VDD VSS vwl_nand2_x3
+XBS2 BSTB PLATE VDD VSS vwl_inv10 $ the plate edge is the kick: 8 um swings 80 fF in about 0.3 ns at ss, 1.2 V
 
 * BOOST CAPACITOR
 * The kick is VDD times Cb over Cb plus the rail, the selected wordline and the 16 drivers.
