@@ -115,5 +115,11 @@ the circuit's.
 The read SNM at low supply is least at 0 C, not at 70 C: the model gave 137 mV at sf, 1.2 V, 0 C
 against 143 mV at 70 C, and the low-supply SNM row is held at both.
 
-doc/plots/assist.py plots VWL, the selected wordline and a cell of an assisted write at fs, 1.2 V, 0 C
-(`make plots`). Its PNG has not been made yet.
+![An assisted write at fs, 1.2 V, 0 C](assist.png)
+
+doc/assist.png shows the first assisted write of the assist bench at fs, 1.2 V, 0 C: VWL, the
+selected wordline WL0, the boost plate and WLEN above, and the cell of row 0, bit 0 and its bitline
+below, with the kick dotted. doc/plots/assist.py made it on commit ef4decc from `signoff sim
+signoff/zebmar.toml assist --corner fs --at vdd=1.2 --at temp=0` and a rerun of that deck with the
+plotted nodes saved (doc/plots.md gives its figures). At fs the plain wordline already writes this
+cell, 0.8 ns before the kick; the shifted cell of assist_screen is the one that needs it.

@@ -115,6 +115,22 @@ nodes saved. The left panels are the entry, the right ones the wake and the firs
 | VDDP at the end of the sleep | 4.2 mV |
 | SLEEP rising, falling, first CLK rise | 269.1, 669.1, 739.1 ns |
 
+## Wordline assist
+
+doc/assist.png shows the first assisted write of the assist bench at fs, 1.2 V, 0 C (extracted
+array, no mismatch), made by doc/plots/assist.py with `signoff sim signoff/zebmar.toml assist
+--corner fs --at vdd=1.2 --at temp=0 -j 2 --out build/plots/assist` on commit ef4decc and a rerun of
+its deck in the run folder with the plotted nodes saved. The dotted line is the kick, where the
+plate crosses VDD/2.
+
+| figure | value |
+|---|---|
+| bits_wrong, signoff run and rerun | 0, 0 |
+| wl_boost_v, the selected wordline above VDD at its lowest after the kick | 0.298 V |
+| vwl_peak_v | 1.538 V |
+| boost_bleed_v | 8.9 mV |
+| WLEN rising, plate rising, WLEN falling | 7.76, 10.41, 16.42 ns |
+
 ## What was not done
 
 The plots are not run in CI, and no planted fault checks them. `make test` runs only the parsing
