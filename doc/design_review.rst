@@ -282,6 +282,9 @@ with a deck of its own. The standby bench now measures it in the project.
        and at ff, 1.98 V, 0 C (first move of Q 1.22 ns), energy (4.945 pJ), control and decoder at
        every corner and tm_function at tt were met. The runs at fs, 1.05 V, and of function_1v5,
        tm_level, tm_entry, retention and sleep_abort were ended from outside and gave no figure.
+       CI on ca2b9bd then found a write too short for the test-mode screen's weak cell; commit
+       ee4e5c9 holds a write about 1 ns longer (Design failures, Normal writes too short for the
+       test-mode screen's weak cell), and CI on a099f9b met every row (88 of 88).
    * - R26
      - Sleep keeps Q in output latches on VDD. Built from pfet_01v8, the 16 latches drew 0.47 uA at
        ff, 1.98 V, 70 C with SO and SOB high and 0.94 uA with them low, against 0.1 uA for the whole

@@ -34,37 +34,38 @@ it in co-simulation. The datasheet for an engineer who places the macro is
 ## Results
 
 Every figure below names the run that made it and what was simulated. "CI" is `.ci/run` on a clean
-clone of commit 2307172 (8 cores, empty HOME, 3,720 s), whose `signoff run signoff/zebmar.toml`
+clone of commit a099f9b (8 cores, empty HOME, 3,887 s), whose `signoff run signoff/zebmar.toml`
 writes build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
-build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS (78 of 78 items, 5 of 5 goals and
-5 of 5 planted faults for the macro). signoff/pending lists the targets not met yet. The
+build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS (88 of 88 items, 5 of 5 goals and
+6 of 6 planted faults for the macro). signoff/pending lists the targets not met yet. The
 16 x 16 array is drawn, and every bench that holds the array simulates Magic's capacitance
 extraction of it with the schematic periphery ("extracted array" below). signoff labels those rows
 "met on the schematic", because the periphery is schematic. The cell benches run the schematic
 cell, which carries the drawn cell's junction areas, and `make wire_loads` checks those areas
-against the extraction. The cell, its Monte Carlo and the model did not change with the sleep mode,
-and their figures below are from CI on commit 51527d5; CI on 2307172 printed the same cell rows.
-Later commits change only documents. The last column gives the status against the specification.
+against the extraction. Later commits change only documents. The last column gives the status
+against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
 | bits read wrong, checkerboard and inverse, tt | 0 | 0 | extracted array | CI, function | met |
 | bits read wrong, checkerboard and inverse, every corner | 0 | 0 | extracted array | CI, function | met |
 | bits read wrong at 1.5 V, ss, 0 C (stretch) | 0 | 0 | extracted array | CI, function | met |
-| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.61 ns | extracted array | CI, access | met |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 2.87 ns | extracted array | CI, access | met |
 | read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf, Q holding 1) | schematic cell, 200 samples a corner | CI, cell_mc | met |
 | write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc | met |
-| test-mode wordline drop VDD - WL while the cell is written, every corner | 0.25 to 0.45 V | 0.327 (fs) to 0.411 (sf) V | schematic row slice, extracted wire loads | CI, tm_level | met |
-| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 287 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
+| test-mode wordline drop VDD - WL while the cell is written, every corner | 0.25 to 0.45 V | 0.322 (fs) to 0.395 (sf) V | schematic row slice, extracted wire loads | CI, tm_level | met |
+| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 283 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
 | weak cell (50 mV normal trip) written in test mode, tt, 1.62 V | never | 0 writes took | schematic column slice, extracted wire loads | CI, tm_screen | met |
-| array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA | extracted array | CI, leakage | met |
+| array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.0104 uA | extracted array | CI, leakage | met |
 | energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.93 pJ | extracted array | CI, energy | met |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
 
 Energy rose from 4.54 pJ with estimated wire loads and the standard-threshold pull-up (CI on
-commit 2bcbb41) to 4.70 pJ on the extracted array (CI on 51527d5), and to 4.93 pJ with the sleep
-mode, whose input and output isolation gates are charged from VDD on every access, so 1.3% of
-margin is left. The datasheet
+commit 2bcbb41) to 4.70 pJ on the extracted array (CI on 51527d5), to 4.93 pJ with the sleep
+mode, whose input and output isolation gates are charged from VDD on every access, and to 4.98 pJ
+with the low-supply control block (CI on ca2b9bd). Dropping the unread complement buffers of 18
+input latches brought it back to 4.93 pJ (Design failures, Energy over 5 pJ with the longer
+write), so 1.3% of margin is left. The datasheet
 (doc/datasheet.md) adds the timing at ss and ff and the test-mode figures a tester needs.
 
 The project's own rows, from the same run:
@@ -73,69 +74,68 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | bits read wrong, a different word at every address and its complement, tt | 0 | 0 | extracted array | function_address |
 | bits read wrong in test mode, reads and writes alternating, inputs moving 0.6 ns after CLK rises, tt | 0 | 0 | extracted array | tm_function |
-| array standby current, 1.98 V, 70 C, every process, 10 mismatch samples each | at most 1 uA | 0.0117 uA (ff) | extracted array | leakage |
-| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.69 ns | extracted array | access |
+| array standby current, 1.98 V, 70 C, every process, 10 mismatch samples each | at most 1 uA | 0.0116 uA (ff) | extracted array | leakage |
+| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.23 ns | extracted array | access |
 | wordlines wrong over 16 addresses with WLEN high and low, every corner | 0 | 0 | schematic decoder and drivers | decoder |
 | latched bits wrong with inputs moving 0.6 ns after CLK rises, every corner | 0 | 0 | schematic control block | control |
 | good cell at the test-mode -4 sigma trip not written in test mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
 | weak cell not written in normal mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
-| smallest bitline split at SAE less 5 sigma of sense-amplifier offset | at least 0 | 1.57 V (fs split 1.630 V, offset sigma 12.0 mV at fs) | extracted array; schematic sense amplifier, 200 samples | access, sa_mc |
-| sense-amplifier offset mean, fs | within 50 mV | 0.41 mV | schematic, 200 samples | sa_mc |
-| sense delay, SAE to outputs split, 100 mV input | at most 0.5 ns | 0.205 ns (ss) | schematic | sa_mc |
+| smallest bitline split at SAE less 5 sigma of sense-amplifier offset | at least 0 | 1.017 V (fs split 1.079 V, offset sigma 12.4 mV at fs) | extracted array; schematic sense amplifier, 200 samples | access, sa_mc |
+| sense-amplifier offset mean, fs | within 50 mV | 0.36 mV | schematic, 200 samples | sa_mc |
+| sense delay, SAE to outputs split, 100 mV input | at most 0.5 ns | 0.180 ns (ss) | schematic | sa_mc |
 | test-mode stack current, 1.62 V, 0 C, every process | at least 1.5 uA | 2.68 uA (sf) | schematic | tm_supply |
-| test-mode tap droop for one write, bitlines driven by the write drivers | at most 20 mV | 16.7 mV (sf) | schematic, extracted wordline load | tm_supply |
+| test-mode tap droop for one write, bitlines driven by the write drivers | at most 20 mV | 16.1 mV (sf) | schematic, extracted wordline load | tm_supply |
 | settling after TM rises, 1.62 V, 0 C | at most 1 us | 0.560 us (sf) | schematic | tm_supply |
-| tap recovery after a test-mode write, 1.62 V, 0 C | at most 0.2 us | 0.166 us (sf) | schematic, extracted wordline load | tm_supply |
-| SELB to WL, full row, normal mode | at most 0.3 ns | 0.202 ns (ss) | schematic, extracted wordline load | tm_supply |
+| tap recovery after a test-mode write, 1.62 V, 0 C | at most 0.2 us | 0.167 us (sf) | schematic, extracted wordline load | tm_supply |
+| SELB to WL, full row, normal mode | at most 0.3 ns | 0.200 ns (ss) | schematic, extracted wordline load | tm_supply |
 | model test-mode write trip, mean - 4 sigma, tt, 1.62 V | at least 0 | 287 mV | model | model |
 | model: depth below ground to write the weak cell in test mode, tt and sf at 1.98 V, 0 C | at least 0 | 236 and 285 mV | model | model |
 
 The row `tm_tap_droop_sf_cold` (the tap droop at sf, 1.98 V, 0 C, at most 20 mV) holds the case
-where `make crossings` found the largest droop (doc/crossings.md). CI gave 15.9 mV for it.
+where `make crossings` found the largest droop (doc/crossings.md). CI gave 18.3 mV for it.
 
-The sleep mode and the macro's standby current, from CI on 2307172 (schematic periphery, extracted
-array, 1.98 V, 70 C unless noted; doc/sleep.md):
+The sleep mode and the macro's standby current, from the same CI run (schematic periphery,
+extracted array, 1.98 V, 70 C unless noted; doc/sleep.md):
 
 | figure | bound | value | run |
 |---|---|---|---|
 | macro current asleep, VDD and every input pin, inputs low, every process | at most 0.1 uA | 0.0109 uA (ff) | sleep |
 | macro current asleep, inputs high, every process | at most 0.1 uA (target 0.05) | 0.0110 uA (ff) | sleep |
-| current into the input pins asleep, inputs high, tt | at most 0.001 uA | -0.18 pA (the pins return current) | sleep |
-| macro current with EN low, CLK stopped low, every process | recorded, target 1 uA | 2.86 uA (ff), 1.26 (fs), 0.36 (tt), 0.099 (sf), 0.052 (ss); missed at ff and fs | sleep |
+| current into the input pins asleep, inputs high, tt | at most 0.001 uA | -0.19 pA (the pins return current) | sleep |
+| macro current with EN low, CLK stopped low, every process | recorded, target 1 uA | 3.20 uA (ff), 1.38 (fs), 0.39 (tt), 0.108 (sf), 0.055 (ss); missed at ff and fs | sleep |
 | bits read wrong after every word slept with every input high, every corner | 0 | 0 | retention |
-| VDDP at the end of the sleep, every corner | at most 0.2 V | 4.2 mV (tt) | retention |
-| t_wake, SLEEP falling to VDDP, bitlines and isolation back, ss, 1.62 V, 0 C | at most 23.3 ns (datasheet 70 ns) | 18.5 ns | retention |
+| VDDP at the end of the sleep, every corner | at most 0.2 V | 4.6 mV (sf) | retention |
+| t_wake, SLEEP falling to VDDP, bitlines and isolation back, ss, 1.62 V, 0 C | at most 23.3 ns (datasheet 70 ns) | 18.6 ns | retention |
 | bits wrong after SLEEP rose during a write with CLK high, ss | 0 | 0 | sleep_abort |
-| header drop on VDDP during a read, ss, 1.62 V, 0 C | target at most 30 mV | 21.6 mV | access |
-| test-mode drop on the first write after TM rose with CLK parked high, sf, 1.62 V, 0 C | 0.25 to 0.45 V | 0.334 V | tm_entry |
+| header drop on VDDP during a read, ss, 1.62 V, 0 C | target at most 30 mV | 25.6 mV | access |
+| test-mode drop on the first write after TM rose with CLK parked high, sf, 1.62 V, 0 C | 0.25 to 0.45 V | 0.330 V | tm_entry |
 | test-mode stack current, fs, 1.98 V, 70 C | recorded, at most 1.3 mA | 1.036 mA | tm_supply |
 
 Under the kit's binned model set (`make binned`, outside CI) the macro asleep draws 0.056 uA at ff
 and 0.266 uA at fs, where the array's own pull-ups draw 0.253 uA (doc/datasheet.md, Standby and
 sleep current).
 
-The wordline assist (doc/assist.md), from the run folders of `.ci/run` on a clean clone of commit
-ca2b9bd (schematic periphery, extracted array; read before that run had ended). WA high on writes
-at 1.2 V runs a 20 ns clock:
+The wordline assist (doc/assist.md), from `.ci/run` on a clean clone of commit a099f9b (schematic
+periphery, extracted array). WA high on writes at 1.2 V runs a 20 ns clock:
 
 | figure | bound | value | bench |
 |---|---|---|---|
-| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | at least 0.1 V (target 0.15 to 0.25 V) | 0.177 V (sf, 0 C) to 0.292 V (ss, 70 C); over 0.25 V at ss and fs | assist |
-| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | at most 1.98 V | 1.893 V (ss, 0 C) | assist |
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | at least 0.1 V (target 0.15 to 0.25 V) | 0.180 V (sf, 0 C) to 0.298 V (fs, 0 C); over 0.25 V at ss and fs | assist |
+| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | at most 1.98 V | 1.892 V (ss, 0 C) | assist |
 | checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C | 0 bits wrong | 0 and 0 | function_assist |
 | the same at 1.0 V, ss, 0 C (stretch) | 0 bits wrong | 256, missed | function_assist |
 | cell shifted to a -30 mV normal trip (shift 0.36 to 0.56 V), writes with WA high that did not take, 1.2 V, 0 C, every process | 0 | 0 | assist_screen |
 | the same cell, writes with WA low that took, fs, 1.2 V, 0 C | 0 | 0 | assist_screen |
-| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.23 pJ | energy_assist |
-| test-mode wordline drop with TM and WA high, tt | 0.25 to 0.45 V | 0.367 V | tm_level |
+| every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | 0 and 0 | write_mc_assist |
+| the same with WA low, fs, 1.62 V, 0 C | 0 bits wrong | 0 and 0 | write_mc |
+| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.22 pJ | energy_assist |
+| test-mode wordline drop with TM and WA high, tt | 0.25 to 0.45 V | 0.359 V | tm_level |
 
-Every cell written once over its complement with WA high at fs, 1.2 V, 0 C read back with 0 bits
-wrong in both mismatch samples of `signoff sim signoff/zebmar.toml write_mc_assist --corner fs --at
-vdd=1.2 --at temp=0 --samples 2` on commit c0e6bff. The model's write trip with the wordline
-0.1/1.2 of VDD above it is 243 mV at mean - 4 sigma at fs, 1.0 V, 0 C, and its read SNM 137 mV
-(0 C) and 143 mV (70 C) at sf, 1.2 V (model, commit 82fdc78).
+The model's write trip with the wordline 0.1/1.2 of VDD above it is 243 mV at mean - 4 sigma at fs,
+1.0 V, 0 C (at least 150 mV), and its read SNM 137 mV (0 C) and 143 mV (70 C) at sf, 1.2 V (at
+least 50 mV; model, the same CI run).
 
-The drawn array, from `signoff run signoff/zm_array.toml` in the CI run on 2307172, ended SIGNOFF PASS:
+The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, ended SIGNOFF PASS:
 
 | figure | bound | value |
 |---|---|---|
@@ -143,7 +143,7 @@ The drawn array, from `signoff run signoff/zm_array.toml` in the CI run on 23071
 | LVS | match | 1,536 devices and 50 ports match |
 | wiring capacitance, capacitance-only extraction | | 885 fF |
 | area (zm_array.area_um2) | | 1,871.5 um2 (74.4 x 25.0 um) |
-| array standby current, ff and fs, 1.98 V, 70 C | at most 1 uA | 0.0106 uA (ff), 0.0083 uA (fs) |
+| array standby current, ff and fs, 1.98 V, 70 C | at most 1 uA | 0.0104 uA (ff), 0.0082 uA (fs) |
 | bits read wrong, array alone, ideal drivers, tt | 0 | 0 |
 | planted fault bitline_via_missing | caught | array_rw_tt read 512 bits wrong |
 
@@ -169,11 +169,12 @@ The planted faults, each a patch in tests/faults/ that signoff applies to a copy
 | fault | slip | caught by | figure under the fault (CI) |
 |---|---|---|---|
 | rowdec_a2_for_a3 | the row decoder takes A2 where A3 belongs | decoder_one_hot | 16 wordlines wrong |
-| latch_open_phase | the input latches clocked from CLK in place of HOLD | latch_hold | 139 bits wrong |
+| latch_open_phase | the input latches clocked from CLK in place of HOLD | latch_hold | 186 bits wrong |
 | pulldown_at_pullup_width | the cell's pull-down typed at the pull-up's width | model_read_snm_m4s | 30.2 mV at sf, 1.62 V, 70 C |
 | march_down_r0w1_ascends | the controller's {down r0 w1} run upward | march_bench | 1 case missed |
 | bitline_via_missing | the via1 of the bitline contact left out of the layout | array_rw_tt (zm_array) | 512 bits wrong |
 | d3_isolation_left_out | D3 wired from its pin straight to the control block, past its sleep isolation gate | sleep_pin_current | 127 uA into the pins asleep with the inputs high, tt |
+| boost_on_wrong_phase | the boost plate driven from D3B, the complement of the phase that times the kick | assist_shifted_cell_written | the shifted cell missed 1 assisted write at every process, 1.2 V, 0 C |
 
 One more patch, tests/faults/pullup_too_wide.patch (the pull-up typed three times too wide), is a
 listed miss. It moves the model's test-mode write trip mean - 4 sigma from 0.287 to 0.110 V at tt,
@@ -364,7 +365,58 @@ runs added up to about 10,700 s, the six function runs about 600 s each. On comm
 own wall time, eight at a time): the six whole-macro function runs took 1,160 to 1,250 s each and
 the five retention runs 800 to 1,010 s each, and the faults took 280 s at the end. Two more
 simulations from outside CI shared the 8 cores during its first half. Every whole-macro run needs
-about 2.7 GB, so eight at once fill most of the 24 GB.
+about 2.7 GB, so eight at once fill most of the 24 GB. With the wordline assist, CI on ca2b9bd took
+4,877 s and failed two items (Design failures: Normal writes too short for the test-mode screen's
+weak cell, and Planted fault pulldown_at_pullup_width not caught); its longest run, a dynamic write
+under mismatch at 1.2 V, took 1,794 s and ended last.
+
+`.ci/run` on a clean clone of commit a099f9b with 8 cores and an empty HOME passed in 3,887 s
+(65 minutes): SIGNOFF PASS for both configurations, the rows of signoff/zebmar.toml in 3,520 s and
+its planted faults in 297 s. That is still over twice the 30 minutes aimed at (signoff/pending,
+ci_wall_time).
+
+### Runs in CI on a099f9b
+
+Each run's own wall time, from the first to the last file written in its run folder
+(build/signoff/zebmar/spec/BENCH/RUN), with eight runs of one thread each going nearly all the time,
+so close to its CPU time under that load. The runs add up to 27,884 s, 7.9 times the 3,520 s that
+the rows took.
+
+| bench | runs | s a run | s in all |
+|---|---|---|---|
+| function | 6 | 893 to 1,004 | 5,586 |
+| retention | 5 | 706 to 777 | 3,701 |
+| function_assist | 3 | 655 to 1,034 | 2,689 |
+| sa_mc | 205 | 7.9 to 20.4 | 2,397 |
+| cell_mc | 2,000 | 0.7 to 2.1 | 2,169 |
+| assist | 20 | 74 to 124 | 1,999 |
+| write_mc_assist | 2 | 624 and 711 | 1,335 |
+| access | 6 | 159 to 199 | 1,072 |
+| write_mc | 2 | 502 and 561 | 1,063 |
+| function_address | 1 | 914 | 914 |
+| model | 15 | 39 to 65 | 672 |
+| tm_level | 6 | 78 to 102 | 518 |
+| leakage | 51 | 6.5 to 16.3 | 464 |
+| sleep_abort | 1 | 455 | 455 |
+| tm_mc | 200 | 1.5 to 3.5 | 454 |
+| sleep | 5 | 76 to 107 | 451 |
+| control | 5 | 66 to 86 | 369 |
+| tm_screen | 1 | 317 | 317 |
+| tm_function | 1 | 284 | 284 |
+| march_flow | 1, on two cores | 257 | 257 |
+| assist_screen | 5 | 36 to 50 | 227 |
+| tm_supply | 12 | 10 to 17 | 152 |
+| energy_assist | 1 | 127 | 127 |
+| energy | 1 | 104 | 104 |
+| march_sim | 1 | 50 | 50 |
+| decoder | 5 | 4.0 to 8.3 | 34 |
+| tm_entry | 1 | 25 | 25 |
+| march_reset | 1 | 0.4 | 0.4 |
+
+The planted faults ran 1,332 s: latch_open_phase 527 s (five control runs one after another, which
+set the 297 s of the faults' wall time with the others beside them), pulldown_at_pullup_width 364,
+boost_on_wrong_phase 293, d3_isolation_left_out 66, march_down_r0w1_ascends 47 and
+rowdec_a2_for_a3 35 s.
 
 ### CPU time of every bench
 
@@ -431,10 +483,33 @@ and sleep_abort) are 1% of the runs and 70% of the CPU time. We reran their run 
   in subcircuits without parameters in 7.3 s. A copy of the function run folder at tt with those
   four written out as fixed-size subcircuits (the same devices and sizes) expanded in 23.5 s
   against 64 s, and gave the same operating point at all 1,499 nodes. That would save about
-  40 CPU-s in each whole-macro run, about 1,000 CPU-s in CI. The cells' netlists were not changed
-  here.
+  40 CPU-s in each whole-macro run, about 1,000 CPU-s in CI. Commit ef4decc made that change in
+  the cells (below).
 
 ### Changes
+
+Three changes since CI on ca2b9bd cut its runs from about 30,000 to 27,884 s, with the rows of the
+assist added in that run:
+
+- Commit ef4decc writes the gate subcircuits of zm_ctrl, zm_sleep, zm_vwl and zm_dout (six of
+  them, with 16 sizes) out as one subcircuit for each size, with the same devices. A copy of the
+  function run folder at tt, stopped after 1 ns, took 26.4 CPU-s against 62.7 CPU-s in all, on the
+  same loaded machine (`/usr/bin/time ngspice -b`; expanding and parsing took 31 s against 92 s of
+  its time), and energy at tt read 4.93406 pJ on ef4decc against 4.9349 pJ on ee4e5c9.
+- Commit c99e89b starts the two write_mc benches from .ic with uic and T_WAKE of idle clock before
+  the first write, in place of an operating point solved with .ic on 544 nodes. In a copy of the
+  run at fs, 1.2 V, 0 C without mismatch, stopped after 60 ns (`rusage`), the operating point took about 394 s for
+  268 iterations, against 31 s for the 60 ns of transient; the function deck, which has no .ic,
+  solves its operating point in about 5 s. Each deck now counts every cell whose Q
+  has left its start value 1 ns before the first CLK rise as a bit wrong. `signoff sim
+  signoff/zebmar.toml write_mc_assist --corner fs -j 2` then took 579 and 628 s for the two
+  samples, with 0 cells off their start and 0 bits wrong; in CI on ca2b9bd the two took 1,794 and
+  1,556 s.
+- Commit 896ab99 puts the assist part first among the parts, with its write_mc rows ahead of its
+  other rows, so the longest runs that are not locked start right after the locked rows.
+
+Device bypass was tried again on the access bench at ss on ee4e5c9: 200 s against 218 and 232 s,
+with the header drop moved from 25.43 to 25.64 mV. It stays out, as below.
 
 Commit 156da87 gives the control bench a 0.5 ns step limit in place of 0.2 ns. Side by side on the
 shared machine, `signoff sim signoff/zebmar.toml control --corner tt -j 1` took 73 CPU-s on an

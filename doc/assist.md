@@ -65,9 +65,10 @@ above VDD at 1.2 V (target 0.15 to 0.25 V), and VWL at most 1.98 V at 1.5 V, eve
 The capacitor is a 6 x 6 um MIM capacitor, 76 fF typical and 65 to 87 fF at the kit's low and high
 capacitance corners. Its bottom plate
 is on the driven side, so its parasitic loads the plate driver and not VWL. Against the rail, the
-selected wordline, the 16 drivers' junctions and the gates on VG, it gave 0.264 V on the selected
-wordline at ss, 1.2 V, 0 C and 0.197 V at ff, 1.2 V, 70 C, and a VWL peak of 1.899 V at ss, 1.5 V,
-0 C. A 5 x 5 um capacitor had given 0.146 V at ff, 1.2 V, 70 C.
+selected wordline, the 16 drivers' junctions and the gates on VG, it gave 0.265 V on the selected
+wordline at ss, 1.2 V, 0 C, 0.180 V at sf, 0 C (the least) and 0.298 V at fs, 0 C (the most), and a
+VWL peak of 1.892 V at ss, 1.5 V, 0 C (CI on a099f9b). A 5 x 5 um capacitor had given 0.146 V at ff,
+1.2 V, 70 C in a `signoff sim` run while it was sized.
 
 The bleed, the selected wordline's peak after the kick less its lowest before WLEN falls, was 4 to
 10 mV at ss and ff at 1.2 V. The boost is therefore set by where VWL starts: the header is turned

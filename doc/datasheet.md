@@ -98,7 +98,7 @@ The least setup and hold come from the timing bench, which bisects the input edg
 control block, decoder and column periphery (`make timing`). That bench holds the control block without
 zm_sleep's input gates, which put two gates ahead of CLK and of every input alike; it was not run
 again after the sleep mode, and the benches' 3 ns setup and 0.6 ns hold passed in CI on commit
-2307172. Read access is taken on the whole macro
+a099f9b. Read access is taken on the whole macro
 with the extracted array.
 
 | parameter | value | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | run |
@@ -107,19 +107,17 @@ with the extracted array.
 | CLK high time, min | 6 ns | | | CI, function |
 | input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | `make timing`, commit 6d25ffb |
 | input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | `make timing`, commit 6d25ffb |
-| CLK rising to Q valid, max | 6 ns | 3.61 ns | 1.87 ns | CI on commit 2307172, access |
-| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.5 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.5 ns | CI on commit 2307172, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
-| CLK rising to the first move of Q on a read, min | 1 ns | 3.23 ns | 1.75 ns; 1.69 ns at 1.98 V, 0 C | CI on commit 2307172, access (row q_first_move_ff_cold at 0 C) |
+| CLK rising to Q valid, max | 6 ns | 2.87 ns | 1.42 ns | CI on commit a099f9b, access |
+| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.6 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.6 ns | CI on commit a099f9b, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
+| CLK rising to the first move of Q on a read, min | 1 ns | 2.51 ns | 1.27 ns; 1.23 ns at 1.98 V, 0 C | CI on commit a099f9b, access (row q_first_move_ff_cold at 0 C) |
 
-The control block was changed after that CI run (commit a8e926f, which times the sense amplifier
-from a copy of the wordline driver and cell). On that commit `signoff sim signoff/zebmar.toml access
---corner ss` gave 2.81 ns from CLK to Q and 2.51 ns to the first move of Q, and the same bench at
-ff, 1.98 V, 0 C gave 1.22 ns to the first move of Q. The other figures of the table were not run
-again.
+CLK to Q, t_wake and the first move of Q are from CI on a099f9b, with the control block that times
+the sense amplifier from a copy of the wordline driver and cell (commit a8e926f). Setup and hold
+were not bisected again on that control block.
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
-the word of the read before, in the access bench's two reads that flip every bit. In CI it was
-2.23 ns at tt, 2.73 ns at fs and 2.01 ns at sf as well (commit 2307172). It was least at ff, 1.98 V, 0 C, and that
+the word of the read before, in the access bench's two reads that flip every bit. In CI on a099f9b it
+was 1.67 ns at tt, 1.99 ns at fs and 1.49 ns at sf as well. It was least at ff, 1.98 V, 0 C, and that
 condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
 TM bits (half of them rising and half falling) and takes the least value that latches every one of
 them, to 16 ps.
@@ -197,16 +195,16 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 
 | parameter | value | run |
 |---|---|---|
-| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | 0.177 V (sf, 0 C) to 0.292 V (ss, 70 C), against at least 0.1 V | CI on ca2b9bd, assist |
-| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | 1.893 V (ss, 0 C), against at most 1.98 V | CI on ca2b9bd, assist |
-| checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | CI on ca2b9bd, function_assist |
-| the same at 1.0 V, ss, 0 C | 256 bits wrong: WA does not reach 1.0 V | CI on ca2b9bd, function_assist |
-| cell shifted to a -30 mV normal write trip, 1.2 V, 0 C | written on every assisted write at tt, ss, ff, fs and sf; never without WA at fs | CI on ca2b9bd, assist_screen |
-| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.23 pJ | CI on ca2b9bd, energy_assist |
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | 0.180 V (sf, 0 C) to 0.298 V (fs, 0 C), against at least 0.1 V | CI on a099f9b, assist |
+| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | 1.892 V (ss, 0 C), against at most 1.98 V | CI on a099f9b, assist |
+| checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | CI on a099f9b, function_assist |
+| the same at 1.0 V, ss, 0 C | 256 bits wrong: WA does not reach 1.0 V | CI on a099f9b, function_assist |
+| cell shifted to a -30 mV normal write trip, 1.2 V, 0 C | written on every assisted write at tt, ss, ff, fs and sf; never without WA at fs | CI on a099f9b, assist_screen |
+| every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | CI on a099f9b, write_mc_assist |
+| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.22 pJ | CI on a099f9b, energy_assist |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
 
-"CI on ca2b9bd" here means the run folders of `.ci/run` on a clean clone of that commit, read before
-the whole run had ended.
+"CI on a099f9b" is `.ci/run` on a clean clone of that commit, which ended SIGNOFF PASS.
 
 At 1.2 V the benches hold every input from 3 ns before CLK rises until 3 ns before the next rise.
 The input latches there close about 2 ns after CLK rises (commit a8e926f), so the 0.6 ns hold of
@@ -216,23 +214,22 @@ the Timing section holds only from 1.62 V, and setup and hold at 1.2 V were not 
 
 Every figure names its run and where it comes from: the model (the linear threshold-sensitivity
 model, with nominal values and slopes simulated at that corner), the schematic, or the extracted
-array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit 51527d5, in which
-both sign-off configurations ended SIGNOFF PASS. The CI runs on ae150bd, 11439d0, e27fb52,
-f228b60 and 9341f56 printed the same figures for the rows they had.
+array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit a099f9b, in which
+both sign-off configurations ended SIGNOFF PASS.
 
 | figure | specification | value | source | run |
 |---|---|---|---|---|
 | checkerboard and inverse over all words, every corner | 0 bits wrong | 0 | extracted array | CI, function |
 | the same at 1.5 V, ss, 0 C (stretch) | 0 bits wrong | 0 | extracted array | CI, function |
-| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 3.12 ns | extracted array | CI, access |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 2.87 ns | extracted array | CI, access |
 | read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf) | schematic cell, 200 samples a corner | CI, cell_mc |
 | write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc |
-| test-mode wordline drop, every corner | 0.25 to 0.45 V | 0.327 to 0.411 V | schematic row slice, extracted wire loads | CI, tm_level |
-| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 287 mV | schematic cell on the test-mode supply, 200 samples | CI, tm_mc |
+| test-mode wordline drop, every corner | 0.25 to 0.45 V | 0.322 to 0.395 V | schematic row slice, extracted wire loads | CI, tm_level |
+| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 283 mV | schematic cell on the test-mode supply, 200 samples | CI, tm_mc |
 | cell weakened to a 50 mV normal trip, written in test mode, tt, 1.62 V | never | 0 writes | schematic column slice | CI, tm_screen |
-| array standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0106 uA | extracted array | CI, leakage |
-| array standby current, every process, 1.98 V, 70 C, 10 samples each | at most 1 uA | 0.0117 uA (ff) | extracted array | CI, leakage |
-| energy, mean of a 16-bit read and a write, tt | at most 5 pJ | 4.70 pJ | extracted array | CI, energy |
+| array standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0104 uA | extracted array | CI, leakage |
+| array standby current, every process, 1.98 V, 70 C, 10 samples each | at most 1 uA | 0.0116 uA (ff) | extracted array | CI, leakage |
+| energy, mean of a 16-bit read and a write, tt | at most 5 pJ | 4.93 pJ | extracted array | CI, energy |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model and schematic | CI, model and cell_mc |
 
 The model's own figures of the cell rows are held to the same limits, so that a slip in the cell
@@ -251,11 +248,11 @@ input pin. The sleep mode is described in the note Sleep mode.
 
 | process | EN low | asleep, inputs low | asleep, inputs high | array alone |
 |---|---|---|---|---|
-| tt | 0.359 uA | 0.0054 uA | 0.0054 uA | 0.0056 uA |
-| ss | 0.052 uA | 0.0047 uA | 0.0048 uA | 0.0051 uA |
-| ff | 2.86 uA | 0.0109 uA | 0.0110 uA | 0.0106 uA |
-| fs | 1.26 uA | 0.0082 uA | 0.0083 uA | 0.0083 uA |
-| sf | 0.099 uA | 0.0090 uA | 0.0092 uA | 0.0093 uA |
+| tt | 0.393 uA | 0.0054 uA | 0.0054 uA | 0.0056 uA |
+| ss | 0.055 uA | 0.0047 uA | 0.0048 uA | 0.0051 uA |
+| ff | 3.20 uA | 0.0109 uA | 0.0110 uA | 0.0106 uA |
+| fs | 1.38 uA | 0.0083 uA | 0.0083 uA | 0.0083 uA |
+| sf | 0.108 uA | 0.0090 uA | 0.0092 uA | 0.0093 uA |
 
 Every figure is at 1.98 V, 70 C, on signoff's continuous model set, without mismatch, with the
 schematic periphery and the extracted array. The first three columns are the sleep bench
@@ -268,10 +265,12 @@ figures no longer rise (row sleep_current_settled). A pin held high counts its w
 pin held low only returns current already drawn from VDD, so the pins count as their power over VDD.
 The array figures are the extracted array alone, from the leakage bench (`signoff sim
 signoff/zebmar.toml leakage --corner PROCESS --at vdd=1.98 --at temp=70 --samples 0`, commit
-7ab01eb; the array has not changed since). The first three columns are CI on commit 2307172 (rows
+7ab01eb; the array has not changed since). The first three columns are CI on commit a099f9b (rows
 macro_standby, sleep_current_inputs_low and sleep_current_inputs_high). With EN low the macro misses
-the 1 uA target at ff and fs, where the control block's standard-threshold devices set it (the
-sizing note, Periphery threshold for standby). Asleep it draws 0.011 uA at most, against the
+the 1 uA target at ff and fs, where on commit 2307172 the control block's standard-threshold
+devices set it (the sizing note, Periphery threshold for standby). CI on 2307172 gave 2.86 uA at ff
+and 1.26 uA at fs with EN low; the rise since, with the low-supply control block and the wordline
+assist, was not broken down. Asleep it draws 0.011 uA at most, against the
 0.1 uA bound and the 0.05 uA target, and the array is most of it.
 
 The kit's binned model set, which most users load, leaks far more at the fast-PMOS corners. `make
