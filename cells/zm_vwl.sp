@@ -133,7 +133,7 @@ XHU1 HOFF HUB VDD VSS vwl_inv
 XHU2 HUB HUP VDD VSS vwl_inv
 XVS HUP AW VGSELB VDD VSS vwl_nand2
 XBS1 D3 HUP BSTB VDD VSS vwl_nand2_x3
-XBS2 BSTB PLATE VDD VSS vwl_inv10 $ the plate edge is the kick: 8 um swings 80 fF in about 0.3 ns at ss, 1.2 V
+XBS2 BSTB PLATE VDD VSS vwl_inv10 $ the plate edge is the kick: 8 um swings it in 0.34 ns, 10 to 90%, at fs, 1.2 V, 0 C (the run of doc/assist.png)
 
 * BOOST CAPACITOR
 * The kick is VDD times Cb over Cb plus the rail, the selected wordline and the 16 drivers.

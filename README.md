@@ -475,6 +475,12 @@ and sleep_abort) are 1% of the runs and 70% of the CPU time. We reran their run 
   accepted and 1,708 rejected time points). The 400 ns asleep and the wake took only 390 of the
   accepted points. The cost is its 32 cycles under Gear integration, at about 150 time points a
   cycle against the trapezoidal rule's 100.
+- The whole macro is 3,565 kit transistors and 19,394 equations, about five for each transistor,
+  because the kit's BSIM4 cards set rbodymod = 1 and so give every transistor internal body nodes.
+  The first 100 ns of the function run at tt (a copy of its run folder on ca2b9bd under `rusage`,
+  one thread) took 97.6 s of transient for 777 accepted and 126 rejected time points and 4,633
+  Newton iterations: 68.7 s loading the devices, 17.9 s factoring and 2.6 s solving, about 21 ms
+  an iteration. The transients get shorter only with fewer time points or iterations.
 - Expanding the netlist takes 50 to 80 CPU-s in every whole-macro run and about 20 CPU-s in a
   control run, and it grows with the square of the number of instances of a subcircuit with
   parameters. The cells have four such subcircuits (ctrl_inv, dout_nand2, sleep_inv and
