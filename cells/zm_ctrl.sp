@@ -125,9 +125,9 @@ XSD3 SDBL SD7 WP2 CLKB VDD VSS ctrl_nand3
 * Write time. A read ends its wordline at CLKB, and a write about 1 ns later at
 * tt, 1.62 V: SW2 rises through a long always-on PMOS, so the written wordline
 * stays above VDD/2 for 1.98 ns. The weak cell of the test-mode screen (normal
-* trip 50 mV) needs 0.84 ns from its wordline's rise, and four plain gates gave
-* the wordline 0.85 ns. SW2 falls through its own NMOS, so the chain is reset a
-* gate after CLKB falls. The chain stays still on reads.
+* trip 50 mV) crosses VDD/2 0.84 ns after its wordline rises; four plain gates
+* held the wordline for 0.85 ns, too short for it to finish. SW2 falls through
+* its own NMOS, so the chain is reset a gate after CLKB falls. Reads leave it.
 XSW1 CLKB WEL SW1 VDD VSS ctrl_nand2
 XSWP SWK SW1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5
 XSWL SW2 VSS SWK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.088 pd=1.42 ps=1.26 nrd=0.69 nrs=0.5 $ l=2: 1.3 ns to SW3's threshold at tt, 1.62 V, 0.63 ns at ff, 1.98 V, 0 C; gate at VSS, so it never switches

@@ -425,8 +425,9 @@ signoff/zebmar.toml BENCH --corner C -j 1`, adding `--at` where the rows have it
 user plus system time over the runs, so it includes signoff's own set-up. Other simulations shared
 the machine (a load of 4 to 8 on its 8 cores), which makes the times up to twice an idle machine's
 and lets a repeat differ by about 15%. The runs in CI are counted from the run folders of the CI run
-on 2307172. The rows have not changed since, only their order (commit f8f592e). Where the table
-names 7126ebd, the time is the after column of the table further down.
+on 2307172, whose rows were those of 75ecfb7 (commit f8f592e changed only their order). Where the
+table names 7126ebd, the time is the after column of the table further down. The assist's rows came
+later; the table of CI on a099f9b above has every bench.
 
 | bench | runs in CI | measured at | CPU s a run | CPU s in CI |
 |---|---|---|---|---|
