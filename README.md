@@ -350,7 +350,7 @@ doc/ (doc/plots/ and layout/plot.py). Every other netlist and bench is hand-writ
 `.ci/run` runs `signoff run` on signoff/zebmar.toml and signoff/zm_array.toml at once. signoff
 starts the runs of a configuration eight at a time in the order of the rows, the locked rows of
 signoff/zebmar.limits.toml first, and then simulates the planted faults side by side, each fault's
-runs one after another. Eight runs are going nearly all the time, so the wall time of the rows is
+runs a few at a time (two at a time for latch_open_phase in CI on a099f9b). Eight runs are going nearly all the time, so the wall time of the rows is
 close to their CPU time over eight, and cheaper runs are what shorten CI. We aim for 30 minutes of
 wall time on 8 cores, within the 120 minutes allowed.
 
@@ -413,8 +413,8 @@ the rows took.
 | tm_entry | 1 | 25 | 25 |
 | march_reset | 1 | 0.4 | 0.4 |
 
-The planted faults ran 1,332 s: latch_open_phase 527 s (five control runs one after another, which
-set the 297 s of the faults' wall time with the others beside them), pulldown_at_pullup_width 364,
+The planted faults ran 1,332 s of runs in 297 s: latch_open_phase 527 s (five control runs, two at
+a time, 294 s from the first start to the last end, which set the faults' wall time), pulldown_at_pullup_width 364,
 boost_on_wrong_phase 293, d3_isolation_left_out 66, march_down_r0w1_ascends 47 and
 rowdec_a2_for_a3 35 s.
 
