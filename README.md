@@ -372,8 +372,10 @@ under mismatch at 1.2 V, took 1,794 s and ended last.
 
 `.ci/run` on a clean clone of commit a099f9b with 8 cores and an empty HOME passed in 3,887 s
 (65 minutes): SIGNOFF PASS for both configurations, the rows of signoff/zebmar.toml in 3,520 s and
-its planted faults in 297 s. That is still over twice the 30 minutes aimed at (signoff/pending,
-ci_wall_time).
+its planted faults in 297 s. On commit 268c923, whose later changes are comments and documents, it
+passed again in 4,275 s with the same figures: its runs added up to 30,830 s, 11% more than the same
+runs on a099f9b, so the machine's speed moves that much between runs. Both are over twice the
+30 minutes aimed at (signoff/pending, ci_wall_time).
 
 ### Runs in CI on a099f9b
 
