@@ -268,9 +268,11 @@ signoff/zebmar.toml leakage --corner PROCESS --at vdd=1.98 --at temp=70 --sample
 7ab01eb; the array has not changed since). The first three columns are CI on commit a099f9b (rows
 macro_standby, sleep_current_inputs_low and sleep_current_inputs_high). With EN low the macro misses
 the 1 uA target at ff and fs, where on commit 2307172 the control block's standard-threshold
-devices set it (the sizing note, Periphery threshold for standby). CI on 2307172 gave 2.86 uA at ff
-and 1.26 uA at fs with EN low; the rise since, with the low-supply control block and the wordline
-assist, was not broken down. Asleep it draws 0.011 uA at most, against the
+devices set it (the sizing note, Periphery threshold for standby). At ff the sleep bench gave
+2.86 uA with EN low on 2307172, 2.94 uA on a8e926f (the low-supply control block), 3.38 uA on
+1afcc9e (with the wordline assist's logic) and 3.20 uA on a099f9b, whose input latches lost 18
+unread buffers (`signoff sim signoff/zebmar.toml sleep --corner ff --at vdd=1.98 --at temp=70` on
+each commit). Asleep it draws 0.011 uA at most, against the
 0.1 uA bound and the 0.05 uA target, and the array is most of it.
 
 The kit's binned model set, which most users load, leaks far more at the fast-PMOS corners. `make
