@@ -190,8 +190,9 @@ class Bench:
         ]
         return "\n".join(lines)
 
-    def read_check(self):
-        """Every read compared bit by bit after CLK has fallen."""
+    def read_check(self, also=()):
+        """Every read compared bit by bit after CLK has fallen; each vector named in also (a count
+        made earlier in the control block) is added to bits_wrong before it is printed."""
         control = ["let bits_wrong = 0"]
         for index, cycle in enumerate(self.cycles):
             if cycle.kind != "r":
@@ -205,6 +206,7 @@ class Bench:
                             f'echo "wrong bit: cycle {index}, address {cycle.address}, bit {bit},'
                             f' expected {expected}, Q at $&s{index}_{bit} V"',
                             "end"]
+        control += [f"let bits_wrong = bits_wrong + {name}" for name in also]
         control.append('echo "bits_wrong = $&bits_wrong"')
         return control
 
@@ -738,15 +740,16 @@ SLEEP_OPTIONS = "method=gear"
 PINS = ["clk", "en", "we", "tm", "wa"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
 
 
+def cell_bits(word_of):
+    """(instance path, bit) of every cell of the extracted array, row by row, holding word_of(row)."""
+    return [(f"xm.xarray.x{row}_{column}", word_of(row) >> column & 1)
+            for row in range(WORDS) for column in range(BITS)]
+
+
 def stored_words(word_of):
     """.ic lines that give every cell of the extracted array its bit of word_of(row)."""
-    lines = []
-    for row in range(WORDS):
-        for column in range(BITS):
-            bit = word_of(row) >> column & 1
-            cell = f"xm.xarray.x{row}_{column}"
-            lines.append(f".ic v({cell}_q)={'{vdd}' if bit else 0} v({cell}_qb)={0 if bit else '{vdd}'}")
-    return lines
+    return [f".ic v({cell}_q)={'{vdd}' if bit else 0} v({cell}_qb)={0 if bit else '{vdd}'}"
+            for cell, bit in cell_bits(word_of)]
 
 
 def held_outputs():
@@ -967,12 +970,10 @@ def start_check(bench, word_of):
     start counts as a bit read wrong, so a write can never pass on a cell that already held its data."""
     at = bench.rise(0) - 1.0
     control = ["let start_wrong = 0"]
-    for row in range(WORDS):
-        for column in range(BITS):
-            bit = word_of(row) >> column & 1
-            tag = f"q0_{row}_{column}"
-            control += [f"meas tran {tag} find v(xm.xarray.x{row}_{column}_q) at={at:.3f}n",
-                        f"let start_wrong = start_wrong + (({tag} gt vh) ne {bit})"]
+    for cell, bit in cell_bits(word_of):
+        tag = "q0_" + cell.removeprefix("xm.xarray.x")
+        control += [f"meas tran {tag} find v({cell}_q) at={at:.3f}n",
+                    f"let start_wrong = start_wrong + (({tag} gt vh) ne {bit})"]
     return control + ['echo "start_wrong = $&start_wrong"']
 
 
@@ -992,9 +993,8 @@ def write_mc_bench(assist):
                   period=ASSIST_PERIOD if assist else PERIOD)
     start = lambda a: ~checkerboard(a)  # noqa: E731
     initial = ["* START", *stored_words(start), *held_outputs(), ""]
-    saves = OUTPUT_SAVES + [f"v(xm.xarray.x{row}_{column}_q)" for row in range(WORDS) for column in range(BITS)]
-    reads = bench.read_check()
-    control = start_check(bench, start) + reads[:-1] + ["let bits_wrong = bits_wrong + start_wrong", reads[-1]]
+    saves = OUTPUT_SAVES + [f"v({cell}_q)" for cell, _ in cell_bits(start)]
+    control = start_check(bench, start) + bench.read_check(also=["start_wrong"])
     return bench.deck(saves, control, initial=initial)
 
 
