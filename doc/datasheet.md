@@ -76,7 +76,7 @@ and those of the wordline assist (Wordline assist).
   the bitlines with a latch-type sense amplifier and drives Q. A write drives the bitlines from D
   for the whole self-timed pulse. At tt, 1.62 V the written row's wordline stays above VDD/2 for
   1.98 ns, and the test-mode screen's weak cell (normal write trip 50 mV) crosses VDD/2 0.77 ns
-  after its wordline rises (a rerun of the tm_screen deck with its waveforms, commit ee4e5c9).
+  after its wordline rises (schematic column slice: a rerun of the tm_screen deck with its waveforms, commit ee4e5c9).
 - Q is valid once CLK has fallen after a read and keeps that word until the next read. On a read
   that changes it, no bit of Q moves by 10% of VDD from its old level within 1 ns of CLK rising
   (Timing, below), so a receiver may capture Q at the next rising edge if its hold time there is
