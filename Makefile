@@ -65,18 +65,26 @@ cell_mc tm_level tm_mc tm_screen sa_mc model march_sim march_reset:
 	$(SIM) $@ --corner tt
 
 # DATASHEET TIMING
-# Outside CI: least input setup and hold at ss and ff, one core each.
+# Outside CI: least input setup and hold on the whole macro at ss, ff, fs and sf, at the corners' own supplies
+# and at 1.2 V with WA rising (timing_assist), one core each.
+TIMING_RUNS := $(foreach bench,timing timing_assist,$(foreach corner,ss ff fs sf,$(bench):$(corner)))
+
 timing: netlists layout
 	rm -rf build/timing
 	mkdir -p build/timing
-	status=0; \
-	$(SIM) timing --corner ss -j 1 --out build/timing/ss > build/timing/ss.log 2>&1 & slow=$$!; \
-	$(SIM) timing --corner ff -j 1 --out build/timing/ff > build/timing/ff.log 2>&1 & fast=$$!; \
-	wait $$slow || status=1; wait $$fast || status=1; \
+	status=0; pids=""; \
+	for run in $(TIMING_RUNS); do \
+	  bench=$${run%:*}; corner=$${run#*:}; supply=""; \
+	  [ $$bench = timing_assist ] && supply="--at vdd=1.2"; \
+	  $(SIM) $$bench --corner $$corner $$supply -j 1 --out build/timing/$$bench-$$corner \
+	    > build/timing/$$bench-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	echo "$(COMMIT_SHORT)"; \
-	for corner in ss ff; do \
-	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$corner.log | tr '\n' ' '); \
-	  [ -n "$$figures" ] || status=1; echo "$$corner: $$figures"; \
+	for run in $(TIMING_RUNS); do \
+	  name=$$(echo $$run | tr : -); \
+	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$name.log | tr '\n' ' '); \
+	  case "$$figures" in *setup_ns*hold_ns*) ;; *) status=1 ;; esac; echo "$$name: $$figures"; \
 	done; exit $$status
 
 # LOWEST SUPPLY

@@ -145,7 +145,8 @@ class Bench:
             clock += [(self.rise(index), 1), (self.rise(index) + self.period / 2, 0)]
         return [pwl("clk", clock), buffer("clk")]
 
-    def deck(self, saves, control, tmax=0.5, options="", initial=None, uic=True):
+    def netlist(self, initial=None):
+        """The macro with its inputs, SLEEP, output loads and any .ic lines, ahead of the analysis."""
         pins = ["clk", *self.signals(), *(f"q{b}" for b in range(BITS)), "vddm", "0", "sleep"]
         data, outputs = pins.index("d0"), pins.index("q0")
         pins = [" ".join(pins[:data]), " ".join(pins[data:outputs]), " ".join(pins[outputs:])]
@@ -173,9 +174,10 @@ class Bench:
         ]
         for bit in range(BITS):
             lines.append(f"XL{bit} q{bit} 0 0 vdd vdd ql{bit} sky130_fd_sc_hd__inv_1")
-        lines += [
-            "",
-            *(initial or []),
+        return lines + ["", *(initial or [])]
+
+    def deck(self, saves, control, tmax=0.5, options="", initial=None, uic=True):
+        lines = self.netlist(initial) + [
             " ".join([".options klu", options]).strip(),
             ".save " + " ".join(saves),
             f".tran 0.02n {self.stop():.3f}n 0 {tmax}n" + (" uic" if initial and uic else ""),
@@ -486,12 +488,17 @@ def control_slice(bench):
         ]
     lines += ["", "* CONTROL WIRES"]
     lines += [f"CW{net} {net} 0 {{c_control_wire}}" for net in ("preb", "wp", "sae", "le", "vwl", "wlen")]
+    return lines, latch_outputs()
+
+
+def latch_outputs(prefix=""):
+    """zm_ctrl's latched address, data, TM and write assist, each with its level in a cycle."""
     outputs = [(f"al{b}", lambda c, b=b: c.address >> b & 1) for b in range(4)]
     outputs += [(f"alb{b}", lambda c, b=b: 1 - (c.address >> b & 1)) for b in range(4)]
-    outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in columns]
+    outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in range(BITS)]
     outputs += [("tml", lambda c: c.test_mode)]
     outputs += [("aw", lambda c: c.assist * (c.kind == "w") * (1 - c.test_mode))]
-    return lines, outputs
+    return [(prefix + name, value) for name, value in outputs]
 
 
 def control_bench():
@@ -532,23 +539,18 @@ def control_bench():
 
 
 class TimingBench(Bench):
-    """Two cycles whose inputs move at CLK rise minus tsu and back at CLK rise plus th (params, ns)."""
+    """Two writes whose inputs move at CLK rise minus tsu and back at CLK rise plus th (params, ns)."""
 
-    OLD = Cycle("w", 0x5, CHECKERBOARD, test_mode=0)
-    NEW = Cycle("w", 0xA, INVERSE, test_mode=1)
-
-    def __init__(self):
-        super().__init__("Zebmar input timing: setup and hold of the input latches, by bisection",
-                         [self.OLD, self.NEW])
+    def __init__(self, old, new, period):
+        self.old, self.new = old, new
+        super().__init__("Zebmar input timing: setup and hold of the input latches on the whole macro,"
+                         " by bisection", [old, new], period=period)
 
     def input_sources(self):
         rise = self.rise(1)
-        signals = {"en": lambda c: 1, "we": lambda c: 1, "tm": lambda c: c.test_mode, "wa": lambda c: 0}
-        signals |= {f"a{b}": lambda c, b=b: c.address >> b & 1 for b in range(4)}
-        signals |= {f"d{b}": lambda c, b=b: c.data >> b & 1 for b in range(BITS)}
         sources = []
-        for name, value in signals.items():
-            old, new = ("{vdd}" if value(c) else "0" for c in (self.OLD, self.NEW))
+        for name, value in self.signals().items():
+            old, new = ("{vdd}" if value(c) else "0" for c in (self.old, self.new))
             times = [f"{{({rise}-tsu)*1e-9}}", f"{{({rise + EDGE}-tsu)*1e-9}}",
                      f"{{({rise}+th)*1e-9}}", f"{{({rise + EDGE}+th)*1e-9}}"]
             sources.append(f"V{name} {name}_s 0 pwl(0 {old} {times[0]} {old} {times[1]} {new}"
@@ -557,16 +559,26 @@ class TimingBench(Bench):
         return sources + self.clock_sources()
 
 
-def timing_bench(steps=8, low=-1.0, high=3.0):
-    """Least setup and hold (ns) of every latched input, the new value judged late in the CLK-high phase.
+def timing_bench(assist=0):
+    """Least setup and hold (ns) of every latched input on the whole macro, the new value judged late
+    in the CLK-high phase of the second of two writes.
 
-    Half the address and data bits rise and half fall, TM rises, and EN and WE stay high.
+    Half the address and data bits rise and half fall, and EN and WE stay high. Without the assist
+    TM rises and WA stays low; with it (1.2 V, the assisted period) WA rises and TM stays low, since
+    TM makes WA ignored. Each transient starts from the operating point, the first write at the first
+    CLK rise, and the bisection brackets both ends first, then halves to 16 ps.
     """
-    bench = TimingBench()
-    lines, outputs = control_slice(bench)
+    if assist:
+        old, new = Cycle("w", 0x5, CHECKERBOARD), Cycle("w", 0xA, INVERSE, assist=1)
+        period, low, high, steps = ASSIST_PERIOD, -2.0, 6.0, 9
+    else:
+        old, new = Cycle("w", 0x5, CHECKERBOARD), Cycle("w", 0xA, INVERSE, test_mode=1)
+        period, low, high, steps = PERIOD, -1.0, 3.0, 8
+    bench = TimingBench(old, new, period)
+    outputs = latch_outputs("xm.")
     rise = bench.rise(1)
-    at = f"{rise + PERIOD / 2 - 0.3:.3f}"
-    lines += [
+    at = f"{rise + period / 2 - 0.3:.3f}"
+    lines = bench.netlist() + [
         ".param tsu=3 th=3",
         "",
         ".options klu",
@@ -601,12 +613,13 @@ def timing_bench(steps=8, low=-1.0, high=3.0):
             "  end",
             f"  alterparam {param}=$&x",
             "  reset",
-            f"  tran 0.02n {rise + PERIOD / 2:.3f}n 0 0.2n",
+            f"  tran 0.02n {rise + period / 2:.3f}n 0 0.5n",
             "  let vh = v(vdd)[0]/2",
             "  let errors = 0",
         ]
         for name, value in outputs:
-            lines += ["  " + line for line in logic_check("errors", f"p_{name}", name, at, value(bench.NEW))]
+            probe = "p_" + name.removeprefix("xm.")
+            lines += ["  " + line for line in logic_check("errors", probe, name, at, value(bench.new))]
         lines += [
             "  if k eq 0",
             "    let low_errors = errors",
@@ -1006,6 +1019,7 @@ def main(folder):
         "energy.sp": energy_bench(),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "timing.sp": timing_bench(),
+        "timing_assist.sp": timing_bench(assist=1),
         "leakage.sp": leakage_bench(),
         "decoder.sp": decoder_bench(),
         "control.sp": control_bench(),

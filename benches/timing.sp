@@ -1,9 +1,12 @@
-* Zebmar input timing: setup and hold of the input latches, by bisection
+* Zebmar input timing: setup and hold of the input latches on the whole macro, by bisection
 * Typed out by benches/make_benches.py; edit that script, not this file.
-.include $ROOT/cells/zm_loads.sp
+.include $ROOT/cells/zm_cell.sp
+.include $ROOT/cells/zm_array.sp
+.include $ROOT/cells/zebmar.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
+Vddm vddm 0 {vdd}
 
 * INPUTS
 Ven en_s 0 pwl(0 {vdd} {(17.0-tsu)*1e-9} {vdd} {(17.1-tsu)*1e-9} {vdd} {(17.0+th)*1e-9} {vdd} {(17.1+th)*1e-9} {vdd})
@@ -60,173 +63,36 @@ Vclk clk_s 0 pwl(0 0
 + 17.000n 0 17.100n {vdd}
 + 23.000n {vdd} 23.100n 0)
 XBclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+Vsleep sleep_s 0 pwl(0 0)
+XBsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
-* CONTROL, DECODER AND ROWS
-XCTRL clk en we tm wa a0 a1 a2 a3
+* MACRO
+XM clk en we tm wa a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ al0 al1 al2 al3 alb0 alb1 alb2 alb3
-+ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ preb wlen wp sae le tml tmw tmf aw vdd 0 zm_ctrl
-XDEC al0 al1 al2 al3 alb0 alb1 alb2 alb3 wlen selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 zm_rowdec
-XVWL tmf tmw aw wlen vwl vdd 0 zm_vwl
-XWL0 selb0 vwl wl0 vdd 0 zm_wldrv
-XWL1 selb1 vwl wl1 vdd 0 zm_wldrv
-XWL2 selb2 vwl wl2 vdd 0 zm_wldrv
-XWL3 selb3 vwl wl3 vdd 0 zm_wldrv
-XWL4 selb4 vwl wl4 vdd 0 zm_wldrv
-XWL5 selb5 vwl wl5 vdd 0 zm_wldrv
-XWL6 selb6 vwl wl6 vdd 0 zm_wldrv
-XWL7 selb7 vwl wl7 vdd 0 zm_wldrv
-XWL8 selb8 vwl wl8 vdd 0 zm_wldrv
-XWL9 selb9 vwl wl9 vdd 0 zm_wldrv
-XWL10 selb10 vwl wl10 vdd 0 zm_wldrv
-XWL11 selb11 vwl wl11 vdd 0 zm_wldrv
-XWL12 selb12 vwl wl12 vdd 0 zm_wldrv
-XWL13 selb13 vwl wl13 vdd 0 zm_wldrv
-XWL14 selb14 vwl wl14 vdd 0 zm_wldrv
-XWL15 selb15 vwl wl15 vdd 0 zm_wldrv
-XG0 0 wl0 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW0 wl0 0 {c_wl_wire}
-XG1 0 wl1 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW1 wl1 0 {c_wl_wire}
-XG2 0 wl2 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW2 wl2 0 {c_wl_wire}
-XG3 0 wl3 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW3 wl3 0 {c_wl_wire}
-XG4 0 wl4 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW4 wl4 0 {c_wl_wire}
-XG5 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW5 wl5 0 {c_wl_wire}
-XG6 0 wl6 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW6 wl6 0 {c_wl_wire}
-XG7 0 wl7 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW7 wl7 0 {c_wl_wire}
-XG8 0 wl8 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW8 wl8 0 {c_wl_wire}
-XG9 0 wl9 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW9 wl9 0 {c_wl_wire}
-XG10 0 wl10 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW10 wl10 0 {c_wl_wire}
-XG11 0 wl11 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW11 wl11 0 {c_wl_wire}
-XG12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW12 wl12 0 {c_wl_wire}
-XG13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW13 wl13 0 {c_wl_wire}
-XG14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW14 wl14 0 {c_wl_wire}
-XG15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3
-CW15 wl15 0 {c_wl_wire}
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 sleep zebmar
 
-* COLUMNS, without cells
-XPRE0 bl0 blb0 preb vdd zm_pre
-XWD0 dl0 wp bl0 blb0 vdd 0 zm_wdrv
-XSA0 bl0 blb0 sae so0 sob0 vdd 0 zm_sa
-XDO0 so0 sob0 le vdd q0 vdd 0 zm_dout
-CBL0 bl0 0 {c_bl_wire}
-CBLB0 blb0 0 {c_bl_wire}
-XPRE1 bl1 blb1 preb vdd zm_pre
-XWD1 dl1 wp bl1 blb1 vdd 0 zm_wdrv
-XSA1 bl1 blb1 sae so1 sob1 vdd 0 zm_sa
-XDO1 so1 sob1 le vdd q1 vdd 0 zm_dout
-CBL1 bl1 0 {c_bl_wire}
-CBLB1 blb1 0 {c_bl_wire}
-XPRE2 bl2 blb2 preb vdd zm_pre
-XWD2 dl2 wp bl2 blb2 vdd 0 zm_wdrv
-XSA2 bl2 blb2 sae so2 sob2 vdd 0 zm_sa
-XDO2 so2 sob2 le vdd q2 vdd 0 zm_dout
-CBL2 bl2 0 {c_bl_wire}
-CBLB2 blb2 0 {c_bl_wire}
-XPRE3 bl3 blb3 preb vdd zm_pre
-XWD3 dl3 wp bl3 blb3 vdd 0 zm_wdrv
-XSA3 bl3 blb3 sae so3 sob3 vdd 0 zm_sa
-XDO3 so3 sob3 le vdd q3 vdd 0 zm_dout
-CBL3 bl3 0 {c_bl_wire}
-CBLB3 blb3 0 {c_bl_wire}
-XPRE4 bl4 blb4 preb vdd zm_pre
-XWD4 dl4 wp bl4 blb4 vdd 0 zm_wdrv
-XSA4 bl4 blb4 sae so4 sob4 vdd 0 zm_sa
-XDO4 so4 sob4 le vdd q4 vdd 0 zm_dout
-CBL4 bl4 0 {c_bl_wire}
-CBLB4 blb4 0 {c_bl_wire}
-XPRE5 bl5 blb5 preb vdd zm_pre
-XWD5 dl5 wp bl5 blb5 vdd 0 zm_wdrv
-XSA5 bl5 blb5 sae so5 sob5 vdd 0 zm_sa
-XDO5 so5 sob5 le vdd q5 vdd 0 zm_dout
-CBL5 bl5 0 {c_bl_wire}
-CBLB5 blb5 0 {c_bl_wire}
-XPRE6 bl6 blb6 preb vdd zm_pre
-XWD6 dl6 wp bl6 blb6 vdd 0 zm_wdrv
-XSA6 bl6 blb6 sae so6 sob6 vdd 0 zm_sa
-XDO6 so6 sob6 le vdd q6 vdd 0 zm_dout
-CBL6 bl6 0 {c_bl_wire}
-CBLB6 blb6 0 {c_bl_wire}
-XPRE7 bl7 blb7 preb vdd zm_pre
-XWD7 dl7 wp bl7 blb7 vdd 0 zm_wdrv
-XSA7 bl7 blb7 sae so7 sob7 vdd 0 zm_sa
-XDO7 so7 sob7 le vdd q7 vdd 0 zm_dout
-CBL7 bl7 0 {c_bl_wire}
-CBLB7 blb7 0 {c_bl_wire}
-XPRE8 bl8 blb8 preb vdd zm_pre
-XWD8 dl8 wp bl8 blb8 vdd 0 zm_wdrv
-XSA8 bl8 blb8 sae so8 sob8 vdd 0 zm_sa
-XDO8 so8 sob8 le vdd q8 vdd 0 zm_dout
-CBL8 bl8 0 {c_bl_wire}
-CBLB8 blb8 0 {c_bl_wire}
-XPRE9 bl9 blb9 preb vdd zm_pre
-XWD9 dl9 wp bl9 blb9 vdd 0 zm_wdrv
-XSA9 bl9 blb9 sae so9 sob9 vdd 0 zm_sa
-XDO9 so9 sob9 le vdd q9 vdd 0 zm_dout
-CBL9 bl9 0 {c_bl_wire}
-CBLB9 blb9 0 {c_bl_wire}
-XPRE10 bl10 blb10 preb vdd zm_pre
-XWD10 dl10 wp bl10 blb10 vdd 0 zm_wdrv
-XSA10 bl10 blb10 sae so10 sob10 vdd 0 zm_sa
-XDO10 so10 sob10 le vdd q10 vdd 0 zm_dout
-CBL10 bl10 0 {c_bl_wire}
-CBLB10 blb10 0 {c_bl_wire}
-XPRE11 bl11 blb11 preb vdd zm_pre
-XWD11 dl11 wp bl11 blb11 vdd 0 zm_wdrv
-XSA11 bl11 blb11 sae so11 sob11 vdd 0 zm_sa
-XDO11 so11 sob11 le vdd q11 vdd 0 zm_dout
-CBL11 bl11 0 {c_bl_wire}
-CBLB11 blb11 0 {c_bl_wire}
-XPRE12 bl12 blb12 preb vdd zm_pre
-XWD12 dl12 wp bl12 blb12 vdd 0 zm_wdrv
-XSA12 bl12 blb12 sae so12 sob12 vdd 0 zm_sa
-XDO12 so12 sob12 le vdd q12 vdd 0 zm_dout
-CBL12 bl12 0 {c_bl_wire}
-CBLB12 blb12 0 {c_bl_wire}
-XPRE13 bl13 blb13 preb vdd zm_pre
-XWD13 dl13 wp bl13 blb13 vdd 0 zm_wdrv
-XSA13 bl13 blb13 sae so13 sob13 vdd 0 zm_sa
-XDO13 so13 sob13 le vdd q13 vdd 0 zm_dout
-CBL13 bl13 0 {c_bl_wire}
-CBLB13 blb13 0 {c_bl_wire}
-XPRE14 bl14 blb14 preb vdd zm_pre
-XWD14 dl14 wp bl14 blb14 vdd 0 zm_wdrv
-XSA14 bl14 blb14 sae so14 sob14 vdd 0 zm_sa
-XDO14 so14 sob14 le vdd q14 vdd 0 zm_dout
-CBL14 bl14 0 {c_bl_wire}
-CBLB14 blb14 0 {c_bl_wire}
-XPRE15 bl15 blb15 preb vdd zm_pre
-XWD15 dl15 wp bl15 blb15 vdd 0 zm_wdrv
-XSA15 bl15 blb15 sae so15 sob15 vdd 0 zm_sa
-XDO15 so15 sob15 le vdd q15 vdd 0 zm_dout
-CBL15 bl15 0 {c_bl_wire}
-CBLB15 blb15 0 {c_bl_wire}
+* LOADS
+XL0 q0 0 0 vdd vdd ql0 sky130_fd_sc_hd__inv_1
+XL1 q1 0 0 vdd vdd ql1 sky130_fd_sc_hd__inv_1
+XL2 q2 0 0 vdd vdd ql2 sky130_fd_sc_hd__inv_1
+XL3 q3 0 0 vdd vdd ql3 sky130_fd_sc_hd__inv_1
+XL4 q4 0 0 vdd vdd ql4 sky130_fd_sc_hd__inv_1
+XL5 q5 0 0 vdd vdd ql5 sky130_fd_sc_hd__inv_1
+XL6 q6 0 0 vdd vdd ql6 sky130_fd_sc_hd__inv_1
+XL7 q7 0 0 vdd vdd ql7 sky130_fd_sc_hd__inv_1
+XL8 q8 0 0 vdd vdd ql8 sky130_fd_sc_hd__inv_1
+XL9 q9 0 0 vdd vdd ql9 sky130_fd_sc_hd__inv_1
+XL10 q10 0 0 vdd vdd ql10 sky130_fd_sc_hd__inv_1
+XL11 q11 0 0 vdd vdd ql11 sky130_fd_sc_hd__inv_1
+XL12 q12 0 0 vdd vdd ql12 sky130_fd_sc_hd__inv_1
+XL13 q13 0 0 vdd vdd ql13 sky130_fd_sc_hd__inv_1
+XL14 q14 0 0 vdd vdd ql14 sky130_fd_sc_hd__inv_1
+XL15 q15 0 0 vdd vdd ql15 sky130_fd_sc_hd__inv_1
 
-* CONTROL WIRES
-CWpreb preb 0 {c_control_wire}
-CWwp wp 0 {c_control_wire}
-CWsae sae 0 {c_control_wire}
-CWle le 0 {c_control_wire}
-CWvwl vwl 0 {c_control_wire}
-CWwlen wlen 0 {c_control_wire}
 .param tsu=3 th=3
 
 .options klu
-.save v(vdd) v(al0) v(al1) v(al2) v(al3) v(alb0) v(alb1) v(alb2) v(alb3) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15) v(tml) v(aw)
+.save v(vdd) v(xm.al0) v(xm.al1) v(xm.al2) v(xm.al3) v(xm.alb0) v(xm.alb1) v(xm.alb2) v(xm.alb3) v(xm.dl0) v(xm.dl1) v(xm.dl2) v(xm.dl3) v(xm.dl4) v(xm.dl5) v(xm.dl6) v(xm.dl7) v(xm.dl8) v(xm.dl9) v(xm.dl10) v(xm.dl11) v(xm.dl12) v(xm.dl13) v(xm.dl14) v(xm.dl15) v(xm.tml) v(xm.aw)
 
 .control
 * Working vectors are made before the first run, so they live in the const plot.
@@ -254,60 +120,60 @@ while k < 10
   end
   alterparam tsu=$&x
   reset
-  tran 0.02n 23.000n 0 0.2n
+  tran 0.02n 23.000n 0 0.5n
   let vh = v(vdd)[0]/2
   let errors = 0
-  meas tran p_al0 find v(al0) at=22.700n
+  meas tran p_al0 find v(xm.al0) at=22.700n
   let errors = errors + ((p_al0 gt vh) ne 0)
-  meas tran p_al1 find v(al1) at=22.700n
+  meas tran p_al1 find v(xm.al1) at=22.700n
   let errors = errors + ((p_al1 gt vh) ne 1)
-  meas tran p_al2 find v(al2) at=22.700n
+  meas tran p_al2 find v(xm.al2) at=22.700n
   let errors = errors + ((p_al2 gt vh) ne 0)
-  meas tran p_al3 find v(al3) at=22.700n
+  meas tran p_al3 find v(xm.al3) at=22.700n
   let errors = errors + ((p_al3 gt vh) ne 1)
-  meas tran p_alb0 find v(alb0) at=22.700n
+  meas tran p_alb0 find v(xm.alb0) at=22.700n
   let errors = errors + ((p_alb0 gt vh) ne 1)
-  meas tran p_alb1 find v(alb1) at=22.700n
+  meas tran p_alb1 find v(xm.alb1) at=22.700n
   let errors = errors + ((p_alb1 gt vh) ne 0)
-  meas tran p_alb2 find v(alb2) at=22.700n
+  meas tran p_alb2 find v(xm.alb2) at=22.700n
   let errors = errors + ((p_alb2 gt vh) ne 1)
-  meas tran p_alb3 find v(alb3) at=22.700n
+  meas tran p_alb3 find v(xm.alb3) at=22.700n
   let errors = errors + ((p_alb3 gt vh) ne 0)
-  meas tran p_dl0 find v(dl0) at=22.700n
+  meas tran p_dl0 find v(xm.dl0) at=22.700n
   let errors = errors + ((p_dl0 gt vh) ne 0)
-  meas tran p_dl1 find v(dl1) at=22.700n
+  meas tran p_dl1 find v(xm.dl1) at=22.700n
   let errors = errors + ((p_dl1 gt vh) ne 1)
-  meas tran p_dl2 find v(dl2) at=22.700n
+  meas tran p_dl2 find v(xm.dl2) at=22.700n
   let errors = errors + ((p_dl2 gt vh) ne 0)
-  meas tran p_dl3 find v(dl3) at=22.700n
+  meas tran p_dl3 find v(xm.dl3) at=22.700n
   let errors = errors + ((p_dl3 gt vh) ne 1)
-  meas tran p_dl4 find v(dl4) at=22.700n
+  meas tran p_dl4 find v(xm.dl4) at=22.700n
   let errors = errors + ((p_dl4 gt vh) ne 0)
-  meas tran p_dl5 find v(dl5) at=22.700n
+  meas tran p_dl5 find v(xm.dl5) at=22.700n
   let errors = errors + ((p_dl5 gt vh) ne 1)
-  meas tran p_dl6 find v(dl6) at=22.700n
+  meas tran p_dl6 find v(xm.dl6) at=22.700n
   let errors = errors + ((p_dl6 gt vh) ne 0)
-  meas tran p_dl7 find v(dl7) at=22.700n
+  meas tran p_dl7 find v(xm.dl7) at=22.700n
   let errors = errors + ((p_dl7 gt vh) ne 1)
-  meas tran p_dl8 find v(dl8) at=22.700n
+  meas tran p_dl8 find v(xm.dl8) at=22.700n
   let errors = errors + ((p_dl8 gt vh) ne 0)
-  meas tran p_dl9 find v(dl9) at=22.700n
+  meas tran p_dl9 find v(xm.dl9) at=22.700n
   let errors = errors + ((p_dl9 gt vh) ne 1)
-  meas tran p_dl10 find v(dl10) at=22.700n
+  meas tran p_dl10 find v(xm.dl10) at=22.700n
   let errors = errors + ((p_dl10 gt vh) ne 0)
-  meas tran p_dl11 find v(dl11) at=22.700n
+  meas tran p_dl11 find v(xm.dl11) at=22.700n
   let errors = errors + ((p_dl11 gt vh) ne 1)
-  meas tran p_dl12 find v(dl12) at=22.700n
+  meas tran p_dl12 find v(xm.dl12) at=22.700n
   let errors = errors + ((p_dl12 gt vh) ne 0)
-  meas tran p_dl13 find v(dl13) at=22.700n
+  meas tran p_dl13 find v(xm.dl13) at=22.700n
   let errors = errors + ((p_dl13 gt vh) ne 1)
-  meas tran p_dl14 find v(dl14) at=22.700n
+  meas tran p_dl14 find v(xm.dl14) at=22.700n
   let errors = errors + ((p_dl14 gt vh) ne 0)
-  meas tran p_dl15 find v(dl15) at=22.700n
+  meas tran p_dl15 find v(xm.dl15) at=22.700n
   let errors = errors + ((p_dl15 gt vh) ne 1)
-  meas tran p_tml find v(tml) at=22.700n
+  meas tran p_tml find v(xm.tml) at=22.700n
   let errors = errors + ((p_tml gt vh) ne 1)
-  meas tran p_aw find v(aw) at=22.700n
+  meas tran p_aw find v(xm.aw) at=22.700n
   let errors = errors + ((p_aw gt vh) ne 0)
   if k eq 0
     let low_errors = errors
@@ -350,60 +216,60 @@ while k < 10
   end
   alterparam th=$&x
   reset
-  tran 0.02n 23.000n 0 0.2n
+  tran 0.02n 23.000n 0 0.5n
   let vh = v(vdd)[0]/2
   let errors = 0
-  meas tran p_al0 find v(al0) at=22.700n
+  meas tran p_al0 find v(xm.al0) at=22.700n
   let errors = errors + ((p_al0 gt vh) ne 0)
-  meas tran p_al1 find v(al1) at=22.700n
+  meas tran p_al1 find v(xm.al1) at=22.700n
   let errors = errors + ((p_al1 gt vh) ne 1)
-  meas tran p_al2 find v(al2) at=22.700n
+  meas tran p_al2 find v(xm.al2) at=22.700n
   let errors = errors + ((p_al2 gt vh) ne 0)
-  meas tran p_al3 find v(al3) at=22.700n
+  meas tran p_al3 find v(xm.al3) at=22.700n
   let errors = errors + ((p_al3 gt vh) ne 1)
-  meas tran p_alb0 find v(alb0) at=22.700n
+  meas tran p_alb0 find v(xm.alb0) at=22.700n
   let errors = errors + ((p_alb0 gt vh) ne 1)
-  meas tran p_alb1 find v(alb1) at=22.700n
+  meas tran p_alb1 find v(xm.alb1) at=22.700n
   let errors = errors + ((p_alb1 gt vh) ne 0)
-  meas tran p_alb2 find v(alb2) at=22.700n
+  meas tran p_alb2 find v(xm.alb2) at=22.700n
   let errors = errors + ((p_alb2 gt vh) ne 1)
-  meas tran p_alb3 find v(alb3) at=22.700n
+  meas tran p_alb3 find v(xm.alb3) at=22.700n
   let errors = errors + ((p_alb3 gt vh) ne 0)
-  meas tran p_dl0 find v(dl0) at=22.700n
+  meas tran p_dl0 find v(xm.dl0) at=22.700n
   let errors = errors + ((p_dl0 gt vh) ne 0)
-  meas tran p_dl1 find v(dl1) at=22.700n
+  meas tran p_dl1 find v(xm.dl1) at=22.700n
   let errors = errors + ((p_dl1 gt vh) ne 1)
-  meas tran p_dl2 find v(dl2) at=22.700n
+  meas tran p_dl2 find v(xm.dl2) at=22.700n
   let errors = errors + ((p_dl2 gt vh) ne 0)
-  meas tran p_dl3 find v(dl3) at=22.700n
+  meas tran p_dl3 find v(xm.dl3) at=22.700n
   let errors = errors + ((p_dl3 gt vh) ne 1)
-  meas tran p_dl4 find v(dl4) at=22.700n
+  meas tran p_dl4 find v(xm.dl4) at=22.700n
   let errors = errors + ((p_dl4 gt vh) ne 0)
-  meas tran p_dl5 find v(dl5) at=22.700n
+  meas tran p_dl5 find v(xm.dl5) at=22.700n
   let errors = errors + ((p_dl5 gt vh) ne 1)
-  meas tran p_dl6 find v(dl6) at=22.700n
+  meas tran p_dl6 find v(xm.dl6) at=22.700n
   let errors = errors + ((p_dl6 gt vh) ne 0)
-  meas tran p_dl7 find v(dl7) at=22.700n
+  meas tran p_dl7 find v(xm.dl7) at=22.700n
   let errors = errors + ((p_dl7 gt vh) ne 1)
-  meas tran p_dl8 find v(dl8) at=22.700n
+  meas tran p_dl8 find v(xm.dl8) at=22.700n
   let errors = errors + ((p_dl8 gt vh) ne 0)
-  meas tran p_dl9 find v(dl9) at=22.700n
+  meas tran p_dl9 find v(xm.dl9) at=22.700n
   let errors = errors + ((p_dl9 gt vh) ne 1)
-  meas tran p_dl10 find v(dl10) at=22.700n
+  meas tran p_dl10 find v(xm.dl10) at=22.700n
   let errors = errors + ((p_dl10 gt vh) ne 0)
-  meas tran p_dl11 find v(dl11) at=22.700n
+  meas tran p_dl11 find v(xm.dl11) at=22.700n
   let errors = errors + ((p_dl11 gt vh) ne 1)
-  meas tran p_dl12 find v(dl12) at=22.700n
+  meas tran p_dl12 find v(xm.dl12) at=22.700n
   let errors = errors + ((p_dl12 gt vh) ne 0)
-  meas tran p_dl13 find v(dl13) at=22.700n
+  meas tran p_dl13 find v(xm.dl13) at=22.700n
   let errors = errors + ((p_dl13 gt vh) ne 1)
-  meas tran p_dl14 find v(dl14) at=22.700n
+  meas tran p_dl14 find v(xm.dl14) at=22.700n
   let errors = errors + ((p_dl14 gt vh) ne 0)
-  meas tran p_dl15 find v(dl15) at=22.700n
+  meas tran p_dl15 find v(xm.dl15) at=22.700n
   let errors = errors + ((p_dl15 gt vh) ne 1)
-  meas tran p_tml find v(tml) at=22.700n
+  meas tran p_tml find v(xm.tml) at=22.700n
   let errors = errors + ((p_tml gt vh) ne 1)
-  meas tran p_aw find v(aw) at=22.700n
+  meas tran p_aw find v(xm.aw) at=22.700n
   let errors = errors + ((p_aw gt vh) ne 0)
   if k eq 0
     let low_errors = errors
