@@ -66,7 +66,7 @@ mode, whose input and output isolation gates are charged from VDD on every acces
 with the low-supply control block (CI on ca2b9bd). Dropping the unread complement buffers of 18
 input latches brought it back to 4.93 pJ (Design failures, Energy over 5 pJ with the longer
 write), so 1.3% of margin is left. The datasheet
-(doc/datasheet.md) adds the timing at ss and ff and the test-mode figures a tester needs.
+(doc/datasheet.md) adds the timing at every process but tt and the test-mode figures a tester needs.
 
 The project's own rows, from the same run:
 
@@ -330,7 +330,7 @@ on the function rows. signoff's own output goes to build/function.log.
 | `make layout`, `make wire_loads` | draw the array (build/gds/zm_array.gds, with `$PYTHON_EXE`), extract it, type its bitline and wordline loads for the benches that do not hold the array, and check zm_half's junction areas against the drawn cells (layout/junctions.py) | yes |
 | `make march_sim`, `make march_reset` | the March C- co-simulation and reset benches | yes, as rows |
 | `make flow` | the March C- controller through the stock OpenROAD flow on sky130hd (doc/flow.md) | yes, as rows |
-| `make timing` | least input setup and hold at ss and ff | no |
+| `make timing` | least input setup and hold on the whole macro at ss, ff, fs and sf, and at 1.2 V with WA rising | no |
 | `make population` | 1,000 model macros a corner through the March screen | no |
 | `make plots` | the datasheet's plots (doc/plots.md) | no |
 | `make crossings` | each block's shortest bench at the crossings of supply and temperature (doc/crossings.md) | no |
@@ -566,6 +566,41 @@ We tried the following on them, and none is used:
   window ends at the first time point past its end, so longer steps move the window. The run
   folder at sf was the one at tt under sf's model lines, and it gives the figures of CI on 2307172
   at sf exactly.
+
+On ebecb6c we counted once more what one option does to a whole-macro transient. A copy of the
+function run folder at tt, stopped at 100 ns (`ngspice -b` with `rusage all`, one thread), took 4,750
+Newton iterations for 770 accepted and 120 rejected time points, 81.4 s of transient with nothing else
+running, 13.1 s of it factoring. Copies with one option each, up to seven at once, so the iterations
+are the measure:
+
+| option | Newton iterations | accepted and rejected points |
+|---|---|---|
+| none | 4,750 | 770, 120 |
+| itl4=25 | 4,750 | 770, 120 |
+| 2 ns step limit in place of 0.5 ns | 4,729 | 752, 122 |
+| VDDP tied to VDD by a 0 V source | 4,684 | 770, 117 |
+| rshunt=1e12 | 4,849 | 772, 117 |
+| vntol=1e-4 | 4,621 | 770, 120 |
+| abstol=1e-10 | 4,752 | 770, 120 |
+| bypass=1 | 5,116 (about 8% less time an iteration) | 774, 119 |
+| trtol=14 | 3,962 | 578, 35 |
+| reltol=2e-3 | 3,919 | 579, 36 |
+| reltol=5e-3 | 3,106 | 464, 2 |
+
+The points are rejected for truncation error, not for Newton failing (itl4), the quiet stretches
+are few (the step limit), and neither the header's rail nor the tolerances on small voltages and
+currents set the iterations, about five a point. Only looser relative tolerances cut them, and
+trtol=14 already moved the bitlines at SAE by 34 mV (above).
+
+What 30 minutes would take: in CI on a099f9b the faults took 297 s and the tests about 70 s besides
+the rows, so 30 minutes leaves the rows about 1,400 s, about 11,000 s of runs on eight cores,
+against 27,884 s. The whole-macro runs (function, retention, function_assist, assist,
+write_mc_assist, access, write_mc, function_address, sleep_abort, sleep, tm_function, energy and
+energy_assist) were 19,780 s of them. With reltol=5e-3 on every one of them (35% fewer iterations,
+and figures that move), the runs would still add up to about 21,000 s, about 50 minutes of CI.
+Before the assist, the rows of CI on 2307172 already ran 26,440 s. So 30 minutes needs whole-macro
+transients about 2.5 times cheaper than the kit's BSIM4 cards give at ngspice's default tolerances,
+or fewer runs, and every run belongs to a row.
 
 Earlier, commits 825982e, 13ac754 and 7126ebd made six benches cheaper. No sample, corner, word,
 cycle or figure was dropped, and reltol, abstol and vntol stay at ngspice's defaults. Each line

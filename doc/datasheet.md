@@ -95,32 +95,44 @@ CLK rises. The control bench and tm_function move the inputs 0.6 ns after CLK ri
 pass at every corner. The datasheet therefore gives these values, which CI checks on every landing
 ("CI" is the run named under Results).
 The least setup and hold come from the timing bench, which bisects the input edge against CLK on the
-control block, decoder and column periphery (`make timing`). That bench holds the control block without
-zm_sleep's input gates, which put two gates ahead of CLK and of every input alike; it was not run
-again after the sleep mode, and the benches' 3 ns setup and 0.6 ns hold passed in CI on commit
-a099f9b. Read access is taken on the whole macro
+whole macro with the extracted array, from the pins through zm_sleep's input gates to the latches of
+zm_ctrl (`make timing` on commit 567d7ce, one run at each of ss, ff, fs and sf). The benches' 3 ns
+setup and 0.6 ns hold passed in CI on commit a099f9b. Read access is taken on the whole macro
 with the extracted array.
 
 | parameter | value | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | run |
 |---|---|---|---|---|
 | clock period, min | 12 ns | 0 bits wrong at 12 ns | 0 bits wrong at 12 ns | CI, function |
 | CLK high time, min | 6 ns | | | CI, function |
-| input setup to CLK rising, min | 3 ns | least -0.22 ns | least -0.14 ns | `make timing`, commit 6d25ffb |
-| input hold after CLK rising, min | 0.6 ns | least 0.34 ns | least 0.20 ns | `make timing`, commit 6d25ffb |
+| input setup to CLK rising, min | 3 ns | least -0.03 ns | least -0.06 ns | `make timing`, commit 567d7ce |
+| input hold after CLK rising, min | 0.6 ns | least 0.33 ns | least 0.22 ns | `make timing`, commit 567d7ce |
 | CLK rising to Q valid, max | 6 ns | 2.87 ns | 1.42 ns | CI on commit a099f9b, access |
 | SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.6 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.6 ns | CI on commit a099f9b, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
 | CLK rising to the first move of Q on a read, min | 1 ns | 2.51 ns | 1.27 ns; 1.23 ns at 1.98 V, 0 C | CI on commit a099f9b, access (row q_first_move_ff_cold at 0 C) |
 
 CLK to Q, t_wake and the first move of Q are from CI on a099f9b, with the control block that times
-the sense amplifier from a copy of the wordline driver and cell (commit a8e926f). Setup and hold
-were not bisected again on that control block.
+the sense amplifier from a copy of the wordline driver and cell (commit a8e926f). Setup and hold at
+every process that `make timing` ran, at the process's own supply and temperature and at 1.2 V with
+WA rising (timing_assist, 20 ns clock, the Wordline assist section):
+
+| least value, ns | ss, 0 C | ff, 70 C | fs, 0 C | sf, 70 C |
+|---|---|---|---|---|
+| setup, 1.62 V (ss, fs) or 1.98 V (ff, sf) | -0.031 | -0.063 | -0.063 | -0.031 |
+| hold, 1.62 V (ss, fs) or 1.98 V (ff, sf) | 0.328 | 0.219 | 0.344 | 0.234 |
+| setup, 1.2 V, WA rising | 0.656 | -0.125 | -0.188 | 0.422 |
+| hold, 1.2 V, WA rising | 0.891 | 0.578 | 0.969 | 0.688 |
+
+The hold is longest at fs, 0.34 ns against the 0.6 ns asked. The bench before this one held the
+control block, decoder and columns without zm_sleep's input gates, and gave -0.22 and -0.14 ns of
+setup and 0.34 and 0.20 ns of hold at ss and ff on commit 6d25ffb.
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
 the word of the read before, in the access bench's two reads that flip every bit. In CI on a099f9b it
 was 1.67 ns at tt, 1.99 ns at fs and 1.49 ns at sf as well. It was least at ff, 1.98 V, 0 C, and that
 condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
-TM bits (half of them rising and half falling) and takes the least value that latches every one of
-them, to 16 ps.
+TM bits (half of them rising and half falling; at 1.2 V WA rising in place of TM, since TM makes WA
+ignored) and takes the least value that latches every one of them, to 16 ps. EN and WE stay high in
+it, so their own setup and hold were not bisected.
 
 ![Read access at ss](access.png)
 
@@ -185,7 +197,7 @@ WA high on a write lifts the selected wordline above VDD for the rest of the wri
 to VDD through its header as usual, and once a replica row shows the wordline up, the header is
 turned off with its gate taken to VWL and a 6 x 6 um MIM capacitor kicks VWL up. The pass gates
 then write a cell that the plain wordline cannot. Reads keep the plain wordline, and TM high makes
-WA ignored. WA is latched with WE and has the same setup and hold.
+WA ignored. WA is latched with WE; its setup and hold at 1.2 V are in the table below.
 
 WA is for supplies from 1.2 to 1.5 V. The kick is a ratio of capacitances, so it grows with VDD,
 and at 1.5 V VWL stays at or below 1.98 V, the specification's highest supply. Above 1.5 V WA must
@@ -203,12 +215,17 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 | every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | CI on a099f9b, write_mc_assist |
 | energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.22 pJ | CI on a099f9b, energy_assist |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
+| input setup to CLK rising at 1.2 V, min | 3 ns; least 0.66 ns (ss, 0 C) with WA rising | `make timing` on 567d7ce, timing_assist |
+| input hold after CLK rising at 1.2 V, min | 2 ns; least 0.97 ns (fs, 0 C) with WA rising | `make timing` on 567d7ce, timing_assist |
 
 "CI on a099f9b" is `.ci/run` on a clean clone of that commit, which ended SIGNOFF PASS.
 
 At 1.2 V the benches hold every input from 3 ns before CLK rises until 3 ns before the next rise.
-The input latches there close about 2 ns after CLK rises (commit a8e926f), so the 0.6 ns hold of
-the Timing section holds only from 1.62 V, and setup and hold at 1.2 V were not bisected.
+The timing bench at 1.2 V with WA rising on the 20 ns clock (`make timing` on commit 567d7ce) needs
+at least 0.66 ns of setup (ss, 0 C) and 0.97 ns of hold (fs, 0 C), so the 0.6 ns hold of the Timing
+section holds only from 1.62 V. At 1.2 V the datasheet asks 3 ns of setup and 2 ns of hold, about
+twice the least hold, as 0.6 ns is at the specified supplies. No row of CI moves the inputs 2 ns
+after CLK at 1.2 V; the bisection is the only run behind that figure.
 
 ## Results
 
@@ -340,6 +357,7 @@ same corner.
 - The periphery is not drawn, so its wiring and the macro's total area are not known. The bitline
   and wordline loads in the benches come from the extracted array, and the control wires are an
   estimate.
-- The clock period and the input setup and hold are the values that every bench applies and CI
-  checks. The least setup and hold were measured at ss and ff only.
+- The clock period and the input setup and hold at 1.62 to 1.98 V are the values that every bench
+  applies and CI checks. The least setup and hold were measured at ss, ff, fs and sf, not at tt, and
+  the 2 ns hold at 1.2 V rests on the bisection alone.
 - Noise is not simulated, because ngspice's devices are silent in transient.
