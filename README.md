@@ -374,8 +374,11 @@ under mismatch at 1.2 V, took 1,794 s and ended last.
 (65 minutes): SIGNOFF PASS for both configurations, the rows of signoff/zebmar.toml in 3,520 s and
 its planted faults in 297 s. On commit 268c923, whose later changes are comments and documents, it
 passed again in 4,275 s with the same figures: its runs added up to 30,830 s, 11% more than the same
-runs on a099f9b, so the machine's speed moves that much between runs. Both are over twice the
-30 minutes aimed at (signoff/pending, ci_wall_time).
+runs on a099f9b, so the machine's speed moves that much between runs. At the landing of ebecb6c
+CI passed in 3,889 s. On commit 944567c (the timing benches outside CI, and documents) `.ci/run` on a
+clean clone passed in 3,578 s with the same figures: the rows of signoff/zebmar.toml in 3,226 s,
+their runs 25,551 s in all, and the planted faults in 280 s. Every one is about twice the 30
+minutes aimed at (signoff/pending, ci_wall_time; what 30 minutes would take is below).
 
 ### Runs in CI on a099f9b
 
