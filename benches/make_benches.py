@@ -491,14 +491,14 @@ def control_slice(bench):
     return lines, latch_outputs()
 
 
-def latch_outputs(prefix=""):
+def latch_outputs():
     """zm_ctrl's latched address, data, TM and write assist, each with its level in a cycle."""
     outputs = [(f"al{b}", lambda c, b=b: c.address >> b & 1) for b in range(4)]
     outputs += [(f"alb{b}", lambda c, b=b: 1 - (c.address >> b & 1)) for b in range(4)]
     outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in range(BITS)]
     outputs += [("tml", lambda c: c.test_mode)]
     outputs += [("aw", lambda c: c.assist * (c.kind == "w") * (1 - c.test_mode))]
-    return [(prefix + name, value) for name, value in outputs]
+    return outputs
 
 
 def control_bench():
@@ -568,21 +568,17 @@ def timing_bench(assist=0):
     TM makes WA ignored. Each transient starts from the operating point, the first write at the first
     CLK rise, and the bisection brackets both ends first, then halves to 16 ps.
     """
-    if assist:
-        old, new = Cycle("w", 0x5, CHECKERBOARD), Cycle("w", 0xA, INVERSE, assist=1)
-        period, low, high, steps = ASSIST_PERIOD, -2.0, 6.0, 9
-    else:
-        old, new = Cycle("w", 0x5, CHECKERBOARD), Cycle("w", 0xA, INVERSE, test_mode=1)
-        period, low, high, steps = PERIOD, -1.0, 3.0, 8
+    old, new = Cycle("w", 0x5, CHECKERBOARD), Cycle("w", 0xA, INVERSE, test_mode=1 - assist, assist=assist)
+    period, low, high, steps = (ASSIST_PERIOD, -2.0, 6.0, 9) if assist else (PERIOD, -1.0, 3.0, 8)
     bench = TimingBench(old, new, period)
-    outputs = latch_outputs("xm.")
+    outputs = latch_outputs()
     rise = bench.rise(1)
     at = f"{rise + period / 2 - 0.3:.3f}"
     lines = bench.netlist() + [
         ".param tsu=3 th=3",
         "",
         ".options klu",
-        ".save v(vdd) " + " ".join(f"v({name})" for name, _ in outputs),
+        ".save v(vdd) " + " ".join(f"v(xm.{name})" for name, _ in outputs),
         "",
         ".control",
         "* Working vectors are made before the first run, so they live in the const plot.",
@@ -618,8 +614,7 @@ def timing_bench(assist=0):
             "  let errors = 0",
         ]
         for name, value in outputs:
-            probe = "p_" + name.removeprefix("xm.")
-            lines += ["  " + line for line in logic_check("errors", probe, name, at, value(bench.new))]
+            lines += ["  " + line for line in logic_check("errors", f"p_{name}", f"xm.{name}", at, value(bench.new))]
         lines += [
             "  if k eq 0",
             "    let low_errors = errors",
