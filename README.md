@@ -571,7 +571,7 @@ We tried the following on them, and none is used:
   at sf exactly.
 
 On ebecb6c we counted once more what one option does to a whole-macro transient. A copy of the
-function run folder at tt, stopped at 100 ns (`ngspice -b` with `rusage all`, one thread), took 4,750
+function run folder at tt (extracted array), stopped at 100 ns (`ngspice -b` with `rusage all`, one thread), took 4,750
 Newton iterations for 770 accepted and 120 rejected time points, 81.4 s of transient with nothing else
 running, 13.1 s of it factoring. Copies with one option each, up to seven at once, so the iterations
 are the measure:
