@@ -377,7 +377,8 @@ passed again in 4,275 s with the same figures: its runs added up to 30,830 s, 11
 runs on a099f9b, so the machine's speed moves that much between runs. At the landing of ebecb6c
 CI passed in 3,889 s. On commit 944567c (the timing benches outside CI, and documents) `.ci/run` on a
 clean clone passed in 3,578 s with the same figures: the rows of signoff/zebmar.toml in 3,226 s,
-their runs 25,551 s in all, and the planted faults in 280 s. Every one is about twice the 30
+their runs 25,551 s in all, and the planted faults in 280 s. On db716c8 (the timing bench's generator tidied, every deck the same) it passed
+again in 3,692 s with the same figures: rows 3,329 s, faults 291 s. Every one is about twice the 30
 minutes aimed at (signoff/pending, ci_wall_time; what 30 minutes would take is below).
 
 ### Runs in CI on a099f9b
