@@ -9,7 +9,7 @@ COMMIT_LONG = commit $$(git rev-parse HEAD)$(COMMIT_STATE)
 
 .PHONY: setup netlists layout wire_loads function test signoff pending clean \
 	access cell_mc tm_level tm_mc tm_screen leakage energy sa_mc function_address tm_function model \
-	march_sim march_reset crossings timing population flow plots binned lowvdd
+	march_sim march_reset crossings timing energy_step population flow plots binned lowvdd
 
 # SET-UP
 setup:
@@ -85,6 +85,23 @@ timing: netlists layout
 	  name=$$(echo $$run | tr : -); \
 	  figures=$$(grep -o "setup_ns=[^,]*\|hold_ns=[^,]*" build/timing/$$name.log | tr '\n' ' '); \
 	  case "$$figures" in *setup_ns*hold_ns*) ;; *) status=1 ;; esac; echo "$$name: $$figures"; \
+	done; exit $$status
+
+# ENERGY STEP
+# Outside CI: the energy deck at its step limit and at half of it, tt, one core each. The energy
+# row holds the first; the second shows that the figure has converged.
+energy_step: netlists layout
+	rm -rf build/energy_step
+	mkdir -p build/energy_step
+	status=0; pids=""; \
+	for bench in energy energy_half_step; do \
+	  $(SIM) $$bench --corner tt -j 1 --out build/energy_step/$$bench > build/energy_step/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "$(COMMIT_SHORT)"; \
+	for bench in energy energy_half_step; do \
+	  figures=$$(grep -o "e_write_pj=[^,]*\|e_read_pj=[^,]*\|e_avg_pj=[^,]*" build/energy_step/$$bench.log | tr '\n' ' '); \
+	  case "$$figures" in *e_avg_pj*) ;; *) status=1 ;; esac; echo "$$bench: $$figures"; \
 	done; exit $$status
 
 # LOWEST SUPPLY

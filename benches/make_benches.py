@@ -16,6 +16,7 @@ ASSIST_PERIOD = 20.0  # ns, the datasheet's clock period for writes with WA high
 EDGE = 0.1          # ns, source edges ahead of the kit buffers
 SLEEP_SETUP = 2.0   # ns from EN low to SLEEP rising, after the last cycle's CLK-low phase
 T_WAKE = 70.0       # ns, the datasheet's least time from SLEEP falling to the next CLK rise
+ENERGY_STEP = 0.05  # ns, step limit of the energy decks, where the mean has converged (make energy_step)
 
 CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
@@ -36,10 +37,11 @@ def address_code(address):
 
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, sleep=0.0, assist=0):
+    def __init__(self, kind, address=0, data=0, test_mode=0, gap=0.0, sleep=0.0, assist=0, bus=None):
         self.kind = kind          # "w" or "r"
         self.address = address
-        self.data = data & MASK
+        self.data = data & MASK   # written, or expected from a read
+        self.bus = (data if bus is None else bus) & MASK  # D pins
         self.test_mode = test_mode
         self.assist = assist      # WA
         self.gap = gap            # ns of extra CLK-low time before this cycle
@@ -112,7 +114,7 @@ class Bench:
         for bit in range(4):
             signals[f"a{bit}"] = lambda c, bit=bit: c.address >> bit & 1
         for bit in range(BITS):
-            signals[f"d{bit}"] = lambda c, bit=bit: c.data >> bit & 1
+            signals[f"d{bit}"] = lambda c, bit=bit: c.bus >> bit & 1
         return signals
 
     def input_sources(self):
@@ -309,15 +311,25 @@ def access_bench():
     return bench.deck(saves, control, tmax=0.1)
 
 
-def energy_bench(assist=0):
-    """A write that flips every bit, then a read, after two warm-up cycles."""
-    cycles = [Cycle("w", 5, INVERSE, assist=assist), Cycle("r", 5, INVERSE, assist=assist),
-              Cycle("w", 5, CHECKERBOARD, assist=assist), Cycle("r", 5, CHECKERBOARD, assist=assist)]
-    title = "Zebmar energy: one 16-bit write and one 16-bit read"
+def energy_bench(assist=0, step=ENERGY_STEP):
+    """The costliest write and read. Each moves all four address bits, the write moves every D
+    bit and flips every cell of its word, and the read moves every Q with D held. A last read
+    checks the measured write."""
+    here, there = 0b0101, 0b1010
+    word = CHECKERBOARD
+    cycles = [Cycle("w", here, word), Cycle("r", here, word), Cycle("w", here, ~word),
+              Cycle("w", there, ~word),
+              Cycle("w", here, word), Cycle("r", there, ~word, bus=word),
+              Cycle("r", here, word)]
+    for cycle in cycles:
+        cycle.assist = assist
+    title = "Zebmar energy: the costliest 16-bit write and 16-bit read"
+    if step != ENERGY_STEP:
+        title += f", step limit {step:g} ns"
     bench = Bench(title + (f", WA high, {ASSIST_PERIOD:g} ns period" if assist else ""), cycles,
                   period=ASSIST_PERIOD if assist else PERIOD)
     saves = OUTPUT_SAVES + ["i(vddm)"]
-    write_from, read_from = bench.change(2), bench.change(3)
+    write_from, read_from = bench.change(4), bench.change(5)
     read_to = read_from + bench.period
     control = [
         "let p = -v(vdd) * i(vddm)",
@@ -331,7 +343,7 @@ def energy_bench(assist=0):
         'echo "e_avg_pj = $&e_avg_pj"',
     ]
     control += bench.read_check()
-    return bench.deck(saves, control, tmax=0.1)
+    return bench.deck(saves, control, tmax=step)
 
 
 def preamble(title, includes):
@@ -495,7 +507,7 @@ def latch_outputs():
     """zm_ctrl's latched address, data, TM and write assist, each with its level in a cycle."""
     outputs = [(f"al{b}", lambda c, b=b: c.address >> b & 1) for b in range(4)]
     outputs += [(f"alb{b}", lambda c, b=b: 1 - (c.address >> b & 1)) for b in range(4)]
-    outputs += [(f"dl{b}", lambda c, b=b: c.data >> b & 1) for b in range(BITS)]
+    outputs += [(f"dl{b}", lambda c, b=b: c.bus >> b & 1) for b in range(BITS)]
     outputs += [("tml", lambda c: c.test_mode)]
     outputs += [("aw", lambda c: c.assist * (c.kind == "w") * (1 - c.test_mode))]
     return outputs
@@ -1012,6 +1024,7 @@ def main(folder):
         "function_address.sp": address_bench(),
         "access.sp": access_bench(),
         "energy.sp": energy_bench(),
+        "energy_half_step.sp": energy_bench(step=ENERGY_STEP / 2),
         "tm_function.sp": test_mode_bench(write_period_ns=600.0),
         "timing.sp": timing_bench(),
         "timing_assist.sp": timing_bench(assist=1),

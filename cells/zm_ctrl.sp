@@ -20,6 +20,12 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.0863095 nrs=0.0863095
 .ends
 
+* six times the unit inverter
+.subckt ctrl_inv6 A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.115079 nrs=0.115079
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 nrd=0.0575397 nrs=0.0575397
+.ends
+
 * ten times the unit inverter, for the control lines across the columns
 .subckt ctrl_inv10 A Y VDD VSS
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.0690476 nrs=0.0690476
@@ -168,11 +174,12 @@ XLD13 D13 OPEN OPENB DL13 VDD VSS ctrl_latchq
 XLD14 D14 OPEN OPENB DL14 VDD VSS ctrl_latchq
 XLD15 D15 OPEN OPENB DL15 VDD VSS ctrl_latchq
 
-* precharge: off while CLK or CLKB is high with EN, drives 48 precharge gates
+* Precharge, off while CLK or CLKB is high with EN. The chain tapers by about four, so that it
+* charges less gate and drain of its own than the 48 precharge gates it drives.
 XPR1 CLKI CLKB ENL PREN VDD VSS ctrl_oai21
-XPR2 PREN PRE1 VDD VSS ctrl_inv2
-XPR3 PRE1 PRE2 VDD VSS ctrl_inv4
-XPR4 PRE2 PREB VDD VSS ctrl_inv10 $ 32 um of precharge PMOS gate across 16 columns
+XPR2 PREN PRE1 VDD VSS ctrl_inv
+XPR3 PRE1 PRE2 VDD VSS ctrl_inv2
+XPR4 PRE2 PREB VDD VSS ctrl_inv6 $ 32 um of precharge PMOS gate across 16 columns
 
 * Wordline enable. It rises only once PREB is high, so the wordline never
 * meets the precharge. Normal cycles end it at CLKB, or SWX on writes.
@@ -182,13 +189,15 @@ XPR4 PRE2 PREB VDD VSS ctrl_inv10 $ 32 um of precharge PMOS gate across 16 colum
 XWE0 TMW AW HLDB VDD VSS ctrl_nor2
 XWE1 CLKB HLDB SWX ALLOW VDD VSS ctrl_nand3
 XWE3 CLKI PREB ALLOW WLENB VDD VSS ctrl_nand3
-XWE4 WLENB WLEN VDD VSS ctrl_inv4 $ 16 row NANDs, 40 um of gate
+XWE4 WLENB WLEN VDD VSS ctrl_inv4 $ four predecode NANDs and the assist replica, 12.5 um of gate
 
-* write pulse, 16 write drivers
-XWP1 WLEN WEL WPB VDD VSS ctrl_nand2
-XWP2 WPB WP1 VDD VSS ctrl_inv2
-XWP3 WP1 WP2 VDD VSS ctrl_inv4
-XWP4 WP2 WP VDD VSS ctrl_inv10 $ 120 um of write-driver gate, the heaviest control load
+* Write pulse, 16 write drivers. WP is taken from WLENB, two gates ahead of the wordline, so
+* the low bitline is down before the pass gates open. Otherwise the cell fights the held-high
+* bitline until it flips, about 0.3 pJ a write at tt. WP also falls 0.14 to 0.21 ns before the
+* wordline, and the bitlines hold their levels until it is down.
+XWP1 WLENB WELB WPP VDD VSS ctrl_nor2
+XWP2 WPP WP2 VDD VSS ctrl_inv4
+XWP3 WP2 WP VDD VSS ctrl_inv10 $ 84 um of write-driver gate, the heaviest control load
 
 * sense enable on reads, held until CLKB falls
 XSA1 CLKB ENL WELB SAEB VDD VSS ctrl_nand3

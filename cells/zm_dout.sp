@@ -31,13 +31,14 @@ XIS2 SO AWAKE SOBI VDD VSS dout_nand2_min
 XIS3 LE AWAKE LEB VDD VSS dout_nand2_min $ four stack gates
 
 * INPUT STAGES, X = not SOI and XB = not SOBI while LE is high
-* both inputs see the same gate load
-XIAP1 PA SOI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.21 as=0.29 pd=2.42 ps=2.58 nrd=0.21 nrs=0.29
-XIAP2 X LEB PA VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.21 pd=2.58 ps=2.42 nrd=0.29 nrs=0.21
+* Both inputs see the same gate load. The PMOS are 0.5 um: LE stays high for about 5 ns, and
+* LEB and SOI toggle on every read.
+XIAP1 PA SOI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.105 as=0.145 pd=1.42 ps=1.58 nrd=0.42 nrs=0.58
+XIAP2 X LEB PA VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.105 pd=1.58 ps=1.42 nrd=0.58 nrs=0.42
 XIAN2 X LE NA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.105 pd=1.58 ps=1.42 nrd=0.58 nrs=0.42
 XIAN1 NA SOI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.105 as=0.145 pd=1.42 ps=1.58 nrd=0.42 nrs=0.58
-XIBP1 PB SOBI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.21 as=0.29 pd=2.42 ps=2.58 nrd=0.21 nrs=0.29
-XIBP2 XB LEB PB VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.21 pd=2.58 ps=2.42 nrd=0.29 nrs=0.21
+XIBP1 PB SOBI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.105 as=0.145 pd=1.42 ps=1.58 nrd=0.42 nrs=0.58
+XIBP2 XB LEB PB VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.105 pd=1.58 ps=1.42 nrd=0.58 nrs=0.42
 XIBN2 XB LE NB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.105 pd=1.58 ps=1.42 nrd=0.58 nrs=0.42
 XIBN1 NB SOBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.105 as=0.145 pd=1.42 ps=1.58 nrd=0.42 nrs=0.58
 
@@ -53,9 +54,10 @@ XKBN2 XB LEB NKB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 p
 XKBN1 NKB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 nrd=0.5 nrs=0.6905
 
 * Q DRIVER
-* Drives a kit inv_1 and about 10 fF of wire. The hvt pull-up is 3 um to rise about as fast as
-* the fall. At l = 0.25 um it would leak less under the binned models at fs, but it would add
-* 0.36 pJ to every read through the gate load on X.
-XQN Q X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XQP Q X VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+* Drives a kit inv_1 and about 10 fF of wire. The hvt pull-up is three times the NMOS to rise
+* about as fast as the fall. It is kept small, because X and Q swing on every read that changes
+* the bit and access has time to spare. At l = 0.25 um the pull-up would leak less under the
+* binned models at fs, but X would carry more gate.
+XQN Q X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XQP Q X VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193
 .ends
