@@ -213,7 +213,7 @@ XLE2 SD1E SAED VDD VSS ctrl_inv
 XLE5 SAED SD4 LEB VDD VSS ctrl_nand2
 XLE6 LEB LE1 VDD VSS ctrl_inv2
 XLE7 LE1 LE2 VDD VSS ctrl_inv4
-XLE8 LE2 LE VDD VSS ctrl_inv10 $ 53 um of output-latch gate
+XLE8 LE2 LE VDD VSS ctrl_inv10 $ 43 um of output-latch gate
 
 * test-mode write select
 XTW1 TML WEL ENL TMWB VDD VSS ctrl_nand3

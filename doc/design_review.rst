@@ -10,10 +10,10 @@ and the specification, and each was checked here by the shortest simulation name
 come from the review of the first cut, built on the schematic at every corner. Each was shown by
 the shortest run named in its row, then fixed at its cause. "CI" below is `.ci/run` on a clean
 clone of commit ae150bd, with the drawn and extracted array in every macro bench. R21 to R24, R26
-and R27 come from the review of the complete macro and of the sleep plan, and N1 from the access
-waveform of the datasheet. Their rows name their own runs, all on the schematic periphery with the
-extracted array where the macro is simulated. R25 and R28 to R30 belong to the wordline assist, and
-their rows name their runs.
+and R27 come from the review of the complete macro and of the sleep plan, N1 from the access
+waveform of the datasheet, and N2 from the energy of the costliest write and read. Their rows name
+their own runs, all on the schematic periphery with the extracted array where the macro is
+simulated. R25 and R28 to R30 belong to the wordline assist, and their rows name their runs.
 
 R24 comes from the review of the complete macro, which measured the whole macro's standby current
 with a deck of its own. The standby bench now measures it in the project.
@@ -243,6 +243,12 @@ with a deck of its own. The standby bench now measures it in the project.
        undershoot of 5 and 13 mV, 3.0789 ns), trapezoidal and Gear at 10 ps (no ringing, 2.9681 and
        2.9731 ns). At ff, 1.98 V, 0 C, q_first_ns was 1.4785 ns at 0.1 ns and 1.4070 ns at 10 ps.
        The column periphery note, section Ringing in the access waveform, gives the runs.
+   * - N2
+     - Energy measured at one address. The costliest write and read (every address bit, D bit,
+       cell and Q changing) gave 5.40 pJ on 2ec5b72's circuits.
+     - major
+     - WP ahead of the wordline, WLEN in the predecoder, lighter write-driver and output loads.
+     - energy
    * - R24
      - The macro's standby current is the periphery's. With EN low, CLK stopped low and TM low the
        review's deck drew 4.15 uA at ff, 1.58 uA at fs, 0.48 uA at tt, 0.14 uA at sf and 0.07 uA at

@@ -14,7 +14,7 @@ stack that shares the rail.
 | part | devices | purpose |
 |---|---|---|
 | WA latch and select | ctrl_latch, NAND3 in zm_ctrl | AW = WA and WE and not TM, latched with the other inputs |
-| replica row | row NAND, 3 um hvt driver, half a wordline | tells when the selected wordline is up |
+| replica row | WLEN predecode NAND3, PA line driver and load, row NAND2, 3 um hvt driver, half a wordline | tells when the selected wordline is up |
 | delay chain | D1 to D5, two inverters apart | orders header off, kick and release |
 | gate supply VG | 8 um and 2 um PMOS | VDD normally, VWL while the rail is boosted |
 | rail-select gates | the test-mode NANDs, now on VG, with AHOLDB added | hold the header and the tap switch off |

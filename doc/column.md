@@ -13,7 +13,7 @@ and every gate is built from our own transistors.
 | zm_wdrv | D WP BL BLB VDD VSS | two tristate inverters, BL driven to D and BLB to not D while WP is high, high impedance otherwise |
 | zm_sa | BL BLB SAE SO SOB VDD VSS | PMOS isolation, cross-coupled latch with an NMOS foot, NAND output gates |
 | zm_dout | SO SOB LE Q VDD VSS | differential latch, transparent while LE is high, and the Q driver |
-| zm_rowdec | A0..A3 A0B..A3B WLEN SEL0B..SEL15B VDD VSS | two 2-to-4 predecoders (A1 A0 and A3 A2) and a NAND3 per row with WLEN |
+| zm_rowdec | A0..A3 A0B..A3B WLEN SEL0B..SEL15B VDD VSS | two 2-to-4 predecoders (A1 A0 with WLEN, and A3 A2) and a NAND2 per row |
 
 SELnB is low only for row n = 8 A3 + 4 A2 + 2 A1 + A0 while WLEN is high. SO is high when BL was
 higher than BLB at SAE, which is a read of Q = 1, and Q follows SO.
@@ -26,21 +26,22 @@ All lengths are 0.15 um unless given.
 |---|---|---|---|
 | zm_pre | precharge PMOS, two | 0.8 | a fully discharged pair is back within 50 mV of VDD in 0.47 ns at ss (2 ns allowed) |
 | zm_pre | equaliser PMOS | 0.42 | only trims the last few mV between the lines |
-| zm_wdrv | pull-down stacks, two NMOS each | 3 | low bitline at 10% of VDD 0.18 ns after WP at ss (0.3 ns allowed) |
+| zm_wdrv | pull-down stacks, two NMOS each | 2 | WP leads the wordline, and the low bitline is at 10% of VDD 0.19 ns after WP at ss |
 | zm_wdrv | pull-up stacks, two PMOS each | 1 | only hold the far line, which starts precharged |
-| zm_wdrv | D and WP inverters | 0.5 / 1 | each loads two stack gates |
+| zm_wdrv | D inverter / WP inverter | 0.5 N, 1 P / 0.42 N, 0.84 P | each loads two stack gates |
 | zm_sa | isolation PMOS | 1 | latch nodes follow the bitlines within tens of ps |
 | zm_sa | latch NMOS pair, l 0.3 | 2 | sets the offset, sigma 10.7 mV at tt |
 | zm_sa | latch PMOS pair, l 0.3 | 1 | starts off and only restores the winning node |
 | zm_sa | foot NMOS | 2 | twice the W/L of a pair device |
 | zm_sa | output NAND gates | 0.5 N / 0.42 P | small, because their mismatch and kick reach the latch nodes |
-| zm_dout | input tristate inverters | 0.5 N / 1 P | both sense outputs see the same load |
+| zm_dout | input tristate inverters | 0.5 N / 0.5 P | both sense outputs see the same load, and LEB and SOI swing on every read |
 | zm_dout | keepers | 0.42 | off while the inputs write the pair |
-| zm_dout | Q driver | 1 N / 2 P | kit inv_1 and 10 fF of wire, LE to Q within 0.36 ns at ss |
-| zm_rowdec | predecode NAND2 | 1 | drives one inverter |
+| zm_dout | Q driver | 0.5 N / 1.5 P | kit inv_1 and 10 fF of wire, LE to Q within 0.60 ns at ss |
+| zm_rowdec | A1 A0 predecode NAND3 with WLEN | 1.5 N / 1 P | WLEN drives four of these instead of sixteen row NANDs |
+| zm_rowdec | A3 A2 predecode NAND2 | 1 | drives one inverter |
 | zm_rowdec | predecode inverter | 1 N / 2 P | drives four row NANDs |
-| zm_rowdec | row NAND3, NMOS stack | 1.5 | SELnB falls 64 ps after WLEN at ss |
-| zm_rowdec | row NAND3, PMOS | 1 | only ends the wordline pulse |
+| zm_rowdec | row NAND2, NMOS stack | 1 | as strong as a stack of three at 1.5 um |
+| zm_rowdec | row NAND2, PMOS | 1 | only ends the wordline pulse |
 
 ## Operation
 
@@ -66,14 +67,19 @@ both return high, so the output latch must be closed by then, and the control bl
 that way. Q then holds until the next read, through write cycles as well.
 
 A write drives BL to D and BLB to not D while WP is high. The WP device of each stack sits next to the
-bitline, so the stack's inner node is already at the rail when WP rises. The wordline and WP rise
-together, so the cell reads onto the far line before it flips. The far line dips to 0.98 V at ss
-before the pull-up and the flip restore it, and the cell still flips within 0.25 ns of WP.
+bitline, so the stack's inner node is already at the rail when WP rises. WP rises 0.13 to 0.26 ns
+before the wordline, so the low bitline is nearly down when the pass gates open and the cell flips
+0.12 to 0.22 ns after its wordline crosses VDD/2. The cell still reads onto the far line for that
+time, which dips to 1.40 V at ss before the pull-up and the flip restore it. A wordline that rose
+with WP kept the far line low for longer, and its pull-up fought the cell until the flip, which cost
+about 0.3 pJ a write at tt. WP falls 0.14 to 0.21 ns before the wordline, and the bitlines hold
+their levels while it is still high.
 
-The decoder takes true and complement addresses. WLEN arrives last and drives the NMOS next to the
-output of each row NAND. If the address moves while WLEN is high, the new row selects 0.22 ns and the
-old row deselects 0.28 ns after the address at ss, so two wordlines overlap for about 60 ps. The
-control block latches the address for the whole CLK-high phase to avoid this.
+The decoder takes true and complement addresses. WLEN enters the A1 A0 predecoder, so it drives four
+NAND3 gates, only the selected PA line pulses, and A0 and A1 moving between accesses leave the PA
+lines low. The PA pulse arrives last and drives the NMOS next to the output of each row NAND2. An
+address that moves while WLEN is high can select two rows for a moment, so the control block latches
+the address for the whole CLK-high phase.
 
 ## Loads on the control signals
 
@@ -82,53 +88,46 @@ Gate width that each control signal sees, in um of channel width at l 0.15.
 | signal | per column | whole macro |
 |---|---|---|
 | PREB | 2.0 (PMOS) | 32 |
-| WP | 7.5 | 120 |
+| WP | 5.3 | 84 |
 | SAE | 5.8 | 93 |
-| LE | 3.3 | 53 |
-| D (each bit) | 5.5 | |
-| WLEN | | 40 |
-| A0..A3 and A0B..A3B, each | | 4 |
+| LE | 2.7 | 43 |
+| D (each bit) | 4.5 | |
+| WLEN | | 12.5, with the assist replica |
+| A0, A1 and their complements, each | | 5 |
+| A2, A3 and their complements, each | | 4 |
 
 ## Measured delays
 
-The column figures come from a transient of one column: `zm_pre`, 16 `zm_cell` with 0.35 fF of wire
-a cell on each bitline, `zm_wdrv`, `zm_sa` and `zm_dout`, with Q loaded by a kit inv_1 and 10 fF. The
-control inputs come through kit buffers (buf_8), each loaded with an estimate of the other 15
-columns. The wordline comes from an inverter of the wordline driver's size loaded with 30 fF. The deck
-writes 1, reads it, writes 0 and reads it, and it was run with `ngspice -b` at each corner. That
-deck is a scratch deck and is not kept in the repository. Times are from the 50% point of the control
-edge.
+The delays come from the whole macro: the access deck of commit bdf7e0b (extracted array,
+schematic periphery), run with `ngspice -b` in the run folder of `signoff sim signoff/zebmar.toml
+access --corner ss`, with the kit sections, temperature and supply of each corner put in, and with
+WP, WLEN, PREB, LE, SAE, WL15, SEL15B, both lines of columns 0 and 1, the cells of row 15 in those
+columns and Q0 and Q1 saved. The writes are cycle 4 (row 15 flips in every bit, a 0 in column 0 and
+a 1 in column 1) and the reads cycles 3 and 7, where every Q changes. Times are between 50% points
+unless given. That deck is a scratch copy and is not kept in the repository.
 
 | figure | tt | ss | fs | ff | sf |
 |---|---|---|---|---|---|
-| precharge, both lines from 0 V to VDD - 50 mV (ns) | 0.26 | 0.47 | 0.29 | 0.14 | 0.24 |
-| precharge after a write, to VDD - 50 mV (ns) | 0.51 | 0.69 | 0.53 | 0.43 | 0.51 |
-| WP to the low bitline at 10% of VDD (ns) | 0.12 | 0.18 | 0.15 | 0.09 | 0.09 |
-| WP to cell flip, write 1 / write 0 (ns) | 0.17 / 0.13 | 0.25 / 0.19 | 0.21 / 0.17 | 0.13 / 0.10 | 0.14 / 0.10 |
-| far bitline minimum during a write (V) | 1.25 | 0.98 | 1.16 | 1.35 | 1.36 |
-| wordline to a 100 mV split (ns) | 0.05 | 0.09 | 0.08 | 0.03 | 0.03 |
-| split at SAE, 1 ns after the wordline (V) | 1.84 | 1.69 | 1.67 | 2.03 | 2.02 |
-| LE to Q, rising / falling (ns) | 0.16 / 0.22 | 0.24 / 0.35 | 0.20 / 0.28 | 0.12 / 0.17 | 0.14 / 0.19 |
+| WP rising to the wordline rising (ns) | 0.15 | 0.26 | 0.18 | 0.13 | 0.14 |
+| WP rising to the low bitline at 10% of VDD (ns) | 0.14 | 0.19 | 0.18 | 0.12 | 0.12 |
+| wordline rising to cell flip, write 1 and write 0 (ns) | 0.15 | 0.22 | 0.19 | 0.13 | 0.12 |
+| far bitline minimum during a write (V) | 1.52 | 1.40 | 1.46 | 1.65 | 1.62 |
+| WP falling ahead of the wordline falling (ns) | 0.16 | 0.21 | 0.18 | 0.14 | 0.16 |
+| PREB falling to every line within 50 mV of VDD, after a read (ns) | 0.70 | 1.03 | 0.80 | 0.59 | 0.67 |
+| the same after a write (ns) | 0.61 | 0.77 | 0.63 | 0.50 | 0.60 |
+| wordline at VDD/2 to a 100 mV split on a read (ns) | 0.03 | 0.07 | 0.07 | 0.01 | 0.01 |
+| LE to Q, rising / falling (ns) | 0.11 / 0.33 | 0.18 / 0.60 | 0.15 / 0.41 | 0.09 / 0.23 | 0.10 / 0.29 |
+| WLEN rising to SEL15B falling (ns) | 0.16 | 0.24 | 0.21 | 0.12 | 0.14 |
+| WLEN falling to SEL15B rising (ns) | 0.24 | 0.33 | 0.27 | 0.18 | 0.22 |
+| WLEN rising to WL15 at VDD/2 (ns) | 0.32 | 0.47 | 0.39 | 0.25 | 0.28 |
 
-The split exceeds VDD because the wordline and PREB edges couple both lines a few tens of mV beyond
-the rails. Q held its value through the following write at every corner.
-
-The decoder figures come from a scratch deck of `zm_rowdec` driven through kit buffers, with each SELnB
-loading an inverter of 2 um PMOS and 1 um NMOS and 30 fF, run with `ngspice -b`. It steps through all
-16 addresses with a WLEN pulse each, and every SELnB was checked at each pulse. No row was wrong at
-any corner.
-
-| figure (ns) | tt | ss | fs | ff | sf |
-|---|---|---|---|---|---|
-| WLEN rising to SELnB falling, worst row | 0.043 | 0.064 | 0.056 | 0.033 | 0.035 |
-| WLEN falling to SELnB rising, worst row | 0.063 | 0.094 | 0.071 | 0.050 | 0.060 |
-| address to new row selected, WLEN high | 0.16 | 0.22 | 0.19 | 0.13 | 0.14 |
-
-At the slow corner with 1.5 V the same decks gave 0.23 ns from WP to the low bitline, 0.49 ns from LE
-to Q and 0.083 ns from WLEN to SELnB, with every row decoded and both writes and reads correct.
+Q falls later than it rises because X rises through the two 0.5 um hvt PMOS of the input stage
+before the Q driver's NMOS turns on. Q held its value through the following writes at every corner,
+and every read of the deck was correct.
 
 Against the read access budget at ss (decode 1.5 ns, SAE 1.0, sense amplifier 0.5, Q 1.0) these blocks
-take 0.06 ns in the decoder, 0.19 ns in the sense amplifier at a 100 mV split and 0.35 ns from LE to Q.
+take 0.47 ns from WLEN to the wordline, 0.21 ns in the sense amplifier at a 100 mV split and 0.60 ns
+from LE to Q.
 
 ## Sense amplifier offset
 

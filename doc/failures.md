@@ -245,3 +245,30 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: the boosted writes run only below 1.55 V, as in cell_mc, since the assist serves supplies up
   to 1.5 V. Under the fault the model then gave read SNM mean - 4 sigma of 30 mV at sf and 93 mV at
   ss, 1.62 V, 70 C (`signoff sim ... model` on a copy with the patch applied).
+
+## Energy over 5 pJ for the costliest write and read
+- Seen: the energy deck measured a write and a read at one address, so the address pins, their
+  latches and the predecoders never switched in them, and its 0.1 ns step limit read low. With the
+  measured write moving all four address bits and every D bit and flipping every cell of its word,
+  and the measured read moving all four address bits and every Q with D held,
+  `signoff sim signoff/zebmar.toml energy --corner tt` gave 5.396 pJ (write 5.431, read 5.362) on
+  the circuits of commit 2ec5b72.
+- Cause: a scratch copy of that deck with an ammeter on each block's supply gave, write and read,
+  zm_ctrl 2.09 and 2.04 pJ, zm_pre 1.11 and 1.40, zm_wdrv 1.04 and 0, zm_dout 0 and 0.81, zm_sa
+  0.07 and 0.39, zm_rowdec 0.34 and 0.36, zm_vwl with the wordline 0.27 and 0.26, the array 0.24 and
+  0, and zm_sleep's own gates 0.28 and 0.10. Most of zm_wdrv's share was its pull-up holding the far
+  bitline while the cell, opened together with WP, pulled it down until it flipped. WLEN drove 40 um
+  of row-NAND gate every cycle, A0 and A1 swung two predecode lines on every change, WP drove 120 um
+  of write-driver gate, and the PREB chain charged nearly as much of its own gate and drain as the
+  precharge gates.
+- Attempts, each a scratch copy of the deck at tt with a 0.1 ns step limit:
+  1. A write driver whose two sides share one WP foot and one WPB head, with the data devices next
+     to the bitline: 5.445 pJ, higher, because the shared nodes hang on a bitline in every access.
+     Left out.
+  2. WP from WLENB two gates ahead of the wordline: write 5.134 pJ against 5.434. With 2 um stacks,
+     a minimum WPB inverter and a Q driver of half the width, 5.098 pJ.
+  3. Then WLEN in the A1 A0 predecoder with row NAND2 gates (4.889 pJ), the PREB chain tapered
+     (4.865 pJ) and 0.5 um input PMOS in the output latch (4.819 pJ).
+- Fix: the changes of attempts 2 and 3, with the assist's replica row taken through the same
+  predecode stage. `signoff sim signoff/zebmar.toml energy --corner tt` then gave 4.800 pJ (write
+  4.698, read 4.902, commit bdf7e0b, 0.1 ns step limit); the deck's step limit is now 0.05 ns.

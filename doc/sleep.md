@@ -33,8 +33,8 @@ every always-on inverter's PMOS l = 0.35 um, because those devices are off acros
 in sleep, and at l = 0.15 um the kit's binned model set leaks up to 100 times more at fs and ff
 (about 0.9 nA against 15 pA for a small inverter at fs, 1.98 V, 70 C; Devices for both model sets,
 below). The NAND gates keep l = 0.15 um, because AWAKE low turns one of their PMOS on in sleep,
-and every access charges their nodes. The Q driver's 3 um pull-up also keeps l = 0.15 um: at
-l = 0.25 um it added 0.36 pJ to every read through its gate, and energy has little margin.
+and every access charges their nodes. The Q driver's 1.5 um pull-up also keeps l = 0.15 um,
+because a longer pull-up would add gate load on X, which swings on every read that changes the bit.
 
 The input gates and the isolation cost energy on every access, because the input latches' nodes
 are now charged from VDD rather than from the pins. The energy bench gave 5.35 pJ with every
