@@ -34,7 +34,7 @@ it in co-simulation. The datasheet for an engineer who places the macro is
 ## Results
 
 Every figure below names the run that made it and what was simulated. "CI" is `.ci/run` on a clean
-clone of commit a099f9b (8 cores, empty HOME, 3,887 s), whose `signoff run signoff/zebmar.toml`
+clone of commit bdf7e0b (8 cores, empty HOME, 3,119 s), whose `signoff run signoff/zebmar.toml`
 writes build/signoff/zebmar/spec/table.md and whose `signoff run signoff/zm_array.toml` writes
 build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS (88 of 88 items, 5 of 5 goals and
 6 of 6 planted faults for the macro). signoff/pending lists the targets not met yet. The
@@ -42,31 +42,31 @@ build/signoff/zm_array/spec/table.md. Both ended SIGNOFF PASS (88 of 88 items, 5
 extraction of it with the schematic periphery ("extracted array" below). signoff labels those rows
 "met on the schematic", because the periphery is schematic. The cell benches run the schematic
 cell, which carries the drawn cell's junction areas, and `make wire_loads` checks those areas
-against the extraction. Later commits change only documents. The last column gives the status
-against the specification.
+against the extraction. Later commits change only documents and comments. The last column gives
+the status against the specification.
 
 | figure | specification | value | source | run | status |
 |---|---|---|---|---|---|
 | bits read wrong, checkerboard and inverse, tt | 0 | 0 | extracted array | CI, function | met |
 | bits read wrong, checkerboard and inverse, every corner | 0 | 0 | extracted array | CI, function | met |
 | bits read wrong at 1.5 V, ss, 0 C (stretch) | 0 | 0 | extracted array | CI, function | met |
-| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 2.87 ns | extracted array | CI, access | met |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 2.99 ns | extracted array | CI, access | met |
 | read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf, Q holding 1) | schematic cell, 200 samples a corner | CI, cell_mc | met |
 | write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc | met |
-| test-mode wordline drop VDD - WL while the cell is written, every corner | 0.25 to 0.45 V | 0.322 (fs) to 0.395 (sf) V | schematic row slice, extracted wire loads | CI, tm_level | met |
-| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 283 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
+| test-mode wordline drop VDD - WL while the cell is written, every corner | 0.25 to 0.45 V | 0.322 (fs) to 0.408 (sf) V | schematic row slice, extracted wire loads | CI, tm_level | met |
+| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 289 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
 | weak cell (50 mV normal trip) written in test mode, tt, 1.62 V | never | 0 writes took | schematic column slice, extracted wire loads | CI, tm_screen | met |
 | array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.0104 uA | extracted array | CI, leakage | met |
-| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.93 pJ | extracted array | CI, energy | met |
+| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.79 pJ | extracted array | CI, energy | met |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
 
-Energy rose from 4.54 pJ with estimated wire loads and the standard-threshold pull-up (CI on
-commit 2bcbb41) to 4.70 pJ on the extracted array (CI on 51527d5), to 4.93 pJ with the sleep
-mode, whose input and output isolation gates are charged from VDD on every access, and to 4.98 pJ
-with the low-supply control block (CI on ca2b9bd). Dropping the unread complement buffers of 18
-input latches brought it back to 4.93 pJ (Design failures, Energy over 5 pJ with the longer
-write), so 1.3% of margin is left. The datasheet
-(doc/datasheet.md) adds the timing at every process but tt and the test-mode figures a tester needs.
+The energy row measures the costliest pair: the write moves all four address bits and every D
+bit and flips every cell of its word, and the read moves all four address bits and every Q with
+D held. The write took 4.68 pJ and the read 4.89 pJ in CI. The deck's step limit is 0.05 ns. At
+0.025 ns the same deck gave 4.785 pJ against 4.789 pJ (`make energy_step` on commit ffa9bce, whose
+decks and circuits are those of bdf7e0b). The changes that brought the pair under 5 pJ are in
+doc/failures.md (Energy over 5 pJ for the costliest write and read). The datasheet (doc/datasheet.md) adds the timing at every process but tt and the test-mode
+figures a tester needs.
 
 The project's own rows, from the same run:
 
@@ -75,12 +75,12 @@ The project's own rows, from the same run:
 | bits read wrong, a different word at every address and its complement, tt | 0 | 0 | extracted array | function_address |
 | bits read wrong in test mode, reads and writes alternating, inputs moving 0.6 ns after CLK rises, tt | 0 | 0 | extracted array | tm_function |
 | array standby current, 1.98 V, 70 C, every process, 10 mismatch samples each | at most 1 uA | 0.0116 uA (ff) | extracted array | leakage |
-| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.23 ns | extracted array | access |
+| earliest move of any Q bit after CLK rising on a read, ff, 1.98 V, 0 C | at least 1 ns | 1.24 ns | extracted array | access |
 | wordlines wrong over 16 addresses with WLEN high and low, every corner | 0 | 0 | schematic decoder and drivers | decoder |
 | latched bits wrong with inputs moving 0.6 ns after CLK rises, every corner | 0 | 0 | schematic control block | control |
 | good cell at the test-mode -4 sigma trip not written in test mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
 | weak cell not written in normal mode, tt, 1.62 V | 0 | 0 | schematic column slice | tm_screen |
-| smallest bitline split at SAE less 5 sigma of sense-amplifier offset | at least 0 | 1.017 V (fs split 1.079 V, offset sigma 12.4 mV at fs) | extracted array; schematic sense amplifier, 200 samples | access, sa_mc |
+| smallest bitline split at SAE less 5 sigma of sense-amplifier offset | at least 0 | 0.746 V (fs split 0.808 V, offset sigma 12.4 mV at fs) | extracted array; schematic sense amplifier, 200 samples | access, sa_mc |
 | sense-amplifier offset mean, fs | within 50 mV | 0.36 mV | schematic, 200 samples | sa_mc |
 | sense delay, SAE to outputs split, 100 mV input | at most 0.5 ns | 0.180 ns (ss) | schematic | sa_mc |
 | test-mode stack current, 1.62 V, 0 C, every process | at least 1.5 uA | 2.68 uA (sf) | schematic | tm_supply |
@@ -99,15 +99,15 @@ extracted array, 1.98 V, 70 C unless noted; doc/sleep.md):
 
 | figure | bound | value | run |
 |---|---|---|---|
-| macro current asleep, VDD and every input pin, inputs low, every process | at most 0.1 uA | 0.0109 uA (ff) | sleep |
-| macro current asleep, inputs high, every process | at most 0.1 uA (target 0.05) | 0.0110 uA (ff) | sleep |
+| macro current asleep, VDD and every input pin, inputs low, every process | at most 0.1 uA | 0.0106 uA (ff) | sleep |
+| macro current asleep, inputs high, every process | at most 0.1 uA (target 0.05) | 0.0107 uA (ff) | sleep |
 | current into the input pins asleep, inputs high, tt | at most 0.001 uA | -0.19 pA (the pins return current) | sleep |
-| macro current with EN low, CLK stopped low, every process | recorded, target 1 uA | 3.20 uA (ff), 1.38 (fs), 0.39 (tt), 0.108 (sf), 0.055 (ss); missed at ff and fs | sleep |
+| macro current with EN low, CLK stopped low, every process | recorded, target 1 uA | 3.06 uA (ff), 1.34 (fs), 0.38 (tt), 0.104 (sf), 0.054 (ss); missed at ff and fs | sleep |
 | bits read wrong after every word slept with every input high, every corner | 0 | 0 | retention |
 | VDDP at the end of the sleep, every corner | at most 0.2 V | 4.6 mV (sf) | retention |
-| t_wake, SLEEP falling to VDDP, bitlines and isolation back, ss, 1.62 V, 0 C | at most 23.3 ns (datasheet 70 ns) | 18.6 ns | retention |
+| t_wake, SLEEP falling to VDDP, bitlines and isolation back, ss, 1.62 V, 0 C | at most 23.3 ns (datasheet 70 ns) | 18.5 ns | retention |
 | bits wrong after SLEEP rose during a write with CLK high, ss | 0 | 0 | sleep_abort |
-| header drop on VDDP during a read, ss, 1.62 V, 0 C | target at most 30 mV | 25.6 mV | access |
+| header drop on VDDP during a read, ss, 1.62 V, 0 C | target at most 30 mV | 23.9 mV | access |
 | test-mode drop on the first write after TM rose with CLK parked high, sf, 1.62 V, 0 C | 0.25 to 0.45 V | 0.330 V | tm_entry |
 | test-mode stack current, fs, 1.98 V, 70 C | recorded, at most 1.3 mA | 1.036 mA | tm_supply |
 
@@ -115,20 +115,20 @@ Under the kit's binned model set (`make binned`, outside CI) the macro asleep dr
 and 0.266 uA at fs, where the array's own pull-ups draw 0.253 uA (doc/datasheet.md, Standby and
 sleep current).
 
-The wordline assist (doc/assist.md), from `.ci/run` on a clean clone of commit a099f9b (schematic
+The wordline assist (doc/assist.md), from `.ci/run` on a clean clone of commit bdf7e0b (schematic
 periphery, extracted array). WA high on writes at 1.2 V runs a 20 ns clock:
 
 | figure | bound | value | bench |
 |---|---|---|---|
-| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | at least 0.1 V (target 0.15 to 0.25 V) | 0.180 V (sf, 0 C) to 0.298 V (fs, 0 C); over 0.25 V at ss and fs | assist |
-| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | at most 1.98 V | 1.892 V (ss, 0 C) | assist |
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | at least 0.1 V (target 0.15 to 0.25 V) | 0.190 V (sf, 0 C) to 0.300 V (ss, 70 C); over 0.25 V at tt, ss and fs | assist |
+| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | at most 1.98 V | 1.893 V (ss, 0 C) | assist |
 | checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C | 0 bits wrong | 0 and 0 | function_assist |
 | the same at 1.0 V, ss, 0 C (stretch) | 0 bits wrong | 256, missed | function_assist |
 | cell shifted to a -30 mV normal trip (shift 0.36 to 0.56 V), writes with WA high that did not take, 1.2 V, 0 C, every process | 0 | 0 | assist_screen |
 | the same cell, writes with WA low that took, fs, 1.2 V, 0 C | 0 | 0 | assist_screen |
 | every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | 0 and 0 | write_mc_assist |
 | the same with WA low, fs, 1.62 V, 0 C | 0 bits wrong | 0 and 0 | write_mc |
-| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.22 pJ | energy_assist |
+| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.19 pJ | energy_assist |
 | test-mode wordline drop with TM and WA high, tt | 0.25 to 0.45 V | 0.359 V | tm_level |
 
 The model's write trip with the wordline 0.1/1.2 of VDD above it is 243 mV at mean - 4 sigma at fs,
@@ -273,7 +273,7 @@ gates and the wordline drivers. Their threshold type was not changed, because th
 | zm_wdrv | cells/zm_wdrv.sp | tristate write driver, enabled by WP |
 | zm_sa | cells/zm_sa.sp | latch-type sense amplifier with PMOS isolation |
 | zm_dout | cells/zm_dout.sp | output latch and Q driver, transparent while LE is high; always on, hvt, with its inputs isolated by AWAKE so Q holds through sleep |
-| zm_rowdec | cells/zm_rowdec.sp | static NAND decoder with two 2-to-4 predecoders |
+| zm_rowdec | cells/zm_rowdec.sp | static NAND decoder with two 2-to-4 predecoders, WLEN entering the A1 A0 one |
 | zm_wldrv | cells/zm_wldrv.sp | wordline driver whose pull-up source is the VWL rail |
 | zm_vwl | cells/zm_vwl.sp | VWL rail: VDD header, or the tap of the test-mode PMOS stack on test-mode writes; with WA, a replica row, the gate supply VG and a MIM boost capacitor that kick the rail above VDD on writes (doc/assist.md) |
 | zm_ctrl | cells/zm_ctrl.sp | input latches and phase logic, all our own gates with junction areas; SAE is timed by a copy of the wordline driver and of a cell on a half-size bitline; TMF, the TM pin buffered, drives the test-mode stack's foot; AW (WA and WE and not TM) holds an assisted write's wordline until CLK falls |
@@ -331,6 +331,7 @@ on the function rows. signoff's own output goes to build/function.log.
 | `make march_sim`, `make march_reset` | the March C- co-simulation and reset benches | yes, as rows |
 | `make flow` | the March C- controller through the stock OpenROAD flow on sky130hd (doc/flow.md) | yes, as rows |
 | `make timing` | least input setup and hold on the whole macro at ss, ff, fs and sf, and at 1.2 V with WA rising | no |
+| `make energy_step` | the energy deck at its 0.05 ns step limit and at 0.025 ns, tt | no |
 | `make population` | 1,000 model macros a corner through the March screen | no |
 | `make plots` | the datasheet's plots (doc/plots.md) | no |
 | `make crossings` | each block's shortest bench at the crossings of supply and temperature (doc/crossings.md) | no |
@@ -342,7 +343,7 @@ extraction, and then runs `signoff run` on both configurations in signoff/ at on
 Generated files, each committed beside its generator: cells/zm_array.sp (cells/zm_array.py),
 cells/zebmar.sp (cells/zebmar.py), cells/zm_loads.sp (cells/loads.py), cells/wire_loads.py
 (layout/wire_loads.py, from the extraction of the drawn array), the whole-macro, leakage,
-decoder, control, timing and array decks in benches/ (benches/make_benches.py), and the PNGs in
+decoder, control, timing, energy and array decks in benches/ (benches/make_benches.py), and the PNGs in
 doc/ (doc/plots/ and layout/plot.py). Every other netlist and bench is hand-written.
 
 ## Run time
@@ -378,8 +379,11 @@ runs on a099f9b, so the machine's speed moves that much between runs. At the lan
 CI passed in 3,889 s. On commit 944567c (the timing benches outside CI, and documents) `.ci/run` on a
 clean clone passed in 3,578 s with the same figures: the rows of signoff/zebmar.toml in 3,226 s,
 their runs 25,551 s in all, and the planted faults in 280 s. On db716c8 (the timing bench's generator tidied, every deck the same) it passed
-again in 3,692 s with the same figures: rows 3,329 s, faults 291 s. Every one is about twice the 30
-minutes aimed at (signoff/pending, ci_wall_time; what 30 minutes would take is below).
+again in 3,692 s with the same figures: rows 3,329 s, faults 291 s. On bdf7e0b (the energy bench's
+costliest pair and the circuits that meet it) it passed in 3,119 s: rows 2,771 s, their runs
+21,941 s in all (energy 193 s and energy_assist 259 s, against 104 and 127 s on a099f9b, for seven
+cycles at a 0.05 ns step limit), and faults 294 s. Every one is about twice the 30 minutes aimed at
+(signoff/pending, ci_wall_time; what 30 minutes would take is below).
 
 ### Runs in CI on a099f9b
 

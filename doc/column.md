@@ -160,8 +160,8 @@ and 10.7 mV sigma over 200 samples.
 
 The rows on this bench are `sa_offset_mean` (within 50 mV), `sa_offset_sigma` (recorded) and
 `sa_sense_delay` (at most 0.5 ns, the sense amplifier's share of the access budget, at every corner).
-Five sigma plus the mean is 61 mV, against a smallest split at SAE of 1.630 V (fs, row
-`bitline_split` on the extracted array).
+Five sigma plus the mean is 61 mV, against a smallest split at SAE of 0.808 V (fs, row
+`bitline_split` on the extracted array, CI on commit bdf7e0b).
 
 `tests/test_sa_mc.py` runs variants of the bench through `signoff sim`. A 30 mV source in series with
 the BL input must give an offset of -30 mV (and -45 mV gives +45 mV). An extra 10 fF on SO and then on

@@ -96,30 +96,32 @@ pass at every corner. The datasheet therefore gives these values, which CI check
 ("CI" is the run named under Results).
 The least setup and hold come from the timing bench, which bisects the input edge against CLK on the
 whole macro with the extracted array, from the pins through zm_sleep's input gates to the latches of
-zm_ctrl (`make timing` on commit 567d7ce, one run at each of ss, ff, fs and sf). The benches' 3 ns
-setup and 0.6 ns hold passed in CI on commit a099f9b. Read access is taken on the whole macro
-with the extracted array.
+zm_ctrl (`make timing`, one run at each of ss, ff, fs and sf). The benches' 3 ns setup and 0.6 ns
+hold passed in CI on commit bdf7e0b. Read access is taken on the whole macro with the extracted
+array.
 
 | parameter | value | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | run |
 |---|---|---|---|---|
 | clock period, min | 12 ns | 0 bits wrong at 12 ns | 0 bits wrong at 12 ns | CI, function |
 | CLK high time, min | 6 ns | | | CI, function |
-| input setup to CLK rising, min | 3 ns | least -0.03 ns | least -0.06 ns | `make timing`, commit 567d7ce |
-| input hold after CLK rising, min | 0.6 ns | least 0.33 ns | least 0.22 ns | `make timing`, commit 567d7ce |
-| CLK rising to Q valid, max | 6 ns | 2.87 ns | 1.42 ns | CI on commit a099f9b, access |
-| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.6 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.6 ns | CI on commit a099f9b, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
-| CLK rising to the first move of Q on a read, min | 1 ns | 2.51 ns | 1.27 ns; 1.23 ns at 1.98 V, 0 C | CI on commit a099f9b, access (row q_first_move_ff_cold at 0 C) |
+| input setup to CLK rising, min | 3 ns | least -0.03 ns | least -0.06 ns | `make timing`, commit ffa9bce |
+| input hold after CLK rising, min | 0.6 ns | least 0.33 ns | least 0.22 ns | `make timing`, commit ffa9bce |
+| CLK rising to Q valid, max | 6 ns | 2.99 ns | 1.47 ns | CI on commit bdf7e0b, access |
+| SLEEP falling to CLK rising, min (t_wake) | 70 ns | 18.5 ns from SLEEP falling to VDDP, bitlines and isolation back | 9.6 ns | CI on commit bdf7e0b, retention (row t_wake at ss, at most 23.3 ns, a third of 70 ns) |
+| CLK rising to the first move of Q on a read, min | 1 ns | 2.51 ns | 1.28 ns; 1.24 ns at 1.98 V, 0 C | CI on commit bdf7e0b, access (row q_first_move_ff_cold at 0 C) |
 
-CLK to Q, t_wake and the first move of Q are from CI on a099f9b, with the control block that times
-the sense amplifier from a copy of the wordline driver and cell (commit a8e926f). Setup and hold at
-every process that `make timing` ran, at the process's own supply and temperature and at 1.2 V with
-WA rising (timing_assist, 20 ns clock, the Wordline assist section):
+CLK to Q, t_wake and the first move of Q are from CI on bdf7e0b, with the control block that times
+the sense amplifier from a copy of the wordline driver and cell, and WP ahead of the wordline.
+`make timing` ran on commit ffa9bce, whose decks and circuits are those of bdf7e0b (its local
+changes were documents). Setup and hold at every process that it ran, at the process's own supply
+and temperature and at 1.2 V with WA rising (timing_assist, 20 ns clock, the Wordline assist
+section):
 
 | least value, ns | ss, 0 C | ff, 70 C | fs, 0 C | sf, 70 C |
 |---|---|---|---|---|
-| setup, 1.62 V (ss, fs) or 1.98 V (ff, sf) | -0.031 | -0.063 | -0.063 | -0.031 |
+| setup, 1.62 V (ss, fs) or 1.98 V (ff, sf) | -0.031 | -0.063 | -0.063 | -0.047 |
 | hold, 1.62 V (ss, fs) or 1.98 V (ff, sf) | 0.328 | 0.219 | 0.344 | 0.234 |
-| setup, 1.2 V, WA rising | 0.656 | -0.125 | -0.188 | 0.422 |
+| setup, 1.2 V, WA rising | 0.688 | -0.125 | -0.188 | 0.375 |
 | hold, 1.2 V, WA rising | 0.891 | 0.578 | 0.969 | 0.688 |
 
 The hold is longest at fs, 0.34 ns against the 0.6 ns asked. The bench before this one held the
@@ -127,8 +129,8 @@ control block, decoder and columns without zm_sleep's input gates, and gave -0.2
 setup and 0.34 and 0.20 ns of hold at ss and ff on commit 6d25ffb.
 
 The first move of Q is the earliest time at which any of the 16 outputs has moved 10% of VDD from
-the word of the read before, in the access bench's two reads that flip every bit. In CI on a099f9b it
-was 1.67 ns at tt, 1.99 ns at fs and 1.49 ns at sf as well. It was least at ff, 1.98 V, 0 C, and that
+the word of the read before, in the access bench's two reads that flip every bit. In CI on bdf7e0b it
+was 1.70 ns at tt, 2.03 ns at fs and 1.50 ns at sf as well. It was least at ff, 1.98 V, 0 C, and that
 condition is a row of the sign-off. Shorter clock periods were not run. The setup and hold bisection covers the latched address, data and
 TM bits (half of them rising and half falling; at 1.2 V WA rising in place of TM, since TM makes WA
 ignored) and takes the least value that latches every one of them, to 16 ps. EN and WE stay high in
@@ -207,22 +209,22 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 
 | parameter | value | run |
 |---|---|---|
-| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | 0.180 V (sf, 0 C) to 0.298 V (fs, 0 C), against at least 0.1 V | CI on a099f9b, assist |
-| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | 1.892 V (ss, 0 C), against at most 1.98 V | CI on a099f9b, assist |
-| checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | CI on a099f9b, function_assist |
-| the same at 1.0 V, ss, 0 C | 256 bits wrong: WA does not reach 1.0 V | CI on a099f9b, function_assist |
-| cell shifted to a -30 mV normal write trip, 1.2 V, 0 C | written on every assisted write at tt, ss, ff, fs and sf; never without WA at fs | CI on a099f9b, assist_screen |
-| every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | CI on a099f9b, write_mc_assist |
-| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.22 pJ | CI on a099f9b, energy_assist |
+| selected wordline above VDD, lowest from its peak after the kick to WLEN falling, 1.2 V, every process, 0 and 70 C | 0.190 V (sf, 0 C) to 0.300 V (ss, 70 C), against at least 0.1 V | CI on bdf7e0b, assist |
+| VWL peak with WA high, 1.5 V, every process, 0 and 70 C | 1.893 V (ss, 0 C), against at most 1.98 V | CI on bdf7e0b, assist |
+| checkerboard and inverse with WA high, ss and fs, 1.2 V, 0 C, 20 ns clock | 0 bits wrong | CI on bdf7e0b, function_assist |
+| the same at 1.0 V, ss, 0 C | 256 bits wrong: WA does not reach 1.0 V | CI on bdf7e0b, function_assist |
+| cell shifted to a -30 mV normal write trip, 1.2 V, 0 C | written on every assisted write at tt, ss, ff, fs and sf; never without WA at fs | CI on bdf7e0b, assist_screen |
+| every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | CI on bdf7e0b, write_mc_assist |
+| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.19 pJ | CI on bdf7e0b, energy_assist |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
-| input setup to CLK rising at 1.2 V, min | 3 ns; least 0.66 ns (ss, 0 C) with WA rising | `make timing` on 567d7ce, timing_assist |
-| input hold after CLK rising at 1.2 V, min | 2 ns; least 0.97 ns (fs, 0 C) with WA rising | `make timing` on 567d7ce, timing_assist |
+| input setup to CLK rising at 1.2 V, min | 3 ns; least 0.69 ns (ss, 0 C) with WA rising | `make timing` on ffa9bce, timing_assist |
+| input hold after CLK rising at 1.2 V, min | 2 ns; least 0.97 ns (fs, 0 C) with WA rising | `make timing` on ffa9bce, timing_assist |
 
-"CI on a099f9b" is `.ci/run` on a clean clone of that commit, which ended SIGNOFF PASS.
+"CI on bdf7e0b" is `.ci/run` on a clean clone of that commit, which ended SIGNOFF PASS.
 
 At 1.2 V the benches hold every input from 3 ns before CLK rises until 3 ns before the next rise.
-The timing bench at 1.2 V with WA rising on the 20 ns clock (`make timing` on commit 567d7ce) needs
-at least 0.66 ns of setup (ss, 0 C) and 0.97 ns of hold (fs, 0 C), so the 0.6 ns hold of the Timing
+The timing bench at 1.2 V with WA rising on the 20 ns clock (`make timing` on commit ffa9bce) needs
+at least 0.69 ns of setup (ss, 0 C) and 0.97 ns of hold (fs, 0 C), so the 0.6 ns hold of the Timing
 section holds only from 1.62 V. At 1.2 V the datasheet asks 3 ns of setup and 2 ns of hold, about
 twice the least hold, as 0.6 ns is at the specified supplies. No row of CI moves the inputs 2 ns
 after CLK at 1.2 V; the bisection is the only run behind that figure.
@@ -231,22 +233,22 @@ after CLK at 1.2 V; the bisection is the only run behind that figure.
 
 Every figure names its run and where it comes from: the model (the linear threshold-sensitivity
 model, with nominal values and slopes simulated at that corner), the schematic, or the extracted
-array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit a099f9b, in which
+array with the schematic periphery. "CI" is `.ci/run` on a clean clone of commit bdf7e0b, in which
 both sign-off configurations ended SIGNOFF PASS.
 
 | figure | specification | value | source | run |
 |---|---|---|---|---|
 | checkerboard and inverse over all words, every corner | 0 bits wrong | 0 | extracted array | CI, function |
 | the same at 1.5 V, ss, 0 C (stretch) | 0 bits wrong | 0 | extracted array | CI, function |
-| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 2.87 ns | extracted array | CI, access |
+| read access, CLK to Q, ss, 1.62 V, 0 C | at most 6 ns | 2.99 ns | extracted array | CI, access |
 | read SNM, mean - 4 sigma, worst corner and stored value, 1.62 V, 70 C | at least 50 mV | 203 mV (sf) | schematic cell, 200 samples a corner | CI, cell_mc |
 | write trip, mean - 4 sigma, worst corner, 1.62 V, 0 and 70 C | at least 150 mV | 523 mV (fs, 0 C) | schematic cell, 200 samples a corner | CI, cell_mc |
-| test-mode wordline drop, every corner | 0.25 to 0.45 V | 0.322 to 0.395 V | schematic row slice, extracted wire loads | CI, tm_level |
-| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 283 mV | schematic cell on the test-mode supply, 200 samples | CI, tm_mc |
+| test-mode wordline drop, every corner | 0.25 to 0.45 V | 0.322 to 0.408 V | schematic row slice, extracted wire loads | CI, tm_level |
+| test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 289 mV | schematic cell on the test-mode supply, 200 samples | CI, tm_mc |
 | cell weakened to a 50 mV normal trip, written in test mode, tt, 1.62 V | never | 0 writes | schematic column slice | CI, tm_screen |
 | array standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0104 uA | extracted array | CI, leakage |
 | array standby current, every process, 1.98 V, 70 C, 10 samples each | at most 1 uA | 0.0116 uA (ff) | extracted array | CI, leakage |
-| energy, mean of a 16-bit read and a write, tt | at most 5 pJ | 4.93 pJ | extracted array | CI, energy |
+| energy, mean of a 16-bit read and a write, tt | at most 5 pJ | 4.79 pJ | extracted array | CI, energy |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model and schematic | CI, model and cell_mc |
 
 The model's own figures of the cell rows are held to the same limits, so that a slip in the cell
@@ -265,11 +267,11 @@ input pin. The sleep mode is described in the note Sleep mode.
 
 | process | EN low | asleep, inputs low | asleep, inputs high | array alone |
 |---|---|---|---|---|
-| tt | 0.393 uA | 0.0054 uA | 0.0054 uA | 0.0056 uA |
-| ss | 0.055 uA | 0.0047 uA | 0.0048 uA | 0.0051 uA |
-| ff | 3.20 uA | 0.0109 uA | 0.0110 uA | 0.0106 uA |
-| fs | 1.38 uA | 0.0083 uA | 0.0083 uA | 0.0083 uA |
-| sf | 0.108 uA | 0.0090 uA | 0.0092 uA | 0.0093 uA |
+| tt | 0.380 uA | 0.0053 uA | 0.0054 uA | 0.0056 uA |
+| ss | 0.054 uA | 0.0047 uA | 0.0048 uA | 0.0051 uA |
+| ff | 3.06 uA | 0.0106 uA | 0.0107 uA | 0.0106 uA |
+| fs | 1.34 uA | 0.0083 uA | 0.0083 uA | 0.0083 uA |
+| sf | 0.104 uA | 0.0090 uA | 0.0092 uA | 0.0093 uA |
 
 Every figure is at 1.98 V, 70 C, on signoff's continuous model set, without mismatch, with the
 schematic periphery and the extracted array. The first three columns are the sleep bench
@@ -282,14 +284,15 @@ figures no longer rise (row sleep_current_settled). A pin held high counts its w
 pin held low only returns current already drawn from VDD, so the pins count as their power over VDD.
 The array figures are the extracted array alone, from the leakage bench (`signoff sim
 signoff/zebmar.toml leakage --corner PROCESS --at vdd=1.98 --at temp=70 --samples 0`, commit
-7ab01eb; the array has not changed since). The first three columns are CI on commit a099f9b (rows
+7ab01eb; the array has not changed since). The first three columns are CI on commit bdf7e0b (rows
 macro_standby, sleep_current_inputs_low and sleep_current_inputs_high). With EN low the macro misses
 the 1 uA target at ff and fs, where on commit 2307172 the control block's standard-threshold
 devices set it (the sizing note, Periphery threshold for standby). At ff the sleep bench gave
 2.86 uA with EN low on 2307172, 2.94 uA on a8e926f (the low-supply control block), 3.38 uA on
-1afcc9e (with the wordline assist's logic) and 3.20 uA on a099f9b, whose input latches lost 18
-unread buffers (`signoff sim signoff/zebmar.toml sleep --corner ff --at vdd=1.98 --at temp=70` on
-each commit). Asleep it draws 0.011 uA at most, against the
+1afcc9e (with the wordline assist's logic), 3.20 uA on a099f9b, whose input latches lost 18
+unread buffers, and 3.06 uA on bdf7e0b, whose write drivers, predecoder and output latches are
+smaller (`signoff sim signoff/zebmar.toml sleep --corner ff --at vdd=1.98 --at temp=70` on each
+commit, and CI on bdf7e0b). Asleep it draws 0.011 uA at most, against the
 0.1 uA bound and the 0.05 uA target, and the array is most of it.
 
 The kit's binned model set, which most users load, leaks far more at the fast-PMOS corners. `make

@@ -271,4 +271,7 @@ Each failure met while designing, with its cause and its fix. Figures name the r
      (4.865 pJ) and 0.5 um input PMOS in the output latch (4.819 pJ).
 - Fix: the changes of attempts 2 and 3, with the assist's replica row taken through the same
   predecode stage. `signoff sim signoff/zebmar.toml energy --corner tt` then gave 4.800 pJ (write
-  4.698, read 4.902, commit bdf7e0b, 0.1 ns step limit); the deck's step limit is now 0.05 ns.
+  4.698, read 4.902) with the 0.1 ns step limit on the circuits of commit bdf7e0b. The deck's step
+  limit is now 0.05 ns, where CI on bdf7e0b gave 4.789 pJ (write 4.683, read 4.895), and 0.025 ns
+  gave 4.785 pJ (`make energy_step`). The smallest bitline split at SAE fell from 1.079 V (CI on
+  a099f9b) to 0.808 V (CI on bdf7e0b), both at fs; no run separated the cause.

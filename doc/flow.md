@@ -71,7 +71,7 @@ carries 10 fF.
 | busy, done, fail, fail_addr, fail_bit | to the tester | rising | 4.0 | 0.0 | a fifth of the period |
 
 The budgets at the macro's pins are the datasheet's, which its benches apply and pass. The least
-setup and hold measured by the timing bench on the whole macro are at most -0.03 ns (ss, sf) and 0.34 ns (fs) (datasheet, Timing). rst_n is timed like the other inputs, which is
+setup and hold measured by the timing bench on the whole macro are at most -0.03 ns (ss) and 0.34 ns (fs) (datasheet, Timing). rst_n is timed like the other inputs, which is
 stricter than the controller's reset synchroniser needs. The derate is set_timing_derate -early 0.95
 and -late 1.05 with no type, so it applies to cell and net delays alike, and the SDC carries it into
 every step of the flow and both corners of the final timing.
