@@ -57,12 +57,13 @@ the status against the specification.
 | test-mode write trip, mean - 4 sigma, tt, 1.62 V | above 0 mV | 289 mV | schematic cell on the test-mode stack, 200 samples | CI, tm_mc | met |
 | weak cell (50 mV normal trip) written in test mode, tt, 1.62 V | never | 0 writes took | schematic column slice, extracted wire loads | CI, tm_screen | met |
 | array standby leakage, ff, 1.98 V, 70 C | at most 1 uA | 0.0104 uA | extracted array | CI, leakage | met |
-| energy, mean of a 16-bit read and write, tt | at most 5 pJ | 4.79 pJ | extracted array | CI, energy | met |
+| energy, mean of a 16-bit read and write, tt, 1.8 V, 27 C, costliest case: each changes all four address bits, the write every D bit and every cell of its word, the read every Q with D held; a kit inv_1 on each Q, no wire; the macro's VDD alone, from 3 ns before CLK rises to the same point a cycle later, input buffers and Q loads on their own supplies | at most 5 pJ | 4.79 pJ | extracted array | CI, energy | met |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model against schematic Monte Carlo | CI, model and cell_mc | met |
 
-The energy row measures the costliest pair: the write moves all four address bits and every D
-bit and flips every cell of its word, and the read moves all four address bits and every Q with
-D held. The write took 4.68 pJ and the read 4.89 pJ in CI. The deck's step limit is 0.05 ns. At
+In the energy row the write puts 0x5555 over 0xAAAA at address 5 after a write at address 10, and
+the read takes 0xAAAA from address 10 after a read that gave 0x5555, on a 12 ns clock with every
+input moving 3 ns before CLK rises. The write took 4.68 pJ and the read 4.89 pJ in CI. The deck's
+step limit is 0.05 ns. At
 0.025 ns the same deck gave 4.785 pJ against 4.789 pJ (`make energy_step` on commit ffa9bce, whose
 decks and circuits are those of bdf7e0b). The changes that brought the pair under 5 pJ are in
 doc/failures.md (Energy over 5 pJ for the costliest write and read). The datasheet (doc/datasheet.md) adds the timing at every process but tt and the test-mode
@@ -128,7 +129,7 @@ periphery, extracted array). WA high on writes at 1.2 V runs a 20 ns clock:
 | the same cell, writes with WA low that took, fs, 1.2 V, 0 C | 0 | 0 | assist_screen |
 | every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | 0 and 0 | write_mc_assist |
 | the same with WA low, fs, 1.62 V, 0 C | 0 bits wrong | 0 and 0 | write_mc |
-| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C | target at most 2.5 pJ | 2.19 pJ | energy_assist |
+| energy with WA high, mean of a 16-bit read and write, tt, 1.2 V, 27 C, the energy row's costliest case on a 20 ns clock | target at most 2.5 pJ | 2.19 pJ | energy_assist |
 | test-mode wordline drop with TM and WA high, tt | 0.25 to 0.45 V | 0.359 V | tm_level |
 
 The model's write trip with the wordline 0.1/1.2 of VDD above it is 243 mV at mean - 4 sigma at fs,

@@ -215,7 +215,7 @@ ss, 1.2 V, 0 C and the kick waits for it. The assist note (Wordline assist) desc
 | the same at 1.0 V, ss, 0 C | 256 bits wrong: WA does not reach 1.0 V | CI on bdf7e0b, function_assist |
 | cell shifted to a -30 mV normal write trip, 1.2 V, 0 C | written on every assisted write at tt, ss, ff, fs and sf; never without WA at fs | CI on bdf7e0b, assist_screen |
 | every cell written once over its complement with WA high, fs, 1.2 V, 0 C, two mismatch samples | 0 bits wrong | CI on bdf7e0b, write_mc_assist |
-| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C | 2.19 pJ | CI on bdf7e0b, energy_assist |
+| energy, mean of a 16-bit read and write, WA high, tt, 1.2 V, 27 C, the costliest case of Results on a 20 ns clock | 2.19 pJ | CI on bdf7e0b, energy_assist |
 | clock period with WA high at 1.2 V, min | 20 ns | function_assist and assist |
 | input setup to CLK rising at 1.2 V, min | 3 ns; least 0.69 ns (ss, 0 C) with WA rising | `make timing` on ffa9bce, timing_assist |
 | input hold after CLK rising at 1.2 V, min | 2 ns; least 0.97 ns (fs, 0 C) with WA rising | `make timing` on ffa9bce, timing_assist |
@@ -248,8 +248,14 @@ both sign-off configurations ended SIGNOFF PASS.
 | cell weakened to a 50 mV normal trip, written in test mode, tt, 1.62 V | never | 0 writes | schematic column slice | CI, tm_screen |
 | array standby current, ff, 1.98 V, 70 C | at most 1 uA | 0.0104 uA | extracted array | CI, leakage |
 | array standby current, every process, 1.98 V, 70 C, 10 samples each | at most 1 uA | 0.0116 uA (ff) | extracted array | CI, leakage |
-| energy, mean of a 16-bit read and a write, tt | at most 5 pJ | 4.79 pJ | extracted array | CI, energy |
+| energy, mean of a 16-bit read and a write, tt, 1.8 V, 27 C | at most 5 pJ | 4.79 pJ | extracted array | CI, energy |
 | model read-SNM sigma against Monte Carlo, every corner | within 25% | 2.8% worst | model and schematic | CI, model and cell_mc |
+
+The energy row is the costliest case. The read and the write each change all four address bits,
+the write changes every D bit and flips every cell of its word, and the read changes every Q with
+D held. Each Q drives a kit inv_1 with no wire. The figure counts the macro's VDD alone, from 3 ns
+before CLK rises to the same point a cycle later, and the input buffers and Q loads run from their
+own supplies.
 
 The model's own figures of the cell rows are held to the same limits, so that a slip in the cell
 netlist shows in the model as well. In CI the model gave a read SNM mean - 4 sigma of 204.5 mV (sf,
