@@ -311,16 +311,21 @@ def access_bench():
     return bench.deck(saves, control, tmax=0.1)
 
 
-def energy_bench(assist=0, step=ENERGY_STEP):
-    """The costliest write and read. Each moves all four address bits, the write moves every D
-    bit and flips every cell of its word, and the read moves every Q with D held. A last read
-    checks the measured write."""
+def energy_cycles():
+    """The costliest write and read, and their indices. Each moves all four address bits, the
+    write moves every D bit and flips every cell of its word, and the read moves every Q with D
+    held. A last read checks the measured write."""
     here, there = 0b0101, 0b1010
     word = CHECKERBOARD
     cycles = [Cycle("w", here, word), Cycle("r", here, word), Cycle("w", here, ~word),
               Cycle("w", there, ~word),
               Cycle("w", here, word), Cycle("r", there, ~word, bus=word),
               Cycle("r", here, word)]
+    return cycles, 4, 5
+
+
+def energy_bench(assist=0, step=ENERGY_STEP):
+    cycles, write, read = energy_cycles()
     for cycle in cycles:
         cycle.assist = assist
     title = "Zebmar energy: the costliest 16-bit write and 16-bit read"
@@ -329,7 +334,7 @@ def energy_bench(assist=0, step=ENERGY_STEP):
     bench = Bench(title + (f", WA high, {ASSIST_PERIOD:g} ns period" if assist else ""), cycles,
                   period=ASSIST_PERIOD if assist else PERIOD)
     saves = OUTPUT_SAVES + ["i(vddm)"]
-    write_from, read_from = bench.change(4), bench.change(5)
+    write_from, read_from = bench.change(write), bench.change(read)
     read_to = read_from + bench.period
     control = [
         "let p = -v(vdd) * i(vddm)",

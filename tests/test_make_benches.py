@@ -127,3 +127,47 @@ def test_sleep_deck_windows_close_each_phase():
     # SLEEP low in standby, then high to the end; EN low throughout the standby phase
     assert re.search(r"^Vsleep sleep_s 0 pwl\(0 0\n\+ 20000.000n 0 20000.100n \{vdd\}\)$", deck, re.M)
     assert re.search(r"^Ven en_s 0 pwl\(0 0\n\+ 40000.000n 0 40000.100n \{vdd\}\)$", deck, re.M)
+
+
+# ENERGY
+def test_energy_pair_is_the_costliest():
+    cycles, write, read = mb.energy_cycles()
+    stored, last_read = {}, None
+    for index, cycle in enumerate(cycles):
+        before = cycles[index - 1]
+        if index == write:
+            assert cycle.kind == "w"
+            assert cycle.address ^ before.address == 0xF
+            assert cycle.bus ^ before.bus == mb.MASK
+            assert stored[cycle.address] == ~cycle.data & mb.MASK
+        if index == read:
+            assert cycle.kind == "r"
+            assert cycle.address ^ before.address == 0xF
+            assert cycle.bus == before.bus
+            assert last_read == ~cycle.data & mb.MASK
+        if cycle.kind == "w":
+            stored[cycle.address] = cycle.data
+        else:
+            assert stored[cycle.address] == cycle.data
+            last_read = cycle.data
+    # the last read checks the measured write
+    assert cycles[-1].kind == "r" and cycles[-1].address == cycles[write].address
+
+
+def test_energy_windows_run_a_period_from_each_input_change():
+    cycles, write, read = mb.energy_cycles()
+    for assist, period in ((0, mb.PERIOD), (1, mb.ASSIST_PERIOD)):
+        deck = mb.energy_bench(assist=assist)
+        windows = dict((name, (float(start), float(end))) for name, start, end in
+                       re.findall(r"meas tran (e_write|e_read) integ p from=([\d.]+)n to=([\d.]+)n", deck))
+        change = lambda index: mb.FIRST_EDGE + index * period - mb.SETUP  # noqa: E731
+        assert windows["e_write"] == pytest.approx((change(write), change(write) + period))
+        assert windows["e_read"] == pytest.approx((change(read), change(read) + period))
+
+
+def test_energy_half_step_deck_halves_only_the_step():
+    full, half = mb.energy_bench(), mb.energy_bench(step=mb.ENERGY_STEP / 2)
+    step = lambda deck: float(re.search(r"^\.tran \S+ \S+ 0 ([\d.]+)n", deck, re.M).group(1))  # noqa: E731
+    assert step(half) == pytest.approx(step(full) / 2)
+    strip = lambda deck: [line for line in deck.splitlines()[1:] if not line.startswith(".tran")]  # noqa: E731
+    assert strip(full) == strip(half)
