@@ -47,11 +47,11 @@ All lengths are 0.15 um unless given.
 
 A read starts with PREB rising. The selected wordline pulls one bitline down, and the isolation PMOS
 pass both lines to the latch nodes S and SB. With the cell sizes of the cell sizing note the lines are
-at full swing well before SAE. SAE rising turns the isolation off and the foot on, and the latch
+at least 0.81 V apart at SAE (fs, the least of the five corners, CI on commit bdf7e0b). SAE rising turns the isolation off and the foot on, and the latch
 resolves. The output gates are NAND(SB, SAE) and NAND(S, SAE), so SO and SOB are both high while SAE
 is low, both can dip as SAE rises, and the losing side stays low once the latch has decided.
 
-The low bitline of a read ends below ground. It reaches 0 V through the cell before SAE, and then
+The low bitline of a read ends below ground. The cell takes it on to 0 V after SAE, and it then
 floats with the precharge, the isolation PMOS and the write driver all off. The falling wordline
 couples it through the pass gate's gate overlap to 60 mV below ground, and it stays there until PREB
 falls, 2.3 ns after CLK falls at ss. Its lowest point is -65.5 mV. In the same way the pair rises
@@ -59,6 +59,8 @@ about 30 mV above VDD when PREB rises at the start of the read. At 65 mV the bit
 the unselected pass gates conduct only leakage, and a pass gate whose cell holds 0 on that side only
 pulls the 0 node lower. These figures are from the access bench's fourth cycle at ss, 1.62 V, 0 C on
 the extracted array, run again with BL1, WL15, SAE and PREB saved, on the deck of commit 69d6e23.
+On commit bdf7e0b the reads of the same deck ended between -57 mV (fs) and -81 mV (sf) (the scratch
+copy under Measured delays, columns 0 and 1).
 The function rows, which read 0 bits wrong at every corner, have the same excursion on every read.
 
 LE should rise only after the latch has decided, at least the sense delay below after SAE, or Q
