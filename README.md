@@ -63,10 +63,10 @@ the status against the specification.
 In the energy row the write puts 0x5555 over 0xAAAA at address 5 after a write at address 10, and
 the read takes 0xAAAA from address 10 after a read that gave 0x5555, on a 12 ns clock with every
 input moving 3 ns before CLK rises. The write took 4.68 pJ and the read 4.89 pJ in CI. The deck's
-step limit is 0.05 ns. At
-0.025 ns the same deck gave 4.785 pJ against 4.789 pJ (`make energy_step` on commit ffa9bce, whose
-decks and circuits are those of bdf7e0b). The changes that brought the pair under 5 pJ are in
-doc/failures.md (Energy over 5 pJ for the costliest write and read). The datasheet (doc/datasheet.md) adds the timing at every process but tt and the test-mode
+step limit is 0.05 ns. At 0.025 ns the same deck gave 4.785 pJ against 4.789 pJ (`make
+energy_step` on commit ffa9bce, whose decks and circuits are those of bdf7e0b). The changes that
+brought the pair under 5 pJ are in doc/failures.md (Energy over 5 pJ for the costliest write and
+read). The datasheet (doc/datasheet.md) adds the timing at every process but tt and the test-mode
 figures a tester needs.
 
 The project's own rows, from the same run:
