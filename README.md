@@ -383,7 +383,9 @@ their runs 25,551 s in all, and the planted faults in 280 s. On db716c8 (the tim
 again in 3,692 s with the same figures: rows 3,329 s, faults 291 s. On bdf7e0b (the energy bench's
 costliest pair and the circuits that meet it) it passed in 3,119 s: rows 2,771 s, their runs
 21,941 s in all (energy 193 s and energy_assist 259 s, against 104 and 127 s on a099f9b, for seven
-cycles at a 0.05 ns step limit), and faults 294 s. Every one is about twice the 30 minutes aimed at
+cycles at a 0.05 ns step limit), and faults 294 s. On 385668d (the energy cycles in one function,
+with tests) it passed again in 3,026 s with every figure the same. Every one is about twice the 30
+minutes aimed at
 (signoff/pending, ci_wall_time; what 30 minutes would take is below).
 
 ### Runs in CI on a099f9b
