@@ -385,8 +385,7 @@ costliest pair and the circuits that meet it) it passed in 3,119 s: rows 2,771 s
 21,941 s in all (energy 193 s and energy_assist 259 s, against 104 and 127 s on a099f9b, for seven
 cycles at a 0.05 ns step limit), and faults 294 s. On 385668d (the energy cycles in one function,
 with tests) it passed again in 3,026 s with every figure the same. Every one is about twice the 30
-minutes aimed at
-(signoff/pending, ci_wall_time; what 30 minutes would take is below).
+minutes aimed at (signoff/pending, ci_wall_time; what 30 minutes would take is below).
 
 ### Runs in CI on a099f9b
 
