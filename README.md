@@ -246,8 +246,10 @@ below:
 | 1.05 V | not run | no figure |
 
 The run at fs, 1.05 V left no figure, because its simulation was ended from outside in the same
-way, so the target exited 1 and fs is known to hold down to 1.10 V only. The lowest supply without
-the assist is therefore 1.20 V at ss and at least 1.10 V at fs.
+way, so the target exited 1 and fs is known to hold down to 1.10 V only. On that commit the lowest
+supply without the assist was therefore 1.20 V at ss and at least 1.10 V at fs. On commit 81cead0
+the function bench at ss, 1.2 V, 0 C no longer reads every bit right, and the macro is given
+without WA from 1.62 V only (the datasheet, Operating conditions).
 
 At ss, 1.15 V nearly every bit written as 1 read back as 0 (257 bits). In the five-cycle scratch deck
 at the same condition the address latch output AL0 never rose for the second write, which went to
@@ -256,7 +258,7 @@ PMOS is a 0.42/0.35 um pfet_01v8_hvt with about 0.1 V of overdrive there, and it
 latch node through the transmission gate. At 1.2 V the same bit took 2.8 ns from the latch opening
 and arrived 1.1 ns after CLK rose, 1.1 ns before the latch closed again. HOLD also falls later at
 low supply (4.9 ns after CLK falls at 1.15 V), because CLKB waits for the copy bitline's precharge
-and four inverters. The output latch's hvt input stage is the next limit on reads: at ss, 1.2 V it
+and four inverters. The output latch's hvt input stage was the next limit on reads: at ss, 1.2 V it
 took 1.36 ns from LE to flip. At 1.0 V, the assist's stretch goal, the table above gives 4.9 ns
 for a rising input through the isolation gate and 7.0 ns from the row NAND's input to the
 wordline, so no read fits the 6 ns CLK-high phase at ss without a faster path in the always-on
@@ -296,7 +298,8 @@ so no stability or start-up bench applies.
 
 CLK high is the access phase and CLK low the precharge phase. The input latches close when CLK
 rises and open again only after the wordlines and WP are low, about 1 ns after CLK falls at tt
-(HOLD in zm_ctrl). Q changes only on reads, holds between them, and is valid once CLK has fallen.
+(HOLD in zm_ctrl). Q changes only on reads and holds between them. From 1.62 V it is valid once
+CLK has fallen; at 1.2 V with WA, only by the next CLK rise (the datasheet, Operation).
 In standby (EN low) the bitlines stay precharged and every wordline is low. The benches run a
 12 ns clock and apply the inputs 3 ns before CLK rises, and the control bench and tm_function move
 them 0.6 ns after it. The datasheet gives those values, with the least setup and hold from the

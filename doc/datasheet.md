@@ -62,11 +62,12 @@ The corners run are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), fs (1
 (1.98 V, 70 C). Note that this kit's fs section has slow NMOS and fast PMOS, so fs at low supply and
 cold is the hardest write and sf at high supply and hot the weakest read.
 
-Below 1.62 V only the function bench was run. Without an assist, the checkerboard and its inverse
-read back with no bit wrong at the 12 ns clock down to 1.20 V at ss and 1.10 V at fs, 0 C, in 50 mV
-steps (`make lowvdd LOWVDD_FROM=1.30`, commit a8e926f; the run at fs, 1.05 V left no figure). At ss,
-1.15 V, 257 of 512 bits were wrong. Below 1.62 V this datasheet gives no other figure than these
-and those of the wordline assist (Wordline assist).
+Below 1.62 V without WA only the function bench was run, at 1.2 V, 0 C on its 12 ns clock (`make
+lowvdd LOWVDD_FROM=1.20 LOWVDD_STEPS=1`, commit 81cead0). At fs it read no bit wrong. At ss it read
+240 of 512 bits wrong, each a 0 that Q still gave as 1, above 1.0 V, at the bench's sample 9.9 ns
+after its CLK source starts to rise. Without WA the macro is therefore given from 1.62 V only.
+Below 1.62 V this datasheet gives no other figure than these and those of the wordline assist
+(Wordline assist).
 
 ## Operation
 
@@ -77,10 +78,16 @@ and those of the wordline assist (Wordline assist).
   for the whole self-timed pulse. At tt, 1.62 V the written row's wordline stays above VDD/2 for
   1.98 ns, and the test-mode screen's weak cell (normal write trip 50 mV) crosses VDD/2 0.77 ns
   after its wordline rises (schematic column slice: a rerun of the tm_screen deck with its waveforms, commit ee4e5c9).
-- Q is valid once CLK has fallen after a read and keeps that word until the next read. On a read
-  that changes it, no bit of Q moves by 10% of VDD from its old level within 1 ns of CLK rising
-  (Timing, below), so a receiver may capture Q at the next rising edge if its hold time there is
-  under 1 ns. The March C- controller captures Q that way.
+- From 1.62 V, Q is valid once CLK has fallen after a read and keeps that word until the next
+  read. On a read that changes it, no bit of Q moves by 10% of VDD from its old level within 1 ns
+  of CLK rising (Timing, below), so a receiver may capture Q at the next rising edge if its hold
+  time there is under 1 ns. The March C- controller captures Q that way.
+- At 1.2 V with WA, on its 20 ns clock, Q is valid only by the next CLK rise, and at ss, 0 C it is
+  still falling when CLK falls. In the function_assist deck at ss, 1.2 V, 0 C, run again with CLK
+  and Q saved (commit 81cead0), times taken at VDD/2 from CLK rising at the pin: CLK fell at
+  10.26 ns, the bits of Q that fell crossed at 10.2 to 10.6 ns (interpolated between time points up
+  to 0.5 ns apart) and those that rose by 8.6 ns. The bench samples Q at 17.8 ns and read no bit
+  wrong at ss and fs (CI on bdf7e0b).
 - With EN low, or with CLK stopped low, every wordline is low and the bitlines stay precharged. The
   standby figures assume TM low.
 - SLEEP may be raised only with EN low, CLK low and TM low, and must be lowered at least t_wake

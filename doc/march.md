@@ -68,7 +68,7 @@ the falling edge of `clk`, so they are steady for half a period before and after
 The operation chosen by the state after rising edge n is driven at the falling edge that follows and
 latched by the macro at edge n+1.
 
-Q is valid once CLK has fallen after a read, and holds for at least 1 ns after the next read's rising
+From 1.62 V, Q is valid once CLK has fallen after a read, and holds for at least 1 ns after the next read's rising
 edge (the macro's row q_first_move_ff_cold, at ff, 1.98 V, 0 C). The controller registers `mem_en`, `mem_we`, `mem_a` and `mem_d` at each rising edge, which
 records the read that the macro has just latched, and compares `mem_q` with the expected word at the
 next rising edge. The last read of the March is compared at the edge where done rises.
