@@ -62,12 +62,12 @@ The corners run are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 70 C), fs (1
 (1.98 V, 70 C). Note that this kit's fs section has slow NMOS and fast PMOS, so fs at low supply and
 cold is the hardest write and sf at high supply and hot the weakest read.
 
-Below 1.62 V without WA only the function bench was run, at 1.2 V, 0 C on its 12 ns clock (`make
-lowvdd LOWVDD_FROM=1.20 LOWVDD_STEPS=1`, commit 81cead0). At fs it read no bit wrong. At ss it read
-240 of 512 bits wrong, each a 0 that Q still gave as 1, above 1.0 V, at the bench's sample 9.9 ns
-after its CLK source starts to rise. Without WA the macro is therefore given from 1.62 V only.
-Below 1.62 V this datasheet gives no other figure than these and those of the wordline assist
-(Wordline assist).
+Below 1.62 V without WA only the function bench was run (whole macro, extracted array), at 1.2 V,
+0 C on its 12 ns clock (`make lowvdd LOWVDD_FROM=1.20 LOWVDD_STEPS=1`, commit 81cead0). At fs it
+read no bit wrong. At ss it read 240 of 512 bits wrong, each a 0 that Q still gave as 1, above 1.0 V, at
+the bench's sample 9.9 ns after its CLK source starts to rise. Without WA the macro is therefore
+given from 1.62 V only. Below 1.62 V this datasheet gives no other figure than these and those of
+the wordline assist (Wordline assist).
 
 ## Operation
 
@@ -83,11 +83,11 @@ Below 1.62 V this datasheet gives no other figure than these and those of the wo
   of CLK rising (Timing, below), so a receiver may capture Q at the next rising edge if its hold
   time there is under 1 ns. The March C- controller captures Q that way.
 - At 1.2 V with WA, on its 20 ns clock, Q is valid only by the next CLK rise, and at ss, 0 C it is
-  still falling when CLK falls. In the function_assist deck at ss, 1.2 V, 0 C, run again with CLK
-  and Q saved (commit 81cead0), times taken at VDD/2 from CLK rising at the pin: CLK fell at
-  10.26 ns, the bits of Q that fell crossed at 10.2 to 10.6 ns (interpolated between time points up
-  to 0.5 ns apart) and those that rose by 8.6 ns. The bench samples Q at 17.8 ns and read no bit
-  wrong at ss and fs (CI on bdf7e0b).
+  still falling when CLK falls. In the function_assist deck at ss, 1.2 V, 0 C (whole macro,
+  extracted array), run again with CLK and Q saved (commit 81cead0), times taken at VDD/2 from CLK
+  rising at the pin: CLK fell at 10.26 ns, the bits of Q that fell crossed at 10.2 to 10.6 ns
+  (interpolated between time points up to 0.5 ns apart) and those that rose by 8.6 ns. The bench
+  samples Q at 17.8 ns and read no bit wrong at ss and fs (CI on bdf7e0b).
 - With EN low, or with CLK stopped low, every wordline is low and the bitlines stay precharged. The
   standby figures assume TM low.
 - SLEEP may be raised only with EN low, CLK low and TM low, and must be lowered at least t_wake
