@@ -148,6 +148,10 @@ The drawn array, from `signoff run signoff/zm_array.toml` in the same CI run, en
 | bits read wrong, array alone, ideal drivers, tt | 0 | 0 |
 | planted fault bitline_via_missing | caught | array_rw_tt read 512 bits wrong |
 
+Neither DRC deck checks the enclosure of diffusion or tap by its implant away from a butted junction
+(nsd.5a, nsd.5b, psd.5a, psd.5b); one check of it on commit 06d2a9f found no place under the kit's
+0.125 um (doc/layout.md, Extraction).
+
 The March C- controller and the error model, from the same run:
 
 | figure | bound | value | source | run |

@@ -45,10 +45,12 @@ vertical metal2 lines and not horizontal rails inside the cell.
 ## Taps and array
 
 A tap row (`zm_tap`, 1.3 um high) is placed below row 0, between rows 7 and 8, and above row 15,
-which puts every diffusion within about 6 um of a tap. It holds a substrate tap on each column
-edge, a well tap in the n-well and the metal1 VSS and VDD rails. Rows are mirrored about their
-shared contacts and columns about their shared VSS line. In odd columns BL therefore lies on the
-right-hand line.
+which puts every diffusion within about 6 um of a tap. It holds a substrate tap on each column edge,
+a well tap in the n-well and the metal1 VSS and VDD rails. Rows are mirrored about their shared
+contacts and columns about their shared VSS line. In odd columns BL therefore lies on the right-hand
+line. The psdm of each substrate tap reaches 0.125 um past the column edge, the kit's least
+enclosure of a tap by its implant (psd.5b), so it encloses the taps on the array's left and right
+edges as well; inside the array it overlaps the next column's psdm.
 
 The array is 74.4 um by 25.0 um. Signoff gives an area (zm_array.area_um2) of 1,871.5 um2, which
 includes the outer supply lines and rails. Sixteen by sixteen cells at the plan's pitch would be
@@ -69,6 +71,16 @@ the extracted netlist's capacitors:
 
 The wordline carries most of the difference, because its metal1 strap runs over the cross-coupling
 jumper and beside the supply pads.
+
+The kit's KLayout deck, as signoff runs it (sky130A_mr.drc with the front-end, back-end and grid
+rules), has no rule for the enclosure of diffusion or tap by nsdm or psdm (nsd.5a, nsd.5b, psd.5a,
+psd.5b, 0.125 um) or for an implant's spacing to diffusion or tap of the other implant (nsd.7,
+psd.7, 0.130 um), and Magic's full rules check the enclosure only across a butted junction. On the
+GDS of commit 06d2a9f, KLayout region checks of these, run once and not kept in the project
+(Region.enclosing_check and separation_check with Euclidean distance, and each diffusion and tap
+grown by 0.125 um against its implant), found no place under the rule for either implant, and no
+diffusion or tap outside both. Magic extracts the same netlist from that GDS, apart from its comment
+lines, as from the GDS of commit bafc1c6.
 
 Every bench that does not hold the array takes its bitline and wordline loads from this
 extraction. `make wire_loads` runs `signoff extract signoff/zm_array.toml zm_array` and
