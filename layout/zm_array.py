@@ -165,9 +165,8 @@ def draw_tap(layout, layers):
         square(tap, layers["licon"], contact, middle, 0.085)
         rect(tap, layers["li"], contact - 0.165, 0.35, contact + 0.165, middle + 0.085)
         rect(tap, layers["mcon"], contact - 0.085, 0.35, contact + 0.085, 0.52)
-    # psdm reaches 0.125 um past the column edge, so it encloses the taps on the array's outer edges too
-    rect(tap, layers["psdm"], -0.125, 0.26, 1.12, TAP_HEIGHT - 0.26)
-    rect(tap, layers["psdm"], WIDTH - 1.12, 0.26, WIDTH + 0.125, TAP_HEIGHT - 0.26)
+        # psdm encloses the tap by 0.125 um, past the column edge too, for the array's outer edges
+        rect(tap, layers["psdm"], x0 - 0.125, 0.26, x1 + 0.125, TAP_HEIGHT - 0.26)
 
     # WELL TAP to the VDD rail
     rect(tap, layers["tap"], 1.705, middle - 0.205, WIDTH - 1.705, middle + 0.205)
