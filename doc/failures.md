@@ -275,3 +275,14 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   limit is now 0.05 ns, where CI on bdf7e0b gave 4.789 pJ (write 4.683, read 4.895), and 0.025 ns
   gave 4.785 pJ (`make energy_step`). The smallest bitline split at SAE fell from 1.079 V (CI on
   a099f9b) to 0.808 V (CI on bdf7e0b), both at fs; no run separated the cause.
+
+## Array-edge substrate taps not enclosed by psdm
+- Seen: a KLayout check of the GDS of commit bafc1c6, made outside the project, gave 6 places under
+  the kit's 0.125 um enclosure of a tap by psdm (named psd.5a there, psd.5b in the kit's rules), at
+  x = 0 and x = 74.4 um in each of the three tap rows. A one-off KLayout region check here found the
+  same 6. `signoff run signoff/zm_array.toml` had passed, because the kit's KLayout deck has no
+  rule for the enclosure and Magic's full rules check it only across a butted junction.
+- Cause: each tap cell's psdm ended at the column edge, where its substrate tap ends too. Inside
+  the array the next column's psdm covers that edge; on the array's outer edges nothing did.
+- Fix: psdm encloses each substrate tap by 0.125 um on every side, past the column edge too
+  (commit 06d2a9f). The same check then found none, and the extraction was the same netlist.
